@@ -1,0 +1,153 @@
+Design review of the plan
+=========================
+
+The plan of lean-column was read by reviewers who had only the specification and the plan, each
+looking for one kind of failure. Every finding below came with a concrete failing case. The plan was
+fixed before any circuit was drawn, and no limit of the specification was eased. A second reading
+added cases C1 to C4, and the first circuit work added R13.
+
+The last column names the testbench, test or run that covers each row. A stage number means the
+covering run does not exist yet, and the item is listed in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 30 23
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The reference leg ran only while CSA_EN was high. VBN carries about 150 fF and settles in
+       5 to 9 ns at ss, 1.4 V, 0 C, against 2.7 ns from CSA_EN to SAE, so the latch fired before the
+       current sources conducted.
+     - high
+     - The reference runs whenever PD is low, VBN is decoupled, and CSA_EN switches series devices
+       in the slice.
+     - access bench at ss, 0 and 85 C: source_error_pct_after_write and source_error_pct_after_idle
+       (current-source current at SAE against its value at the end of a 10 ns CAL cycle), rows
+       access_source_after_write and access_source_after_idle.
+   * - R2
+     - A long PMOS with its gate at 0 V biased the CSA. Its current falls about four times from tt
+       to ss at 1.4 V, 1/gmN rises to 2.5 kohm and no load code reaches 600 ohm there.
+     - high
+     - Constant-gm reference on res_high_po with a start-up circuit, and the locked start-up row.
+     - rin bench at every corner and code (prints the CSA current and 1/gm of the load), rin_select,
+       startup bench from a supply ramp and from PD falling.
+   * - R3
+     - With IO and IOB shorted by a low resistance in CAL, the PMOS mismatch is multiplied by
+       r/(1 - r), so a code found in CAL leaves about 30 mV in a read. A bench measuring with IO
+       shorted would only see the trim step.
+     - high
+     - A resistive CAL switch of about 20 kohm. The offset is measured in the read configuration
+       (mux on, CAL switch open, wordlines low) as the change of the latch-input differential from
+       zero injection to the flip.
+     - offset bench; tests/test_offset.py (a 5 mV shift on one CSA device moves the reported offset
+       by the expected amount within 10 %).
+   * - R4
+     - A half-step shift applied in both reads and search still leaves up to one step. An offset of
+       +2.6 mV keeps code 6 and leaves 4.9 mV, and with step error and common-mode shift 7 mV.
+     - high
+     - A half-step finger on only in CAL, so that the sign-only search rounds to the nearest code.
+       Code 8 adds no trim.
+     - tests/test_offset.py (search over a known offset swept across two steps).
+   * - R5
+     - SAE, the fall of CSA_EN and the return of precharge came from one RBL event. The latch input
+       difference decays in 45 to 150 ps once the CSA is off, while the latch needs about 0.5 ns.
+     - high
+     - SAE first. WL_EN, CSA_EN and SAE fall and precharge returns only when all four slices report
+       DONE.
+     - checkerboard at every corner (end of cycle on DONE); the read with SAE skewed by 100 ps
+       each way comes in stage 2.
+   * - R6
+     - A row NAND followed by two inverters gives fifteen wordlines high, and in PD the second
+       inverter floated.
+     - high
+     - Active-high predecode and one inverting driver. The row NANDs sit on a footer and the
+       drivers on a header, each gated on the rail of the device that is off in PD.
+     - decoder bench at every corner (wrong_lines, pd_wl_max_mv); powerdown bench (wl_max_mv).
+   * - R7
+     - WR_EN from CLK and a registered WE kept the previous write enable, data and column select
+       about 1 ns into the next cycle. Writing word 63 and then reading word 0 pulled column 3 low
+       before WL[0] rose and flipped cell (0, 3).
+     - high
+     - WR_EN and the precharge release start from a strobe taken after the input latches close.
+     - access bench at ss, 0 and 85 C: stale_write_drop_mv before WL[0] rises, and the read of
+       word 3 that follows.
+   * - R8
+     - The cycle state, switch drivers and Q latches sat behind the header. Q was lost, the switches
+       could not be held and the state woke at random, possibly as a read on floating bitlines.
+     - high
+     - Switch drivers, cycle state and Q hold latches on the ungated VDD. PD clears the state,
+       precharge returns as PD falls and a delay on the ungated supply releases the state about
+       50 ns later.
+     - powerdown bench at ff, 85 C: diagonal data, the state set busy at start, PD entered in a
+       write and in a read with CLK parked high (current_ua, wl_max_mv, q_held_bits, bits_held).
+   * - R9
+     - Every checkerboard word is 0xF or 0x0, so a predecoder that ignores A[5], or swapped D or Q
+       bits, still reads 256 of 256.
+     - medium
+     - The energy bench writes and reads the address-coded pattern D = A[3:0] xor {A5, A4, A5, A4}
+       and prints bits_right as a row of its own. The access bench reads words with unequal bits.
+     - energy bench (energy_bits row); tests/test_readback.py shows the checkerboard blind to a
+       bit swap that the address-coded pattern catches. The planted fault on A[5] comes with the
+       faults of stage 2.
+   * - R10
+     - The kit's sf section moves the NMOS fast and the PMOS slow, against its label, and the plan
+       had put the strong-PMOS conditions on sf.
+     - medium
+     - fs at 1.95 V and 0 C, sf at 1.4 V and 85 C.
+     - drain-current check of both skews in the design notes.
+   * - R11
+     - The kit's cells at ss, 1.4 V give 1.9 ns for a clock buffer and flip-flop, against 0.8 ns
+       budgeted.
+     - medium
+     - Transparent-low input latches, custom output hold latch, budget redone from simulated
+       delays with 0.5 ns for extraction.
+     - access bench at ss, 0 and 85 C, which prints address to wordline, wordline to SAE, SAE to
+       DONE and DONE to Q.
+   * - R12
+     - The macro is about 2,800 transistors and a checkerboard run is nearer 18 than 12 minutes.
+     - medium
+     - The tt checkerboard is timed and the CI budget redone from it. Benches save only measured
+       nodes.
+     - wall times in the CI log, recorded in the design notes.
+   * - C1
+     - The input latches reopened when CLK fell at the end of a write, while the old wordline was
+       still up, so new data or a new column could reach the open row.
+     - high
+     - The input latches open only when CLK is low, the cycle state is clear and the replica
+       wordline WLR, which follows the selected wordline, is down.
+     - checkerboard at every corner, whose inputs change 0.5 ns after each rising edge.
+   * - C2
+     - The offset row searched the trim code afresh at each corner, while a die keeps one
+       production code.
+     - high
+     - The offset bench finds the code at the production condition (1.8 V, 27 C) with the same
+       process section and mismatch sample, and measures the trimmed offset with that code at the
+       corner's supply and temperature.
+     - offset bench at every corner.
+   * - C3
+     - ngspice may start a 6T cell at its balanced point, so a write that cannot overcome a settled
+       opposite value still passes.
+     - medium
+     - Every checkerboard and energy run starts with each cell set by .ic to the opposite of its
+       pattern value, and the read-back check fails the run unless all 256 cells are there before
+       the first write.
+     - checkerboard and energy benches (initial_cells_opposite).
+   * - C4
+     - The trim polarity was not stated, so the SAR controller and the latch could disagree and
+       drive the code to an end of its range.
+     - high
+     - A higher OFFSET_TRIM code favours Q = 1, stated in the port table. The controller keeps a
+       bit when the CAL decision is Q = 0.
+     - The check of the controller's decisions against the transistor latch comes with the SAR
+       controller in stage 3.
+   * - R13
+     - A 4-bit code centred on 8 reaches 8 steps down and 7 up. With a step of 5 mV or less the
+       plan's range of 37 mV each way cannot be met on the upper side.
+     - low
+     - None to the circuit. The row that judges the range is trim_headroom_mv, which compares the
+       measured range in the needed direction with each sample's own untrimmed offset.
+     - offset bench (trim_headroom_mv, step_mv).

@@ -1,0 +1,122 @@
+"""Sense offset of one slice and one mismatch sample, before trim and at the code the CAL search finds.
+
+python3 -m lean_column.offset runs in $SIGNOFF_DIR with the corner and sample that signoff set, and
+prints untrimmed_mv, trimmed_mv, trim_headroom_mv, code, step_mv and range_mv.
+"""
+
+import os
+import sys
+from dataclasses import dataclass
+
+from . import ngspice
+from . import rin_select
+from . import search
+from . import slicebench as sb
+
+SPAN = 60e-6              # injected current bracket each way, A
+STEPS = 9                 # halvings, about 0.25 uA or 0.5 mV at the latch input
+TITLE = "* lean-column slice offset sample"
+
+
+@dataclass
+class Offset:
+    code: int
+    mv: float             # latch-input differential at the flip less that at zero injection
+
+
+class OffsetBench:
+    """Drives one ngspice session; every call is one transient of the fixture."""
+
+    def __init__(self, session, supply, temp, load_code=0):
+        self.session = session
+        self.supply = supply
+        self.temp = temp
+        self.load_code = load_code
+        self.current_temp = temp
+
+    def set_temp(self, temp):
+        if temp != self.current_temp:
+            self.session.command(f"option temp={temp:g}")
+            self.current_temp = temp
+
+    def transient(self, state):
+        out = self.session.command("\n".join(sb.alter_lines(state) + sb.transient_lines(state)))
+        values = ngspice.parse(out, sb.TRANSIENT_NAMES)
+        return values, values["so_sae"] - values["sob_sae"]
+
+    def read(self, state):
+        values, level = self.transient(state)
+        return sb.decision(values, state.supply), level
+
+    def offset(self, code, steps=STEPS):
+        """Offset in the read configuration at the corner's own supply and temperature."""
+        self.set_temp(self.temp)
+        state = sb.State(self.supply, mode="read", code=code, load_code=self.load_code)
+        _, zero = self.transient(state.with_(inject=0.0))
+        # The bracket is skewed by a fraction of a step so no trial sits exactly on zero.
+        lo, hi = search.bisect(lambda current: self.read(state.with_(inject=current)),
+                               -SPAN * 1.0123, SPAN, steps)
+        return Offset(code, (search.flip_level(lo, hi) - zero) * 1e3)
+
+    def cal_decision(self, code):
+        state = sb.State(sb.PRODUCTION[0], mode="cal", code=code, load_code=self.load_code)
+        decision, _ = self.read(state)
+        # A latch still undecided at the end of the window has not said Q = 0, so the bit goes.
+        return 1 if decision is None else decision
+
+    def trim_code(self):
+        """SAR search in CAL at the production supply and temperature."""
+        self.set_temp(sb.PRODUCTION[1])
+        return search.sar(self.cal_decision)
+
+
+def figures(untrimmed, trimmed, extreme):
+    """Printed figures from the offsets at code 8, at the found code and at the end of the range."""
+    steps = abs(extreme.code - 8)
+    span = abs(untrimmed.mv - extreme.mv)
+    return {
+        "untrimmed_mv": abs(untrimmed.mv),
+        "trimmed_mv": abs(trimmed.mv),
+        "trim_headroom_mv": span - abs(untrimmed.mv),
+        "code": trimmed.code,
+        "step_mv": span / steps,
+        "range_mv": span,
+    }
+
+
+def extreme_code(untrimmed):
+    """A positive offset needs a higher code, which favours Q = 1."""
+    return search.CODE_MAX if untrimmed.mv >= 0 else 0
+
+
+def run():
+    supply = float(os.environ["SIGNOFF_VDD"])
+    temp = float(os.environ["SIGNOFF_TEMP"])
+    # The load code is set first in production, from the die's skew class.
+    load_code = rin_select.select(os.environ["SIGNOFF_PROCESS"])
+    folder = ngspice.work_dir()
+    state = sb.State(supply, load_code=load_code)
+    deck = "\n".join([TITLE, ngspice.includes(["lean_column_ctrl"])] + sb.fixture(state) + [".end", ""])
+    with ngspice.Session(deck, folder / "offset.sp") as session:
+        sb.check_bias(session, supply)
+        bench = OffsetBench(session, supply, temp, load_code)
+        code = bench.trim_code()
+        untrimmed = bench.offset(8)
+        trimmed = bench.offset(code)
+        extreme = bench.offset(extreme_code(untrimmed))
+    return {**figures(untrimmed, trimmed, extreme), "load_code": load_code}
+
+
+def main():
+    try:
+        values = run()
+    except (KeyError, ngspice.SimulationError, search.SearchError, sb.DecisionError) as error:
+        print(f"offset: {error}", file=sys.stderr)
+        return 1
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,154 @@
+"""Data patterns and cycle schedules of the whole-macro testbenches."""
+
+from dataclasses import dataclass
+
+WORDS = 64
+BITS = 4
+ROWS = 16
+COLUMNS = 4                 # words per row, picked by A[1:0]
+PHYSICAL_COLUMNS = BITS * COLUMNS
+
+PERIOD_NS = 20.0
+HIGH_NS = 10.0
+FIRST_EDGE_NS = 100.0       # first clock edge after power-up or PD falling
+EDGE_NS = 0.2               # input and clock edges, 0 to 100 %
+HOLD_NS = 0.5
+SETUP_NS = 0.5
+SOURCE_OHM = 50.0
+
+
+def row_of(address):
+    return address >> 2
+
+
+def column_of(address):
+    return address & 3
+
+
+def checkerboard_word(address):
+    """Physical checkerboard: 0xF where row plus column is odd."""
+    return 0xF if (row_of(address) + column_of(address)) % 2 else 0x0
+
+
+def address_coded_word(address):
+    """D = A[3:0] xor {A5, A4, A5, A4}, so that aliased rows and swapped bits show."""
+    a4 = (address >> 4) & 1
+    a5 = (address >> 5) & 1
+    return (address & 0xF) ^ (a4 | a5 << 1 | a4 << 2 | a5 << 3)
+
+
+def cell_of(address, bit):
+    """Physical (row, column) of one bit of one word."""
+    return row_of(address), bit * COLUMNS + column_of(address)
+
+
+def bit_of(word, bit):
+    return (word >> bit) & 1
+
+
+def cells_from_words(words):
+    """Map {address: word} to {(row, physical column): bit}."""
+    cells = {}
+    for address, word in words.items():
+        for bit in range(BITS):
+            cells[cell_of(address, bit)] = bit_of(word, bit)
+    return cells
+
+
+@dataclass(frozen=True)
+class Cycle:
+    kind: str               # write, read, idle (CE low), cal_idle (CE low, CAL high) or cal
+    address: int = 0
+    data: int = 0
+
+
+def edge_ns(index):
+    return FIRST_EDGE_NS + index * PERIOD_NS
+
+
+# SCHEDULES
+
+def checkerboard_schedule():
+    writes = [Cycle("write", a, checkerboard_word(a)) for a in range(WORDS)]
+    reads = [Cycle("read", a) for a in range(WORDS)]
+    return writes + reads
+
+
+def energy_schedule():
+    writes = [Cycle("write", a, address_coded_word(a)) for a in range(WORDS)]
+    reads = [Cycle("read", a) for a in range(WORDS)]
+    return writes + reads
+
+
+def access_schedule():
+    """Unequal bits in the near and far rows, every Q bit toggling both ways.
+
+    The write of word 63 followed by the reads of words 0 and 3 is the stale-write-enable case:
+    cell (0, 3) holds a 1 and would flip if column 3 were still driven low. The reads after 1 us of
+    idle cycles and the closing CAL cycle, whose CSA stays on for the whole clock-high time, give
+    the current-source current at SAE and its settled value.
+    """
+    writes = [Cycle("write", 0, 0x5), Cycle("write", 3, 0xF),
+              Cycle("write", 60, 0xA), Cycle("write", 63, 0x0)]
+    reads = [Cycle("read", a) for a in (0, 3, 60, 0, 60, 63, 3)]
+    idle = [Cycle("idle")] * 50
+    calibration = [Cycle("cal_idle"), Cycle("cal_idle"), Cycle("cal")]
+    return writes + reads + idle + [Cycle("read", 0), Cycle("read", 60)] + calibration
+
+
+def expected_reads(schedule, initial=None):
+    """Expected Q word of every read cycle, from the writes before it."""
+    memory = dict(initial or {})
+    expected = {}
+    for index, cycle in enumerate(schedule):
+        if cycle.kind == "write":
+            memory[cycle.address] = cycle.data
+        elif cycle.kind == "read":
+            if cycle.address not in memory:
+                raise ValueError(f"cycle {index} reads word {cycle.address}, which was never written")
+            expected[index] = memory[cycle.address]
+    return expected
+
+
+# POWER-DOWN PLAN
+
+@dataclass(frozen=True)
+class PowerdownPlan:
+    """Absolute times in ns. PD is high from 0 to wake_ns and inside each window."""
+    wake_ns: float
+    edges: tuple            # (time, Cycle, parked) for every rising clock edge
+    windows: tuple          # (start, stop) of PD high after the first wake
+    current_window: tuple   # where the power-down current is averaged
+    initial: dict           # {(row, physical column): bit}
+
+
+def diagonal_cells():
+    """One 1 in every physical column, on the diagonal, so each floating bitline has a clear majority."""
+    return {(row, column): int(row == column) for row in range(ROWS) for column in range(PHYSICAL_COLUMNS)}
+
+
+def words_from_cells(cells):
+    words = {}
+    for address in range(WORDS):
+        words[address] = sum(cells[cell_of(address, bit)] << bit for bit in range(BITS))
+    return words
+
+
+def powerdown_plan(window_ns=10000.0, second_window_ns=1000.0):
+    initial = diagonal_cells()
+    words = words_from_cells(initial)
+    first_read, written, second_read = 5, 10, 0
+    if words[first_read] != words[second_read]:
+        raise ValueError("the interrupted read must target a word equal to the one read before")
+    wake = 50.0
+    edge0 = wake + FIRST_EDGE_NS
+    edges = [(edge0, Cycle("read", first_read), False),
+             (edge0 + PERIOD_NS, Cycle("write", written, words[written]), True)]
+    window1 = (edges[-1][0] + 3.0, edges[-1][0] + 3.0 + window_ns)
+    edge2 = window1[1] + FIRST_EDGE_NS
+    edges.append((edge2, Cycle("read", second_read), True))
+    window2 = (edge2 + 1.0, edge2 + 1.0 + second_window_ns)
+    start = window2[1] + FIRST_EDGE_NS
+    edges += [(start + i * PERIOD_NS, Cycle("read", a), False) for i, a in enumerate(range(WORDS))]
+    current = (window1[1] - 2000.0, window1[1])
+    return PowerdownPlan(wake, tuple(edges), (window1, window2), current, initial)

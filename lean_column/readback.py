@@ -1,0 +1,185 @@
+"""Read-back check of the whole-macro testbenches.
+
+python3 -m lean_column.readback BENCH reads what the deck wrote into $SIGNOFF_DIR (or the folder given
+as a second argument) and prints its figures as `name = value` lines.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+from . import patterns as pat
+from . import waves
+
+SAMPLE_BEFORE_EDGE_NS = 1.0      # Q is sampled this long before the next rising edge
+INITIAL_CHECK_NS = pat.FIRST_EDGE_NS - 1.0
+
+
+class ReadbackError(RuntimeError):
+    pass
+
+
+def sample_words(data, times_ns):
+    """Q word at each time, against half the supply at that time."""
+    time = waves.vector(data, "time")
+    supply = waves.vector(data, "v(vdd)")
+    q = [waves.vector(data, f"v(q{bit})") for bit in range(pat.BITS)]
+    words = []
+    for at_ns in times_ns:
+        at = at_ns * 1e-9
+        threshold = waves.value_at(time, supply, at) / 2
+        words.append(sum(1 << bit for bit in range(pat.BITS) if waves.value_at(time, q[bit], at) > threshold))
+    return words
+
+
+def q_words(data, schedule):
+    """Q word sampled at the end of every read cycle."""
+    reads = [i for i, cycle in enumerate(schedule) if cycle.kind == "read"]
+    times = [pat.edge_ns(i) + pat.PERIOD_NS - SAMPLE_BEFORE_EDGE_NS for i in reads]
+    return dict(zip(reads, sample_words(data, times)))
+
+
+def bits_right(expected, read):
+    """Count of bits read right; a read missing from `read` counts as four wrong bits."""
+    count = 0
+    for index, word in expected.items():
+        if index in read:
+            count += pat.BITS - bin((word ^ read[index]) & 0xF).count("1")
+    return count
+
+
+def load_initial(path):
+    """Lines 'row column v(q) v(qb)' written by the deck before the first write."""
+    cells = {}
+    try:
+        lines = Path(path).read_text().split("\n")
+    except OSError as error:
+        raise ReadbackError(f"{path}: {error}") from error
+    for number, line in enumerate(lines, 1):
+        if not line.strip():
+            continue
+        fields = line.split()
+        try:
+            row, column, q, qb = int(fields[0]), int(fields[1]), float(fields[2]), float(fields[3])
+        except (IndexError, ValueError) as error:
+            raise ReadbackError(f"{path}:{number}: cannot read {line!r}") from error
+        if len(fields) != 4:
+            raise ReadbackError(f"{path}:{number}: {len(fields)} fields")
+        cells[(row, column)] = (q, qb)
+    return cells
+
+
+def initial_wrong(measured, wanted, supply):
+    """Cells whose storage nodes are not both at the wanted rails (within 20 % of the supply)."""
+    if set(measured) != set(wanted):
+        missing = len(set(wanted) - set(measured))
+        raise ReadbackError(f"initial state: {missing} cells missing, {len(measured)} measured")
+    wrong = 0
+    for cell, value in wanted.items():
+        q, qb = measured[cell]
+        for volts in (q, qb):
+            if not -0.2 * supply <= volts <= 1.2 * supply:
+                raise ReadbackError(f"initial state of cell {cell}: {volts} V is no measurement")
+        high, low = (q, qb) if value else (qb, q)
+        if high < 0.8 * supply or low > 0.2 * supply:
+            wrong += 1
+    return wrong
+
+
+def read_energy_pj(data, schedule):
+    """Supply energy per read word, over the read cycles of the schedule."""
+    time = waves.vector(data, "time")
+    power = -waves.vector(data, "v(vdd)") * waves.vector(data, "i(vdd)")
+    reads = [i for i, cycle in enumerate(schedule) if cycle.kind == "read"]
+    if not reads or reads != list(range(reads[0], reads[-1] + 1)):
+        raise ReadbackError("the read cycles of the schedule are not one block")
+    start = pat.edge_ns(reads[0]) * 1e-9
+    stop = pat.edge_ns(reads[-1] + 1) * 1e-9
+    return waves.integral(time, power, start, stop) / len(reads) * 1e12
+
+
+def powerdown(folder):
+    """Supply current in power-down, wordlines in and after it, Q through it and the data after it."""
+    plan = pat.powerdown_plan()
+    data = waves.load(Path(folder) / "powerdown.txt")
+    time = waves.vector(data, "time")
+    figures = {}
+
+    start, stop = plan.current_window
+    supply_current = -waves.vector(data, "i(vdd)")
+    figures["current_ua"] = waves.average(time, supply_current, start * 1e-9, stop * 1e-9) * 1e6
+
+    watch = [(0.0, plan.wake_ns + pat.FIRST_EDGE_NS)]
+    watch += [(begin, end + pat.FIRST_EDGE_NS - pat.SETUP_NS - pat.EDGE_NS) for begin, end in plan.windows]
+    highest = 0.0
+    for row in range(pat.ROWS):
+        wordline = waves.vector(data, f"wl{row}")
+        for begin, end in watch:
+            inside = (time >= begin * 1e-9) & (time <= end * 1e-9)
+            if not inside.any():
+                raise ReadbackError(f"no points between {begin} and {end} ns")
+            highest = max(highest, float(wordline[inside].max()))
+    figures["wl_max_mv"] = highest * 1e3
+
+    words = pat.words_from_cells(plan.initial)
+    first_read = plan.edges[0][1]
+    held_at = [plan.windows[1][0] + 10.0, plan.windows[1][1] - 10.0, plan.windows[1][1] + 50.0]
+    held = sample_words(data, held_at)
+    figures["q_held_bits"] = min(pat.BITS - bin(word ^ words[first_read.address]).count("1") for word in held)
+
+    reads = [(time_ns, cycle) for time_ns, cycle, _ in plan.edges[3:]]
+    read = sample_words(data, [t + pat.PERIOD_NS - SAMPLE_BEFORE_EDGE_NS for t, _ in reads])
+    expected = {i: words[cycle.address] for i, (_, cycle) in enumerate(reads)}
+    figures["bits_held"] = bits_right(expected, dict(enumerate(read)))
+    return figures
+
+
+def run(bench, folder):
+    folder = Path(folder)
+    figures = {}
+    if bench == "powerdown":
+        return powerdown(folder)
+    if bench == "checkerboard":
+        schedule = pat.checkerboard_schedule()
+        words = {a: pat.checkerboard_word(a) for a in range(pat.WORDS)}
+    elif bench == "energy":
+        schedule = pat.energy_schedule()
+        words = {a: pat.address_coded_word(a) for a in range(pat.WORDS)}
+    else:
+        raise ReadbackError(f"unknown bench {bench!r}")
+
+    data = waves.load(folder / "read.txt")
+    supply = waves.value_at(data["time"], waves.vector(data, "v(vdd)"), INITIAL_CHECK_NS * 1e-9)
+    opposite = {cell: 1 - value for cell, value in pat.cells_from_words(words).items()}
+    wrong = initial_wrong(load_initial(folder / "initial.txt"), opposite, supply)
+    if wrong:
+        raise ReadbackError(f"{wrong} cells did not start opposite to the pattern")
+    figures["initial_cells_opposite"] = len(opposite)
+
+    expected = pat.expected_reads(schedule)
+    figures["bits_right"] = bits_right(expected, q_words(data, schedule))
+    if bench == "energy":
+        figures["read_pj"] = read_energy_pj(data, schedule)
+    return figures
+
+
+def main(argv):
+    if len(argv) < 2:
+        print("usage: python3 -m lean_column.readback BENCH [FOLDER]", file=sys.stderr)
+        return 2
+    folder = argv[2] if len(argv) > 2 else os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("readback: no folder and no SIGNOFF_DIR", file=sys.stderr)
+        return 2
+    try:
+        figures = run(argv[1], folder)
+    except (ReadbackError, waves.WaveError, ValueError) as error:
+        print(f"readback: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

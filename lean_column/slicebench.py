@@ -1,0 +1,188 @@
+"""Read and CAL fixture around one lean_column_slice, shared by the command benches.
+
+Every logic input comes through 50 ohm with 200 ps edges. The bias and the gated supply come from
+lean_column_ctrl with PD and CLK low. The bitline ports carry a lumped equivalent of the 16 access
+drains and the wire of one array column.
+"""
+
+from dataclasses import dataclass, replace
+
+from . import ngspice
+
+EDGE = 200e-12
+SOURCE_OHM = 50
+STROBE = 1.0e-9               # PRE_N, CSA_EN and SEL rise
+SENSE = 2.5e-9                # strobe to SAE in a read: 1 ns to the wordline, 1.5 ns through the replica
+CAL_SAE = 10.5e-9             # falling clock of a 20 ns cycle whose strobe is at 1 ns
+DECIDE = 3.5e-9               # SAE to the end of the run
+Q_SETTLE = 1.0e-9             # DONE is read this long before the end, Q at the end
+TSTEP = "50p"
+Q_LOAD = "20f"                # next stage of Q
+PRODUCTION = (1.8, 27.0)      # supply and temperature of the trim search
+
+
+@dataclass(frozen=True)
+class State:
+    supply: float
+    mode: str = "read"        # read or cal
+    inject: float = 0.0       # differential current into BL0 and out of BLB0, A
+    code: int = 8             # OFFSET_TRIM
+    load_code: int = 0        # LOAD_TRIM
+
+    def with_(self, **changes):
+        return replace(self, **changes)
+
+
+def sae_time(state):
+    return CAL_SAE if state.mode == "cal" else STROBE + SENSE
+
+
+def stop_time(state):
+    return sae_time(state) + DECIDE
+
+
+def _step(v0, v1, at):
+    return [(0.0, v0), (at, v0), (at + EDGE, v1)]
+
+
+def waves(state):
+    """Source name -> (node, list of (time, volts)) for every driven input."""
+    if state.mode not in ("read", "cal"):
+        raise ValueError(f"mode {state.mode!r}")
+    v = state.supply
+    cal = state.mode == "cal"
+    w = {
+        "pre_n": ("PRE_N", _step(0, v, STROBE)),
+        "csa_en": ("CSA_EN", _step(0, v, STROBE)),
+        "sae": ("SAE", _step(0, v, sae_time(state))),
+        "sel0": ("SEL0", _step(0, 0 if cal else v, STROBE)),
+        "sel_n0": ("SEL_N0", _step(v, v if cal else 0, STROBE)),
+        "cal": ("CAL", [(0.0, v if cal else 0)]),
+        "wr_en": ("WR_EN", [(0.0, 0)]),
+        "di": ("DI", [(0.0, 0)]),
+        "pdi": ("PDI", [(0.0, 0)]),
+    }
+    for c in (1, 2, 3):
+        w[f"sel{c}"] = (f"SEL{c}", [(0.0, 0)])
+        w[f"sel_n{c}"] = (f"SEL_N{c}", [(0.0, v)])
+    for k in range(3):
+        w[f"load_trim{k}"] = (f"LOAD_TRIM{k}", [(0.0, v if (state.load_code >> k) & 1 else 0)])
+    for k in range(4):
+        w[f"offset_trim{k}"] = (f"OFFSET_TRIM{k}", [(0.0, v if (state.code >> k) & 1 else 0)])
+    return w
+
+
+def _pwl(points):
+    return " ".join(f"{t:.6g} {v:.6g}" for t, v in points)
+
+
+def source_lines(state, settled=False):
+    """Input sources through 50 ohm; settled holds every input at its final level (op and ac)."""
+    lines = []
+    for name, (node, points) in waves(state).items():
+        wave = f"dc {points[-1][1]:.6g}" if settled else f"pwl({_pwl(points)})"
+        lines.append(f"v{name} {name}_drive 0 {wave}")
+        lines.append(f"r{name} {name}_drive {node} {SOURCE_OHM}")
+    return lines
+
+
+def alter_lines(state):
+    """Commands that move a loaded fixture to `state` without reloading it."""
+    lines = [f"alter vsupply dc={state.supply:.6g}"]
+    for name, (_, points) in waves(state).items():
+        lines.append(f"alter @v{name}[pwl] = [ {_pwl(points)} ]")
+    lines.append(f"alter iinject dc={state.inject / 2:.6g}")
+    lines.append(f"alter iinject_b dc={state.inject / 2:.6g}")
+    return lines
+
+
+def bias_lines():
+    """Reference and gated supply from the control block, held idle."""
+    return [
+        "* REFERENCE AND GATED SUPPLY",
+        "xctrl 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 RBL 0 0 0 0 0",
+        "+ RA0 RA1 RA2 RA3 WL_EN ctrl_pre_n ctrl_sel0 ctrl_sel1 ctrl_sel2 ctrl_sel3",
+        "+ ctrl_sel_n0 ctrl_sel_n1 ctrl_sel_n2 ctrl_sel_n3 ctrl_csa_en ctrl_sae ctrl_wr_en",
+        "+ ctrl_di0 ctrl_di1 ctrl_di2 ctrl_di3 CALS VBN PDI_CTRL PDI_N_CTRL VDDG VDD 0 lean_column_ctrl",
+        "rrbl VDD RBL 50 $ the replica bitline idles precharged",
+    ]
+
+
+def bitline_lines():
+    lines = ["* BITLINE LOAD",
+             "* Each bitline carries the drains of its 16 access devices, lumped into one off device of",
+             "* 16 times the width and junction, and 6.4 fF of wire."]
+    for c in range(4):
+        for side in ("BL", "BLB"):
+            n = f"{side}{c}"
+            lines.append(f"xdrains_{n.lower()} {n} 0 0 0 sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 "
+                         "ad=1.9488 as=1.9488 pd=22.72 ps=22.72")
+            lines.append(f"cwire_{n.lower()} {n} 0 6.4f")
+    return lines
+
+
+def fixture(state, settled=False):
+    """Circuit lines of the fixture, without title, includes or analysis.
+
+    The injected current carries an AC part of 1 A in all, so that an ac analysis reads the
+    differential IO voltage in ohm.
+    """
+    lines = [f"vsupply VDD 0 dc {state.supply:.6g}"]
+    lines += bias_lines()
+    lines += bitline_lines()
+    lines.append("* INPUTS")
+    lines += source_lines(state, settled)
+    lines.append("* CURRENT INJECTED AT THE SELECTED COLUMN")
+    lines.append(f"iinject 0 BL0 dc {state.inject / 2:.6g} ac 0.5")
+    lines.append(f"iinject_b BLB0 0 dc {state.inject / 2:.6g} ac 0.5")
+    lines.append("* SLICE")
+    lines.append("xslice BL0 BL1 BL2 BL3 BLB0 BLB1 BLB2 BLB3 SEL0 SEL1 SEL2 SEL3 SEL_N0 SEL_N1 SEL_N2 SEL_N3")
+    lines.append("+ PRE_N CSA_EN SAE WR_EN DI CAL VBN LOAD_TRIM0 LOAD_TRIM1 LOAD_TRIM2")
+    lines.append("+ OFFSET_TRIM0 OFFSET_TRIM1 OFFSET_TRIM2 OFFSET_TRIM3 PDI Q DONE VDDG VDD 0 lean_column_slice")
+    lines.append(f"cq Q 0 {Q_LOAD}")
+    return lines
+
+
+def transient_lines(state):
+    """One transient with what a decision needs: the latch input before SAE, DONE, then Q."""
+    sae = sae_time(state)
+    stop = stop_time(state)
+    return [
+        f"tran {TSTEP} {stop:.6g}",
+        f"meas tran so_sae find v(xslice.so) at={sae:.6g}",
+        f"meas tran sob_sae find v(xslice.sob) at={sae:.6g}",
+        f"meas tran q_end find v(q) at={stop:.6g}",
+        f"meas tran done_end find v(done) at={stop - Q_SETTLE:.6g}",
+    ]
+
+
+TRANSIENT_NAMES = ("so_sae", "sob_sae", "q_end", "done_end")
+
+
+class DecisionError(RuntimeError):
+    pass
+
+
+def decision(values, supply):
+    """Latch decision from Q at a rail once DONE is high, or None while DONE is not yet high.
+
+    A latch that has not decided near the end of the run has its input on the trip point. A Q
+    between the rails after DONE raises.
+    """
+    done, q = values["done_end"], values["q_end"]
+    if done < 0.9 * supply:
+        return None
+    if q > 0.9 * supply:
+        return 1
+    if q < 0.1 * supply:
+        return 0
+    raise DecisionError(f"DONE is high but Q sits at {q:.3g} V")
+
+
+def check_bias(session, supply):
+    """The reference and the gated supply must be up before any figure is taken."""
+    values = ngspice.parse(session.command("op\nprint v(vbn) v(vddg)"), ["v(vbn)", "v(vddg)"])
+    if not 0.3 < values["v(vbn)"] < 1.3:
+        raise ngspice.SimulationError(f"VBN at {values['v(vbn)']:.3g} V, the reference is not running")
+    if values["v(vddg)"] < 0.9 * supply:
+        raise ngspice.SimulationError(f"VDDG at {values['v(vddg)']:.3g} V of {supply:g} V")

@@ -1,0 +1,238 @@
+import os
+import re
+from pathlib import Path
+
+import pytest
+
+from lean_column import ngspice, search
+from lean_column import offset as ofs
+from lean_column import slicebench as sb
+
+ROOT = Path(__file__).parent.parent
+PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined"
+SHIFT_MV = 5.0
+
+
+def latch(trip, transresistance=1.4e3):
+    """Latch that decides 1 above `trip` and reports the latch-input level of its input current."""
+    def decide(current):
+        return (1 if current > trip else 0), transresistance * current
+    return decide
+
+
+def cal_latch(offset_steps):
+    """Latch in CAL: a higher code favours 1, the half-step finger favours 0."""
+    def decide(code):
+        return 1 if (code - 8) - offset_steps - 0.5 > 0 else 0
+    return decide
+
+
+# BISECTION
+
+@pytest.mark.parametrize("trip", [7.3e-6, -21.9e-6, 0.2e-6])
+def test_bisection_brackets_the_trip(trip):
+    lo, hi = search.bisect(latch(trip), -60e-6, 60e-6, 9)
+    assert lo.value <= trip < hi.value
+    assert hi.value - lo.value == pytest.approx(120e-6 / 2 ** 9)
+    assert search.flip_level(lo, hi) == pytest.approx(1.4e3 * trip, abs=1.4e3 * 120e-6 / 2 ** 10)
+
+
+def test_bisection_needs_a_flip():
+    with pytest.raises(search.SearchError, match="no flip"):
+        search.bisect(latch(80e-6), -60e-6, 60e-6, 9)
+    with pytest.raises(search.SearchError, match="no flip"):
+        search.bisect(lambda current: (1 - latch(0)(current)[0], 0.0), -60e-6, 60e-6, 9)
+
+
+def test_bisection_needs_decisions_at_the_ends():
+    with pytest.raises(search.SearchError):
+        search.bisect(lambda current: (None, 0.0), -60e-6, 60e-6, 9)
+
+
+def test_bisection_stops_where_the_latch_cannot_decide():
+    def decide(current):
+        if abs(current - 3e-6) < 1e-6:
+            return None, 42.0
+        return (1 if current > 3e-6 else 0), 0.0
+    lo, hi = search.bisect(decide, -60e-6, 60e-6, 9)
+    assert lo is hi and lo.level == 42.0
+
+
+def test_bisection_rejects_a_garbled_decision():
+    with pytest.raises(search.SearchError):
+        search.bisect(lambda current: (0.5 if abs(current) < 30e-6 else int(current > 0), 0.0), -60e-6, 60e-6, 9)
+
+
+# SAR SEARCH
+
+@pytest.mark.parametrize("steps, code", [
+    (0.0, 8), (0.4, 8), (0.6, 9), (1.3, 9), (1.6, 10), (-0.4, 8), (-0.6, 7), (-2.4, 6), (-2.6, 5),
+    (6.9, 15), (20.0, 15), (-7.6, 0), (-20.0, 0),
+])
+def test_sar_rounds_to_the_nearest_code(steps, code):
+    assert search.sar(cal_latch(steps)) == code
+
+
+def test_sar_keeps_a_bit_only_on_zero():
+    asked = []
+
+    def decide(code):
+        asked.append(code)
+        return 0
+    assert search.sar(decide) == 15
+    assert asked == [8, 12, 14, 15]
+
+
+def test_sar_rejects_a_garbled_decision():
+    with pytest.raises(search.SearchError):
+        search.sar(lambda code: None)
+
+
+# FIGURES
+
+def test_figures_for_an_offset_that_needs_a_higher_code():
+    untrimmed = ofs.Offset(8, 9.0)
+    assert ofs.extreme_code(untrimmed) == 15
+    result = ofs.figures(untrimmed, ofs.Offset(11, -0.6), ofs.Offset(15, -19.0))
+    assert result["untrimmed_mv"] == 9.0
+    assert result["trimmed_mv"] == 0.6
+    assert result["range_mv"] == 28.0
+    assert result["step_mv"] == pytest.approx(4.0)
+    assert result["trim_headroom_mv"] == pytest.approx(19.0)
+    assert result["code"] == 11
+
+
+def test_figures_for_an_offset_that_needs_a_lower_code():
+    untrimmed = ofs.Offset(8, -9.0)
+    assert ofs.extreme_code(untrimmed) == 0
+    result = ofs.figures(untrimmed, ofs.Offset(6, 0.3), ofs.Offset(0, 23.0))
+    assert result["untrimmed_mv"] == 9.0
+    assert result["step_mv"] == pytest.approx(4.0)
+    assert result["trim_headroom_mv"] == pytest.approx(23.0)
+
+
+def test_figures_show_a_range_too_short():
+    result = ofs.figures(ofs.Offset(8, 30.0), ofs.Offset(15, 2.0), ofs.Offset(15, 2.0))
+    assert result["trim_headroom_mv"] == pytest.approx(-2.0)
+
+
+# DECISIONS
+
+def test_decision_from_q_once_done():
+    assert sb.decision({"done_end": 1.79, "q_end": 1.78}, 1.8) == 1
+    assert sb.decision({"done_end": 1.79, "q_end": 0.01}, 1.8) == 0
+    assert sb.decision({"done_end": 0.02, "q_end": 0.9}, 1.8) is None
+    with pytest.raises(sb.DecisionError):
+        sb.decision({"done_end": 1.79, "q_end": 0.9}, 1.8)
+
+
+def test_offset_needs_the_corner(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    assert ofs.main() == 1
+    assert "SIGNOFF_VDD" in capsys.readouterr().err
+
+
+# CIRCUIT
+
+def header(path, process="tt", temp=27, vdd=1.8):
+    lines = [
+        "* test header",
+        ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1",
+        f".include {PDK}/continuous/parameters_fet_{process}.spice",
+        f".include {PDK}/continuous/parameters_res_nom.spice",
+        f".include {PDK}/continuous/parameters_cap_nom.spice",
+        f".include {PDK}/continuous/models_global.spice",
+        f".include {PDK}/continuous/models_fet.spice",
+        f".include {PDK}/continuous/models_resistors.spice",
+        f".include {PDK}/continuous/models_capacitors.spice",
+        f".include {PDK}/corners/{process}.spice",
+        f".include {PDK}/rescap/res_typical__cap_typical.spice",
+        f".temp {temp}",
+        f".param vdd={vdd}",
+    ]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def stand_in_bias_lines():
+    """Test stand-in for the reference: the unit device at 5 uA, and VDDG on VDD."""
+    return [
+        "iref VDD VBN 5u",
+        "xref VBN VBN 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58",
+        "cvbn VBN 0 1p",
+        "vgated VDDG VDD 0",
+    ]
+
+
+def shifted_slice(shift_mv):
+    """The slice with a series source that raises the SO gate of every X-side latch input device."""
+    text = (ROOT / "spice/lean_column_slice.sp").read_text()
+    pattern = re.compile(r"^(X(?:in_x\d+|trim_x\d+_\d+|trim_fixed|trim_half)\s+\S+\s+)so(\s)", re.M)
+    text, count = pattern.subn(r"\1so_shifted\2", text)
+    source = f"Vtest_shift so_shifted so dc {shift_mv / 1e3:g} $ deliberate test offset, not part of the design\n"
+    return text.replace("\n* DECISION DETECT", f"\n{source}* DECISION DETECT", 1), count
+
+
+def open_bench(tmp_path, netlist_text, name):
+    header(tmp_path / f"{name}_header.spice")
+    (tmp_path / f"{name}_cells.spice").write_text(netlist_text)
+    deck = "\n".join([
+        ofs.TITLE,
+        f".include {tmp_path / f'{name}_header.spice'}",
+        f".include {tmp_path / f'{name}_cells.spice'}",
+    ] + sb.fixture(sb.State(1.8)) + [".end", ""])
+    session = ngspice.Session(deck, tmp_path / f"{name}.sp")
+    return session, ofs.OffsetBench(session, 1.8, 27.0)
+
+
+@pytest.fixture
+def stand_in_bias(monkeypatch):
+    monkeypatch.setattr(sb, "bias_lines", stand_in_bias_lines)
+
+
+def test_shift_patch_reaches_the_latch():
+    text, count = shifted_slice(SHIFT_MV)
+    assert "Vtest_shift so_shifted so dc 0.005" in text
+    assert count == 45
+
+
+def test_known_shift_moves_the_offset(tmp_path, stand_in_bias):
+    """A 5 mV rise of the SO gates of the latch favours Q = 1, so the offset must fall by 5 mV."""
+    plain = (ROOT / "spice/lean_column_slice.sp").read_text()
+    shifted, _ = shifted_slice(SHIFT_MV)
+    results = []
+    for name, text in (("plain", plain), ("shifted", shifted)):
+        session, bench = open_bench(tmp_path, text, name)
+        with session:
+            results.append(bench.offset(8, steps=12).mv)
+    assert results[1] - results[0] == pytest.approx(-SHIFT_MV, abs=0.1 * SHIFT_MV)
+
+
+def trim_residual(tmp_path, shift_mv, name):
+    text, _ = shifted_slice(shift_mv)
+    session, bench = open_bench(tmp_path, text, name)
+    with session:
+        code = bench.trim_code()
+        trimmed = bench.offset(code, steps=11)
+        near = bench.offset(code + 1 if code < 15 else code - 1, steps=11)
+    return code, trimmed.mv, abs(near.mv - trimmed.mv)
+
+
+@pytest.mark.parametrize("shift_mv", [-4.6, 2.2])
+def test_search_trims_a_known_offset(tmp_path, stand_in_bias, shift_mv):
+    code, residual, step = trim_residual(tmp_path, shift_mv, "short")
+    assert code != 8
+    assert abs(residual) <= 0.5 * step + 1.0
+
+
+@pytest.mark.skipif(not os.environ.get("LEAN_COLUMN_SLOW"), reason="slow sweep, set LEAN_COLUMN_SLOW=1")
+def test_search_over_two_steps(tmp_path, stand_in_bias):
+    """Sweeps a known offset over two trim steps in 0.25 mV increments (about 10 minutes of CPU).
+
+    Runs only with LEAN_COLUMN_SLOW=1. Every residual must stay within half a step plus 1 mV of
+    step error.
+    """
+    shift = 0.0
+    while shift <= 8.0:
+        code, residual, step = trim_residual(tmp_path, shift, f"sweep{int(shift * 100)}")
+        assert abs(residual) <= 0.5 * step + 1.0, (shift, code, residual, step)
+        shift += 0.25

@@ -1,0 +1,213 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from lean_column import patterns as pat
+from lean_column import readback, waves
+
+CASES = Path(__file__).parent / "cases"
+VDD = 1.8
+
+
+# PATTERNS
+
+def test_checkerboard_words():
+    assert [pat.checkerboard_word(a) for a in (0, 1, 2, 3, 4, 5)] == [0x0, 0xF, 0x0, 0xF, 0xF, 0x0]
+
+
+def test_checkerboard_is_physical():
+    cells = pat.cells_from_words({a: pat.checkerboard_word(a) for a in range(pat.WORDS)})
+    assert len(cells) == pat.ROWS * pat.PHYSICAL_COLUMNS
+    assert all(value == (row + column) % 2 for (row, column), value in cells.items())
+
+
+def test_address_coded_words():
+    assert pat.address_coded_word(0x00) == 0x0
+    assert pat.address_coded_word(0x10) == 0x5
+    assert pat.address_coded_word(0x20) == 0xA
+    assert pat.address_coded_word(0x3F) == 0x0
+    assert len({pat.address_coded_word(a) for a in range(16)}) == 16
+
+
+def test_bit_placement():
+    assert pat.cell_of(6, 0) == (1, 2)
+    assert pat.cell_of(6, 3) == (1, 14)
+
+
+def test_expected_reads_follow_writes():
+    schedule = [pat.Cycle("write", 5, 0x3), pat.Cycle("read", 5), pat.Cycle("write", 5, 0xC), pat.Cycle("read", 5)]
+    assert pat.expected_reads(schedule) == {1: 0x3, 3: 0xC}
+    with pytest.raises(ValueError):
+        pat.expected_reads([pat.Cycle("read", 7)])
+
+
+# BIT COUNT
+
+def test_bits_right_known_pattern():
+    expected = {i: pat.checkerboard_word(i) for i in range(pat.WORDS)}
+    assert readback.bits_right(expected, dict(expected)) == 256
+
+
+@pytest.mark.parametrize("bit", range(4))
+def test_one_flipped_bit_in_each_position(bit):
+    expected = {i: pat.checkerboard_word(i) for i in range(pat.WORDS)}
+    read = dict(expected)
+    read[17] ^= 1 << bit
+    assert readback.bits_right(expected, read) == 255
+
+
+def swap_bits(word, a, b):
+    if ((word >> a) ^ (word >> b)) & 1:
+        word ^= (1 << a) | (1 << b)
+    return word
+
+
+def test_swapped_q_bits():
+    coded = {i: pat.address_coded_word(i) for i in range(pat.WORDS)}
+    swapped = {i: swap_bits(w, 0, 1) for i, w in coded.items()}
+    assert readback.bits_right(coded, swapped) < 256
+    # every checkerboard word has four equal bits, so it cannot see the swap
+    board = {i: pat.checkerboard_word(i) for i in range(pat.WORDS)}
+    assert readback.bits_right(board, {i: swap_bits(w, 0, 1) for i, w in board.items()}) == 256
+
+
+def test_missing_read_counts_as_wrong():
+    expected = {0: 0xF, 1: 0x0}
+    assert readback.bits_right(expected, {0: 0xF}) == 4
+
+
+# WAVEFORM FILES
+
+def test_load_ramp():
+    data = waves.load(CASES / "ramp_wrdata.txt")
+    assert set(data) == {"time", "v(vdd)", "v(q0)"}
+    assert data["v(q0)"][1] == pytest.approx(0.9)
+
+
+def test_load_garbled_fails():
+    with pytest.raises(waves.WaveError):
+        waves.load(CASES / "garbled_wrdata.txt")
+
+
+def test_load_missing_fails(tmp_path):
+    with pytest.raises(waves.WaveError):
+        waves.load(tmp_path / "none.txt")
+
+
+def test_load_without_names_fails(tmp_path):
+    path = tmp_path / "bare.txt"
+    path.write_text("0 1\n1 2\n")
+    with pytest.raises(waves.WaveError):
+        waves.load(path)
+
+
+def test_missing_vector_fails():
+    data = waves.load(CASES / "ramp_wrdata.txt")
+    with pytest.raises(waves.WaveError):
+        waves.vector(data, "v(q3)")
+
+
+def test_crossing_rise_and_fall():
+    time = np.linspace(0, 4e-9, 401)
+    values = np.interp(time, [0, 1e-9, 2e-9, 3e-9], [0, 0, VDD, 0])
+    assert waves.crossing(time, values, VDD / 2, 0, 4e-9, "rise") == pytest.approx(1.5e-9, abs=1e-12)
+    assert waves.crossing(time, values, VDD / 2, 0, 4e-9, "fall") == pytest.approx(2.5e-9, abs=1e-12)
+    assert waves.crossing(time, values, VDD / 2, 2.6e-9, 4e-9, "rise") is None
+
+
+def test_average_and_integral():
+    time = np.linspace(0, 1e-9, 11)
+    assert waves.average(time, np.full(11, 2.0), 0, 1e-9) == pytest.approx(2.0)
+    assert waves.integral(time, time * 1e9, 0, 1e-9) == pytest.approx(0.5e-9)
+    with pytest.raises(waves.WaveError):
+        waves.average(time, time, 0, 2e-9)
+
+
+# READ-BACK OF A SYNTHETIC RUN
+
+def synthetic_run(folder, schedule, words_read, current=None):
+    """A wrdata file whose Q pins hold each read word from mid-cycle to the next read."""
+    end = pat.edge_ns(len(schedule)) * 1e-9
+    time = np.linspace(0, end, int(end / 0.1e-9) + 1)
+    q = np.zeros((4, time.size))
+    for index, word in words_read.items():
+        start = (pat.edge_ns(index) + 5) * 1e-9
+        for bit in range(4):
+            q[bit, time >= start] = VDD * ((word >> bit) & 1)
+    columns = [time, np.full(time.size, VDD)] + list(q)
+    names = ["time", "v(vdd)"] + [f"v(q{b})" for b in range(4)]
+    if current is not None:
+        columns.append(current(time))
+        names.append("i(vdd)")
+    np.savetxt(folder / "read.txt", np.array(columns).T, header=" ".join(names), comments=" ")
+
+
+def write_initial(folder, cells):
+    lines = [f"{r} {c} {VDD * v:.3f} {VDD * (1 - v):.3f}" for (r, c), v in sorted(cells.items())]
+    (folder / "initial.txt").write_text("\n".join(lines) + "\n")
+
+
+def checkerboard_cells(flip):
+    cells = pat.cells_from_words({a: pat.checkerboard_word(a) for a in range(pat.WORDS)})
+    return {cell: v ^ flip for cell, v in cells.items()}
+
+
+def test_checkerboard_readback_right(tmp_path):
+    schedule = pat.checkerboard_schedule()
+    synthetic_run(tmp_path, schedule, pat.expected_reads(schedule))
+    write_initial(tmp_path, checkerboard_cells(1))
+    figures = readback.run("checkerboard", tmp_path)
+    assert figures["bits_right"] == 256
+
+
+def test_checkerboard_readback_one_wrong_word(tmp_path):
+    schedule = pat.checkerboard_schedule()
+    reads = pat.expected_reads(schedule)
+    reads[70] ^= 0x9
+    synthetic_run(tmp_path, schedule, reads)
+    write_initial(tmp_path, checkerboard_cells(1))
+    assert readback.run("checkerboard", tmp_path)["bits_right"] == 254
+
+
+def test_initial_state_not_opposite_fails(tmp_path):
+    schedule = pat.checkerboard_schedule()
+    synthetic_run(tmp_path, schedule, pat.expected_reads(schedule))
+    write_initial(tmp_path, checkerboard_cells(0))
+    with pytest.raises(readback.ReadbackError):
+        readback.run("checkerboard", tmp_path)
+
+
+def test_short_initial_file_fails():
+    with pytest.raises(readback.ReadbackError):
+        readback.load_initial(CASES / "short_initial.txt")
+
+
+def test_read_energy_known_current(tmp_path):
+    schedule = pat.energy_schedule()
+    first_read = pat.edge_ns(64) * 1e-9
+
+    def current(time):
+        # 1 mA during 1 ns of every read cycle, drawn from the supply (negative branch current)
+        phase = (time - first_read) % (pat.PERIOD_NS * 1e-9)
+        return np.where((time >= first_read) & (phase < 1e-9), -1e-3, 0.0)
+
+    synthetic_run(tmp_path, schedule, pat.expected_reads(schedule), current)
+    write_initial(tmp_path, {cell: 1 - v for cell, v in pat.cells_from_words(
+        {a: pat.address_coded_word(a) for a in range(pat.WORDS)}).items()})
+    figures = readback.run("energy", tmp_path)
+    assert figures["read_pj"] == pytest.approx(1.8, rel=0.02)
+    assert figures["bits_right"] == 256
+
+
+def test_main_without_folder_fails(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert readback.main(["readback", "checkerboard"]) != 0
+
+
+def test_main_missing_files_fails(tmp_path):
+    assert readback.main(["readback", "checkerboard", str(tmp_path)]) != 0
+
+
+def test_unknown_bench_fails(tmp_path):
+    assert readback.main(["readback", "nokit", str(tmp_path)]) != 0
