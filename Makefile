@@ -2,8 +2,10 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
+# A whole-macro ngspice run holds about 2.9 GB, so sign-off runs at most one job per 3.6 GB of memory.
+JOBS ?= $(shell awk -v cores=$$(nproc) '/MemTotal/ { jobs = int($$2 / 3600000); print (jobs < cores ? jobs : cores) }' /proc/meminfo)
 
-.PHONY: all stimulus check-generated pytest signoff test checkerboard sim clean
+.PHONY: all stimulus check-generated pytest signoff test checkerboard sim offset-sweep clean
 
 all: stimulus
 
@@ -21,7 +23,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 signoff:
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@status=0; for config in $(CONFIGS); do signoff run -j $(JOBS) $$config || status=1; done; exit $$status
 
 test: check-generated pytest signoff
 
@@ -32,6 +34,10 @@ checkerboard:
 # one bench at one corner: make sim BENCH=access CORNER=ss
 sim:
 	signoff sim signoff/lean_column.toml $(BENCH) --corner $(CORNER)
+
+# trim search over a known offset swept across two steps, about 10 minutes of CPU
+offset-sweep:
+	LEAN_COLUMN_SLOW=1 $(PYTHON) -m pytest -q tests/test_offset.py -k two_steps
 
 clean:
 	rm -rf build

@@ -7,7 +7,7 @@ lean-column checkerboard testbench
 .control
 set wr_vecnames
 set wr_singlescale
-save v(vdd) v(q0) v(q1) v(q2) v(q3) i(vdd)
+save v(vdd) v(q0) v(q1) v(q2) v(q3) i(vdd) xmac.sae
 foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     save xmac.xarray.xr{$r}c{$c}.q xmac.xarray.xr{$r}c{$c}.qb
@@ -28,6 +28,7 @@ foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
 end
 
 * READ-BACK
-wrdata read.txt v(vdd) v(q0) v(q1) v(q2) v(q3) i(vdd)
+let sae = v(xmac.sae)
+wrdata read.txt v(vdd) v(q0) v(q1) v(q2) v(q3) i(vdd) sae
 .endc
 .end

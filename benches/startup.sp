@@ -30,8 +30,11 @@ Rdone0 lowsrc DONE0 50
 Rdone1 lowsrc DONE1 50
 Rdone2 lowsrc DONE2 50
 Rdone3 lowsrc DONE3 50
-* the replica bitline idles precharged
-Rrbl VDD RBL 50
+* replica bitline, precharged from VDDG by the control block
+* The replica column's 16 access drains, lumped, and its wire. Tied to VDD instead, the line fed the
+* collapsed VDDG through the precharge device in power-down.
+Xrbl_drains RBL 0 0 0 sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=22.72 ps=22.72
+Crbl RBL 0 6.4f
 
 * DEVICE UNDER TEST
 * The control outputs are left open, since this bench covers the reference and the power switches.
@@ -49,6 +52,15 @@ Xcs4 0 VBN 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 Xcs5 0 VBN 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 Xcs6 0 VBN 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 Xcs7 0 VBN 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* charge-cancelling capacitors of the four slices, inverted while CSA_EN is low
+Xcc0 0 VBN 0 0 sky130_fd_pr__nfet_01v8 w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ two w=7 l=1 a slice
+Xcc1 0 VBN 0 0 sky130_fd_pr__nfet_01v8 w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
+Xcc2 0 VBN 0 0 sky130_fd_pr__nfet_01v8 w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
+Xcc3 0 VBN 0 0 sky130_fd_pr__nfet_01v8 w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
+Xcc4 0 VBN 0 0 sky130_fd_pr__nfet_01v8 w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
+Xcc5 0 VBN 0 0 sky130_fd_pr__nfet_01v8 w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
+Xcc6 0 VBN 0 0 sky130_fd_pr__nfet_01v8 w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
+Xcc7 0 VBN 0 0 sky130_fd_pr__nfet_01v8 w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
 Cvbn VBN 0 100f $ VBN route to the slices, estimate
 * wordline-driver header and row-NAND footer gates of the row decoder
 Xrowhead VDD PDI VDD VDD sky130_fd_pr__pfet_01v8 w=200 l=0.22 ad=58 as=58 pd=400.6 ps=400.6 $ about 0.45 pF

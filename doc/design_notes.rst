@@ -31,8 +31,12 @@ Sense timing
 - The first integrated read at tt returned the complement of word 0. The replica bitline had only
   its own junctions and wire, so it fell in 0.3 ns and SAE fired 0.45 ns after the wordline, while
   the sense outputs were still settling from their idle level. A 8 x 8 um MIM capacitor on RBL in the
-  control block now holds SAE about 1.5 ns after the wordline at tt. The delay still follows the
+  control block held SAE about 1.8 ns after the wordline at tt. The delay still follows the
   cell current at the other corners, because the replica cell discharges it.
+- With that capacitor the access bench gave 8.94 ns at ss, 1.4 V, 0 C (8.19 ns at 85 C), of which
+  4.9 ns ran from the wordline to SAE. The capacitor is now 6 x 6 um. Access is 7.46 ns at 0 C and
+  6.83 ns at 85 C (wordline to SAE 3.4 ns), and at tt SAE comes 1.3 ns after the wordline with
+  26 to 40 mV at the latch input, against 37 to 40 mV before.
 
 Bias
 ----
@@ -44,15 +48,58 @@ Bias
 - A supply ramp of 1 us fails the start-up row at every corner, because the reference moves about
   22 %/V without cascodes and the last 10 % of the ramp alone moves it 3 to 20 %. The startup bench
   ramps VDD in 200 ns.
+- The startup bench tied RBL to VDD through 50 ohm. Once the replica precharge device was added,
+  that path fed the collapsed VDDG in power-down, which sat at 0.2 V with 122 uA from the supply,
+  and the bench failed at every corner. RBL now carries the lumped replica column as in the macro,
+  and VDDG falls to 0.1 mV in power-down (settle_ns 70 ns at ss).
 - The trapezoidal rule gave false spikes on the switching nodes of the start-up circuit, so the
   startup bench integrates with Gear.
+
+Current-source kick on VBN
+--------------------------
+
+- The CSA current sources are switched at their common source by CSA_EN. With the switch open the
+  shared source floats up to about 0.88 V and the sources lose their channel. At each enable the
+  eight sources took their channel charge from VBN, which fell 47 mV in the first read at tt and
+  drifted up by 7 mV over successive reads. The current at SAE was 30 to 36 uA against 49 uA
+  settled. A fixture of four slices on the reference, with CSA_EN pulsed 5 ns in every 20 ns,
+  showed the same figures.
+- Fix, first attempt: two NMOS capacitors on VBN in each slice, with source and drain on CSA_EN,
+  which lose their channel as the sources gain theirs. In the same fixture, cancelling devices of
+  0.5, 0.6, 0.7, 1.0 and 1.5 times a source left VBN at SAE 9 mV low, 2 mV low, 6 mV high, 28 mV
+  high and 63 mV high in the first read at tt. At 0.6 the current at SAE stays within 46 to 50 uA
+  at tt over ten reads, and within 34.5 to 37.8 uA at ss, 1.4 V, 0 C. The residual comes from the
+  disable edge, where the sources give their charge back slowly as the shared source floats up,
+  while the cancelling devices take theirs at once. In the macro's access bench at ss this left
+  6.7 % (0 C) and 4.0 % (85 C) after a write, and 2.4 % and 3.2 % after 1 us of idle cycles.
+- Fix, second attempt: a PMOS drives the shared source to VDDG while CSA_EN is low, so both edges
+  are fast and the two charges meet in time. The same fixture, now ending in a 30 ns enable that
+  gives the settled current, swept the cancelling devices at 0.6, 0.7 and 0.8 of a source. At 0.7
+  the error at SAE over ten reads stays within -1.0 to +0.9 % at ss, 1.4 V, 0 C and -0.5 to +1.0 %
+  at tt, against -3.6 to -0.5 % at 0.6 and +1.5 to +2.3 % at 0.8. In the access bench at ss the
+  error is now 2.22 % (0 C) and 0.52 % (85 C) after a write, and 0.03 % and 0.01 % after idle
+  cycles. The read after a write still misses the 2 % row at 0 C and stays on the open list.
 
 Simulation time
 ---------------
 
 - ngspice caps its time step at the print step when no maximum step is given. A first whole-macro
   run with a 20 ps print step advanced about 20 ns a minute. The macro benches use a 0.5 ns print
-  step and leave the step to the truncation-error control.
-- Each instance of the kit's MOSFET carries its own copy of the binned models, so building a netlist
-  of the whole macro (about 3,300 devices) takes 5 to 6 minutes of every macro run before the
-  transient starts.
+  step and a 2 ns maximum step.
+- With the step left to the truncation-error control, the tt checkerboard read 168 to 188 of 256
+  bits, and every failure looked like a latch offset of about 30 mV towards Q = 1. The cause was
+  the simulation. The latch outputs first rise together and the deciding difference is too small
+  for the error control to see, so ngspice took 0.3 ns steps through the regeneration, and the
+  latch resolved at random against a correct input of 35 to 40 mV. A short run of four writes
+  and six reads at tt gave the same input with a 20 ps and a 50 ps maximum step, and every read
+  right. The stimulus generator now adds a source that drives nothing and has a corner every
+  0.2 ns from 1.2 to 8 ns after each read edge. Each corner is a breakpoint, so the step stays
+  between 20 and 80 ps in the sense window and grows again in the rest of the cycle. The short
+  run, with the grid then from 1 to 9.6 ns, read every word right in 285 s, against 1242 s with
+  a 20 ps maximum step.
+- Each instance of the kit's MOSFET carries its own copy of the binned models. A whole-macro run
+  holds about 2.9 GB. With eight such runs sharing the 24 GB of the machine, the kernel killed two for
+  memory. Building the netlist takes under a minute of each run. The Makefile therefore gives
+  signoff one job per 3.6 GB.
+- The power-down bench spends 11 of its 12.66 us in power-down, where nothing switches. Its
+  maximum step is 5 ns, so that the window does not cost 5,000 steps of 2 ns.

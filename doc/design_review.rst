@@ -24,7 +24,8 @@ covering run does not exist yet, and the item is listed in signoff/pending.
        current sources conducted.
      - high
      - The reference runs whenever PD is low, VBN is decoupled, and CSA_EN switches series devices
-       in the slice.
+       in the slice. Two MOS capacitors a slice, switched against the sources, take most of the
+       channel charge that the sources draw from VBN at each enable.
      - access bench at ss, 0 and 85 C: source_error_pct_after_write and source_error_pct_after_idle
        (current-source current at SAE against its value at the end of a 10 ns CAL cycle), rows
        access_source_after_write and access_source_after_idle.

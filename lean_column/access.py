@@ -11,7 +11,7 @@ from pathlib import Path
 
 from . import patterns as pat
 from . import waves
-from .readback import ReadbackError
+from .readback import ReadbackError, latest_sense_ns
 
 STALE_WINDOW_NS = 0.2       # the wordline must be this far up before the bitline watch ends
 SETTLED_BEFORE_FALL_NS = 0.5
@@ -128,6 +128,8 @@ def run(folder):
                                                 ("address_to_wordline_ns", "wordline_to_sae_ns", "sae_to_done_ns"))
     figures["stale_write_drop_mv"] = stale_write_drop_mv(data, schedule)
     figures.update(source_current(data, schedule))
+    reads = [pat.edge_ns(i) for i, cycle in enumerate(schedule) if cycle.kind == "read"]
+    figures["sae_latest_ns"] = latest_sense_ns(data, reads)
     return figures
 
 

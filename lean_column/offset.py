@@ -1,7 +1,8 @@
 """Sense offset of one slice and one mismatch sample, before trim and at the code the CAL search finds.
 
-python3 -m lean_column.offset runs in $SIGNOFF_DIR with the corner and sample that signoff set, and
-prints untrimmed_mv, trimmed_mv, trim_headroom_mv, code, step_mv and range_mv.
+python3 -m lean_column.offset runs in $SIGNOFF_DIR with the corner and sample that signoff set. One
+ngspice session holds the sample through the CAL search at the production condition and the read
+bisections at the corner's own supply and temperature.
 """
 
 import os
@@ -13,8 +14,10 @@ from . import rin_select
 from . import search
 from . import slicebench as sb
 
-SPAN = 60e-6              # injected current bracket each way, A
-STEPS = 9                 # halvings, about 0.25 uA or 0.5 mV at the latch input
+STRIDE = 8e-6             # walk from zero injection towards the flip, A
+LIMIT = 80e-6             # largest injection tried, A
+STEPS = 5                 # halvings of the last stride, 0.25 uA or about 0.3 mV at the latch input
+RANGE_STEPS = 3           # 1 uA, enough for the end of the trim range
 TITLE = "* lean-column slice offset sample"
 
 
@@ -52,11 +55,9 @@ class OffsetBench:
         """Offset in the read configuration at the corner's own supply and temperature."""
         self.set_temp(self.temp)
         state = sb.State(self.supply, mode="read", code=code, load_code=self.load_code)
-        _, zero = self.transient(state.with_(inject=0.0))
-        # The bracket is skewed by a fraction of a step so no trial sits exactly on zero.
-        lo, hi = search.bisect(lambda current: self.read(state.with_(inject=current)),
-                               -SPAN * 1.0123, SPAN, steps)
-        return Offset(code, (search.flip_level(lo, hi) - zero) * 1e3)
+        zero, lo, hi = search.walk_and_bisect(lambda current: self.read(state.with_(inject=current)),
+                                              STRIDE, LIMIT, steps)
+        return Offset(code, (search.flip_level(lo, hi) - zero.level) * 1e3)
 
     def cal_decision(self, code):
         state = sb.State(sb.PRODUCTION[0], mode="cal", code=code, load_code=self.load_code)
@@ -102,8 +103,8 @@ def run():
         bench = OffsetBench(session, supply, temp, load_code)
         code = bench.trim_code()
         untrimmed = bench.offset(8)
-        trimmed = bench.offset(code)
-        extreme = bench.offset(extreme_code(untrimmed))
+        trimmed = untrimmed if code == 8 else bench.offset(code)
+        extreme = bench.offset(extreme_code(untrimmed), RANGE_STEPS)
     return {**figures(untrimmed, trimmed, extreme), "load_code": load_code}
 
 

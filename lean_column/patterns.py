@@ -16,6 +16,16 @@ HOLD_NS = 0.5
 SETUP_NS = 0.5
 SOURCE_OHM = 50.0
 
+# Sense window after a read edge, where the simulation time step is held short. SAE comes 1.5 to
+# 2.2 ns after the edge at the high supply and 4.5 to 5.8 ns at 1.4 V.
+LOW_SUPPLY_V = 1.6
+SENSE_WINDOW_NS = {"high": (1.2, 3.8), "low": (3.6, 7.6)}
+DECISION_NS = 1.0           # of the window left after SAE
+
+
+def supply_class(supply):
+    return "low" if supply < LOW_SUPPLY_V else "high"
+
 
 def row_of(address):
     return address >> 2

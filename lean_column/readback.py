@@ -39,6 +39,30 @@ def q_words(data, schedule):
     return dict(zip(reads, sample_words(data, times)))
 
 
+def latest_sense_ns(data, edges_ns):
+    """Latest edge-to-SAE delay over the reads; SAE must rise inside the time-step grid of the bench.
+
+    Outside the grid ngspice may take steps too long for the latch to resolve, and a read would be
+    decided by the simulator.
+    """
+    time = waves.vector(data, "time")
+    sae = waves.vector(data, "sae")
+    supply = waves.vector(data, "v(vdd)")
+    latest = 0.0
+    for edge in edges_ns:
+        level = waves.value_at(time, supply, edge * 1e-9) / 2
+        first, last = pat.SENSE_WINDOW_NS[pat.supply_class(2 * level)]
+        found = waves.crossing(time, sae, level, edge * 1e-9, (edge + pat.HIGH_NS) * 1e-9, "rise")
+        if found is None:
+            raise ReadbackError(f"SAE never rises after the edge at {edge:g} ns")
+        delay = found * 1e9 - edge
+        if not first <= delay <= last - pat.DECISION_NS:
+            raise ReadbackError(f"SAE rises {delay:.2f} ns after the edge at {edge:g} ns, outside "
+                                f"{first:g} to {last - pat.DECISION_NS:g} ns of the time-step grid")
+        latest = max(latest, delay)
+    return latest
+
+
 def bits_right(expected, read):
     """Count of bits read right; a read missing from `read` counts as four wrong bits."""
     count = 0
@@ -127,6 +151,9 @@ def powerdown(folder):
     held = sample_words(data, held_at)
     figures["q_held_bits"] = min(pat.BITS - bin(word ^ words[first_read.address]).count("1") for word in held)
 
+    figures["sae_latest_ns"] = latest_sense_ns(
+        data, [t for t, cycle, parked in plan.edges if cycle.kind == "read" and not parked])
+
     reads = [(time_ns, cycle) for time_ns, cycle, _ in plan.edges[3:]]
     read = sample_words(data, [t + pat.PERIOD_NS - SAMPLE_BEFORE_EDGE_NS for t, _ in reads])
     expected = {i: words[cycle.address] for i, (_, cycle) in enumerate(reads)}
@@ -158,6 +185,7 @@ def run(bench, folder):
 
     expected = pat.expected_reads(schedule)
     figures["bits_right"] = bits_right(expected, q_words(data, schedule))
+    figures["sae_latest_ns"] = latest_sense_ns(data, [pat.edge_ns(i) for i in expected])
     if bench == "energy":
         figures["read_pj"] = read_energy_pj(data, schedule)
     return figures

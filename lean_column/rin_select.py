@@ -11,10 +11,9 @@ from . import ngspice
 from . import slicebench as sb
 
 # Lowest load code whose Rin is 600 ohm or less in the rin sweep at the corner of each class, made by
-# table_from_sweep from benches/rin.sp on the schematic at the five sign-off corners. That sweep ran
-# with a fixed 5 uA unit reference in place of the control block, so the table must be made again
-# from the sweep with the constant-gm reference.
-TABLE = {"tt": 1, "ss": 3, "ff": 1, "fs": 1, "sf": 3}
+# table_from_sweep from benches/rin.sp on the schematic at the five sign-off corners, with the
+# reference of lean_column_ctrl. The sweep is kept in tests/cases/rin_sweep.csv.
+TABLE = {"tt": 2, "ss": 6, "ff": 1, "fs": 1, "sf": 6}
 LIMIT_OHM = 600
 TITLE = "* lean-column sense input resistance at the selected load code"
 

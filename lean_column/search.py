@@ -1,4 +1,4 @@
-"""Searches that steer a latch decision: bisection on an input and the SAR trim search."""
+"""Searches that steer a latch decision: the flip point of an input and the SAR trim search."""
 
 from dataclasses import dataclass
 
@@ -23,30 +23,44 @@ def check_decision(decision):
     return decision
 
 
-def bisect(decide, low, high, steps):
-    """Find where decide(value) changes from 0 (at low) to 1 (at high).
+def walk_and_bisect(decide, stride, limit, steps):
+    """Find where decide(value) changes from 0 (below) to 1 (above), starting from zero input.
 
-    decide returns (decision, level). Returns the two points that bracket the flip after `steps`
-    halvings. Both ends are simulated first and must decide 0 and 1. An inner point where the
-    latch does not decide (None) sits on the flip within the latch's own resolution, so it ends the
-    search as both ends of the bracket.
+    decide returns (decision, level). The search walks out in strides towards the flip and then
+    halves the last stride `steps` times. It returns the zero point, whose level is the reference
+    of an offset, and the two points that bracket the flip. A point where the latch does not
+    decide (None) sits on the flip within the latch's own resolution and ends the search.
     """
-    if not low < high:
-        raise SearchError(f"empty bracket {low} .. {high}")
-    lo = Point(low, *decide(low))
-    hi = Point(high, *decide(high))
-    if lo.decision != 0 or hi.decision != 1:
-        raise SearchError(f"no flip between {low} ({lo.decision}) and {high} ({hi.decision})")
+    zero = Point(0.0, *decide(0.0))
+    if zero.decision is None:
+        # Undecided on zero only if it decides both ways one stride out; a dead latch raises.
+        below, above = decide(-stride)[0], decide(stride)[0]
+        if (below, above) != (0, 1):
+            raise SearchError(f"no decision at zero, and {below} and {above} one stride out")
+        return zero, zero, zero
+    direction = 1 if check_decision(zero.decision) == 0 else -1
+    last = zero
+    while True:
+        value = last.value + direction * stride
+        if abs(value) > limit:
+            raise SearchError(f"no flip within {limit:g} of zero")
+        point = Point(value, *decide(value))
+        if point.decision is None:
+            return zero, point, point
+        if check_decision(point.decision) != zero.decision:
+            break
+        last = point
+    lo, hi = (last, point) if direction > 0 else (point, last)
     for _ in range(steps):
         middle = (lo.value + hi.value) / 2
         point = Point(middle, *decide(middle))
         if point.decision is None:
-            return point, point
+            return zero, point, point
         if check_decision(point.decision):
             hi = point
         else:
             lo = point
-    return lo, hi
+    return zero, lo, hi
 
 
 def flip_level(lo, hi):

@@ -1,7 +1,7 @@
 """Read and CAL fixture around one lean_column_slice, shared by the command benches.
 
 Every logic input comes through 50 ohm with 200 ps edges. The bias and the gated supply come from
-lean_column_ctrl with PD and CLK low. The bitline ports carry a lumped equivalent of the 16 access
+the reference and the header of lean_column_ctrl, with PD low. The bitline ports carry a lumped equivalent of the 16 access
 drains and the wire of one array column.
 """
 
@@ -11,10 +11,10 @@ from . import ngspice
 
 EDGE = 200e-12
 SOURCE_OHM = 50
-STROBE = 1.0e-9               # PRE_N, CSA_EN and SEL rise
+STROBE = 0.5e-9               # PRE_N, CSA_EN and SEL rise
 SENSE = 2.5e-9                # strobe to SAE in a read: 1 ns to the wordline, 1.5 ns through the replica
-CAL_SAE = 10.5e-9             # falling clock of a 20 ns cycle whose strobe is at 1 ns
-DECIDE = 3.5e-9               # SAE to the end of the run
+CAL_SAE = 10.0e-9             # falling clock of a 20 ns cycle, 9.5 ns after the strobe
+DECIDE = 3.0e-9               # SAE to the end of the run
 Q_SETTLE = 1.0e-9             # DONE is read this long before the end, Q at the end
 TSTEP = "50p"
 Q_LOAD = "20f"                # next stage of Q
@@ -97,14 +97,15 @@ def alter_lines(state):
 
 
 def bias_lines():
-    """Reference and gated supply from the control block, held idle."""
+    """Reference and gated supply of lean_column_ctrl, held out of power-down.
+
+    Only the reference and power subcircuits of the control block are placed. Its cycle logic
+    plays no part in these runs and would triple the time of every transient.
+    """
     return [
         "* REFERENCE AND GATED SUPPLY",
-        "xctrl 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 RBL 0 0 0 0 0",
-        "+ RA0 RA1 RA2 RA3 WL_EN ctrl_pre_n ctrl_sel0 ctrl_sel1 ctrl_sel2 ctrl_sel3",
-        "+ ctrl_sel_n0 ctrl_sel_n1 ctrl_sel_n2 ctrl_sel_n3 ctrl_csa_en ctrl_sae ctrl_wr_en",
-        "+ ctrl_di0 ctrl_di1 ctrl_di2 ctrl_di3 CALS VBN PDI_CTRL PDI_N_CTRL VDDG VDD 0 lean_column_ctrl",
-        "rrbl VDD RBL 50 $ the replica bitline idles precharged",
+        "xpower 0 PDI_CTRL PDI_N_CTRL VDDG VDD 0 lean_column_ctrl_power",
+        "xbias VBN PDI_CTRL VDDG VDD 0 lean_column_ctrl_bias",
     ]
 
 

@@ -10,6 +10,7 @@ from . import patterns as pat
 
 MACRO = "xmac"
 PINS = ["CE", "WE", "CAL"] + [f"A{i}" for i in range(6)] + [f"D{i}" for i in range(4)]
+GRID_NS = 0.2
 
 
 def ns(value):
@@ -92,6 +93,45 @@ def sources(waves, pd=None):
     return lines
 
 
+def grid_times(edges, window):
+    times = []
+    for edge in sorted(edges):
+        start, stop = edge + window[0], edge + window[1]
+        if times and start <= times[-1]:
+            raise ValueError(f"sense window after {edge} ns overlaps the previous one")
+        count = round((stop - start) / GRID_NS)
+        times += [start + k * GRID_NS for k in range(count + 1)]
+    return times
+
+
+def grid_source(times):
+    pairs = [f"{ns(t)} {k % 2}m" for k, t in enumerate(times)]
+    lines = [" ".join(pairs[i:i + 8]) for i in range(0, len(pairs), 8)]
+    return "vgrid grid 0 pwl(" + "\n+ ".join(lines) + ")"
+
+
+def step_grid(edges):
+    """Breakpoint grid through the sense window after each clock edge in edges (ns).
+
+    ngspice's truncation-error control lets steps grow to 0.3 ns while the sense latch regenerates,
+    because its outputs first rise together and the deciding difference is too small to count.
+    Every corner of this source is a breakpoint, which holds the step to 20 to 80 ps there. The
+    source drives nothing. The window follows the supply, and the read-back checks that SAE fell
+    inside it.
+    """
+    edges = list(edges)
+    if not edges:
+        return []
+    low = grid_times(edges, pat.SENSE_WINDOW_NS["low"])
+    high = grid_times(edges, pat.SENSE_WINDOW_NS["high"])
+    return ["* time-step grid of the sense windows", f".if (vdd < {pat.LOW_SUPPLY_V:g})", grid_source(low),
+            ".else", grid_source(high), ".endif"]
+
+
+def sense_edges(schedule):
+    return [pat.edge_ns(i) for i, cycle in enumerate(schedule) if cycle.kind == "read"]
+
+
 def initial_cells(cells):
     """.ic lines for every storage node, both sides of each cell."""
     lines = []
@@ -111,27 +151,28 @@ def opposite(cells):
     return {cell: 1 - value for cell, value in cells.items()}
 
 
-def checkerboard():
-    schedule = pat.checkerboard_schedule()
+def pattern_bench(name, schedule, word):
+    """All 64 words written and read back, every cell starting opposite to its pattern value."""
     waves = {"CLK": clock_wave(len(schedule))}
     waves.update(input_waves(schedule, "hold"))
-    target = pat.cells_from_words({a: pat.checkerboard_word(a) for a in range(pat.WORDS)})
-    return header("checkerboard") + sources(waves) + initial_cells(opposite(target))
+    target = pat.cells_from_words({a: word(a) for a in range(pat.WORDS)})
+    return (header(name) + sources(waves) + step_grid(sense_edges(schedule))
+            + initial_cells(opposite(target)))
+
+
+def checkerboard():
+    return pattern_bench("checkerboard", pat.checkerboard_schedule(), pat.checkerboard_word)
 
 
 def energy():
-    schedule = pat.energy_schedule()
-    waves = {"CLK": clock_wave(len(schedule))}
-    waves.update(input_waves(schedule, "hold"))
-    target = pat.cells_from_words({a: pat.address_coded_word(a) for a in range(pat.WORDS)})
-    return header("energy") + sources(waves) + initial_cells(opposite(target))
+    return pattern_bench("energy", pat.energy_schedule(), pat.address_coded_word)
 
 
 def access():
     schedule = pat.access_schedule()
     waves = {"CLK": clock_wave(len(schedule))}
     waves.update(input_waves(schedule, "setup"))
-    return header("access") + sources(waves)
+    return header("access") + sources(waves) + step_grid(sense_edges(schedule))
 
 
 def powerdown():
@@ -162,7 +203,8 @@ def powerdown():
     waves.update(inputs)
     # the cycle state starts set, as after a supply glitch, and PD must clear it
     state = [".ic v(xmac.xctrl.xlogic.busy)={vdd} v(xmac.xctrl.xlogic.busy_n)=0"]
-    return header("powerdown") + sources(waves, pd) + initial_cells(plan.initial) + state
+    grid = step_grid(time for time, cycle, parked in plan.edges if cycle.kind == "read" and not parked)
+    return header("powerdown") + sources(waves, pd) + grid + initial_cells(plan.initial) + state
 
 
 BENCHES = {"checkerboard": checkerboard, "energy": energy, "access": access, "powerdown": powerdown}

@@ -161,6 +161,11 @@ xn Y A VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} p
 xp Y A VP VB sky130_fd_pr__pfet_01v8 w={wp} l={lp} ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 .ends
 
+.subckt lean_column_ctrl_buf A Y VP VB VSS
+xi1 A m VP VB VSS lean_column_ctrl_inv
+xi2 m Y VP VB VSS lean_column_ctrl_inv
+.ends
+
 .subckt lean_column_ctrl_nand2 A B Y VP VB VSS wn=0.84 wp=0.84 lp=0.15
 xn1 Y A n1 VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.15*wn} pd={2*(wn+0.29)} ps={wn+0.3}
 xn2 n1 B VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.15*wn} as={0.29*wn} pd={wn+0.3} ps={2*(wn+0.29)}
@@ -225,22 +230,37 @@ xi2 QN Q VP VB VSS lean_column_ctrl_inv wn=0.42 wp=0.84
 xck1 CLK ckn VDDG VDD VSS lean_column_ctrl_inv wn=0.84 wp=1.68
 xck2 ckn ck VDDG VDD VSS lean_column_ctrl_inv wn=0.84 wp=1.68
 
+* input buffers
+* Two inverters in front of every latch add about one gate delay of hold margin at the pins.
+xib0 A0 a0_b VDDG VDD VSS lean_column_ctrl_buf
+xib1 A1 a1_b VDDG VDD VSS lean_column_ctrl_buf
+xib2 A2 a2_b VDDG VDD VSS lean_column_ctrl_buf
+xib3 A3 a3_b VDDG VDD VSS lean_column_ctrl_buf
+xib4 A4 a4_b VDDG VDD VSS lean_column_ctrl_buf
+xib5 A5 a5_b VDDG VDD VSS lean_column_ctrl_buf
+xibw WE we_b VDDG VDD VSS lean_column_ctrl_buf
+xibc CE ce_b VDDG VDD VSS lean_column_ctrl_buf
+xibd0 D0 d0_b VDDG VDD VSS lean_column_ctrl_buf
+xibd1 D1 d1_b VDDG VDD VSS lean_column_ctrl_buf
+xibd2 D2 d2_b VDDG VDD VSS lean_column_ctrl_buf
+xibd3 D3 d3_b VDDG VDD VSS lean_column_ctrl_buf
+
 * input latches, held shut until the wordline is down
-xop1 ck busyg WLR lopen_x VDDG VDD VSS lean_column_ctrl_nor3
-xop2 lopen_x lopen_n VDDG VDD VSS lean_column_ctrl_inv wn=1.26 wp=2.52
-xop3 lopen_n lopen VDDG VDD VSS lean_column_ctrl_inv wn=1.26 wp=2.52
-xla0 A0 a0_l a0_ln lopen lopen_n VDDG VDD VSS lean_column_ctrl_latch
-xla1 A1 a1_l a1_ln lopen lopen_n VDDG VDD VSS lean_column_ctrl_latch
-xla2 A2 ra0_i ra0_n lopen lopen_n VDDG VDD VSS lean_column_ctrl_latch
-xla3 A3 ra1_i ra1_n lopen lopen_n VDDG VDD VSS lean_column_ctrl_latch
-xla4 A4 ra2_i ra2_n lopen lopen_n VDDG VDD VSS lean_column_ctrl_latch
-xla5 A5 ra3_i ra3_n lopen lopen_n VDDG VDD VSS lean_column_ctrl_latch
-xlwe WE we_l we_ln lopen lopen_n VDDG VDD VSS lean_column_ctrl_latch
-xlce CE ce_l ce_ln lopen lopen_n VDDG VDD VSS lean_column_ctrl_latch
-xld0 D0 di0_i di0_n lopen lopen_n VDDG VDD VSS lean_column_ctrl_latch
-xld1 D1 di1_i di1_n lopen lopen_n VDDG VDD VSS lean_column_ctrl_latch
-xld2 D2 di2_i di2_n lopen lopen_n VDDG VDD VSS lean_column_ctrl_latch
-xld3 D3 di3_i di3_n lopen lopen_n VDDG VDD VSS lean_column_ctrl_latch
+* The CLK pin drives the NOR directly, so the latches shut two gate delays after the edge.
+xop1 CLK busyg WLR lopen VDDG VDD VSS lean_column_ctrl_nor3 wn=2 wp=4
+xop2 lopen lopen_n VDDG VDD VSS lean_column_ctrl_inv wn=1.26 wp=2.52
+xla0 a0_b a0_l a0_ln lopen lopen_n VDDG VDD VSS lean_column_ctrl_latch
+xla1 a1_b a1_l a1_ln lopen lopen_n VDDG VDD VSS lean_column_ctrl_latch
+xla2 a2_b ra0_i ra0_n lopen lopen_n VDDG VDD VSS lean_column_ctrl_latch
+xla3 a3_b ra1_i ra1_n lopen lopen_n VDDG VDD VSS lean_column_ctrl_latch
+xla4 a4_b ra2_i ra2_n lopen lopen_n VDDG VDD VSS lean_column_ctrl_latch
+xla5 a5_b ra3_i ra3_n lopen lopen_n VDDG VDD VSS lean_column_ctrl_latch
+xlwe we_b we_l we_ln lopen lopen_n VDDG VDD VSS lean_column_ctrl_latch
+xlce ce_b ce_l ce_ln lopen lopen_n VDDG VDD VSS lean_column_ctrl_latch
+xld0 d0_b di0_i di0_n lopen lopen_n VDDG VDD VSS lean_column_ctrl_latch
+xld1 d1_b di1_i di1_n lopen lopen_n VDDG VDD VSS lean_column_ctrl_latch
+xld2 d2_b di2_i di2_n lopen lopen_n VDDG VDD VSS lean_column_ctrl_latch
+xld3 d3_b di3_i di3_n lopen lopen_n VDDG VDD VSS lean_column_ctrl_latch
 
 * latched outputs
 xra0 ra0_n RA0 VDDG VDD VSS lean_column_ctrl_inv wn=0.84 wp=1.68
@@ -312,9 +332,9 @@ xsi3 SEL_N3 SEL3 VDDG VDD VSS lean_column_ctrl_inv wn=0.84 wp=1.68
 
 * replica bitline precharge, delay capacitor and detector
 * The capacitor makes the replica fall about as slowly as the sense outputs develop, so SAE
-* comes about 1 ns after the wordline at tt and scales with the cell current at other corners.
+* comes about 1.3 ns after the wordline at tt and 3.4 ns at ss, 1.4 V, 0 C.
 xrbp RBL PRE_N VDDG VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrbc RBL VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xrbc RBL VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 xrbd RBL rbld VDDG VDD VSS lean_column_ctrl_inv wn=0.84 wp=0.42
 
 * sense enable: replica in a read, falling clock in CAL

@@ -15,7 +15,8 @@ def ramp(time, start_ns, rise_ns, high=True):
     return level if high else VDD - level
 
 
-def synthetic_access_run(folder, q_delay_ns, fall_extra_ns=0.0, drop=0.0, source=(50e-6, 50e-6, 50e-6)):
+def synthetic_access_run(folder, q_delay_ns, fall_extra_ns=0.0, drop=0.0, source=(50e-6, 50e-6, 50e-6),
+                         sae_ns=4.0):
     """Waveforms of the access schedule: Q bits follow each read q_delay_ns after the address edge."""
     schedule = pat.access_schedule()
     end = pat.edge_ns(len(schedule))
@@ -42,11 +43,11 @@ def synthetic_access_run(folder, q_delay_ns, fall_extra_ns=0.0, drop=0.0, source
             continue
         edge = pat.edge_ns(index)
         row = pat.row_of(cycle.address)
-        on = (time * 1e9 >= edge + 1.0) & (time * 1e9 < edge + 4.0)
+        on = (time * 1e9 >= edge + 1.0) & (time * 1e9 < edge + 7.0)
         wordlines[row][on] = VDD
         if cycle.kind == "read":
-            sae[(time * 1e9 >= edge + 2.0) & (time * 1e9 < edge + 4.0)] = VDD
-            done[(time * 1e9 >= edge + 2.5) & (time * 1e9 < edge + 4.0)] = VDD
+            sae[(time * 1e9 >= edge + sae_ns) & (time * 1e9 < edge + 7.0)] = VDD
+            done[(time * 1e9 >= edge + sae_ns + 0.5) & (time * 1e9 < edge + 7.0)] = VDD
     calibration = next(i for i, c in enumerate(schedule) if c.kind == "cal")
     sae[(time * 1e9 >= pat.edge_ns(calibration) + pat.HIGH_NS) & (time * 1e9 < pat.edge_ns(calibration) + 12)] = VDD
     columns.update({"wl0": wordlines[0], "wl15": wordlines[15], "sae": sae})
@@ -73,12 +74,20 @@ def synthetic_access_run(folder, q_delay_ns, fall_extra_ns=0.0, drop=0.0, source
 
 
 def test_known_access(tmp_path):
-    synthetic_access_run(tmp_path, 4.0)
+    synthetic_access_run(tmp_path, 5.5)
     figures = access.run(tmp_path)
-    assert figures["access_ns"] == pytest.approx(4.0, abs=0.03)
+    assert figures["access_ns"] == pytest.approx(5.5, abs=0.03)
     assert figures["address_to_wordline_ns"] == pytest.approx(1.5, abs=0.03)
-    assert figures["wordline_to_sae_ns"] == pytest.approx(1.0, abs=0.03)
+    assert figures["wordline_to_sae_ns"] == pytest.approx(3.0, abs=0.03)
     assert figures["sae_to_done_ns"] == pytest.approx(0.5, abs=0.03)
+    assert figures["done_to_q_ns"] == pytest.approx(0.5, abs=0.03)
+    assert figures["sae_latest_ns"] == pytest.approx(4.0, abs=0.03)
+
+
+def test_sense_outside_the_grid_fails(tmp_path):
+    synthetic_access_run(tmp_path, 5.5, sae_ns=2.0)
+    with pytest.raises(readback.ReadbackError, match="time-step grid"):
+        access.run(tmp_path)
 
 
 def test_slow_fall_is_the_worst(tmp_path):

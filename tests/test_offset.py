@@ -27,40 +27,63 @@ def cal_latch(offset_steps):
     return decide
 
 
-# BISECTION
+# FLIP SEARCH
 
-@pytest.mark.parametrize("trip", [7.3e-6, -21.9e-6, 0.2e-6])
-def test_bisection_brackets_the_trip(trip):
-    lo, hi = search.bisect(latch(trip), -60e-6, 60e-6, 9)
+STRIDE, LIMIT, STEPS = 8e-6, 80e-6, 6
+RESOLUTION = STRIDE / 2 ** STEPS
+
+
+@pytest.mark.parametrize("trip", [7.3e-6, -21.9e-6, 0.2e-6, -0.05e-6, 61.0e-6])
+def test_flip_search_brackets_the_trip(trip):
+    zero, lo, hi = search.walk_and_bisect(latch(trip), STRIDE, LIMIT, STEPS)
+    assert zero.value == 0.0 and zero.level == 0.0
     assert lo.value <= trip < hi.value
-    assert hi.value - lo.value == pytest.approx(120e-6 / 2 ** 9)
-    assert search.flip_level(lo, hi) == pytest.approx(1.4e3 * trip, abs=1.4e3 * 120e-6 / 2 ** 10)
+    assert hi.value - lo.value == pytest.approx(RESOLUTION)
+    assert search.flip_level(lo, hi) == pytest.approx(1.4e3 * trip, abs=1.4e3 * RESOLUTION / 2)
 
 
-def test_bisection_needs_a_flip():
-    with pytest.raises(search.SearchError, match="no flip"):
-        search.bisect(latch(80e-6), -60e-6, 60e-6, 9)
-    with pytest.raises(search.SearchError, match="no flip"):
-        search.bisect(lambda current: (1 - latch(0)(current)[0], 0.0), -60e-6, 60e-6, 9)
+def test_flip_search_walks_no_further_than_needed():
+    calls = []
 
-
-def test_bisection_needs_decisions_at_the_ends():
-    with pytest.raises(search.SearchError):
-        search.bisect(lambda current: (None, 0.0), -60e-6, 60e-6, 9)
-
-
-def test_bisection_stops_where_the_latch_cannot_decide():
     def decide(current):
-        if abs(current - 3e-6) < 1e-6:
+        calls.append(current)
+        return latch(-21.9e-6)(current)
+    search.walk_and_bisect(decide, STRIDE, LIMIT, STEPS)
+    assert calls[:4] == [0.0, -8e-6, -16e-6, -24e-6]
+    assert len(calls) == 4 + STEPS
+
+
+def test_flip_search_needs_a_flip():
+    with pytest.raises(search.SearchError, match="no flip"):
+        search.walk_and_bisect(latch(90e-6), STRIDE, LIMIT, STEPS)
+    with pytest.raises(search.SearchError, match="no flip"):
+        search.walk_and_bisect(lambda current: (0, 0.0), STRIDE, LIMIT, STEPS)
+
+
+def test_flip_search_rejects_a_dead_latch():
+    with pytest.raises(search.SearchError, match="no decision"):
+        search.walk_and_bisect(lambda current: (None, 0.0), STRIDE, LIMIT, STEPS)
+
+
+def test_flip_search_stops_where_the_latch_cannot_decide():
+    def decide(current):
+        if abs(current - 3e-6) < 0.1e-6:
             return None, 42.0
         return (1 if current > 3e-6 else 0), 0.0
-    lo, hi = search.bisect(decide, -60e-6, 60e-6, 9)
-    assert lo is hi and lo.level == 42.0
+    zero, lo, hi = search.walk_and_bisect(decide, STRIDE, LIMIT, STEPS)
+    assert lo is hi and lo.level == 42.0 and zero.value == 0.0
 
 
-def test_bisection_rejects_a_garbled_decision():
+def test_flip_search_undecided_at_zero():
+    def decide(current):
+        return (None if current == 0 else int(current > 0)), 5.0
+    zero, lo, hi = search.walk_and_bisect(decide, STRIDE, LIMIT, STEPS)
+    assert zero is lo is hi
+
+
+def test_flip_search_rejects_a_garbled_decision():
     with pytest.raises(search.SearchError):
-        search.bisect(lambda current: (0.5 if abs(current) < 30e-6 else int(current > 0), 0.0), -60e-6, 60e-6, 9)
+        search.walk_and_bisect(lambda current: (0.5, 0.0), STRIDE, LIMIT, STEPS)
 
 
 # SAR SEARCH
@@ -203,7 +226,7 @@ def test_known_shift_moves_the_offset(tmp_path, stand_in_bias):
     for name, text in (("plain", plain), ("shifted", shifted)):
         session, bench = open_bench(tmp_path, text, name)
         with session:
-            results.append(bench.offset(8, steps=12).mv)
+            results.append(bench.offset(8, steps=9).mv)
     assert results[1] - results[0] == pytest.approx(-SHIFT_MV, abs=0.1 * SHIFT_MV)
 
 
@@ -212,8 +235,8 @@ def trim_residual(tmp_path, shift_mv, name):
     session, bench = open_bench(tmp_path, text, name)
     with session:
         code = bench.trim_code()
-        trimmed = bench.offset(code, steps=11)
-        near = bench.offset(code + 1 if code < 15 else code - 1, steps=11)
+        trimmed = bench.offset(code, steps=8)
+        near = bench.offset(code + 1 if code < 15 else code - 1, steps=8)
     return code, trimmed.mv, abs(near.mv - trimmed.mv)
 
 

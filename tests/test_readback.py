@@ -126,7 +126,14 @@ def test_average_and_integral():
 
 # READ-BACK OF A SYNTHETIC RUN
 
-def synthetic_run(folder, schedule, words_read, current=None):
+def sense_pulses(time, edges_ns, sae_ns):
+    sae = np.zeros(time.size)
+    for edge in edges_ns:
+        sae[(time * 1e9 >= edge + sae_ns) & (time * 1e9 < edge + 6)] = VDD
+    return sae
+
+
+def synthetic_run(folder, schedule, words_read, current=None, sae_ns=2.0):
     """A wrdata file whose Q pins hold each read word from mid-cycle to the next read."""
     end = pat.edge_ns(len(schedule)) * 1e-9
     time = np.linspace(0, end, int(end / 0.1e-9) + 1)
@@ -135,8 +142,9 @@ def synthetic_run(folder, schedule, words_read, current=None):
         start = (pat.edge_ns(index) + 5) * 1e-9
         for bit in range(4):
             q[bit, time >= start] = VDD * ((word >> bit) & 1)
-    columns = [time, np.full(time.size, VDD)] + list(q)
-    names = ["time", "v(vdd)"] + [f"v(q{b})" for b in range(4)]
+    sae = sense_pulses(time, [pat.edge_ns(i) for i in words_read], sae_ns)
+    columns = [time, np.full(time.size, VDD)] + list(q) + [sae]
+    names = ["time", "v(vdd)"] + [f"v(q{b})" for b in range(4)] + ["sae"]
     if current is not None:
         columns.append(current(time))
         names.append("i(vdd)")
@@ -159,6 +167,54 @@ def test_checkerboard_readback_right(tmp_path):
     write_initial(tmp_path, checkerboard_cells(1))
     figures = readback.run("checkerboard", tmp_path)
     assert figures["bits_right"] == 256
+
+
+def test_checkerboard_sense_outside_the_grid_fails(tmp_path):
+    schedule = pat.checkerboard_schedule()
+    synthetic_run(tmp_path, schedule, pat.expected_reads(schedule), sae_ns=3.5)
+    write_initial(tmp_path, checkerboard_cells(1))
+    with pytest.raises(readback.ReadbackError, match="time-step grid"):
+        readback.run("checkerboard", tmp_path)
+
+
+# SENSE TIMING AGAINST THE TIME-STEP GRID
+
+def sense_data(supply, delays_ns, edges_ns=(100.0, 120.0)):
+    time = np.arange(0, 140.05, 0.05) * 1e-9
+    sae = np.zeros(time.size)
+    for edge, delay in zip(edges_ns, delays_ns):
+        sae[(time * 1e9 >= edge + delay) & (time * 1e9 < edge + 8)] = supply
+    return {"time": time, "v(vdd)": np.full(time.size, supply), "sae": sae}, list(edges_ns)
+
+
+@pytest.mark.parametrize("supply, delays, latest", [
+    (1.8, (1.6, 2.4), 2.4), (1.8, (2.4, 1.6), 2.4), (1.4, (4.0, 5.5), 5.5), (1.4, (5.5, 4.0), 5.5),
+])
+def test_latest_sense_known(supply, delays, latest):
+    data, edges = sense_data(supply, delays)
+    assert readback.latest_sense_ns(data, edges) == pytest.approx(latest, abs=0.06)
+
+
+@pytest.mark.parametrize("supply, delays", [(1.8, (2.0, 3.2)), (1.8, (1.0, 2.0)), (1.4, (2.0, 4.0)),
+                                            (1.4, (4.0, 7.0))])
+def test_sense_outside_the_grid(supply, delays):
+    data, edges = sense_data(supply, delays)
+    with pytest.raises(readback.ReadbackError, match="time-step grid"):
+        readback.latest_sense_ns(data, edges)
+
+
+def test_sense_that_never_fires():
+    data, edges = sense_data(1.8, (2.0, 2.0))
+    data["sae"][:] = 0.0
+    with pytest.raises(readback.ReadbackError, match="never rises"):
+        readback.latest_sense_ns(data, edges)
+
+
+def test_sense_vector_missing():
+    data, edges = sense_data(1.8, (2.0, 2.0))
+    del data["sae"]
+    with pytest.raises(waves.WaveError):
+        readback.latest_sense_ns(data, edges)
 
 
 def test_checkerboard_readback_one_wrong_word(tmp_path):
