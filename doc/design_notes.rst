@@ -92,11 +92,16 @@ Simulation time
   for the error control to see, so ngspice took 0.3 ns steps through the regeneration, and the
   latch resolved at random against a correct input of 35 to 40 mV. A short run of four writes
   and six reads at tt gave the same input with a 20 ps and a 50 ps maximum step, and every read
-  right. The stimulus generator now adds a source that drives nothing and has a corner every
-  0.2 ns from 1.2 to 8 ns after each read edge. Each corner is a breakpoint, so the step stays
-  between 20 and 80 ps in the sense window and grows again in the rest of the cycle. The short
-  run, with the grid then from 1 to 9.6 ns, read every word right in 285 s, against 1242 s with
-  a 20 ps maximum step.
+  right. The stimulus generator now adds a source that drives nothing and has 17 corners through
+  the sense window of each read. Each corner is a breakpoint, after which ngspice cuts the step to
+  a tenth of the next interval and lets it double, so the window is crossed in steps of 16 to
+  120 ps. The window follows the supply, from 1.2 to 3.8 ns after the edge at 1.8 and 1.95 V and
+  from 3.6 to 7.6 ns at 1.4 V, and the read-back fails a run whose SAE falls outside it with less
+  than 1 ns to spare. The short run, with one window from 1 to 9.6 ns for every corner, read every
+  word right in 285 s, against 1242 s with a 20 ps maximum step.
+- The supply choice was first made with ``.if`` in the stimulus. That broke the kit's own
+  parameters (``rrdl``, ``cp1f`` and others were undefined), and every macro run stopped in the
+  netlist. The start and spacing of the grid are now parameters chosen by a ternary on ``vdd``.
 - Each instance of the kit's MOSFET carries its own copy of the binned models. A whole-macro run
   holds about 2.9 GB. With eight such runs sharing the 24 GB of the machine, the kernel killed two for
   memory. Building the netlist takes under a minute of each run. The Makefile therefore gives

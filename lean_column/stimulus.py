@@ -10,7 +10,6 @@ from . import patterns as pat
 
 MACRO = "xmac"
 PINS = ["CE", "WE", "CAL"] + [f"A{i}" for i in range(6)] + [f"D{i}" for i in range(4)]
-GRID_NS = 0.2
 
 
 def ns(value):
@@ -94,20 +93,14 @@ def sources(waves, pd=None):
 
 
 def grid_times(edges, window):
+    """Breakpoint times (ns) of the windows after each edge, for one supply class."""
+    step = (window[1] - window[0]) / pat.GRID_INTERVALS
     times = []
     for edge in sorted(edges):
-        start, stop = edge + window[0], edge + window[1]
-        if times and start <= times[-1]:
+        if times and edge + window[0] <= times[-1]:
             raise ValueError(f"sense window after {edge} ns overlaps the previous one")
-        count = round((stop - start) / GRID_NS)
-        times += [start + k * GRID_NS for k in range(count + 1)]
+        times += [edge + window[0] + k * step for k in range(pat.GRID_INTERVALS + 1)]
     return times
-
-
-def grid_source(times):
-    pairs = [f"{ns(t)} {k % 2}m" for k, t in enumerate(times)]
-    lines = [" ".join(pairs[i:i + 8]) for i in range(0, len(pairs), 8)]
-    return "vgrid grid 0 pwl(" + "\n+ ".join(lines) + ")"
 
 
 def step_grid(edges):
@@ -115,17 +108,27 @@ def step_grid(edges):
 
     ngspice's truncation-error control lets steps grow to 0.3 ns while the sense latch regenerates,
     because its outputs first rise together and the deciding difference is too small to count.
-    Every corner of this source is a breakpoint, which holds the step to 20 to 80 ps there. The
-    source drives nothing. The window follows the supply, and the read-back checks that SAE fell
-    inside it.
+    Every corner of this source is a breakpoint, which holds the step to a fraction of the grid
+    there. The source drives nothing. Where the window starts and how far apart its corners lie
+    follow the supply, and the read-back checks that SAE fell inside it.
     """
-    edges = list(edges)
+    edges = sorted(edges)
     if not edges:
         return []
-    low = grid_times(edges, pat.SENSE_WINDOW_NS["low"])
-    high = grid_times(edges, pat.SENSE_WINDOW_NS["high"])
-    return ["* time-step grid of the sense windows", f".if (vdd < {pat.LOW_SUPPLY_V:g})", grid_source(low),
-            ".else", grid_source(high), ".endif"]
+    for window in pat.SENSE_WINDOW_NS.values():
+        grid_times(edges, window)
+    low, high = pat.SENSE_WINDOW_NS["low"], pat.SENSE_WINDOW_NS["high"]
+    spans = {name: (w[1] - w[0]) / pat.GRID_INTERVALS for name, w in pat.SENSE_WINDOW_NS.items()}
+    threshold = f"vdd < {pat.LOW_SUPPLY_V:g}"
+    points = []
+    for edge in edges:
+        for k in range(pat.GRID_INTERVALS + 1):
+            points.append(f"{{{edge * 1e-9:.6g}+sense_grid_start+{k}*sense_grid_step}} {len(points) % 2}m")
+    lines = [" ".join(points[i:i + 6]) for i in range(0, len(points), 6)]
+    return ["* time-step grid of the sense windows",
+            f".param sense_grid_start = {{{threshold} ? {low[0] * 1e-9:g} : {high[0] * 1e-9:g}}}",
+            f".param sense_grid_step = {{{threshold} ? {spans['low'] * 1e-9:g} : {spans['high'] * 1e-9:g}}}",
+            "vgrid grid 0 pwl(" + "\n+ ".join(lines) + ")"]
 
 
 def sense_edges(schedule):
