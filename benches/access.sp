@@ -2,7 +2,7 @@ lean-column read-access testbench
 .include spice/lean_column.sp
 .include $ROOT/benches/stimulus/access.inc
 .include $ROOT/benches/macro_fixture.inc
-.option klu
+.option klu method=gear
 
 .control
 set wr_vecnames

@@ -102,6 +102,13 @@ Simulation time
 - The supply choice was first made with ``.if`` in the stimulus. That broke the kit's own
   parameters (``rrdl``, ``cp1f`` and others were undefined), and every macro run stopped in the
   netlist. The start and spacing of the grid are now parameters chosen by a ternary on ``vdd``.
+- The trapezoidal rule rang on the CSA in the long steps between sense windows. In the CAL cycle
+  of the access bench at ss, 0 C, the current-source current swung between 30 and 44 uA from one
+  0.4 to 1.7 ns step to the next, and the settled value read 32.9 uA against 35.6 uA, which made
+  both current-source rows fail by 6 to 8 %. The access bench now integrates with Gear, as the
+  startup bench already did. Gear costs 38 % more time points in the short run of ten cycles, so
+  the checkerboard, energy and power-down benches keep the trapezoidal rule. Their reads are
+  decided inside the grid, and a ringing supply current cancels in the energy integral.
 - Each instance of the kit's MOSFET carries its own copy of the binned models. A whole-macro run
   holds about 2.9 GB. With eight such runs sharing the 24 GB of the machine, the kernel killed two for
   memory. Building the netlist takes under a minute of each run. The Makefile therefore gives

@@ -19,6 +19,24 @@ replica column, so the strobe follows the array over process, supply and tempera
                                                                    CSA, latch, output hold --> Q[3:0]
 ```
 
+## Results
+
+STATUS_TABLE
+
+## Commands
+
+The main job writes a physical checkerboard into all 64 words at typical (1.8 V, 27 C) and reads it
+back:
+
+    make checkerboard
+
+The tests build the generated stimulus and check it against the committed copy, run the Python tests,
+and then run the sign-off of every configuration in signoff/:
+
+    make test
+
+One bench at one corner while designing: `make sim BENCH=access CORNER=ss`.
+
 ## Ports
 
 | Pin | Direction | Function |
@@ -38,24 +56,6 @@ replica column, so the strobe follows the array over process, supply and tempera
 A, WE, D and CE pass transparent-low input latches, so decoding starts at the address edge. Setup and
 hold are 0.5 ns each around the rising CLK. The latches stay shut until the wordline of the cycle is
 down, so the next cycle's inputs may arrive while CLK is still high.
-
-## Results
-
-STATUS_TABLE
-
-## Commands
-
-The main job writes a physical checkerboard into all 64 words at typical (1.8 V, 27 C) and reads it
-back:
-
-    make checkerboard
-
-The tests build the generated stimulus and check it against the committed copy, run the Python tests,
-and then run the sign-off of every configuration in signoff/:
-
-    make test
-
-One bench at one corner while designing: `make sim BENCH=access CORNER=ss`.
 
 ## Tools
 
