@@ -77,7 +77,7 @@ Current-source kick on VBN
   gives the settled current, swept the cancelling devices at 0.6, 0.7 and 0.8 of a source. At 0.7
   the error at SAE over ten reads stays within -1.0 to +0.9 % at ss, 1.4 V, 0 C and -0.5 to +1.0 %
   at tt, against -3.6 to -0.5 % at 0.6 and +1.5 to +2.3 % at 0.8. In the access bench at ss the
-  error is now 2.22 % (0 C) and 0.52 % (85 C) after a write, and 0.03 % and 0.01 % after idle
+  error is now 2.25 % (0 C) and 0.52 % (85 C) after a write, and 0.03 % and 0.01 % after idle
   cycles. The read after a write still misses the 2 % row at 0 C and stays on the open list.
 
 Simulation time
