@@ -55,6 +55,15 @@ Bias
 - The trapezoidal rule gave false spikes on the switching nodes of the start-up circuit, so the
   startup bench integrates with Gear.
 
+Power-down wordlines
+--------------------
+
+- The first whole run gave 2.0 V for the highest wordline in power-down at ff. The power-down
+  bench enters PD 3 ns into a write and 1 ns into a read, so the row of that cycle is up when PD
+  rises, and the check watched from that instant. The row fell below 2 mV within 5 ns both times,
+  and the 0.3 V on every wordline at the first picosecond came from the start of the run with
+  ``uic``. The watch now starts 10 ns after PD rises, and the same run gives 13.6 mV.
+
 Current-source kick on VBN
 --------------------------
 
@@ -96,8 +105,9 @@ Simulation time
   the sense window of each read. Each corner is a breakpoint, after which ngspice cuts the step to
   a tenth of the next interval and lets it double, so the window is crossed in steps of 16 to
   120 ps. The window follows the supply, from 1.2 to 3.8 ns after the edge at 1.8 and 1.95 V and
-  from 3.6 to 7.6 ns at 1.4 V, and the read-back fails a run whose SAE falls outside it with less
-  than 1 ns to spare. The short run, with one window from 1 to 9.6 ns for every corner, read every
+  from 3.0 to 7.4 ns at 1.4 V, and the read-back fails a run whose SAE falls outside it with less
+  than 1 ns to spare. That check stopped the first whole run at sf, where SAE came 3.54 ns after
+  the edge, before a window that then started at 3.6 ns. The short run, with one window from 1 to 9.6 ns for every corner, read every
   word right in 285 s, against 1242 s with a 20 ps maximum step.
 - The supply choice was first made with ``.if`` in the stimulus. That broke the kit's own
   parameters (``rrdl``, ``cp1f`` and others were undefined), and every macro run stopped in the
@@ -115,3 +125,57 @@ Simulation time
   signoff one job per 3.6 GB.
 - The power-down bench spends 11 of its 12.66 us in power-down, where nothing switches. Its
   maximum step is 5 ns, so that the window does not cost 5,000 steps of 2 ns.
+
+CI budget
+---------
+
+The clean-clone run of `.ci/run` on this machine (8 cores, 24 GB, six signoff jobs) took 102
+minutes, of which the sign-off took 101. Wall times of single runs, each sharing the machine with
+five others:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Minutes a run
+   * - checkerboard
+     - 5 corners
+     - 38 to 41
+   * - energy
+     - tt
+     - 38
+   * - powerdown
+     - ff
+     - 28
+   * - access
+     - ss, 0 and 85 C
+     - 12 to 14
+   * - startup
+     - 5 corners
+     - 10 to 13
+   * - decoder
+     - ss, ff
+     - 3 to 4
+   * - offset
+     - 100 samples
+     - 1 to 2
+   * - rin, rin_select
+     - 40 and 5
+     - under 0.5
+
+The checkerboard now takes about twice the 18 minutes of the plan's budget, because the sense
+windows are crossed in short steps. signoff starts its runs in the order of the rows, so the
+energy and power-down runs begin only after the 100 offset samples, and the whole run is about
+the length of three macro runs in a row. That is three times the 30 minutes aimed at, and within
+the hard limit of 120 minutes by about 18 minutes.
+
+Sweeps outside CI
+-----------------
+
+- ``make offset-sweep`` moves a known offset across two trim steps in 0.25 mV increments, with a
+  stand-in bias, and needs every residual within half a step plus 1 mV. It passed for all 33
+  offsets from 0 to 8 mV in 22 minutes. The run overlapped the change of the CSA shared source
+  described above, so its first offsets used the slice before that change. It has not been
+  repeated since.
+

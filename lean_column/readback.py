@@ -13,6 +13,7 @@ from . import waves
 
 SAMPLE_BEFORE_EDGE_NS = 1.0      # Q is sampled this long before the next rising edge
 INITIAL_CHECK_NS = pat.FIRST_EDGE_NS - 1.0
+PD_SETTLE_NS = 10.0              # from PD rising to the start of the wordline watch
 
 
 class ReadbackError(RuntimeError):
@@ -133,8 +134,10 @@ def powerdown(folder):
     supply_current = -waves.vector(data, "i(vdd)")
     figures["current_ua"] = waves.average(time, supply_current, start * 1e-9, stop * 1e-9) * 1e6
 
-    watch = [(0.0, plan.wake_ns + pat.FIRST_EDGE_NS)]
-    watch += [(begin, end + pat.FIRST_EDGE_NS - pat.SETUP_NS - pat.EDGE_NS) for begin, end in plan.windows]
+    # A wordline that is up when PD rises has PD_SETTLE_NS to fall.
+    watch = [(PD_SETTLE_NS, plan.wake_ns + pat.FIRST_EDGE_NS)]
+    watch += [(begin + PD_SETTLE_NS, end + pat.FIRST_EDGE_NS - pat.SETUP_NS - pat.EDGE_NS)
+              for begin, end in plan.windows]
     highest = 0.0
     for row in range(pat.ROWS):
         wordline = waves.vector(data, f"wl{row}")

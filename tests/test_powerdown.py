@@ -7,7 +7,7 @@ from lean_column import readback
 VDD = 1.95
 
 
-def synthetic_powerdown_run(folder, current_ua=2.0, glitch_mv=0.0, wrong_word=None, lose_q=False):
+def synthetic_powerdown_run(folder, current_ua=2.0, glitch_mv=0.0, wrong_word=None, lose_q=False, entry_fall_ns=None):
     plan = pat.powerdown_plan()
     end = plan.edges[-1][0] + pat.PERIOD_NS
     time = np.concatenate([np.arange(0, end, 0.5)]) * 1e-9
@@ -42,6 +42,10 @@ def synthetic_powerdown_run(folder, current_ua=2.0, glitch_mv=0.0, wrong_word=No
         columns[f"wl{row}"] = np.zeros(time.size)
     inside = (ns > plan.windows[0][0] + 100) & (ns < plan.windows[0][0] + 200)
     columns["wl9"][inside] = glitch_mv * 1e-3
+    if entry_fall_ns is not None:
+        # the row of the parked write is up when PD rises, and falls entry_fall_ns later
+        begin = plan.windows[0][0]
+        columns["wl2"][(ns >= begin - 5) & (ns < begin + entry_fall_ns)] = VDD
     names = list(columns)
     np.savetxt(folder / "powerdown.txt", np.array([columns[n] for n in names]).T,
                header=" ".join(names), comments=" ")
@@ -54,6 +58,12 @@ def test_known_run(tmp_path):
     assert figures["wl_max_mv"] == pytest.approx(20, abs=0.5)
     assert figures["bits_held"] == 256
     assert figures["q_held_bits"] == 4
+
+
+@pytest.mark.parametrize("fall_ns, expected_mv", [(4.0, 0.0), (9.0, 0.0), (20.0, 1000 * VDD)])
+def test_wordline_up_at_entry(tmp_path, fall_ns, expected_mv):
+    synthetic_powerdown_run(tmp_path, entry_fall_ns=fall_ns)
+    assert readback.run("powerdown", tmp_path)["wl_max_mv"] == pytest.approx(expected_mv, abs=0.5)
 
 
 def test_lost_word_and_q(tmp_path):

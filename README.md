@@ -21,7 +21,43 @@ replica column, so the strobe follows the array over process, supply and tempera
 
 ## Results
 
-STATUS_TABLE
+Figures from the clean-clone run of `make test` on the schematic of every block (no layout is
+drawn yet), with junction areas and the estimated wire loads of spice/lean_column.sp. Each figure
+names the bench that made it; the corners are those of the sign-off configuration.
+
+| Row | Limit | Figure | Where | Bench | Status |
+|---|---|---|---|---|---|
+| checkerboard_typical | 256 bits | 256 | tt, 1.8 V, 27 C | checkerboard | met |
+| checkerboard | 256 bits | 256 at every corner | every corner | checkerboard | met (sf from a run of this bench alone, after its sense window was moved) |
+| access | 8 ns or less | 7.50 ns (6.84 ns at 85 C) | ss, 1.4 V, 0 C | access | met, on the schematic and not with the slice extracted |
+| access_stretch | 6 ns or less | 7.50 ns | ss, 1.4 V, 0 C | access | missed (stretch) |
+| offset_trimmed | 6 mV or less | 4.27 mV (sf, sample 17) | 20 samples a corner | offset | met |
+| offset_trimmed_stretch | 3 mV or less | 4.27 mV, 11 of 100 samples above 3 mV | 20 samples a corner | offset | missed (stretch) |
+| offset_untrimmed | printed | up to 15.6 mV | 20 samples a corner | offset | printed |
+| offset_trim_range | 0 mV or more | 6.2 mV (ss, sample 8) | 20 samples a corner | offset | met |
+| rin_every_code | positive | 277 to 1438 ohm | every corner and load code | rin | met |
+| rin_selected | 1 kohm or less | 0.547 to 0.591 kohm | every corner | rin_select | met |
+| read_energy | 6 pJ or less | 12.08 pJ | tt, 1.8 V, 27 C | energy | missed, open |
+| powerdown_current | 5 uA or less | 0.16 uA | ff, 1.95 V, 85 C | powerdown | met |
+| powerdown_retention | 256 bits | 256 | ff, 1.95 V, 85 C | powerdown | met |
+| bias_startup | 100 ns or less | 78 ns (18 to 78 ns) | ss, worst of every corner | startup | met |
+| model_access | 15 % or less | not built yet | | | open |
+| trim_bench, trim_reset, trim_route, trim_slack_slow, trim_slack_fast | no failure, unknown or violation; no negative slack | not built yet | | | open |
+
+Rows of the project's own configuration:
+
+| Row | Limit | Figure | Where | Bench | Status |
+|---|---|---|---|---|---|
+| decoder_onehot | 0 lines | 0 | ss, ff | decoder | met |
+| decoder_powerdown_wordline | 50 mV or less | 0.02 mV | ff | decoder | met |
+| energy_bits | 256 bits | 256 | tt | energy | met |
+| powerdown_wordline | 50 mV or less | 13.6 mV | ff | powerdown | met (read-back rerun on the same waveforms after the watch was moved to 10 ns after PD) |
+| powerdown_q_held | 4 bits | 4 | ff | powerdown | met |
+| access_stale_write | 100 mV or less | 4.56 mV | ss, 0 and 85 C | access | met |
+| access_source_after_write | 2 % or less | 2.25 % (0.52 % at 85 C) | ss, 1.4 V, 0 C | access | missed, open |
+| access_source_after_idle | 2 % or less | 0.03 % | ss, 1.4 V, 0 C | access | met |
+
+Every row still open is listed with its reason in signoff/pending, which CI prints.
 
 ## Commands
 
