@@ -128,8 +128,7 @@ def run(folder):
                                                 ("address_to_wordline_ns", "wordline_to_sae_ns", "sae_to_done_ns"))
     figures["stale_write_drop_mv"] = stale_write_drop_mv(data, schedule)
     figures.update(source_current(data, schedule))
-    reads = [pat.edge_ns(i) for i, cycle in enumerate(schedule) if cycle.kind == "read"]
-    figures["sae_latest_ns"] = latest_sense_ns(data, reads)
+    figures["sae_latest_ns"] = latest_sense_ns(data, pat.read_edges(schedule))
     return figures
 
 

@@ -28,6 +28,10 @@ def supply_class(supply):
     return "low" if supply < LOW_SUPPLY_V else "high"
 
 
+def grid_step_ns(window):
+    return (window[1] - window[0]) / GRID_INTERVALS
+
+
 def row_of(address):
     return address >> 2
 
@@ -75,6 +79,11 @@ class Cycle:
 
 def edge_ns(index):
     return FIRST_EDGE_NS + index * PERIOD_NS
+
+
+def read_edges(schedule):
+    """Clock edges (ns) of the read cycles, where the sense window lies."""
+    return [edge_ns(i) for i, cycle in enumerate(schedule) if cycle.kind == "read"]
 
 
 # SCHEDULES
@@ -143,6 +152,11 @@ def words_from_cells(cells):
     for address in range(WORDS):
         words[address] = sum(cells[cell_of(address, bit)] << bit for bit in range(BITS))
     return words
+
+
+def completed_read_edges(plan):
+    """Clock edges (ns) of the power-down bench's reads that PD does not interrupt."""
+    return [time for time, cycle, parked in plan.edges if cycle.kind == "read" and not parked]
 
 
 def powerdown_plan(window_ns=10000.0, second_window_ns=1000.0):

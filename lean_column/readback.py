@@ -154,8 +154,7 @@ def powerdown(folder):
     held = sample_words(data, held_at)
     figures["q_held_bits"] = min(pat.BITS - bin(word ^ words[first_read.address]).count("1") for word in held)
 
-    figures["sae_latest_ns"] = latest_sense_ns(
-        data, [t for t, cycle, parked in plan.edges if cycle.kind == "read" and not parked])
+    figures["sae_latest_ns"] = latest_sense_ns(data, pat.completed_read_edges(plan))
 
     reads = [(time_ns, cycle) for time_ns, cycle, _ in plan.edges[3:]]
     read = sample_words(data, [t + pat.PERIOD_NS - SAMPLE_BEFORE_EDGE_NS for t, _ in reads])
@@ -188,7 +187,7 @@ def run(bench, folder):
 
     expected = pat.expected_reads(schedule)
     figures["bits_right"] = bits_right(expected, q_words(data, schedule))
-    figures["sae_latest_ns"] = latest_sense_ns(data, [pat.edge_ns(i) for i in expected])
+    figures["sae_latest_ns"] = latest_sense_ns(data, pat.read_edges(schedule))
     if bench == "energy":
         figures["read_pj"] = read_energy_pj(data, schedule)
     return figures

@@ -94,7 +94,7 @@ def sources(waves, pd=None):
 
 def grid_times(edges, window):
     """Breakpoint times (ns) of the windows after each edge, for one supply class."""
-    step = (window[1] - window[0]) / pat.GRID_INTERVALS
+    step = pat.grid_step_ns(window)
     times = []
     for edge in sorted(edges):
         if times and edge + window[0] <= times[-1]:
@@ -116,9 +116,8 @@ def step_grid(edges):
     if not edges:
         return []
     for window in pat.SENSE_WINDOW_NS.values():
-        grid_times(edges, window)
+        grid_times(edges, window)   # raises where windows overlap
     low, high = pat.SENSE_WINDOW_NS["low"], pat.SENSE_WINDOW_NS["high"]
-    spans = {name: (w[1] - w[0]) / pat.GRID_INTERVALS for name, w in pat.SENSE_WINDOW_NS.items()}
     threshold = f"vdd < {pat.LOW_SUPPLY_V:g}"
     points = []
     for edge in edges:
@@ -127,12 +126,9 @@ def step_grid(edges):
     lines = [" ".join(points[i:i + 6]) for i in range(0, len(points), 6)]
     return ["* time-step grid of the sense windows",
             f".param sense_grid_start = {{{threshold} ? {low[0] * 1e-9:g} : {high[0] * 1e-9:g}}}",
-            f".param sense_grid_step = {{{threshold} ? {spans['low'] * 1e-9:g} : {spans['high'] * 1e-9:g}}}",
+            f".param sense_grid_step = {{{threshold} ? {pat.grid_step_ns(low) * 1e-9:g} : "
+            f"{pat.grid_step_ns(high) * 1e-9:g}}}",
             "vgrid grid 0 pwl(" + "\n+ ".join(lines) + ")"]
-
-
-def sense_edges(schedule):
-    return [pat.edge_ns(i) for i, cycle in enumerate(schedule) if cycle.kind == "read"]
 
 
 def initial_cells(cells):
@@ -159,7 +155,7 @@ def pattern_bench(name, schedule, word):
     waves = {"CLK": clock_wave(len(schedule))}
     waves.update(input_waves(schedule, "hold"))
     target = pat.cells_from_words({a: word(a) for a in range(pat.WORDS)})
-    return (header(name) + sources(waves) + step_grid(sense_edges(schedule))
+    return (header(name) + sources(waves) + step_grid(pat.read_edges(schedule))
             + initial_cells(opposite(target)))
 
 
@@ -175,7 +171,7 @@ def access():
     schedule = pat.access_schedule()
     waves = {"CLK": clock_wave(len(schedule))}
     waves.update(input_waves(schedule, "setup"))
-    return header("access") + sources(waves) + step_grid(sense_edges(schedule))
+    return header("access") + sources(waves) + step_grid(pat.read_edges(schedule))
 
 
 def powerdown():
@@ -206,7 +202,7 @@ def powerdown():
     waves.update(inputs)
     # the cycle state starts set, as after a supply glitch, and PD must clear it
     state = [".ic v(xmac.xctrl.xlogic.busy)={vdd} v(xmac.xctrl.xlogic.busy_n)=0"]
-    grid = step_grid(time for time, cycle, parked in plan.edges if cycle.kind == "read" and not parked)
+    grid = step_grid(pat.completed_read_edges(plan))
     return header("powerdown") + sources(waves, pd) + grid + initial_cells(plan.initial) + state
 
 

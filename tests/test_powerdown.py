@@ -34,9 +34,8 @@ def synthetic_powerdown_run(folder, current_ua=2.0, glitch_mv=0.0, wrong_word=No
     for bit in range(4):
         columns[f"v(q{bit})"] = q[bit]
     sae = np.zeros(time.size)
-    for edge, cycle, parked in plan.edges:
-        if cycle.kind == "read" and not parked:
-            sae[(ns >= edge + 2.0) & (ns < edge + 6.0)] = VDD
+    for edge in pat.completed_read_edges(plan):
+        sae[(ns >= edge + 2.0) & (ns < edge + 6.0)] = VDD
     columns["sae"] = sae
     for row in range(16):
         columns[f"wl{row}"] = np.zeros(time.size)

@@ -42,7 +42,7 @@ def test_windows_follow_the_supply():
 
 def test_grid_only_in_read_cycles():
     schedule = [pat.Cycle("write", 0, 0xF), pat.Cycle("read", 0), pat.Cycle("cal"), pat.Cycle("read", 1)]
-    assert st.sense_edges(schedule) == [pat.edge_ns(1), pat.edge_ns(3)]
+    assert pat.read_edges(schedule) == [pat.edge_ns(1), pat.edge_ns(3)]
 
 
 def test_grid_edges_out_of_order_are_sorted():
@@ -61,4 +61,4 @@ def test_no_reads_no_grid():
 def test_committed_stimulus_has_the_grid():
     text = st.checkerboard()
     assert sum(line.startswith("vgrid") for line in text) == 1
-    assert len(grid(st.sense_edges(pat.checkerboard_schedule()), 1.8)) == 64 * (pat.GRID_INTERVALS + 1)
+    assert len(grid(pat.read_edges(pat.checkerboard_schedule()), 1.8)) == 64 * (pat.GRID_INTERVALS + 1)
