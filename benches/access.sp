@@ -7,6 +7,14 @@ lean-column read-access testbench
 .control
 set wr_vecnames
 set wr_singlescale
+* LOAD CODE
+let load_code = (@vload0[dc] + 2 * @vload1[dc] + 4 * @vload2[dc]) / @vdd[dc]
+if load_code < 0
+  echo "no load code for the skew class of this corner"
+  quit
+end
+echo "load_code = $&load_code"
+
 save v(vdd) v(q0) v(q1) v(q2) v(q3) xmac.wl0 xmac.wl15 xmac.sae
 save xmac.done0 xmac.done1 xmac.done2 xmac.done3
 save xmac.bl3 xmac.blb3 xmac.bl7 xmac.blb7 xmac.bl11 xmac.blb11 xmac.bl15 xmac.blb15

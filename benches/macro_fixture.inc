@@ -1,11 +1,10 @@
 * SUPPLY AND STATIC PINS
-* Load code 4 and offset code 8 (no trim) in every slice, through 50 ohm.
+* The load code of the production table for the corner, and offset code 8 (no trim) in every
+* slice, since no mismatch is simulated here.
 vdd vdd 0 {vdd}
 vlow static_low 0 0
 vhigh static_high 0 {vdd}
-rload0 static_low LOAD_TRIM0 50
-rload1 static_low LOAD_TRIM1 50
-rload2 static_high LOAD_TRIM2 50
+.include stimulus/trims.inc
 roff00 static_low OFFSET_TRIM0_0 50
 roff01 static_low OFFSET_TRIM0_1 50
 roff02 static_low OFFSET_TRIM0_2 50

@@ -7,6 +7,14 @@ lean-column power-down testbench
 .control
 set wr_vecnames
 set wr_singlescale
+* LOAD CODE
+let load_code = (@vload0[dc] + 2 * @vload1[dc] + 4 * @vload2[dc]) / @vdd[dc]
+if load_code < 0
+  echo "no load code for the skew class of this corner"
+  quit
+end
+echo "load_code = $&load_code"
+
 save v(vdd) i(vdd) v(q0) v(q1) v(q2) v(q3) xmac.sae
 foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   save xmac.wl{$r}

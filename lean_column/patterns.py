@@ -177,3 +177,30 @@ def powerdown_plan(window_ns=10000.0, second_window_ns=1000.0):
     edges += [(start + i * PERIOD_NS, Cycle("read", a), False) for i, a in enumerate(range(WORDS))]
     current = (window1[1] - 2000.0, window1[1])
     return PowerdownPlan(wake, tuple(edges), (window1, window2), current, initial)
+
+
+# BACKSTOP
+
+@dataclass(frozen=True)
+class BackstopPlan:
+    """A read whose replica never fires, between writes and reads that must come out right."""
+    schedule: tuple
+    stuck: int              # index of the read cycle whose RBL is held high
+    hold_ns: tuple          # (start, stop) of the hold on RBL
+    rows: tuple             # wordlines saved by the bench
+
+
+def backstop_plan():
+    stuck_word, other_word = 5, 42
+    schedule = (Cycle("write", stuck_word, 0xA), Cycle("write", other_word, 0x3), Cycle("read", stuck_word),
+                Cycle("write", other_word, 0xC), Cycle("read", other_word), Cycle("read", stuck_word),
+                Cycle("read", 4), Cycle("read", 41))
+    stuck = 2
+    # The hold lasts into the next cycle, so only the backstop can have ended the stuck one.
+    hold = (edge_ns(stuck) - 2.0, edge_ns(stuck) + PERIOD_NS + 7.0)
+    return BackstopPlan(schedule, stuck, hold, (row_of(stuck_word), row_of(other_word)))
+
+
+def backstop_initial():
+    """Checkerboard in every cell, so the run starts from clean rails."""
+    return cells_from_words({a: checkerboard_word(a) for a in range(WORDS)})

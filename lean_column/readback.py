@@ -115,12 +115,45 @@ def read_energy_pj(data, schedule):
     """Supply energy per read word, over the read cycles of the schedule."""
     time = waves.vector(data, "time")
     power = -waves.vector(data, "v(vdd)") * waves.vector(data, "i(vdd)")
+    start, stop, count = read_window(schedule)
+    return waves.integral(time, power, start, stop) / count * 1e12
+
+
+BLOCKS = {"array": ["array"], "rowdec": ["rowdec"], "ctrl": ["ctrl"],
+          "slices": ["slice0", "slice1", "slice2", "slice3"]}
+SLICE_PARTS = ["precharge", "csa", "latch"]
+SPLIT_SLACK_PJ = 0.01            # a share below minus this is a sign or wiring error
+
+
+def read_window(schedule):
     reads = [i for i, cycle in enumerate(schedule) if cycle.kind == "read"]
     if not reads or reads != list(range(reads[0], reads[-1] + 1)):
         raise ReadbackError("the read cycles of the schedule are not one block")
-    start = pat.edge_ns(reads[0]) * 1e-9
-    stop = pat.edge_ns(reads[-1] + 1) * 1e-9
-    return waves.integral(time, power, start, stop) / len(reads) * 1e12
+    return pat.edge_ns(reads[0]) * 1e-9, pat.edge_ns(reads[-1] + 1) * 1e-9, len(reads)
+
+
+def energy_split_pj(data, schedule):
+    """Energy per read word drawn from VDD by each block, and by slice 0's precharge, CSA and latch.
+
+    The deck writes each share as a supply current into the block (positive when drawn).
+    """
+    start, stop, count = read_window(schedule)
+    time = waves.vector(data, "time")
+    supply = waves.vector(data, "v(vdd)")
+
+    def energy(names):
+        power = supply * sum(waves.vector(data, name) for name in names)
+        return waves.integral(time, power, start, stop) / count * 1e12
+
+    split = {f"{block}_pj": energy(names) for block, names in BLOCKS.items()}
+    split |= {f"slice_{part}_pj": energy([part]) for part in SLICE_PARTS}
+    negative = [name for name, value in split.items() if value < -SPLIT_SLACK_PJ]
+    if negative:
+        raise ReadbackError(f"negative energy share {', '.join(negative)}: meter sign or wiring")
+    parts = sum(split[f"slice_{part}_pj"] for part in SLICE_PARTS)
+    if parts > split["slices_pj"] / len(BLOCKS["slices"]) + SPLIT_SLACK_PJ:
+        raise ReadbackError(f"slice 0 parts {parts:.3f} pJ exceed the slice share")
+    return split
 
 
 def powerdown(folder):
@@ -163,11 +196,49 @@ def powerdown(folder):
     return figures
 
 
+def backstop(folder):
+    """Wordline and CSA after the edge that follows the stuck read, and the reads after it."""
+    plan = pat.backstop_plan()
+    schedule = list(plan.schedule)
+    data = waves.load(Path(folder) / "backstop.txt")
+    time = waves.vector(data, "time")
+    supply = waves.vector(data, "v(vdd)")
+    stuck_row, _ = plan.rows
+    start = pat.edge_ns(plan.stuck)
+    next_edge = pat.edge_ns(plan.stuck + 1)
+
+    sae = waves.vector(data, "sae")
+    level = waves.value_at(time, supply, start * 1e-9) / 2
+    if waves.crossing(time, sae, level, start * 1e-9, next_edge * 1e-9, "rise") is not None:
+        raise ReadbackError("SAE rose in the read whose replica is held, so the hazard was not planted")
+
+    # from just before the next edge to the end of the cycle it starts
+    inside = (time >= (next_edge - pat.SETUP_NS) * 1e-9) & (time <= (next_edge + pat.PERIOD_NS - 1.0) * 1e-9)
+    if inside.sum() < 2:
+        raise ReadbackError("no points after the edge that follows the stuck read")
+    figures = {"wordline_mv": float(waves.vector(data, f"wl{stuck_row}")[inside].max()) * 1e3,
+               "csa_en_mv": float(waves.vector(data, "csa_en")[inside].max()) * 1e3}
+
+    wordline = waves.vector(data, f"wl{stuck_row}")
+    fall = waves.crossing(time, wordline, level, (start + pat.HIGH_NS) * 1e-9, (next_edge + pat.PERIOD_NS) * 1e-9, "fall")
+    if fall is None:
+        raise ReadbackError("the stuck wordline did not fall within the next cycle")
+    figures["end_after_clk_fall_ns"] = fall * 1e9 - start - pat.HIGH_NS
+
+    expected = {i: word for i, word in pat.expected_reads(schedule, pat.words_from_cells(pat.backstop_initial())).items()
+                if i != plan.stuck}
+    figures["bits_right"] = bits_right(expected, q_words(data, schedule))
+    figures["sae_latest_ns"] = latest_sense_ns(data, [pat.edge_ns(i) for i in expected])
+    return figures
+
+
 def run(bench, folder):
     folder = Path(folder)
     figures = {}
     if bench == "powerdown":
         return powerdown(folder)
+    if bench == "backstop":
+        return backstop(folder)
     if bench == "checkerboard":
         schedule = pat.checkerboard_schedule()
         words = {a: pat.checkerboard_word(a) for a in range(pat.WORDS)}

@@ -239,14 +239,60 @@ def test_short_initial_file_fails():
         readback.load_initial(CASES / "short_initial.txt")
 
 
+SHARES = {"array": 0.2, "rowdec": 0.05, "ctrl": 0.15, "slice0": 0.1, "slice1": 0.11, "slice2": 0.12,
+          "slice3": 0.13, "precharge": 0.02, "csa": 0.05, "latch": 0.01}
+
+
+def read_pulses(time, scale=1.0):
+    """scale mA during 1 ns of every read cycle of the energy bench, 1.8 pJ a read at scale 1."""
+    first_read = pat.edge_ns(64) * 1e-9
+    phase = (time - first_read) % (pat.PERIOD_NS * 1e-9)
+    return np.where((time >= first_read) & (phase < 1e-9), scale * 1e-3, 0.0)
+
+
+def split_run(folder, shares=SHARES, leave_out=()):
+    end = pat.edge_ns(128) * 1e-9
+    time = np.linspace(0, end, int(end / 0.1e-9) + 1)
+    names = [name for name in shares if name not in leave_out]
+    columns = [time, np.full(time.size, VDD)] + [read_pulses(time, shares[name]) for name in names]
+    np.savetxt(folder / "split.txt", np.array(columns).T, header=" ".join(["time", "v(vdd)"] + names), comments=" ")
+    return waves.load(folder / "split.txt")
+
+
+def test_energy_split_known_shares(tmp_path):
+    split = readback.energy_split_pj(split_run(tmp_path), pat.energy_schedule())
+    assert split["array_pj"] == pytest.approx(0.36, rel=0.02)
+    assert split["rowdec_pj"] == pytest.approx(0.09, rel=0.02)
+    assert split["ctrl_pj"] == pytest.approx(0.27, rel=0.02)
+    assert split["slices_pj"] == pytest.approx(1.8 * 0.46, rel=0.02)
+    assert split["slice_precharge_pj"] == pytest.approx(0.036, rel=0.02)
+    assert split["slice_csa_pj"] == pytest.approx(0.09, rel=0.02)
+    assert split["slice_latch_pj"] == pytest.approx(0.018, rel=0.02)
+
+
+def test_energy_split_negative_share_fails(tmp_path):
+    shares = dict(SHARES, csa=-0.05)
+    with pytest.raises(readback.ReadbackError):
+        readback.energy_split_pj(split_run(tmp_path, shares), pat.energy_schedule())
+
+
+def test_energy_split_parts_over_the_slice_fail(tmp_path):
+    shares = dict(SHARES, csa=0.2)
+    with pytest.raises(readback.ReadbackError):
+        readback.energy_split_pj(split_run(tmp_path, shares), pat.energy_schedule())
+
+
+def test_energy_split_missing_meter_fails(tmp_path):
+    with pytest.raises(waves.WaveError):
+        readback.energy_split_pj(split_run(tmp_path, leave_out=["slice2"]), pat.energy_schedule())
+
+
 def test_read_energy_known_current(tmp_path):
     schedule = pat.energy_schedule()
-    first_read = pat.edge_ns(64) * 1e-9
 
     def current(time):
-        # 1 mA during 1 ns of every read cycle, drawn from the supply (negative branch current)
-        phase = (time - first_read) % (pat.PERIOD_NS * 1e-9)
-        return np.where((time >= first_read) & (phase < 1e-9), -1e-3, 0.0)
+        # drawn from the supply, so a negative branch current
+        return -read_pulses(time)
 
     synthetic_run(tmp_path, schedule, pat.expected_reads(schedule), current)
     write_initial(tmp_path, {cell: 1 - v for cell, v in pat.cells_from_words(
@@ -267,3 +313,73 @@ def test_main_missing_files_fails(tmp_path):
 
 def test_unknown_bench_fails(tmp_path):
     assert readback.main(["readback", "nokit", str(tmp_path)]) != 0
+
+
+# BACKSTOP
+
+def backstop_run(folder, end_after_fall_ns=3.0, stuck_sae=False, wrong_word=None, drop=()):
+    """Synthetic backstop bench: the stuck wordline and CSA_EN fall end_after_fall_ns after CLK falls."""
+    plan = pat.backstop_plan()
+    schedule = list(plan.schedule)
+    end = pat.edge_ns(len(schedule)) * 1e-9
+    time = np.linspace(0, end, int(end / 0.05e-9) + 1)
+    ns = time * 1e9
+    stuck = pat.edge_ns(plan.stuck)
+    expected = pat.expected_reads(schedule, pat.words_from_cells(pat.backstop_initial()))
+    q = np.zeros((4, time.size))
+    for index, word in expected.items():
+        if index == plan.stuck:
+            continue
+        if index == wrong_word:
+            word ^= 0x1
+        for bit in range(4):
+            q[bit, ns >= pat.edge_ns(index) + 5] = VDD * ((word >> bit) & 1)
+    edges = [pat.edge_ns(i) for i in expected if i != plan.stuck] + ([stuck] if stuck_sae else [])
+    sae = sense_pulses(time, edges, 2.0)
+    busy = (ns >= stuck + 0.5) & (ns < stuck + pat.HIGH_NS + end_after_fall_ns)
+    wordline = np.where(busy, VDD, 0.0)
+    columns = {"time": time, "v(vdd)": np.full(time.size, VDD), **{f"v(q{b})": q[b] for b in range(4)},
+               "sae": sae, "csa_en": wordline, "wl1": wordline, "wl10": np.zeros(time.size)}
+    names = [name for name in columns if name not in drop]
+    np.savetxt(folder / "backstop.txt", np.array([columns[n] for n in names]).T, header=" ".join(names), comments=" ")
+
+
+def test_backstop_ended_in_the_low_phase(tmp_path):
+    backstop_run(tmp_path, end_after_fall_ns=3.0)
+    figures = readback.run("backstop", tmp_path)
+    assert figures["wordline_mv"] == pytest.approx(0.0)
+    assert figures["csa_en_mv"] == pytest.approx(0.0)
+    assert figures["end_after_clk_fall_ns"] == pytest.approx(3.0, abs=0.1)
+    assert figures["bits_right"] == 16
+
+
+@pytest.mark.parametrize("late_ns", [0.2, 5.0])
+def test_backstop_held_past_the_edge(tmp_path, late_ns):
+    backstop_run(tmp_path, end_after_fall_ns=pat.HIGH_NS + late_ns)
+    figures = readback.run("backstop", tmp_path)
+    assert figures["wordline_mv"] == pytest.approx(1000 * VDD)
+    assert figures["csa_en_mv"] == pytest.approx(1000 * VDD)
+    assert figures["end_after_clk_fall_ns"] == pytest.approx(pat.HIGH_NS + late_ns, abs=0.1)
+
+
+def test_backstop_never_ended(tmp_path):
+    backstop_run(tmp_path, end_after_fall_ns=3 * pat.PERIOD_NS)
+    with pytest.raises(readback.ReadbackError):
+        readback.run("backstop", tmp_path)
+
+
+def test_backstop_wrong_word_after_it(tmp_path):
+    backstop_run(tmp_path, wrong_word=4)
+    assert readback.run("backstop", tmp_path)["bits_right"] == 15
+
+
+def test_backstop_hazard_not_planted(tmp_path):
+    backstop_run(tmp_path, stuck_sae=True)
+    with pytest.raises(readback.ReadbackError):
+        readback.run("backstop", tmp_path)
+
+
+def test_backstop_missing_vector(tmp_path):
+    backstop_run(tmp_path, drop=("csa_en",))
+    with pytest.raises(waves.WaveError):
+        readback.run("backstop", tmp_path)

@@ -1,4 +1,7 @@
+import math
+import os
 import re
+from pathlib import Path
 
 import pytest
 
@@ -62,3 +65,70 @@ def test_committed_stimulus_has_the_grid():
     text = st.checkerboard()
     assert sum(line.startswith("vgrid") for line in text) == 1
     assert len(grid(pat.read_edges(pat.checkerboard_schedule()), 1.8)) == 64 * (pat.GRID_INTERVALS + 1)
+
+
+# LOAD TRIMS
+
+KIT_PARAMETERS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/continuous"
+
+
+def code_for(expression, n, p):
+    """Evaluate the generated ternary chain for one skew class."""
+    for term in expression.strip("{}").split(" : "):
+        if " ? " not in term:
+            return int(term)
+        condition, code = term.split(" ? ")
+        if eval(condition.replace("&&", "and"), {"skew_n": n, "skew_p": p}):
+            return int(code)
+    raise AssertionError("chain without a default")
+
+
+def kit_shift(process, device):
+    text = (KIT_PARAMETERS / f"parameters_fet_{process}.spice").read_text()
+    found = re.search(rf"\.param sw_vth0_sky130_fd_pr__{device}_01v8 = \{{0\.0\+corner_factor\*([-\d.e]+)\}}", text)
+    assert found, f"{process}: no threshold shift of {device}"
+    return float(found[1])
+
+
+def skew_class(n_shift, p_shift):
+    """As the generated skew_n and skew_p parameters: 1 slow, -1 fast."""
+    n = 1 if n_shift > st.SHIFT_V else -1 if n_shift < -st.SHIFT_V else 0
+    p = 1 if p_shift < -st.SHIFT_V else -1 if p_shift > st.SHIFT_V else 0
+    return n, p
+
+
+def test_every_table_entry_gets_its_code():
+    table = {"tt": 2, "ss": 6, "ff": 1, "fs": 3, "sf": 5}
+    expression = st.load_code_expression(table)
+    for process, code in table.items():
+        assert code_for(expression, *st.SKEW_CLASSES[process]) == code
+
+
+def test_sf_is_fast_n_slow_p_in_the_kit():
+    for process, expected in st.SKEW_CLASSES.items():
+        assert skew_class(kit_shift(process, "nfet"), kit_shift(process, "pfet")) == expected, process
+
+
+def test_unknown_class_gives_minus_one():
+    expression = st.load_code_expression({"tt": 2, "ss": 6})
+    assert code_for(expression, 0, 1) == -1
+    assert code_for(expression, -1, -1) == -1
+
+
+def test_process_without_class_fails():
+    with pytest.raises(KeyError):
+        st.load_code_expression({"tt": 2, "nokit": 4})
+
+
+def test_trim_pins_follow_the_code_bits():
+    lines = st.trims()
+    bits = [line for line in lines if line.startswith(".param load_bit")]
+    assert len(bits) == st.LOAD_BITS
+    for code in range(8):
+        values = []
+        for line in bits:
+            expression = re.search(r"\{(.*)\}", line)[1].replace("load_code", str(code))
+            python = re.sub(r"(.*?) \? (.*?) : (.*)", r"(\3) if not (\1) else (\2)", expression)
+            values.append(eval(python.replace("floor", "math.floor"), {"math": math}))
+        assert values == [(code >> k) & 1 for k in range(st.LOAD_BITS)]
+    assert sum(line.startswith("vload") for line in lines) == st.LOAD_BITS
