@@ -142,12 +142,22 @@ def main(argv=None):
     try:
         data = read_samples(path)
         check_coverage(data)
-        print(f"wrong_lines = {wrong_lines(data)}")
+        # A selected line or replica that never completes its edge is one more wrong line; the
+        # timing figures then come from the edges that did complete.
+        timing, missing = [], 0
+        for window in edge_windows(data):
+            try:
+                timing.append(edge_timing(data, window))
+            except SampleError:
+                missing += 1
+        print(f"wrong_lines = {wrong_lines(data) + missing}")
+        print(f"edges_missing = {missing}")
         print(f"pd_wl_max_mv = {1000 * power_down_max(data):.2f}")
-        timing = np.array([edge_timing(data, w) for w in edge_windows(data)])
-        print(f"wl_rise_ns = {1e9 * timing[:, 0].max():.4f}")
-        print(f"wl_edge_ns = {1e9 * timing[:, 1].max():.4f}")
-        print(f"wlr_skew_ns = {1e9 * timing[np.argmax(np.abs(timing[:, 2])), 2]:.4f}")
+        if timing:
+            timing = np.array(timing)
+            print(f"wl_rise_ns = {1e9 * timing[:, 0].max():.4f}")
+            print(f"wl_edge_ns = {1e9 * timing[:, 1].max():.4f}")
+            print(f"wlr_skew_ns = {1e9 * timing[np.argmax(np.abs(timing[:, 2])), 2]:.4f}")
     except SampleError as error:
         print(f"onehot: {error}", file=sys.stderr)
         return 1

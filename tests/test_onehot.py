@@ -99,8 +99,9 @@ def test_swapped_lines_are_caught(tmp_path, capsys):
     data["wl3"], data["wl12"] = data["wl12"], data["wl3"]
     assert onehot.wrong_lines(data) == 4
     code, values = figures(capsys, write(tmp_path / "s.txt", data))
-    assert values["wrong_lines"] == 4
-    assert code != 0
+    # the two selected lines that never rise in their edge windows count once more each
+    assert values["wrong_lines"] == 6 and values["edges_missing"] == 2
+    assert code == 0
 
 
 def test_replica_line_is_checked():
@@ -164,11 +165,38 @@ def test_missing_row_fails(tmp_path):
     assert onehot.main([str(write(tmp_path / "s.txt", data))]) != 0
 
 
-def test_line_that_never_rises_fails(tmp_path, capsys):
+def test_line_that_never_rises_is_wrong(tmp_path, capsys):
     data = synthetic()
     window = (data["phase"] == onehot.EDGE) & (data["row"] == 4)
     data["wl4"][window] = np.minimum(data["wl4"][window], 0.8 * VDD)
-    assert onehot.main([str(write(tmp_path / "s.txt", data))]) != 0
+    code, values = figures(capsys, write(tmp_path / "s.txt", data))
+    assert code == 0
+    assert values["wrong_lines"] == 1 and values["edges_missing"] == 1
+    assert values["wl_rise_ns"] == pytest.approx(0.5 * 0.8 + 0.2, abs=0.06)
+
+
+def test_upper_rows_aliased_onto_lower(tmp_path, capsys):
+    # a predecoder that ignores RA3: rows 8 to 15 raise the line of row - 8 instead
+    data = synthetic()
+    for name in [f"wl{r}" for r in range(8)]:
+        row = int(name[2:])
+        select = (data["row"] == row + 8) & np.isin(data["phase"], [onehot.EDGE, onehot.SELECTED])
+        data[name][select] = data[f"wl{row + 8}"][select]
+    for row in range(8, 16):
+        data[f"wl{row}"][:] = 0.0
+    code, values = figures(capsys, write(tmp_path / "s.txt", data))
+    assert code == 0
+    assert values["edges_missing"] == 8
+    assert values["wrong_lines"] == 8 * 2 + 8
+
+
+def test_every_edge_missing_prints_no_timing(tmp_path, capsys):
+    data = synthetic()
+    for row in range(16):
+        data[f"wl{row}"][data["phase"] == onehot.EDGE] = 0.0
+    code, values = figures(capsys, write(tmp_path / "s.txt", data))
+    assert code == 0
+    assert values["edges_missing"] == 16 and "wl_rise_ns" not in values
 
 
 def test_no_power_down_samples_fails(tmp_path):
