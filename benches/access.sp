@@ -20,6 +20,7 @@ save xmac.done0 xmac.done1 xmac.done2 xmac.done3
 save xmac.bl3 xmac.blb3 xmac.bl7 xmac.blb7 xmac.bl11 xmac.blb11 xmac.bl15 xmac.blb15
 save @m.xmac.xslice0.xsource_so.msky130_fd_pr__nfet_01v8[id]
 tran 0.5n 1.44u 0 2n uic
+rusage all
 let wl0 = v(xmac.wl0)
 let wl15 = v(xmac.wl15)
 let sae = v(xmac.sae)

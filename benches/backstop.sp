@@ -21,6 +21,7 @@ echo "load_code = $&load_code"
 
 save v(vdd) v(clk) v(q0) v(q1) v(q2) v(q3) xmac.sae xmac.csa_en xmac.wl1 xmac.wl10 xmac.rbl
 tran 0.5n 270n 0 2n uic
+rusage all
 let sae = v(xmac.sae)
 let csa_en = v(xmac.csa_en)
 let wl1 = v(xmac.wl1)

@@ -22,6 +22,7 @@ foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   end
 end
 tran 0.5n 2.66u 0 2n uic
+rusage all
 
 * INITIAL STATE
 * Every storage node just before the first write, with 99 as the mark of a failed measure.

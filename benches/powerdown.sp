@@ -20,6 +20,7 @@ foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   save xmac.wl{$r}
 end
 tran 0.1n 12.66u 0 5n uic
+rusage all
 foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let wl{$r} = v(xmac.wl{$r})
 end

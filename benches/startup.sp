@@ -91,6 +91,7 @@ Vprobe VDD probe 0
 .control
 save v(VDD) v(PD) v(VDDG) v(VBN) i(Vprobe) i(Vvdd)
 tran 0.1n 9u 0 1n
+rusage all
 wrdata startup.txt v(VDD) v(PD) v(VDDG) v(VBN) i(Vprobe) i(Vvdd)
 .endc
 .end

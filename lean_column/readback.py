@@ -261,6 +261,10 @@ def run(bench, folder):
     figures["sae_latest_ns"] = latest_sense_ns(data, pat.read_edges(schedule))
     if bench == "energy":
         figures["read_pj"] = read_energy_pj(data, schedule)
+        split = energy_split_pj(waves.load(folder / "split.txt"), schedule)
+        figures |= split
+        blocks = sum(split[f"{block}_pj"] for block in BLOCKS)
+        figures["outside_blocks_pj"] = figures["read_pj"] - blocks
     return figures
 
 

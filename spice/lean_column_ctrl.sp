@@ -287,22 +287,24 @@ xpls ckn ckd pulse VDDG VDD VSS lean_column_ctrl_nor2
 * cycle end
 xwe1 we_l cal_bn ckn wend_n VDDG VDD VSS lean_column_ctrl_nand3
 xend wend_n late_n cycle_end VDDG VDD VSS lean_column_ctrl_nand2
+xdn1 DONE0 DONE1 done01_n VDDG VDD VSS lean_column_ctrl_nand2
+xdn2 DONE2 DONE3 done23_n VDDG VDD VSS lean_column_ctrl_nand2
+xdn3 done01_n done23_n all_done VDDG VDD VSS lean_column_ctrl_nor2
 
 * backstop
 * A read or CAL cycle that is still busy a fixed delay after CLK falls is ended there, whatever SAE
 * and DONE do, so that its wordline and CSA are off and the bitlines are restored before the next
 * rising edge, and the input latches take the next cycle's pins. The delay covers the CAL decision,
 * which starts at the falling edge. The RC node is emptied while CLK is high and late_n rises with
-* the clock edge, so the strobe of the next cycle always finds the reset released.
-xbkr ckn late_rc VSS sky130_fd_pr__res_high_po w=0.35 l=170 $ about 170 kohm, small C keeps the energy a cycle near 0.05 pJ
+* the clock edge, so the strobe of the next cycle always finds the reset released. The backstop
+* takes CLK from the pin through its own inverter, to keep its load off the strobe path.
+xbk0 CLK late_ckn VDDG VDD VSS lean_column_ctrl_inv
+xbkr late_ckn late_rc VSS sky130_fd_pr__res_high_po w=0.35 l=170 $ about 170 kohm, small C keeps the energy a cycle near 0.05 pJ
 xbkc late_rc VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ about 20 fF, 2.5 ns at ff to 4.3 ns at ss after CLK falls
-xbkn late_rc ck VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ empties the node while CLK is high
-xbki1 late_rc late_rcn VDDG VDD VSS lean_column_ctrl_inv wn=0.42 wp=0.42 lp=0.5 $ slow input, long PMOS limits the crowbar current
+xbkn late_rc CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ empties the node while CLK is high
+xbki1 late_rc late_rcn VDDG VDD VSS lean_column_ctrl_inv wn=0.42 wp=0.42 lp=0.5
 xbki2 late_rcn late_rcb VDDG VDD VSS lean_column_ctrl_inv
-xbkl ckn late_rcb late_n VDDG VDD VSS lean_column_ctrl_nand2
-xdn1 DONE0 DONE1 done01_n VDDG VDD VSS lean_column_ctrl_nand2
-xdn2 DONE2 DONE3 done23_n VDDG VDD VSS lean_column_ctrl_nand2
-xdn3 done01_n done23_n all_done VDDG VDD VSS lean_column_ctrl_nor2
+xbkl late_ckn late_rcb late_n VDDG VDD VSS lean_column_ctrl_nand2
 
 * CYCLE STATE
 * On the ungated supply with PD isolation: rdy is low from power-down until the wake delay has run out.

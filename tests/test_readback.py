@@ -295,11 +295,13 @@ def test_read_energy_known_current(tmp_path):
         return -read_pulses(time)
 
     synthetic_run(tmp_path, schedule, pat.expected_reads(schedule), current)
+    split_run(tmp_path)
     write_initial(tmp_path, {cell: 1 - v for cell, v in pat.cells_from_words(
         {a: pat.address_coded_word(a) for a in range(pat.WORDS)}).items()})
     figures = readback.run("energy", tmp_path)
     assert figures["read_pj"] == pytest.approx(1.8, rel=0.02)
     assert figures["bits_right"] == 256
+    assert figures["outside_blocks_pj"] == pytest.approx(1.8 * (1 - 0.86), rel=0.05)
 
 
 def test_main_without_folder_fails(monkeypatch, capsys):

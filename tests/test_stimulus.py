@@ -69,6 +69,7 @@ def test_committed_stimulus_has_the_grid():
 
 # LOAD TRIMS
 
+TOP = Path(__file__).resolve().parent.parent / "spice" / "lean_column.sp"
 KIT_PARAMETERS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/continuous"
 
 
@@ -132,3 +133,39 @@ def test_trim_pins_follow_the_code_bits():
             values.append(eval(python.replace("floor", "math.floor"), {"math": math}))
         assert values == [(code >> k) & 1 for k in range(st.LOAD_BITS)]
     assert sum(line.startswith("vload") for line in lines) == st.LOAD_BITS
+
+
+# METERED TOP LEVEL
+
+def test_every_block_supply_gets_a_meter():
+    lines = st.metered_top()
+    meters = [line.split() for line in lines if line.startswith("vmeter_")]
+    assert len(meters) == 1 + 2 + 1 + 4 * 2
+    assert all(words[3] == "0" for words in meters)
+    instances = {line.split()[0]: line.split() for line in lines if line.startswith("x")}
+    assert "VDD_xarray" in instances["xarray"] and "VDD" not in instances["xarray"]
+    assert "VDDG_xslice2" in instances["xslice2"] and "VDD_xslice2" in instances["xslice2"]
+    # the control block makes VDDG, so its VDDG pin stays on the net
+    assert "VDDG" in instances["xctrl"] and "VDD_xctrl" in instances["xctrl"]
+    assert lines.index("* supply meters") < lines.index(".ends lean_column")
+
+
+def test_metered_top_keeps_the_other_nodes():
+    lines = TOP.read_text().replace("\n+", " ").split("\n")
+    plain = " ".join(" ".join(line for line in lines if not line.startswith("*")).split())
+    metered = " ".join(line for line in st.metered_top() if not line.startswith(("*", "vmeter_")))
+    for pin in ("VDDG_", "VDD_"):
+        metered = re.sub(rf"\b{pin}x\w+", pin[:-1], metered)
+    assert " ".join(metered.split()) == plain
+
+
+def test_block_missing_from_the_top_fails():
+    text = TOP.read_text().replace("lean_column_rowdec", "nokit_rowdec")
+    with pytest.raises(ValueError):
+        st.metered_top(text)
+
+
+def test_supply_pin_twice_fails():
+    text = TOP.read_text().replace("RBL VDD VSS lean_column_array", "VDD VDD VSS lean_column_array")
+    with pytest.raises(ValueError):
+        st.metered_top(text)
