@@ -2,7 +2,9 @@ lean-column cycle backstop testbench
 .include spice/lean_column.sp
 .include $ROOT/benches/stimulus/backstop.inc
 .include $ROOT/benches/macro_fixture.inc
-.option klu
+* Gear, because the trapezoidal rule rang by +-20 mV on the fallen wordline in the long steps
+* before the next edge.
+.option klu method=gear
 
 * PLANTED HAZARD
 * A strong PMOS from the bench holds RBL at VDD around one read, so that read never gets SAE.

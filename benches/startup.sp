@@ -9,8 +9,7 @@ Vvdd VDD 0 pwl(0 0 {tramp} {vdd})
 * INPUTS
 Vpd pdsrc 0 pwl(0 0 {tpdon} 0 {tpdon+200p} {vdd} {tpdoff} {vdd} {tpdoff+200p} 0)
 Rpd pdsrc PD 50
-Vclk clksrc 0 pulse(0 {vdd} {tramp+200n} 200p 200p 9.8n 20n)
-Rclk clksrc CLK 50
+.include $ROOT/benches/stimulus/startup_clock.inc
 Vlow lowsrc 0 0
 Rce lowsrc CE 50
 Rwe lowsrc WE 50

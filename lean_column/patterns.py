@@ -204,3 +204,25 @@ def backstop_plan():
 def backstop_initial():
     """Checkerboard in every cell, so the run starts from clean rails."""
     return cells_from_words({a: checkerboard_word(a) for a in range(WORDS)})
+
+
+# START-UP CLOCK
+
+# The startup bench clocks the control block at the datasheet cycle from 200 ns after its supply
+# ramp. The clock runs through each event's settling and final-value windows (the supply ramp ends
+# at 200 ns, PD rises at 4 us and falls at 5 us, the run ends at 9 us) and is parked low while
+# the boost copies fade, where its edges only cost time steps.
+STARTUP_CLOCK_START_NS = 400.0
+STARTUP_CLOCK_WINDOWS_NS = ((400.0, 1400.0), (3400.0, 6000.0), (8400.0, 9000.0))
+
+
+def startup_clock_edges():
+    """Rising edges (ns) of the startup bench's clock, on the cycle grid from its first edge."""
+    edges = []
+    for start, stop in STARTUP_CLOCK_WINDOWS_NS:
+        if (start - STARTUP_CLOCK_START_NS) % PERIOD_NS or (stop - STARTUP_CLOCK_START_NS) % PERIOD_NS:
+            raise ValueError(f"clock window {start:g} to {stop:g} ns is off the cycle grid")
+        edges += [start + k * PERIOD_NS for k in range(int((stop - start) / PERIOD_NS))]
+    if sorted(set(edges)) != edges:
+        raise ValueError("clock windows overlap")
+    return edges

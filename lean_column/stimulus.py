@@ -190,6 +190,15 @@ def backstop():
             + initial_cells(pat.backstop_initial()))
 
 
+def startup_clock():
+    wave = Waveform()
+    for edge in pat.startup_clock_edges():
+        # 0 to 100 % from the edge, as the pulse source that this replaces
+        wave.set(edge + pat.EDGE_NS / 2, 1)
+        wave.set(edge + pat.HIGH_NS - pat.EDGE_NS / 2 + pat.EDGE_NS, 0)
+    return header("startup clock") + [f"Vclk clksrc 0 {wave.spice()}", f"Rclk clksrc CLK {pat.SOURCE_OHM:g}"]
+
+
 def powerdown():
     plan = pat.powerdown_plan()
     clock = Waveform()
@@ -300,7 +309,7 @@ def metered_top(text=None):
 
 
 BENCHES = {"checkerboard": checkerboard, "energy": energy, "access": access, "powerdown": powerdown,
-           "backstop": backstop, "trims": trims, "metered_top": metered_top}
+           "backstop": backstop, "startup_clock": startup_clock, "trims": trims, "metered_top": metered_top}
 
 
 def write_all(folder):

@@ -169,3 +169,32 @@ def test_supply_pin_twice_fails():
     text = TOP.read_text().replace("RBL VDD VSS lean_column_array", "VDD VDD VSS lean_column_array")
     with pytest.raises(ValueError):
         st.metered_top(text)
+
+
+# START-UP CLOCK
+
+def test_startup_clock_on_the_cycle_grid():
+    edges = pat.startup_clock_edges()
+    assert edges[0] == pat.STARTUP_CLOCK_START_NS
+    assert all((edge - edges[0]) % pat.PERIOD_NS == 0 for edge in edges)
+    assert len(edges) == (1000 + 2600 + 600) / pat.PERIOD_NS
+
+
+@pytest.mark.parametrize("event_end_ns", [4000.0, 9000.0])
+def test_startup_clock_runs_through_each_final_window(event_end_ns):
+    edges = pat.startup_clock_edges()
+    inside = [edge for edge in edges if event_end_ns - 500.0 <= edge < event_end_ns]
+    assert len(inside) == 500.0 / pat.PERIOD_NS
+
+
+def test_startup_clock_matches_the_pulse_it_replaces():
+    body = " ".join(st.startup_clock()[2].replace("\n+", " ").split())
+    assert "400n 0 400.2n {vdd} 410n {vdd} 410.2n 0" in body
+    assert "1380n 0 1380.2n {vdd} 1390n {vdd} 1390.2n 0" in body
+    assert "1400n" not in body and "3400n 0 3400.2n {vdd}" in body
+
+
+def test_startup_clock_window_off_the_grid_fails(monkeypatch):
+    monkeypatch.setattr(pat, "STARTUP_CLOCK_WINDOWS_NS", ((400.0, 1410.0),))
+    with pytest.raises(ValueError):
+        pat.startup_clock_edges()
