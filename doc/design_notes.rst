@@ -89,6 +89,79 @@ Current-source kick on VBN
   error is now 2.25 % (0 C) and 0.52 % (85 C) after a write, and 0.03 % and 0.01 % after idle
   cycles. The read after a write still misses the 2 % row at 0 C and stays on the open list.
 
+Sense path, stage 2 first cut
+-----------------------------
+
+Figures below come from a one-slice read fixture of our own (scratch, not in CI): the reference and
+header of lean_column_ctrl, one bit cell on BL0/BLB0, a wordline driver, and the replica column and
+SAE gates copied from lean_column_ctrl, at the corner's supply, temperature and production load
+code. Energy is the charge drawn by the slice's VDDG and VDD pins over one read, less an idle run,
+times the supply, with CSA_EN, SAE and precharge ending 0.3 ns after DONE.
+
+- **Latch too slow (R15).** Stage 1 took 1.25 ns from SAE to DONE at ss, 1.4 V, 0 C in the fixture
+  (1.36 ns in the macro). The stacked PMOS-input latch reset its internal nodes px and py to ground,
+  and 28 input units and 34 trim units with their switches loaded px, py and the tail, so px and py
+  needed 0.35 ns to rise before the outputs moved. Fewer units alone made it slower (4 units a side:
+  1.98 ns; 8 units: 1.46 ns), because the integration is limited by the input current. Fix: the input
+  units drive the outputs x and y directly (8 units of 1 um a side), with the NMOS cross pair for
+  regeneration, faster decision inverters (switch point near half the supply) and a stronger SAE
+  inverter: 0.73 to 0.78 ns in the fixture, 0.93 ns (0 C) and 0.79 ns (85 C) in the macro. A
+  low-threshold NMOS pair and wider devices gained nothing. 5 to 10 fF of wire (7 fF, plain
+  capacitors marked as estimates) sit on so, sob, x, y and the tail node; px and py no longer exist.
+- **Static current of the direct latch.** With the input units on the outputs, the losing side drew
+  the tail current through its input units and its NMOS for as long as SAE stayed high (0.2 pC a
+  read at tt). Fix: the input tail is a NAND of SAE and not DONE, so it turns off at DONE, and a small
+  keeper pair (0.42 um) on its own switch holds the result.
+- **Latch keeper mismatch did not track (R16).** With a 2 um cross PMOS pair, a 10 mV shift of one of
+  them moved the read offset by 2.2 mV at ss, 1.4 V, 0 C but by 4.5 mV at 1.8 V, 27 C, so a die
+  trimmed at 1.8 V kept 6.4 mV at ss (sample 2 of the ss mismatch run, untrimmed 14.3 mV, code 2
+  against 4). At 0.42 um the same shift moves the offset by 0.4 and 0.9 mV, and the sample keeps 1.9 mV.
+- **Trim step followed the latch overdrive (R16).** The trim is now in the CSA: a binary set of 16
+  alike units biased from VBN is steered to SO or SOB by the code, so the step is a current at the
+  sense outputs and follows the output resistance as a source mismatch does. Units of the source's
+  own type followed the reference current, which falls 24 % from 1.8 V, 27 C to ss, 1.4 V, 0 C while
+  the source gm falls 9 %: the step fell to 0.79 of its production value against 0.91 for the
+  offset of a shifted source. Low-threshold units (nfet_01v8_lvt) at a higher overdrive track within
+  2 to 4 % at ss, sf and fs. Binary widths in one device each left 1.6 to 4 mV at code 8 from the
+  narrow-width effect; alike units leave under 0.1 mV. Step in the offset bench: tt 4.13, ss 3.51,
+  ff 4.45, fs 3.49, sf 4.77 mV (all at most 5), range 24.4 mV or more towards code 15.
+- **Trim units kicked VBN.** 19 units of 0.42 x 8 um on the switched common source of the CSA took
+  their channel charge from VBN at every edge: VBN 27 mV low at SAE in the one-slice fixture with the
+  old cancelling devices, and in the macro access bench the current-source error was 16.6 % after a
+  write at 85 C and a read at 0 C returned the wrong data. Fix: the CSA sources and the trim units
+  keep their channel and CSA_EN switches their drains; the cancelling devices move to csa_en_n
+  (8.5 um each). VBN at SAE moves by under 0.5 mV in the fixture. This is also the third attempt at
+  access_source_after_write: 1.06 % at 0 C and 0.79 % at 85 C (row 2 %), after idle 0.54 and 0.76 %.
+- **Source current rose with the drain switch.** Without the 20 mV drop of the shared return the
+  sources carried 60 instead of 48 uA at tt. They are now 8 um instead of 10 um.
+- **Slice energy (R14)**, tt, production load code 2, same fixture: stage 1 1.47 pJ from the slice
+  supply (1.64 pJ with the CSA_EN pin charge), latch with trim units on the switched return 1.56,
+  drain-switched 1.66 (sources at 60 uA), tail cut at DONE 1.60, sources at 8 um 1.50, final 1.53 pJ
+  (1.59 pJ with the CSA_EN pin). The read draws about 0.24 pJ of cell current through the IO loads
+  while the wordline is up, 0.31 pJ in the two source branches, 0.17 pJ on csa_en_n (cancelling
+  devices) and about 0.3 pJ in the latch and its tail gate. The 0.9 pJ aim is not reached: the
+  source current is held by Rin at the production codes, and the on-time is set by the control block.
+- **Trimmed offset at ss, open (R16, R3).** In a 12-sample run at ss (seeds 1 to 12) the trimmed
+  offset is 0.3 to 3.6 mV in eleven samples and 6.37 mV in one (seed 6: untrimmed 7.1 mV, code 4).
+  For that sample the read offset is 10.75 mV at 1.8 V, 27 C and 7.17 mV at ss, 1.4 V, 0 C (ratio
+  0.67), while the step moves from 3.57 to 3.13 mV (0.87). A 10 mV shift on single devices gives these
+  ratios of the offset at ss to that at 1.8 V, 27 C: CSA source 0.91, CSA load 0.88, latch input 0.99,
+  latch NMOS 1.03, CSA cross PMOS 0.77, latch keeper 0.40 (0.49 before it was cut to 0.42 um). The
+  offsets of the cross PMOS and the keeper therefore fall faster than the step, and the others
+  slower. In the same sample the CAL decisions, repeated in a fresh session, flip between codes 5
+  and 6 (code 5 would leave 3.3 mV), so a single CAL decision near the flip also differs between
+  sessions; production takes a majority of three, the bench one decision. Not fixed in this cut.
+- **Offset bench timing (R18).** The fixture now raises a wordline through a predecoder and a row of
+  lean_column_rowdec, fires SAE through the replica path copied from lean_column_ctrl, and draws the
+  test current from one bitline in proportion to the wordline voltage. In CAL the wordline stays low
+  and SAE follows the falling clock. Each read ends DECIDE after the SAE time of the first run at the
+  same mode, supply and temperature (the replica does not depend on the test current or the code),
+  which removes up to 2.4 ns of each transient.
+- **Mismatch runs outside signoff.** signoff runs every sample of a --samples run at once, so the
+  20-sample runs were made by rerunning its sample header with other seeds, three at a time. Those
+  runs need signoff's .spiceinit (ngbehavior=hsa): without it the mismatch draws differ and the same
+  seed gave 5.9 instead of 14.3 mV untrimmed.
+
 Simulation time
 ---------------
 

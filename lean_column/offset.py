@@ -36,6 +36,7 @@ class OffsetBench:
         self.temp = temp
         self.load_code = load_code
         self.current_temp = temp
+        self.sae = {}             # SAE time by mode, supply and temperature, from the first run
 
     def set_temp(self, temp):
         if temp != self.current_temp:
@@ -43,8 +44,12 @@ class OffsetBench:
             self.current_temp = temp
 
     def transient(self, state):
-        out = self.session.command("\n".join(sb.alter_lines(state) + sb.transient_lines(state)))
+        key = (state.mode, state.supply, self.current_temp)
+        known = self.sae.get(key)
+        out = self.session.command("\n".join(sb.alter_lines(state) + sb.transient_lines(state, known)))
         values = ngspice.parse(out, sb.TRANSIENT_NAMES)
+        sb.check_sae(values, state, known)
+        self.sae.setdefault(key, values["t_sae"])
         return values, values["so_sae"] - values["sob_sae"]
 
     def read(self, state):
@@ -97,7 +102,7 @@ def run():
     load_code = rin_select.select(os.environ["SIGNOFF_PROCESS"])
     folder = ngspice.work_dir()
     state = sb.State(supply, load_code=load_code)
-    deck = "\n".join([TITLE, ngspice.includes(["lean_column_ctrl"])] + sb.fixture(state) + [".end", ""])
+    deck = "\n".join([TITLE, ngspice.includes(sb.FIXTURE_CELLS)] + sb.fixture(state) + [".end", ""])
     with ngspice.Session(deck, folder / "offset.sp") as session:
         sb.check_bias(session, supply)
         bench = OffsetBench(session, supply, temp, load_code)

@@ -187,7 +187,9 @@ def stand_in_bias_lines():
 
 
 def shifted_slice(shift_mv):
-    """The slice with a series source that raises the SO gate of every X-side latch input device."""
+    """The slice with a series source that raises the SO gate of every X-side latch input device.
+
+    The offset trim now sits in the CSA, so the X side of the latch has only its input units."""
     text = (ROOT / "spice/lean_column_slice.sp").read_text()
     pattern = re.compile(r"^(X(?:in_x\d+|trim_x\d+_\d+|trim_fixed|trim_half)\s+\S+\s+)so(\s)", re.M)
     text, count = pattern.subn(r"\1so_shifted\2", text)
@@ -202,7 +204,7 @@ def open_bench(tmp_path, netlist_text, name):
         ofs.TITLE,
         f".include {tmp_path / f'{name}_header.spice'}",
         f".include {tmp_path / f'{name}_cells.spice'}",
-    ] + sb.fixture(sb.State(1.8)) + [".end", ""])
+    ] + [f".include {ROOT / 'spice' / f'{cell}.sp'}" for cell in sb.FIXTURE_CELLS] + sb.fixture(sb.State(1.8)) + [".end", ""])
     session = ngspice.Session(deck, tmp_path / f"{name}.sp")
     return session, ofs.OffsetBench(session, 1.8, 27.0)
 
@@ -215,7 +217,7 @@ def stand_in_bias(monkeypatch):
 def test_shift_patch_reaches_the_latch():
     text, count = shifted_slice(SHIFT_MV)
     assert "Vtest_shift so_shifted so dc 0.005" in text
-    assert count == 45
+    assert count == 8
 
 
 def test_known_shift_moves_the_offset(tmp_path, stand_in_bias):
