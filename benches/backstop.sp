@@ -5,6 +5,8 @@ lean-column cycle backstop testbench
 * Gear, because the trapezoidal rule rang by +-20 mV on the fallen wordline in the long steps
 * before the next edge.
 .option klu method=gear
+* The maximum step is 0.2 ns, because in 1.6 ns steps at ss ngspice flipped a closed input latch
+* (the inner node of its keeper floats) and ended the stuck read on its own.
 
 * PLANTED HAZARD
 * A strong PMOS from the bench holds RBL at VDD around one read, so that read never gets SAE.
@@ -22,7 +24,7 @@ end
 echo "load_code = $&load_code"
 
 save v(vdd) v(clk) v(q0) v(q1) v(q2) v(q3) xmac.sae xmac.csa_en xmac.wl1 xmac.wl10 xmac.rbl
-tran 0.5n 270n 0 2n uic
+tran 0.5n 270n 0 0.2n uic
 rusage all
 let sae = v(xmac.sae)
 let csa_en = v(xmac.csa_en)

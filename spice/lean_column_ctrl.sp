@@ -299,8 +299,8 @@ xdn3 done01_n done23_n all_done VDDG VDD VSS lean_column_ctrl_nor2
 * the clock edge, so the strobe of the next cycle always finds the reset released. The backstop
 * takes CLK from the pin through its own inverter, to keep its load off the strobe path.
 xbk0 CLK late_ckn VDDG VDD VSS lean_column_ctrl_inv
-xbkr late_ckn late_rc VSS sky130_fd_pr__res_high_po w=0.35 l=170 $ about 170 kohm, small C keeps the energy a cycle near 0.05 pJ
-xbkc late_rc VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ about 20 fF, 2.5 ns at ff to 4.3 ns at ss after CLK falls
+xbkr late_ckn late_rc VSS sky130_fd_pr__res_high_po w=0.35 l=130 $ about 130 kohm, small C keeps the energy a cycle near 0.05 pJ
+xbkc late_rc VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ about 20 fF
 xbkn late_rc CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ empties the node while CLK is high
 xbki1 late_rc late_rcn VDDG VDD VSS lean_column_ctrl_inv wn=0.42 wp=0.42 lp=0.5
 xbki2 late_rcn late_rcb VDDG VDD VSS lean_column_ctrl_inv
