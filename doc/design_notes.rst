@@ -126,6 +126,60 @@ Simulation time
 - The power-down bench spends 11 of its 12.66 us in power-down, where nothing switches. Its
   maximum step is 5 ns, so that the window does not cost 5,000 steps of 2 ns.
 
+Control block and macro benches, stage 2
+----------------------------------------
+
+- The macro benches ran load code 4 in every slice, a code that production never selects. A deck
+  run by signoff does not get ``SIGNOFF_CORNER`` (only command benches and post scripts do), and
+  ngspice's control language reads only environment variables with lower-case names, so the deck
+  cannot ask for its corner. The generated ``trims.inc`` reads the skew class from the threshold
+  shifts in the kit parameters that signoff includes (N and P each fast, typical or slow), as
+  production reads it from the process monitor, and picks the load code of the production table in
+  ``lean_column/rin_select.py``. A class that the table lacks gives -1, and the deck then stops
+  before its analysis, which signoff reports as a run without analysis. Each macro bench prints
+  ``load_code``: 2 at tt, 6 at ss and sf, 1 at ff and fs (checked on the kit's five sections). At
+  fs with code 1 the checkerboard reads 256 of 256 bits (SAE at most 1.87 ns after the edge).
+- A replica that never fired held the wordline and the CSA until RBL recovered, so the next
+  cycle was lost. Ending such a cycle at the next rising edge would leave the bitlines of the
+  unselected columns discharged by the stuck wordline with well under 1 ns to restore them, and
+  the transparent-low input latches, held shut by the busy cycle, would have missed the next
+  cycle's pins. The backstop therefore ends a read or CAL cycle that is still busy a fixed delay
+  after CLK falls (a res_high_po and MIM RC, emptied while CLK is high), which is after the CAL
+  decision and before the next edge. The backstop bench holds RBL at VDD with a strong PMOS from
+  the bench around one read. At ss the stuck wordline falls 6.55 ns after CLK falls, and the
+  wordline and CSA_EN stay below 3 mV from 0.5 ns before the next edge. At ff the stuck read ends
+  2.22 ns after CLK falls, with the wordline below 5.3 mV and CSA_EN below 0.6 mV. At both corners
+  the write after it and the four reads that follow are right (16 of 16 bits). Whether 2.2 ns at
+  ff leaves every CAL decision of a near-balanced latch its time has not been simulated.
+- The first backstop took its clock from the strobe's own nodes (``ckn`` and ``ck``). The access
+  bench at ss, 0 C, code 6 gave 7.525 ns with 2.393 ns from the address to the wordline. The
+  backstop now has its own inverter on the CLK pin, and gives 7.492 and 2.368 ns, against 7.481
+  and 2.347 ns for the control block without a backstop at the same code. The last 11 ps of
+  access are not explained yet. A droop of VDDG from the backstop gates that switch with the
+  clock edge is the likely cause, and moving them to VDD would cost power-down leakage.
+- With 170 kohm the stuck read at ss ended 7.8 ns after CLK fell, 2.2 ns before the next edge, so
+  the resistor is now 130 kohm. In the trapezoidal run, the wordline rang by +-20 mV after it
+  fell, and the backstop bench now integrates with Gear. In a run with 1.6 ns steps at ss, ngspice
+  flipped the closed A2 input latch in one step (the inner node of its keeper stack floats at
+  0.7 V), which ended the stuck read 3 ns early on its own. A 0.1 ns maximum step kept the latch,
+  and the backstop bench now runs with a 0.2 ns maximum step.
+- The energy split meters each block's VDD and VDDG pins with zero-volt sources in a copy of the
+  top level that the stimulus generator makes from ``spice/lean_column.sp``. Such a copy had
+  stalled before. In runs of the first 5 ns at tt, KLU without meters took 60 time points (7.4 s
+  of analysis), KLU with meters on the VDD pins alone took 160 points (61 s), and KLU with every
+  meter cut its steps below 1 ps near 1.5 ns and did not finish. Sparse 1.3 with every meter took
+  the same 60 points (9.5 s), so the energy bench uses Sparse. We did not find why KLU fails here.
+  ngspice's KLU refactors with the pivot order of its first factorization, and the zero-volt
+  branches in the supply paths are a likely trigger once the supplies start to conduct.
+- The first split took the PMOS supply current as minus the drain current, and the precharge of a
+  write cycle came out negative. ngspice gives the drain current of a PMOS positive from source to
+  drain (a 20 fF load charged through a pfet_01v8 gave 39.7 fC of drain charge against 40.1 fC from
+  the supply), so the slice parts add the drain currents as they are.
+- With the predecoder fault planted, the decoder bench's read-out stopped on the first selected
+  line that never rose and printed no figure, which is no catch. An edge that never completes
+  now counts as one more wrong line. At ss the fault gives 27 wrong lines (9 edges missing), and
+  the clean decoder 0 at tt.
+
 CI budget
 ---------
 
@@ -169,6 +223,27 @@ windows are crossed in short steps. signoff starts its runs in the order of the 
 energy and power-down runs begin only after the 100 offset samples, and the whole run is about
 the length of three macro runs in a row. That is three times the 30 minutes aimed at, and within
 the hard limit of 120 minutes by about 18 minutes.
+
+Every macro deck and the startup deck now print ngspice's ``rusage all`` after the transient, so
+each CI log gives the time points, the rejected steps and the Newton iterations of its runs. The
+checkerboard at fs took 38.4 minutes, with four other runs on the machine: 73 s to build the
+netlist, then 2252 s for 19,601 time points (2,414 of them rejected) and 94,167 iterations, about
+0.115 s a point. The same netlist took 330 to 460 s to build with seven other ngspice runs on the
+machine, so building is cheap only when the machine is quiet.
+
+The startup bench clocked the control block at 50 MHz through all of its 9 us, and the clock edges
+set its steps while the boost copies fade, where nothing else moves. The clock now runs from
+400 ns to 1.4 us, from 3.4 to 6 us and from 8.4 to 9 us, which covers the settling after each event
+and the 100 ns before each event ends where the final value is taken. At ss the run fell from
+814 s to 399 s (28,494 to 17,843 time points). settle_ns went from 78.142 to 78.183 ns,
+settle_ramp_ns from 69.345 to 69.346 ns, and the final probe current (3.5897 uA) and VBN
+(0.7944 V) did not change. The supply current in the last 100 ns moved from 41.25 to 41.71 uA.
+
+The energy bench now runs on Sparse with its meters. Its first whole run at tt had not finished
+after 84 minutes, against 38 with KLU and no meters, so the split costs CI time and its figures
+are still to be taken. The backstop bench takes about 4.5 minutes a corner at ss and ff. The
+project's own benches are listed in the order of the locked rows, so energy and power-down start
+right after the checkerboards.
 
 Sweeps outside CI
 -----------------
