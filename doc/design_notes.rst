@@ -168,7 +168,7 @@ Control block and macro benches, stage 2
   stalled before. In runs of the first 5 ns at tt, KLU without meters took 60 time points (7.4 s
   of analysis), KLU with meters on the VDD pins alone took 160 points (61 s), and KLU with every
   meter cut its steps below 1 ps near 1.5 ns and did not finish. Sparse 1.3 with every meter took
-  the same 60 points (9.5 s), so the energy bench uses Sparse. We did not find why KLU fails here.
+  the same 60 points (9.5 s), so the metered deck uses Sparse. We did not find why KLU fails here.
   ngspice's KLU refactors with the pivot order of its first factorization, and the zero-volt
   branches in the supply paths are a likely trigger once the supplies start to conduct.
 - The first split took the PMOS supply current as minus the drain current, and the precharge of a
@@ -239,9 +239,10 @@ and the 100 ns before each event ends where the final value is taken. At ss the 
 settle_ramp_ns from 69.345 to 69.346 ns, and the final probe current (3.5897 uA) and VBN
 (0.7944 V) did not change. The supply current in the last 100 ns moved from 41.25 to 41.71 uA.
 
-The energy bench now runs on Sparse with its meters. Its first whole run at tt had not finished
-after 84 minutes, against 38 with KLU and no meters, so the split costs CI time and its figures
-are still to be taken. The backstop bench takes about 4.5 minutes a corner at ss and ff. The
+The metered energy deck on Sparse had not finished its first whole run at tt after 84 minutes,
+against 38 for the energy bench with KLU and no meters. The split therefore runs as a bench of its
+own, ``energy_split``, which no row names and which is run by hand with ``signoff sim``, and the
+energy bench of the read-energy row keeps KLU and no meters. The backstop bench takes about 4.5 minutes a corner at ss and ff. The
 project's own benches are listed in the order of the locked rows, so energy and power-down start
 right after the checkerboards.
 

@@ -242,7 +242,7 @@ def run(bench, folder):
     if bench == "checkerboard":
         schedule = pat.checkerboard_schedule()
         words = {a: pat.checkerboard_word(a) for a in range(pat.WORDS)}
-    elif bench == "energy":
+    elif bench in ("energy", "energy_split"):
         schedule = pat.energy_schedule()
         words = {a: pat.address_coded_word(a) for a in range(pat.WORDS)}
     else:
@@ -259,8 +259,9 @@ def run(bench, folder):
     expected = pat.expected_reads(schedule)
     figures["bits_right"] = bits_right(expected, q_words(data, schedule))
     figures["sae_latest_ns"] = latest_sense_ns(data, pat.read_edges(schedule))
-    if bench == "energy":
+    if bench in ("energy", "energy_split"):
         figures["read_pj"] = read_energy_pj(data, schedule)
+    if bench == "energy_split":
         split = energy_split_pj(waves.load(folder / "split.txt"), schedule)
         figures |= split
         blocks = sum(split[f"{block}_pj"] for block in BLOCKS)

@@ -301,6 +301,9 @@ def test_read_energy_known_current(tmp_path):
     figures = readback.run("energy", tmp_path)
     assert figures["read_pj"] == pytest.approx(1.8, rel=0.02)
     assert figures["bits_right"] == 256
+    assert "array_pj" not in figures
+    figures = readback.run("energy_split", tmp_path)
+    assert figures["read_pj"] == pytest.approx(1.8, rel=0.02)
     assert figures["outside_blocks_pj"] == pytest.approx(1.8 * (1 - 0.86), rel=0.05)
 
 
