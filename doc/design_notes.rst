@@ -175,6 +175,13 @@ Control block and macro benches, stage 2
   write cycle came out negative. ngspice gives the drain current of a PMOS positive from source to
   drain (a 20 fF load charged through a pfet_01v8 gave 39.7 fC of drain charge against 40.1 fC from
   the supply), so the slice parts add the drain currents as they are.
+- The whole metered run at tt (load code 2, with the first backstop) gives 12.23 pJ a read and all
+  256 bits right. The slices take 8.11 pJ (2.03 a slice, of which the CSA 0.99, the bitline and IO
+  precharge 0.53 and the latch 0.39), the control block with its reference, clock, input latches
+  and VDDG header 3.56, the row decoder 0.55, the array 0.0001 (the cells' read current is drawn
+  through the slices' precharge) and the Q loads 0.01. A short run of 16 reads right after
+  power-up gave the same slice and decoder shares, while the control block there still carries the
+  reference boost.
 - With the predecoder fault planted, the decoder bench's read-out stopped on the first selected
   line that never rose and printed no figure, which is no catch. An edge that never completes
   now counts as one more wrong line. At ss the fault gives 27 wrong lines (9 edges missing), and
@@ -239,8 +246,9 @@ and the 100 ns before each event ends where the final value is taken. At ss the 
 settle_ramp_ns from 69.345 to 69.346 ns, and the final probe current (3.5897 uA) and VBN
 (0.7944 V) did not change. The supply current in the last 100 ns moved from 41.25 to 41.71 uA.
 
-The metered energy deck on Sparse had not finished its first whole run at tt after 84 minutes,
-against 38 for the energy bench with KLU and no meters. The split therefore runs as a bench of its
+The metered energy deck on Sparse took 89 minutes for its whole run at tt (18,883 time points,
+0.28 s a point), against 38 for the energy bench with KLU and no meters (0.115 s a point in the
+checkerboard). The split therefore runs as a bench of its
 own, ``energy_split``, which no row names and which is run by hand with ``signoff sim``, and the
 energy bench of the read-energy row keeps KLU and no meters. The backstop bench takes about 4.5 minutes a corner at ss and ff. The
 project's own benches are listed in the order of the locked rows, so energy and power-down start
