@@ -138,7 +138,9 @@ Control block and macro benches, stage 2
   ``lean_column/rin_select.py``. A class that the table lacks gives -1, and the deck then stops
   before its analysis, which signoff reports as a run without analysis. Each macro bench prints
   ``load_code``: 2 at tt, 6 at ss and sf, 1 at ff and fs (checked on the kit's five sections). At
-  fs with code 1 the checkerboard reads 256 of 256 bits (SAE at most 1.87 ns after the edge).
+  fs with code 1 the checkerboard reads 256 of 256 bits (SAE at most 1.87 ns after the edge). At
+  ff with code 1 the power-down bench gives 0.099 uA, 256 bits held and 13.7 mV on the highest
+  wordline, and at ss, 0 C with code 6 the access bench gives 7.492 ns.
 - A replica that never fired held the wordline and the CSA until RBL recovered, so the next
   cycle was lost. Ending such a cycle at the next rising edge would leave the bitlines of the
   unselected columns discharged by the stuck wordline with well under 1 ns to restore them, and
