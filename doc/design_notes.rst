@@ -136,13 +136,16 @@ times the supply, with CSA_EN, SAE and precharge ending 0.3 ns after DONE.
   sources carried 60 instead of 48 uA at tt. They are now 8 um instead of 10 um.
 - **Slice energy (R14)**, tt, production load code 2, same fixture: stage 1 1.47 pJ from the slice
   supply (1.64 pJ with the CSA_EN pin charge), latch with trim units on the switched return 1.56,
-  drain-switched 1.66 (sources at 60 uA), tail cut at DONE 1.60, sources at 8 um 1.50, final 1.53 pJ
-  (1.59 pJ with the CSA_EN pin). The read draws about 0.24 pJ of cell current through the IO loads
+  drain-switched 1.66 (sources at 60 uA), tail cut at DONE 1.60, sources at 8 um 1.50, trim units
+  at l=8 and 8.5 um cancelling devices 1.53, keeper at 0.42 um 1.53 pJ (1.58 pJ with the CSA_EN pin). The read draws about 0.24 pJ of cell current through the IO loads
   while the wordline is up, 0.31 pJ in the two source branches, 0.17 pJ on csa_en_n (cancelling
   devices) and about 0.3 pJ in the latch and its tail gate. The 0.9 pJ aim is not reached: the
   source current is held by Rin at the production codes, and the on-time is set by the control block.
-- **Trimmed offset at ss, open (R16, R3).** In a 12-sample run at ss (seeds 1 to 12) the trimmed
-  offset is 0.3 to 3.6 mV in eleven samples and 6.37 mV in one (seed 6: untrimmed 7.1 mV, code 4).
+- **Trimmed offset at ss and sf, open (R16, R3).** In 20-sample runs (seeds 1 to 20) the trimmed
+  offset misses 6 mV in one sample at each corner: ss seed 6 at 6.37 mV (untrimmed 7.1 mV, code 4)
+  and sf seed 19 at 6.14 mV (untrimmed 3.1 mV, code 6, two steps the wrong way). The others reach
+  4.73 mV at ss and 5.90 mV at sf (seed 13, 26.4 mV untrimmed, trimmed at code 15). Untrimmed up to
+  23.8 mV at ss and 26.4 mV at sf; headroom at least 2.2 and 6.2 mV.
   For that sample the read offset is 10.75 mV at 1.8 V, 27 C and 7.17 mV at ss, 1.4 V, 0 C (ratio
   0.67), while the step moves from 3.57 to 3.13 mV (0.87). A 10 mV shift on single devices gives these
   ratios of the offset at ss to that at 1.8 V, 27 C: CSA source 0.91, CSA load 0.88, latch input 0.99,
@@ -151,6 +154,11 @@ times the supply, with CSA_EN, SAE and precharge ending 0.3 ns after DONE.
   slower. In the same sample the CAL decisions, repeated in a fresh session, flip between codes 5
   and 6 (code 5 would leave 3.3 mV), so a single CAL decision near the flip also differs between
   sessions; production takes a majority of three, the bench one decision. Not fixed in this cut.
+- **Trim tracking bench.** trim_track shifts the gate of Xsource_so to force about -30, -20, +20 and
+  +30 mV untrimmed at the corner, finds the code in CAL at 1.8 V, 27 C and reads the residual at the
+  corner. Without mismatch: ss residuals -0.65, +1.40, -0.46 and +5.99 mV (the +30 mV die runs out of
+  range at code 15: 7 steps of 3.5 mV), sf +4.51, -0.46, -2.76 and -1.43 mV. Worst 5.99 and 4.51 mV
+  against 6 mV. The stage-1 trim scaled by 0.77 from 1.8 V to ss and left about 7 mV on a 20 mV die.
 - **Offset bench timing (R18).** The fixture now raises a wordline through a predecoder and a row of
   lean_column_rowdec, fires SAE through the replica path copied from lean_column_ctrl, and draws the
   test current from one bitline in proportion to the wordline voltage. In CAL the wordline stays low
