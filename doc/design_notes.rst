@@ -346,3 +346,68 @@ Sweeps outside CI
   described above, so its first offsets used the slice before that change. It has not been
   repeated since.
 
+
+Crossed corners
+---------------
+
+The locked corners pair slow transistors with the low supply and fast ones with the high supply.
+Each block's shortest bench was also run once, outside CI, at the crossings that the supply and
+temperature ranges allow, and with the resistors and capacitors against the transistors. The runs
+used throwaway configurations with these corners and the project's own benches, through
+``signoff sim``. The decoder bench carries the row decoder and the array, the startup bench the
+reference of the control block, and rin, rin_select and offset (3 samples) the slice. The decoder
+and startup runs used the control block and decoder of stage 1, whose reference, start-up circuit
+and decoder are unchanged in stage 2. The slice runs used the slice of the stage 2 first cut.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Decoder
+     - Startup
+     - Rin, codes 0 to 7
+     - rin_select
+     - Trimmed offset, trim step
+   * - ss, 1.95 V, 0 C, res and cap high
+     - 0 wrong lines, wordline rise 0.31 ns
+     - 33.5 ns
+     - 848 to 325 ohm
+     - 0.354 kohm
+     - 1.77 mV, 4.00 to 4.27 mV
+   * - ss, 1.4 V, 0 C, res and cap low
+     - 0 wrong lines, wordline rise 0.65 ns
+     - 71.4 ns
+     - 1262 to 472 ohm
+     - 0.513 kohm
+     - 1.13 mV, 2.96 to 3.11 mV
+   * - ff, 1.4 V, 85 C, res and cap low
+     - 0 wrong lines, power-down wordline 0.03 mV
+     - 50.4 ns
+     - 1070 to 384 ohm
+     - 0.825 kohm
+     - 2.33 mV, 3.99 to 4.18 mV
+   * - ff, 1.95 V, 85 C, res and cap high
+     - 0 wrong lines, power-down wordline 0.02 mV
+     - 41.5 ns
+     - 810 to 288 ohm
+     - 0.628 kohm
+     - 2.33 mV, 4.23 to 4.49 mV
+   * - fs, 1.4 V, 85 C
+     - not run
+     - not run
+     - 1091 to 397 ohm
+     - 0.845 kohm
+     - 1.58 mV, 3.38 to 3.71 mV
+   * - sf, 1.95 V, 0 C
+     - not run
+     - not run
+     - 858 to 327 ohm
+     - 0.356 kohm
+     - 4.57 mV, 4.85 to 5.37 mV
+
+No block stopped working and no row of the specification was missed at a crossing. The one figure
+outside the plan is the trim step at sf, 1.95 V, 0 C, which reaches 5.37 mV against the 5 mV that
+the plan allows a step. There the trimmed offset of the three samples was 4.57 mV, under the 6 mV
+row. The crossing is not a row yet and stays open in signoff/pending, because the step of the
+trim units follows the low-threshold devices' overdrive at the fast-NMOS, cold, high-supply
+condition.

@@ -4,7 +4,8 @@ Design review of the plan
 The plan of lean-column was read by reviewers who had only the specification and the plan, each
 looking for one kind of failure. Every finding below came with a concrete failing case. The plan was
 fixed before any circuit was drawn, and no limit of the specification was eased. A second reading
-added cases C1 to C4, and the first circuit work added R13.
+added cases C1 to C4, and the first circuit work added R13. The review of the landed stage 1
+added R14 to R20.
 
 The last column names the testbench, test or run that covers each row. A stage number means the
 covering run does not exist yet, and the item is listed in signoff/pending.
@@ -152,3 +153,55 @@ covering run does not exist yet, and the item is listed in signoff/pending.
      - None to the circuit. The row that judges the range is trim_headroom_mv, which compares the
        measured range in the needed direction with each sample's own untrimmed offset.
      - offset bench (trim_headroom_mv, step_mv).
+   * - R14
+     - The read energy was 12.08 pJ a word at tt against 6 pJ, and the budget had never been
+       checked against a breakdown.
+     - high
+     - A metered copy of the top level splits the energy by block. At tt the four slices take
+       8.1 pJ (CSA 0.99, precharge 0.53 and latch 0.39 pJ in one slice) and the control block with
+       its reference 3.6 pJ. The slice now switches fewer latch units and cuts the latch tail at
+       DONE. The row is still missed and stays open.
+     - energy bench at tt (row read_energy), energy_split bench run by hand for the breakdown.
+   * - R15
+     - Access was 7.48 ns at ss, 1.4 V, 0 C on the schematic, with 1.36 ns from SAE to DONE and
+       0.52 ns left for extraction.
+     - high
+     - The input units drive the latch outputs directly, 8 a side, with NMOS regeneration, and the
+       trim fingers left the latch. SAE to DONE fell to 0.93 ns in the macro. Wire estimates of
+       7 fF sit on so, sob, x, y and the tail until the drawn slice replaces them.
+     - access bench at ss, 0 and 85 C (row access and its stages). Access with the slice
+       extracted is open.
+   * - R16
+     - The trim step was a width ratio in the latch pair and followed its overdrive, so a code found
+       at 1.8 V, 27 C under-corrected a large offset at ss.
+     - high
+     - The offset is trimmed in the CSA by alike low-threshold units biased from VBN and steered to
+       SO or SOB, so the step follows the output resistance as a source mismatch does.
+     - trim_track bench at ss and sf (row offset_trim_tracking) with a CSA source shifted to force
+       about -30, -20, +20 and +30 mV, and the offset bench at every corner.
+   * - R17
+     - The macro benches ran load code 4 in every slice, a code that production never selects.
+     - medium
+     - The generated trims.inc reads the skew class from the kit's threshold shifts, as production
+       reads the process monitor, and applies the production table. An unknown class stops the run.
+     - checkerboard, access, energy and powerdown benches, which print load_code.
+   * - R18
+     - The offset bench fired SAE 2.5 ns after CSA_EN at every corner and injected a DC current that
+       flowed during precharge.
+     - medium
+     - The offset fixture raises a wordline through the row decoder, fires SAE through a copy of the
+       replica path, and draws a one-sided current that follows the wordline.
+     - offset bench at every corner.
+   * - R19
+     - A replica that never fired held the wordline and the CSA until RBL recovered, and a later read
+       returned the data of the stuck one.
+     - medium
+     - A backstop ends a read or CAL cycle that is still busy a fixed RC delay after CLK falls,
+       after the CAL decision and before the next rising edge.
+     - backstop bench at ss and ff (rows backstop_wordline, backstop_csa, backstop_bits).
+   * - R20
+     - The landing CI of stage 1 took 98 of the 120 minutes.
+     - medium
+     - The project's benches follow the order of the locked rows, the startup bench parks its
+       clock while nothing moves, and the offset fixture ends each read a fixed time after SAE.
+     - wall times of each bench in the CI log, recorded in the design notes.
