@@ -65,10 +65,15 @@ class OffsetBench:
         return Offset(code, (search.flip_level(lo, hi) - zero.level) * 1e3)
 
     def cal_decision(self, code):
+        """Majority of CAL_VOTES CAL cycles at the trial code, as the production trim takes it."""
         state = sb.State(sb.PRODUCTION[0], mode="cal", code=code, load_code=self.load_code)
-        decision, _ = self.read(state)
-        # A latch still undecided at the end of the window has not said Q = 0, so the bit goes.
-        return 1 if decision is None else decision
+        votes = []
+        while max(votes.count(0), votes.count(1)) <= search.CAL_VOTES // 2:
+            decision, _ = self.read(state)
+            # A latch still undecided at the end of the window has not said Q = 0, so it votes 1.
+            votes.append(1 if decision is None else decision)
+        # The cycles left once a majority stands cannot change it and are not simulated.
+        return search.majority(votes + [votes[-1]] * (search.CAL_VOTES - len(votes)))
 
     def trim_code(self):
         """SAR search in CAL at the production supply and temperature."""

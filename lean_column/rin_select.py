@@ -13,7 +13,7 @@ from . import slicebench as sb
 # Lowest load code whose Rin is 600 ohm or less in the rin sweep at the corner of each class, made by
 # table_from_sweep from benches/rin.sp on the schematic at the five sign-off corners, with the
 # reference of lean_column_ctrl. The sweep is kept in tests/cases/rin_sweep.csv.
-TABLE = {"tt": 2, "ss": 6, "ff": 1, "fs": 1, "sf": 6}
+TABLE = {"tt": 2, "ss": 6, "ff": 1, "fs": 1, "sf": 5}
 LIMIT_OHM = 600
 TITLE = "* lean-column sense input resistance at the selected load code"
 

@@ -4,6 +4,7 @@ from dataclasses import dataclass
 
 CODE_BITS = 4
 CODE_MAX = (1 << CODE_BITS) - 1
+CAL_VOTES = 3             # CAL decisions per bit in the production trim
 
 
 class SearchError(RuntimeError):
@@ -66,6 +67,14 @@ def walk_and_bisect(decide, stride, limit, steps):
 def flip_level(lo, hi):
     """Measured level at the flip, taken midway between the bracketing points."""
     return (lo.level + hi.level) / 2
+
+
+def majority(decisions):
+    """Decision taken by most of an odd number of CAL decisions."""
+    decisions = [check_decision(d) for d in decisions]
+    if len(decisions) % 2 == 0:
+        raise SearchError(f"{len(decisions)} decisions cannot give a majority")
+    return 1 if 2 * sum(decisions) > len(decisions) else 0
 
 
 def sar(decide_code):

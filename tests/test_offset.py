@@ -106,6 +106,41 @@ def test_sar_keeps_a_bit_only_on_zero():
     assert asked == [8, 12, 14, 15]
 
 
+@pytest.mark.parametrize("votes, decision", [
+    ([0, 0, 0], 0), ([1, 1, 1], 1), ([0, 1, 1], 1), ([1, 1, 0], 1), ([1, 0, 0], 0), ([0, 0, 1], 0),
+])
+def test_majority_of_three_cal_decisions(votes, decision):
+    assert search.majority(votes) == decision
+
+
+@pytest.mark.parametrize("votes", [[0, 1], [], [0, None, 1], [0, 2, 1]])
+def test_majority_rejects_an_even_count_or_a_garbled_vote(votes):
+    with pytest.raises(search.SearchError):
+        search.majority(votes)
+
+
+def test_cal_decision_takes_three_cycles_at_the_production_supply():
+    bench = ofs.OffsetBench(None, 1.4, 0.0, load_code=6)
+    results = iter([(0, 0.0), (1, 0.0), (None, 0.0)])
+    states = []
+
+    def read(state):
+        states.append(state)
+        return next(results)
+    bench.read = read
+    assert bench.cal_decision(12) == 1
+    assert len(states) == search.CAL_VOTES == 3
+    assert all(s.mode == "cal" and s.code == 12 and s.supply == sb.PRODUCTION[0] for s in states)
+
+
+@pytest.mark.parametrize("decisions, decision", [([0, 0], 0), ([1, None], 1)])
+def test_cal_decision_stops_once_two_agree(decisions, decision):
+    bench = ofs.OffsetBench(None, 1.4, 0.0, load_code=6)
+    results = iter([(d, 0.0) for d in decisions])
+    bench.read = lambda state: next(results)
+    assert bench.cal_decision(8) == decision
+
+
 def test_sar_rejects_a_garbled_decision():
     with pytest.raises(search.SearchError):
         search.sar(lambda code: None)
