@@ -170,18 +170,18 @@ times the supply, with CSA_EN, SAE and precharge ending 0.3 ns after DONE.
   classes keep their codes (tt 2, ss 6, ff 1, fs 1). Rin at every code lies between 268 ohm (ff,
   code 7) and 1382 ohm (ss, code 0).
 - **Results after the keeper change.** The offset runs rerun signoff's sample header with fixed
-  seeds, three at a time (seeds 1 to 20 at ss, 1 to 12, 14 at sf). The rin sweep, rin_select and trim_track ran through
-  ``signoff sim``. The trim_track residuals are for dice forced to -30, -20, +20 and +30 mV. The
-  offset runs at tt, ff and fs did not fit in the time of this change.
+  seeds, three at a time (seeds 1 to 20 at ss and sf). The rin sweep, rin_select and trim_track ran through
+  ``signoff sim``. The trim_track residuals are for dice forced to -30, -20, +20 and +30 mV. Only
+  seed 1 ran at tt, ff and fs, where at least 5 samples are still to run.
 
   ======  =======================  ====================  =======  ==================  ================  =================  ============  ==========================
   Corner  Rin, codes 0 to 7 (ohm)  Load code, Rin (ohm)  Samples  Untrimmed max (mV)  Trimmed max (mV)  Headroom min (mV)  Step (mV)     trim_track residuals (mV)
   ======  =======================  ====================  =======  ==================  ================  =================  ============  ==========================
-  tt      321 to 862               2, 561                not run
+  tt      321 to 862               2, 561                1        1.66                1.66              25.29              3.85 to 3.85
   ss      512 to 1382              6, 556                20       17.45               3.72              8.93               3.51 to 3.92  +1.12, -1.31, -1.50, +5.01
-  ff      268 to 732               1, 569                not run
-  fs      272 to 728               1, 570                not run
-  sf      483 to 1316              5, 578                13       16.19               3.50              15.81              4.37 to 4.69  +2.73, +2.92, -1.50, +0.29
+  ff      268 to 732               1, 569                1        0.57                0.57              31.19              3.97 to 3.97
+  fs      272 to 728               1, 570                1        0.78                0.78              23.01              3.40 to 3.40
+  sf      483 to 1316              5, 578                20       18.37               3.50              15.81              4.37 to 4.69  +2.73, +2.92, -1.50, +0.29
   ======  =======================  ====================  =======  ==================  ================  =================  ============  ==========================
 
 - **Trim tracking bench.** trim_track shifts the gate of Xsource_so to force about -30, -20, +20 and
