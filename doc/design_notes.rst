@@ -158,8 +158,9 @@ times the supply, with CSA_EN, SAE and precharge ending 0.3 ns after DONE.
   draw other values for the same seed, so the comparison is not device for device.
 - **Latch slightly slower without the keeper.** The keeper no longer adds to the regeneration before
   DONE. In the one-slice fixture at ss, 1.4 V, 0 C, SAE to DONE is 0.81 ns (Q = 0) and 0.78 ns
-  (Q = 1), against 0.78 and 0.76 ns with the first cut, about 25 ps more. The macro access bench
-  and the energy bench were not run on this slice.
+  (Q = 1), against 0.78 and 0.76 ns with the first cut, about 25 ps more (0.38 against 0.35 ns at
+  tt). The slice energy at tt in the same fixture is 1.55 pJ a read against 1.53 pJ, because CSA_EN
+  and SAE end later with DONE. The macro access and energy benches were not run on this slice.
 - **CAL search of the bench.** The bench took one CAL decision per bit, while the production trim
   takes the majority of three. The bench now takes up to three CAL cycles per bit and stops once two
   agree. In one ngspice session the repeated cycles give the same decision, so the first cut's
