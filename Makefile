@@ -41,3 +41,18 @@ offset-sweep:
 
 clean:
 	rm -rf build
+
+# LAYOUT
+# The drawn slice: Magic writes build/layout/lean_column_slice.gds from the layout script.
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout:
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGIC_RC) ../../layout/lean_column_slice.tcl </dev/null >magic.log 2>&1 || { tail -5 magic.log; exit 1; }
+	@grep -a "^lean_column_slice:" build/layout/magic.log
+	@test -s build/layout/lean_column_slice.gds
+
+signoff: layout
+
+.PHONY: layout

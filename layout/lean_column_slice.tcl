@@ -1,0 +1,675 @@
+# Run from build/layout: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/lean_column_slice.tcl
+
+# CELL PITCH
+# A 6T cell drawn with logic rules sets the column pitch. Across the thin cell lie two pull-down
+# diffusions 0.42 um wide, two contacted pull-up diffusions 0.25 um wide and 0.27 um apart, an
+# ndiff-to-nwell space of 0.34 um and an nwell enclosure of 0.18 um on each side, and half a
+# diffusion space of 0.27 um at each edge: 2.92 um, rounded up to 3.0 um for the four met2
+# tracks (BL, BLB, VDD, VSS) of the column. The slice spans four columns.
+set column_pitch 3.0
+set slice_width [expr {4 * $column_pitch}]
+
+# CSA SIZES
+set cross_w 4.0;        set cross_l 0.25;   set cross_fingers 4    ;# a side
+set up_w 4.0;           set up_l 0.25;      set up_fingers 4
+set source_w 5.0;       set source_l 1.0;   set source_fingers 2
+set diode_w 0.42;       set diode_l 1.0
+set cancel_w 3.5;       set cancel_l 1.0;   set cancel_fingers 2
+set return_w 2.0;       set return_fingers 2
+set return_up_w 1.0
+set base_load_w 2.0;    set load_unit_w 0.84
+set eq_so_w 0.42
+set diff_res_l 12;      set cal_res_l 15
+
+# LATCH SIZES
+set unit_w 0.75;        set unit_l 0.15     ;# input units and trim fingers
+set input_units 28                          ;# a side
+set trim_bits 4
+set tail_w 2.0;         set tail_fingers 5
+set latch_p_w 4.0;      set latch_n_w 2.0
+set reset_w 0.42
+set sae_p_w 2.0;        set sae_n_w 1.0
+set items_per_row 4                         ;# input pairs or trim pairs in one row of the array
+
+# PORTS
+set ports {BL0 BL1 BL2 BL3 BLB0 BLB1 BLB2 BLB3 SEL0 SEL1 SEL2 SEL3 SEL_N0 SEL_N1 SEL_N2 SEL_N3
+    PRE_N CSA_EN SAE WR_EN DI CAL VBN LOAD_TRIM0 LOAD_TRIM1 LOAD_TRIM2
+    OFFSET_TRIM0 OFFSET_TRIM1 OFFSET_TRIM2 OFFSET_TRIM3 PDI Q DONE VDDG VDD VSS}
+
+# DEVICE LIST HELPERS
+# A device is {name model w l d g s}: model n or p, or r for a res_high_po (d at the bottom
+# head, g at the top). Rows are listed from the top of the slice down.
+set rows {}
+proc row {kind tap devices} {
+    global rows
+    lappend rows [list $kind $tap $devices]
+}
+proc fet {name model w l d g s} {
+    return [list $name $model $w $l $d $g $s]
+}
+proc fingers {name model w l d g s count} {
+    set out {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend out [fet ${name}_f$i $model $w $l $d $g $s]
+    }
+    return $out
+}
+proc dummy {name model w l} {
+    set rail [expr {$model eq "p" ? "VDD" : "VSS"}]
+    return [fet $name $model $w $l $rail $rail $rail]
+}
+proc inverter {name a y supply} {
+    return [list [fet ${name}_p p 0.84 0.15 $y $a $supply] [fet ${name}_n n 0.42 0.15 $y $a VSS]]
+}
+
+# BITLINE PRECHARGE AND EQUALIZE
+set devices {}
+for {set k 0} {$k < 4} {incr k} {
+    lappend devices [fet pre_bl$k p 0.84 0.15 BL$k PRE_N VDDG] [fet pre_blb$k p 0.84 0.15 BLB$k PRE_N VDDG]
+}
+row p 0 $devices
+set devices {}
+for {set k 0} {$k < 4} {incr k} {
+    lappend devices [fet eq_bl$k p 0.42 0.15 BL$k PRE_N BLB$k]
+}
+lappend devices [fet pre_io p 1.5 0.15 io PRE_N VDDG] [fet eq_io p 0.84 0.15 io PRE_N iob] \
+    [fet pre_iob p 1.5 0.15 iob PRE_N VDDG]
+row p 1 $devices
+
+# COLUMN MUX
+set devices {}
+for {set k 0} {$k < 4} {incr k} {
+    lappend devices [fet mux_p_bl$k p 1.0 0.15 BL$k SEL_N$k io] [fet mux_p_blb$k p 1.0 0.15 BLB$k SEL_N$k iob]
+}
+row p 1 $devices
+set devices {}
+for {set k 0} {$k < 4} {incr k} {
+    lappend devices [fet mux_n_bl$k n 1.0 0.15 BL$k SEL$k io]
+    lappend devices [fet mux_n_blb$k n 1.0 0.15 BLB$k SEL$k iob]
+}
+row n 1 $devices
+
+# WRITE DRIVER, CAL SWITCH AND ENABLES
+row n 1 [concat \
+    [list [fet write_io_en n 2.0 0.15 io WR_EN write_io] [fet write_io_data n 2.0 0.15 write_io di_n VSS] \
+        [fet write_iob_data n 2.0 0.15 write_iob DI VSS] [fet write_iob_en n 2.0 0.15 iob WR_EN write_iob] \
+        [fet data_inv_n n 0.42 0.15 di_n DI VSS] [fet cal_inv_n n 0.42 0.15 cal_n CAL VSS] \
+        [fet cal_n_io n 0.42 0.15 io CAL cal_io] [fet cal_n_iob n 0.42 0.15 iob CAL cal_iob] \
+        [fet csa_inv_n n 0.42 0.15 csa_en_n CSA_EN VSS]]]
+set devices [list [fet data_inv_p p 0.84 0.15 di_n DI VDDG] [fet cal_inv_p p 0.84 0.15 cal_n CAL VDDG] \
+    [fet cal_p_io p 2.0 0.15 io cal_n cal_io] [fet cal_p_iob p 2.0 0.15 iob cal_n cal_iob] \
+    [fet csa_inv_p p 0.84 0.15 csa_en_n CSA_EN VDDG]]
+for {set b 0} {$b < 3} {incr b} {
+    lappend devices [fet load_gate${b}_p_a p 0.84 0.15 load_n$b CSA_EN VDDG] \
+        [fet load_gate${b}_p_b p 0.84 0.15 load_n$b LOAD_TRIM$b VDDG]
+}
+row p 1 $devices
+set devices {}
+for {set b 0} {$b < 3} {incr b} {
+    lappend devices [fet load_gate${b}_n_a n 0.84 0.15 load_n$b CSA_EN load_gate${b}_s1] \
+        [fet load_gate${b}_n_b n 0.84 0.15 load_gate${b}_s1 LOAD_TRIM$b VSS]
+}
+row n 1 [concat $devices [fingers csa_return n $return_w 0.15 csa_return CSA_EN VSS $return_fingers] \
+    [list [fet eq_so_n n $eq_so_w 0.15 so csa_en_n sob]]]
+
+# CSA LOADS
+# Each code finger of io sits beside its iob twin.
+set devices [list [fet load_io p $base_load_w 0.15 io csa_en_n VDDG] [fet load_iob p $base_load_w 0.15 iob csa_en_n VDDG]]
+foreach {b i} {0 0 1 0 1 1} {
+    lappend devices [fet load_io_${b}_$i p $load_unit_w 0.15 io load_n$b VDDG] \
+        [fet load_iob_${b}_$i p $load_unit_w 0.15 iob load_n$b VDDG]
+}
+row p 1 $devices
+set devices {}
+for {set i 0} {$i < 4} {incr i} {
+    lappend devices [fet load_io_2_$i p $load_unit_w 0.15 io load_n2 VDDG] \
+        [fet load_iob_2_$i p $load_unit_w 0.15 iob load_n2 VDDG]
+}
+lappend devices [fet return_up p $return_up_w 0.15 csa_return CSA_EN VDDG] [fet eq_so_p p $eq_so_w 0.15 so CSA_EN sob]
+row p 1 $devices
+
+# CSA PAIRS
+# Fingers run ABBA across the row, so both sides share one centroid, with a dummy at each end.
+proc centroid {a b count} {
+    set out {}
+    for {set i 0} {$i < $count} {incr i} {
+        if {$i % 2 == 0} { lappend out [lindex $a $i] [lindex $b $i] } else { lappend out [lindex $b $i] [lindex $a $i] }
+    }
+    return $out
+}
+proc pair_row {kind tap w l a b count} {
+    row $kind $tap [concat [list [dummy [lindex $a 0 0]_dummy_left $kind $w $l]] \
+        [centroid $a $b $count] [list [dummy [lindex $a 0 0]_dummy_right $kind $w $l]]]
+}
+pair_row p 0 $cross_w $cross_l [fingers cross_so p $cross_w $cross_l so sob io $cross_fingers] \
+    [fingers cross_sob p $cross_w $cross_l sob so iob $cross_fingers] $cross_fingers
+pair_row p 0 $up_w $up_l [fingers up_so p $up_w $up_l so so VDDG $up_fingers] \
+    [fingers up_sob p $up_w $up_l sob sob VDDG $up_fingers] $up_fingers
+pair_row n 0 $source_w $source_l [fingers source_so n $source_w $source_l so VBN csa_return $source_fingers] \
+    [fingers source_sob n $source_w $source_l sob VBN csa_return $source_fingers] $source_fingers
+row n 0 [concat [centroid [fingers cancel_so n $cancel_w $cancel_l CSA_EN VBN CSA_EN $cancel_fingers] \
+    [fingers cancel_sob n $cancel_w $cancel_l CSA_EN VBN CSA_EN $cancel_fingers] $cancel_fingers] \
+    [list [fet diode_so n $diode_w $diode_l so so csa_return] [fet diode_sob n $diode_w $diode_l sob sob csa_return]]]
+
+# RESISTORS
+row r 0 [list [fet cal_res r 0.35 $cal_res_l cal_io cal_iob VSS] [fet diff_res r 0.35 $diff_res_l so sob VSS]]
+
+# DECISION DETECT
+set pdevices {}
+set ndevices {}
+foreach side {x y} {
+    lappend pdevices [fet high_p_$side p 2.0 0.15 high_n_$side $side VDDG] [fet low_p_$side p 0.42 0.15 low_$side $side VDDG]
+    lappend ndevices [fet high_n_$side n 0.42 0.15 high_n_$side $side VSS] [fet low_n_$side n 1.0 0.15 low_$side $side VSS]
+    lassign [inverter high_inv_$side high_n_$side high_$side VDDG] p n
+    lappend pdevices $p; lappend ndevices $n
+}
+row p 1 $pdevices
+row n 1 $ndevices
+
+# OUTPUT HOLD LATCH AND DONE
+row p 1 [list [fet pdi_p p 0.42 0.22 pdi_n PDI VDD] [fet set_p_high_y p 0.42 0.15 set_n high_y VDD] \
+    [fet set_p_low_x p 0.42 0.15 set_n low_x VDD] [fet set_p_pdi_n p 0.42 0.15 set_n pdi_n VDD] \
+    [fet reset_p_high_x p 0.42 0.15 reset_n high_x VDD] [fet reset_p_low_y p 0.42 0.15 reset_n low_y VDD] \
+    [fet reset_p_pdi_n p 0.42 0.15 reset_n pdi_n VDD] [fet done_p_a p 0.84 0.15 DONE set_n VDDG] \
+    [fet done_p_b p 0.84 0.15 DONE reset_n VDDG]]
+row n 1 [list [fet pdi_n n 0.42 0.15 pdi_n PDI VSS] [fet set_n_high_y n 1.26 0.15 set_n high_y set_s1] \
+    [fet set_n_low_x n 1.26 0.15 set_s1 low_x set_s2] [fet set_n_pdi n 1.26 0.15 set_s2 pdi_n VSS] \
+    [fet reset_n_high_x n 1.26 0.15 reset_n high_x reset_s1] [fet reset_n_low_y n 1.26 0.15 reset_s1 low_y reset_s2] \
+    [fet reset_n_pdi n 1.26 0.15 reset_s2 pdi_n VSS] [fet done_n_a n 0.84 0.15 DONE set_n done_s1] \
+    [fet done_n_b n 0.84 0.15 done_s1 reset_n VSS]]
+row p 1 [list [fet hold_p_set p 1.26 0.22 hold set_n VDD] [fet hold_p_fb p 0.42 0.22 hold hold_n VDD] \
+    [fet hold_p_reset p 1.26 0.22 hold_n reset_n VDD] [fet hold_p_fbn p 0.42 0.22 hold_n hold VDD] \
+    [fet q_p p 2.0 0.22 Q hold_n VDD]]
+row n 1 [list [fet hold_n_set n 1.26 0.15 hold set_n hold_s] [fet hold_n_fb n 1.26 0.15 hold_s hold_n VSS] \
+    [fet hold_n_reset n 1.26 0.15 hold_n reset_n hold_ns] [fet hold_n_fbn n 1.26 0.15 hold_ns hold VSS] \
+    [fet q_n n 1.0 0.15 Q hold_n VSS]]
+
+# LATCH
+row p 1 [concat [fingers tail p $tail_w 0.15 tail sae_n VDDG $tail_fingers] \
+    [list [fet sae_p p $sae_p_w 0.15 sae_n SAE VDDG] [fet latch_px p $latch_p_w 0.15 x y px] \
+        [fet latch_py p $latch_p_w 0.15 y x py]]]
+row n 1 [list [fet sae_n n $sae_n_w 0.15 sae_n SAE VSS] [fet latch_nx n $latch_n_w 0.15 x y VSS] \
+    [fet latch_ny n $latch_n_w 0.15 y x VSS] [fet reset_x n $reset_w 0.15 x sae_n VSS] \
+    [fet reset_y n $reset_w 0.15 y sae_n VSS] [fet reset_px n $reset_w 0.15 px sae_n VSS] \
+    [fet reset_py n $reset_w 0.15 py sae_n VSS]]
+
+# LATCH INPUT ARRAY
+# Items are pairs of devices: two input units, or a trim switch and its finger. Every x item is
+# placed at the point mirror of its y twin, so both sides share the centroid of the array, and
+# each row ends in dummies.
+proc unit {name d g s} {
+    global unit_w unit_l
+    return [fet $name p $unit_w $unit_l $d $g $s]
+}
+set x_inputs {}
+set y_inputs {}
+for {set i 0} {$i < $input_units} {incr i 2} {
+    lappend x_inputs [list [unit in_x$i px so tail] [unit in_x[expr {$i + 1}] px so tail]]
+    lappend y_inputs [list [unit in_y$i py sob tail] [unit in_y[expr {$i + 1}] py sob tail]]
+}
+set x_trims {}
+set y_trims {}
+for {set b [expr {$trim_bits - 1}]} {$b >= 0} {incr b -1} {
+    for {set k 0} {$k < (1 << $b)} {incr k} {
+        lappend x_trims [list [unit trim_sw_x${b}_$k trim_x${b}_$k trim_p$b tail] [unit trim_x${b}_$k px so trim_x${b}_$k]]
+        lappend y_trims [list [unit trim_sw_y${b}_$k trim_y${b}_$k trim_n$b tail] [unit trim_y${b}_$k py sob trim_y${b}_$k]]
+    }
+}
+set x_items {}
+set y_items {}
+for {set i 0} {$i < max([llength $x_inputs], [llength $x_trims])} {incr i} {
+    foreach list {inputs trims} {
+        set item [lindex [set x_$list] $i]
+        if {$item ne ""} {
+            lappend x_items $item
+            lappend y_items [lindex [set y_$list] $i]
+        }
+    }
+}
+lappend x_items [list [unit trim_sw_fixed trim_fixed VSS tail] [unit trim_fixed px so trim_fixed]] \
+    [list [unit trim_sw_half trim_half cal_n tail] [unit trim_half px so trim_half]]
+lappend y_items [list [unit trim_sw_fixed_dummy trim_fixed_dummy VDDG tail] [unit trim_fixed_dummy py sob trim_fixed_dummy]] \
+    [list [unit trim_sw_half_dummy trim_half_dummy VDDG tail] [unit trim_half_dummy py sob trim_half_dummy]]
+set count [llength $x_items]
+set array_rows [expr {2 * (($count + $items_per_row - 1) / $items_per_row)}]
+set positions [expr {$array_rows * $items_per_row}]
+set grid [lrepeat $positions {}]
+for {set i 0} {$i < $count} {incr i} {
+    set here $i
+    set there [expr {$positions - 1 - $i}]
+    if {($i / $items_per_row + $i % $items_per_row) % 2} { lassign [list $there $here] here there }
+    lset grid $here [lindex $x_items $i]
+    lset grid $there [lreverse [lindex $y_items $i]]
+}
+set filler 0
+for {set r 0} {$r < $array_rows} {incr r} {
+    set devices [list [dummy array${r}_dummy_left p $unit_w $unit_l]]
+    for {set c 0} {$c < $items_per_row} {incr c} {
+        set item [lindex $grid [expr {$r * $items_per_row + $c}]]
+        if {$item eq ""} {
+            set item [list [dummy array_fill$filler p $unit_w $unit_l] [dummy array_fill[incr filler] p $unit_w $unit_l]]
+            incr filler
+        }
+        set devices [concat $devices $item]
+    }
+    lappend devices [dummy array${r}_dummy_right p $unit_w $unit_l]
+    row p [expr {$r % 2 == 0}] $devices
+}
+
+# TRIM DRIVERS
+set pdevices {}
+set ndevices {}
+for {set b 0} {$b < $trim_bits} {incr b} {
+    lassign [inverter trim_inv$b OFFSET_TRIM$b trim_n$b VDDG] p n
+    lappend pdevices $p; lappend ndevices $n
+    lassign [inverter trim_buf$b trim_n$b trim_p$b VDDG] p n
+    lappend pdevices $p; lappend ndevices $n
+}
+row p 1 $pdevices
+row n 1 $ndevices
+
+# GEOMETRY
+# Coordinates below are integer nanometres on the 5 nm grid. Every device is one finger from the
+# kit's generator with its gate contact on top. Gates are strapped up into the channel above
+# their row and sources and drains down into the channel below, on met1. Each channel holds
+# horizontal met2 tracks, and met3 trunks on a 0.64 um grid join the channels.
+proc nm {value} { return [expr {5 * int(round($value * 200.0))}] }
+proc um {value} { return [format %.3fum [expr {$value / 1000.0}]] }
+proc rect {layer x0 y0 x1 y1} {
+    box [um $x0] [um $y0] [um $x1] [um $y1]
+    paint $layer
+}
+set width [nm $slice_width]
+set track_pitch 460
+set trunk_pitch 640
+set trunk_first 400
+set trunk_count [expr {($width - 2 * $trunk_first) / $trunk_pitch + 1}]
+
+# ROW PLACEMENT
+# Pins are {net x y} with y from the bottom of the row's diffusion: sources and drains give the
+# top of their down-strap, gates the bottom of their up-strap.
+set rows [lreverse $rows]
+set placed {}
+foreach spec $rows {
+    lassign $spec kind tap devices
+    set x [expr {$tap ? 1020 : 200}]
+    set gate_pins {}
+    set sd_pins {}
+    set bottom [expr {$kind eq "p" ? -310 : ($kind eq "r" ? -200 : -130)}]
+    set top 0
+    set devs {}
+    if {$tap} { lappend sd_pins [list [expr {$kind eq "p" ? "VDD" : "VSS"}] 410 150] }
+    foreach device $devices {
+        lassign $device name model w l d g s
+        set w [nm $w]
+        set l [nm $l]
+        if {$model eq "r"} {
+            set x [expr {max($x, 660)}]
+            lappend sd_pins [list $d [expr {$x + 175}] 1000]
+            lappend gate_pins [list $g [expr {$x + 175}] [expr {$l + 3000}]]
+            set top [expr {max($top, $l + 4360)}]
+            lappend devs [list $name $model $w $l $x]
+            incr x 3000
+            continue
+        }
+        if {$x + $l + 580 > $width - 180} { error "row of $name is wider than the slice" }
+        lappend sd_pins [list $d [expr {$x + 145}] 150] [list $s [expr {$x + $l + 435}] 150]
+        lappend gate_pins [list $g [expr {$x + ($l + 580) / 2}] [expr {$w + 200}]]
+        set top [expr {max($top, $w + ($model eq "p" ? 500 : 460))}]
+        lappend devs [list $name $model $w $l $x]
+        incr x [expr {$l + 850}]
+    }
+    lappend placed [list $kind $tap $devs $gate_pins $sd_pins $bottom $top $x]
+}
+set row_count [llength $placed]
+set placed_devices $placed
+
+# CHANNEL CONTENTS
+# Channel c lies under row c: it takes the gates of row c-1 and the sources and drains of row c.
+# A net that joins only neighbouring channels climbs on met1 through the free end of the rows
+# between them, which leaves the trunks to the long nets. A net with gates and sources or drains
+# in one channel shares the boundary track between the gate tracks below and the source-drain
+# tracks above; where two such nets overlap, the later one is split and joined by its trunk.
+proc span {xs margin} {
+    return [list [expr {[tcl::mathfunc::min {*}$xs] - $margin}] [expr {[tcl::mathfunc::max {*}$xs] + $margin}]]
+}
+proc boundary {c} {
+    global channel_gates channel_sds net_span trunk_x
+    set fixed {}
+    set movable {}
+    foreach net [dict keys $channel_gates($c)] {
+        if {![dict exists $channel_sds($c) $net]} continue
+        if {[info exists trunk_x($net)]} { lappend movable [list $net {*}$net_span($c,$net)] } else { lappend fixed [list $net {*}$net_span($c,$net)] }
+    }
+    set kept {}
+    set split {}
+    foreach item [concat [lsort -integer -index 1 $fixed] [lsort -integer -index 1 $movable]] {
+        lassign $item net lo hi
+        set free 1
+        foreach other $kept {
+            if {$lo < [lindex $other 2] + 200 && [lindex $other 1] < $hi + 200} { set free 0 }
+        }
+        if {$free} { lappend kept $item } else { lappend split $net }
+    }
+    return [list [lmap item $kept {lindex $item 0}] $split]
+}
+proc pin_channels {} {
+    global placed row_count
+    set channels [dict create]
+    for {set r 0} {$r < $row_count} {incr r} {
+        foreach pin [lindex $placed $r 3] { dict lappend channels [lindex $pin 0] [expr {$r + 1}] }
+        foreach pin [lindex $placed $r 4] { dict lappend channels [lindex $pin 0] $r }
+    }
+    return $channels
+}
+set trunk_only {}
+while 1 {
+    set placed $placed_devices
+    set risers {}
+    dict for {net channels} [pin_channels] {
+        set low [tcl::mathfunc::min {*}$channels]
+        set high [tcl::mathfunc::max {*}$channels]
+        if {$high == $low || $high - $low > 2 || $net in $trunk_only || [string match BL* $net]} continue
+        set room 1
+        for {set r $low} {$r < $high} {incr r} {
+            if {[lindex $placed $r 7] + 330 > $width - 100} { set room 0 }
+        }
+        if {!$room} continue
+        for {set r $low} {$r < $high} {incr r} {
+            set x [expr {[lindex $placed $r 7] + 100}]
+            lset placed $r 3 [concat [lindex $placed $r 3] [list [list $net $x 200]]]
+            lset placed $r 4 [concat [lindex $placed $r 4] [list [list $net $x 200]]]
+            lset placed $r 7 [expr {$x + 400}]
+        }
+        lappend risers $net
+    }
+    array unset channel_gates
+    array unset channel_sds
+    array unset net_channels
+    array unset pin_span
+    array unset net_span
+    array unset needs_trunk
+    for {set c 0} {$c <= $row_count} {incr c} {
+        set gates [dict create]
+        set sds [dict create]
+        if {$c > 0} { foreach pin [lindex $placed [expr {$c - 1}] 3] { dict lappend gates [lindex $pin 0] [lindex $pin 1] } }
+        if {$c < $row_count} { foreach pin [lindex $placed $c 4] { dict lappend sds [lindex $pin 0] [lindex $pin 1] } }
+        set channel_gates($c) $gates
+        set channel_sds($c) $sds
+        foreach net [lsort -unique [concat [dict keys $gates] [dict keys $sds]]] {
+            lappend net_channels($net) $c
+            set xs {}
+            if {[dict exists $gates $net]} { lappend xs {*}[dict get $gates $net] }
+            if {[dict exists $sds $net]} { lappend xs {*}[dict get $sds $net] }
+            set pin_span($c,$net) [span $xs 160]
+            set net_span($c,$net) $pin_span($c,$net)
+        }
+    }
+    set retry 0
+    for {set c 0} {$c <= $row_count} {incr c} {
+        foreach net [lindex [boundary $c] 1] {
+            set needs_trunk($net) 1
+            if {$net in $risers} { lappend trunk_only $net; set retry 1 }
+        }
+    }
+    if {!$retry} break
+}
+foreach net [array names net_channels] {
+    if {[llength $net_channels($net)] > 1 && $net ni $risers} { set needs_trunk($net) 1 }
+}
+
+# TRUNKS
+# Trunks run on met3, or on met4 where met3 is taken, with a met3 pad under each via3. Bitline
+# trunks sit under their columns and run to the top edge; the others take the free position
+# nearest to their pins.
+proc take_trunk {net position layer low high} {
+    global trunk_x trunk_layer trunk_used trunk_first trunk_pitch net_channels
+    set trunk_x($net) [expr {$trunk_first + $position * $trunk_pitch}]
+    set trunk_layer($net) $layer
+    lappend trunk_used($position) [list $layer $low $high $net_channels($net)]
+}
+proc trunk_free {position layer low high vias} {
+    global trunk_used
+    if {![info exists trunk_used($position)]} { return 1 }
+    foreach used $trunk_used($position) {
+        lassign $used used_layer used_low used_high used_vias
+        if {$used_layer eq $layer} {
+            if {$low <= $used_high && $used_low <= $high} { return 0 }
+        } elseif {$layer eq "metal4"} {
+            foreach c $vias { if {$c >= $used_low && $c <= $used_high} { return 0 } }
+        } else {
+            foreach c $used_vias { if {$c >= $low && $c <= $high} { return 0 } }
+        }
+    }
+    return 1
+}
+for {set k 0} {$k < 4} {incr k} {
+    foreach {net offset} [list BL$k 0.6 BLB$k 2.4] {
+        set position [expr {int(round(([nm [expr {$k * $column_pitch + $offset}]] - $trunk_first) / double($trunk_pitch)))}]
+        set position [expr {min($position, $trunk_count - 1)}]
+        take_trunk $net $position metal3 [lindex $net_channels($net) 0] [expr {$row_count + 1}]
+        unset needs_trunk($net)
+    }
+}
+set pending {}
+foreach net [array names needs_trunk] {
+    lappend pending [list $net [expr {[lindex $net_channels($net) end] - [lindex $net_channels($net) 0]}]]
+}
+foreach item [lsort -integer -decreasing -index 1 $pending] {
+    set net [lindex $item 0]
+    set low [lindex $net_channels($net) 0]
+    set high [lindex $net_channels($net) end]
+    set best -1
+    foreach layer {metal3 metal4} {
+        for {set position 0} {$position < $trunk_count} {incr position} {
+            if {![trunk_free $position $layer $low $high $net_channels($net)]} continue
+            set x [expr {$trunk_first + $position * $trunk_pitch}]
+            set cost 0
+            foreach c $net_channels($net) {
+                lassign $pin_span($c,$net) lo hi
+                incr cost [expr {max(0, $lo - $x, $x - $hi)}]
+            }
+            if {$best < 0 || $cost < $best_cost} { set best $position; set best_cost $cost }
+        }
+        if {$best >= 0} break
+    }
+    if {$best < 0} {
+        foreach position [lsort -integer [array names trunk_used]] { puts "$position: $trunk_used($position)" }
+        error "no free trunk for $net over channels $low to $high"
+    }
+    take_trunk $net $best $layer $low $high
+}
+
+# TRACKS
+proc pack {items} {
+    set tracks {}
+    set assigned {}
+    foreach item [lsort -integer -index 1 $items] {
+        lassign $item key lo hi
+        set t 0
+        foreach end $tracks {
+            if {$lo >= $end + 200} break
+            incr t
+        }
+        if {$t == [llength $tracks]} { lappend tracks $hi } else { lset tracks $t $hi }
+        lappend assigned [list $key $t]
+    }
+    return [list [llength $tracks] $assigned]
+}
+for {set c 0} {$c <= $row_count} {incr c} {
+    foreach net [concat [dict keys $channel_gates($c)] [dict keys $channel_sds($c)]] {
+        set net_span($c,$net) $pin_span($c,$net)
+        if {[info exists trunk_x($net)]} {
+            lassign $net_span($c,$net) lo hi
+            set net_span($c,$net) [list [expr {min($lo, $trunk_x($net) - 190)}] [expr {max($hi, $trunk_x($net) + 190)}]]
+        }
+    }
+    lassign [boundary $c] kept split
+    foreach net $split {
+        if {![info exists trunk_x($net)]} { error "$net is split in channel $c and has no trunk" }
+    }
+    set gate_items {}
+    set sd_items {}
+    foreach net [dict keys $channel_gates($c)] {
+        if {$net in $kept} continue
+        set xs [dict get $channel_gates($c) $net]
+        if {[info exists trunk_x($net)]} { lappend xs $trunk_x($net) }
+        lappend gate_items [list $net {*}[span $xs 190]]
+    }
+    foreach net [dict keys $channel_sds($c)] {
+        if {$net in $kept} continue
+        set xs [dict get $channel_sds($c) $net]
+        if {[info exists trunk_x($net)]} { lappend xs $trunk_x($net) }
+        lappend sd_items [list $net {*}[span $xs 190]]
+    }
+    lassign [pack $gate_items] gate_tracks gate_assigned
+    lassign [pack $sd_items] sd_tracks sd_assigned
+    set shared_tracks [expr {[llength $kept] > 0}]
+    set channel_tracks($c) [expr {$gate_tracks + $shared_tracks + $sd_tracks}]
+    foreach pair $gate_assigned { set gate_track($c,[lindex $pair 0]) [lindex $pair 1] }
+    foreach pair $sd_assigned { set sd_track($c,[lindex $pair 0]) [expr {[lindex $pair 1] + $gate_tracks + $shared_tracks}] }
+    foreach net $kept {
+        set gate_track($c,$net) $gate_tracks
+        set sd_track($c,$net) $gate_tracks
+    }
+}
+
+# VERTICAL PLACEMENT
+set y 0
+for {set c 0} {$c <= $row_count} {incr c} {
+    set channel_bottom($c) $y
+    set n $channel_tracks($c)
+    set y [expr {$y + ($n > 0 ? 780 + ($n - 1) * $track_pitch : 600)}]
+    if {$c < $row_count} {
+        set row_y($c) [expr {$y - [lindex $placed $c 5]}]
+        set y [expr {$row_y($c) + [lindex $placed $c 6]}]
+    }
+}
+set height $y
+proc track_y {c t} {
+    global channel_bottom track_pitch
+    return [expr {$channel_bottom($c) + 390 + $t * $track_pitch}]
+}
+
+# DRAWING
+drc off
+load lean_column_slice -silent
+box 0 0 0 0
+
+# devices and taps
+for {set r 0} {$r < $row_count} {incr r} {
+    lassign [lindex $placed $r] kind tap devs
+    set yd $row_y($r)
+    foreach dev $devs {
+        lassign $dev name model w l x
+        switch $model {
+            n {
+                box [um $x] [um [expr {$yd - 130}]] [um $x] [um [expr {$yd - 130}]]
+                magic::gencell sky130::sky130_fd_pr__nfet_01v8 $name w [expr {$w / 1000.0}] l [expr {$l / 1000.0}] nf 1 guard 0 topc 1 botc 0
+            }
+            p {
+                box [um [expr {$x - 180}]] [um [expr {$yd - 310}]] [um [expr {$x - 180}]] [um [expr {$yd - 310}]]
+                magic::gencell sky130::sky130_fd_pr__pfet_01v8 $name w [expr {$w / 1000.0}] l [expr {$l / 1000.0}] nf 1 guard 0 topc 1 botc 0
+            }
+            r {
+                box [um $x] [um $yd] [um $x] [um $yd]
+                magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 $name l [expr {$l / 1000.0}] guard 0
+            }
+        }
+    }
+    if {$tap} {
+        set tap_layer [expr {$kind eq "p" ? "nsd" : "psd"}]
+        set contact_layer [expr {$kind eq "p" ? "nsc" : "psc"}]
+        rect $tap_layer 200 $yd 620 [expr {$yd + 420}]
+        rect $contact_layer 325 [expr {$yd + 125}] 495 [expr {$yd + 295}]
+        rect locali 285 [expr {$yd + 45}] 535 [expr {$yd + 375}]
+        rect mcon 325 [expr {$yd + 125}] 495 [expr {$yd + 295}]
+        rect metal1 280 [expr {$yd + 80}] 540 [expr {$yd + 340}]
+    }
+    if {$kind eq "p"} {
+        set well_top [expr {$yd + [lindex $placed $r 6]}]
+        if {$r + 1 < $row_count && [lindex $placed [expr {$r + 1}] 0] eq "p"} {
+            set well_top [expr {$row_y([expr {$r + 1}]) - 310}]
+        }
+        rect nwell 0 [expr {$yd - 310}] $width $well_top
+    }
+}
+
+# straps, tracks and trunks
+array set trunk_ys {}
+for {set c 0} {$c <= $row_count} {incr c} {
+    set extents [dict create]
+    if {$c > 0} {
+        set yd $row_y([expr {$c - 1}])
+        foreach pin [lindex $placed [expr {$c - 1}] 3] {
+            lassign $pin net x offset
+            set ty [track_y $c $gate_track($c,$net)]
+            rect metal1 [expr {$x - 130}] [expr {$yd + $offset}] [expr {$x + 130}] [expr {$ty + 160}]
+            rect via1 [expr {$x - 130}] [expr {$ty - 130}] [expr {$x + 130}] [expr {$ty + 130}]
+            dict lappend extents [list $net $gate_track($c,$net)] $x
+        }
+    }
+    if {$c < $row_count} {
+        set yd $row_y($c)
+        foreach pin [lindex $placed $c 4] {
+            lassign $pin net x offset
+            set ty [track_y $c $sd_track($c,$net)]
+            rect metal1 [expr {$x - 130}] [expr {$ty - 160}] [expr {$x + 130}] [expr {$yd + $offset}]
+            rect via1 [expr {$x - 130}] [expr {$ty - 130}] [expr {$x + 130}] [expr {$ty + 130}]
+            dict lappend extents [list $net $sd_track($c,$net)] $x
+        }
+    }
+    dict for {key xs} $extents {
+        lassign $key net t
+        set ty [track_y $c $t]
+        if {[info exists trunk_x($net)]} {
+            lappend xs $trunk_x($net)
+            rect via2 [expr {$trunk_x($net) - 160}] [expr {$ty - 160}] [expr {$trunk_x($net) + 160}] [expr {$ty + 160}]
+            if {$trunk_layer($net) eq "metal4"} {
+                rect metal3 [expr {$trunk_x($net) - 170}] [expr {$ty - 190}] [expr {$trunk_x($net) + 170}] [expr {$ty + 190}]
+                rect via3 [expr {$trunk_x($net) - 160}] [expr {$ty - 160}] [expr {$trunk_x($net) + 160}] [expr {$ty + 160}]
+            }
+            lappend trunk_ys($net) $ty
+        }
+        lassign [span $xs 160] lo hi
+        if {[info exists trunk_x($net)]} { set lo [expr {min($lo, $trunk_x($net) - 190)}]; set hi [expr {max($hi, $trunk_x($net) + 190)}] }
+        rect metal2 $lo [expr {$ty - 140}] $hi [expr {$ty + 140}]
+        set track_at($net) [list $lo $ty]
+    }
+}
+foreach net [array names trunk_x] {
+    set x $trunk_x($net)
+    set low [tcl::mathfunc::min {*}$trunk_ys($net)]
+    set high [tcl::mathfunc::max {*}$trunk_ys($net)]
+    if {[string match BL* $net]} { set high [expr {$height - 190}] }
+    rect $trunk_layer($net) [expr {$x - 170}] [expr {$low - 190}] [expr {$x + 170}] [expr {$high + 190}]
+    set trunk_top($net) $high
+}
+
+# ports
+set index 1
+foreach net $ports {
+    if {[info exists trunk_x($net)]} {
+        set x $trunk_x($net)
+        set y $trunk_top($net)
+        set layer $trunk_layer($net)
+    } elseif {[info exists track_at($net)]} {
+        lassign $track_at($net) x y
+        incr x 100
+        set layer metal2
+    } else {
+        error "port $net is not drawn"
+    }
+    box [um $x] [um $y] [um $x] [um $y]
+    label $net c $layer
+    port make $index
+    incr index
+}
+
+# OUTPUT
+box 0 0 [um $width] [um $height]
+puts "lean_column_slice: [expr {$width / 1000.0}] x [expr {$height / 1000.0}] um, $row_count rows"
+save lean_column_slice
+writeall force
+gds write lean_column_slice.gds
+quit -noprompt
