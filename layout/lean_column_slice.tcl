@@ -40,9 +40,9 @@ set ports {BL0 BL1 BL2 BL3 BLB0 BLB1 BLB2 BLB3 SEL0 SEL1 SEL2 SEL3 SEL_N0 SEL_N1
 # A device is {name model w l d g s}: model n or p, or r for a res_high_po (d at the bottom
 # head, g at the top). Rows are listed from the top of the slice down.
 set rows {}
-proc row {kind tap devices} {
+proc row {kind devices} {
     global rows
-    lappend rows [list $kind $tap $devices]
+    lappend rows [list $kind [expr {$kind ne "r"}] $devices]
 }
 proc fet {name model w l d g s} {
     return [list $name $model $w $l $d $g $s]
@@ -67,30 +67,30 @@ set devices {}
 for {set k 0} {$k < 4} {incr k} {
     lappend devices [fet pre_bl$k p 0.84 0.15 BL$k PRE_N VDDG] [fet pre_blb$k p 0.84 0.15 BLB$k PRE_N VDDG]
 }
-row p 0 $devices
+row p $devices
 set devices {}
 for {set k 0} {$k < 4} {incr k} {
     lappend devices [fet eq_bl$k p 0.42 0.15 BL$k PRE_N BLB$k]
 }
 lappend devices [fet pre_io p 1.5 0.15 io PRE_N VDDG] [fet eq_io p 0.84 0.15 io PRE_N iob] \
     [fet pre_iob p 1.5 0.15 iob PRE_N VDDG]
-row p 1 $devices
+row p $devices
 
 # COLUMN MUX
 set devices {}
 for {set k 0} {$k < 4} {incr k} {
     lappend devices [fet mux_p_bl$k p 1.0 0.15 BL$k SEL_N$k io] [fet mux_p_blb$k p 1.0 0.15 BLB$k SEL_N$k iob]
 }
-row p 1 $devices
+row p $devices
 set devices {}
 for {set k 0} {$k < 4} {incr k} {
     lappend devices [fet mux_n_bl$k n 1.0 0.15 BL$k SEL$k io]
     lappend devices [fet mux_n_blb$k n 1.0 0.15 BLB$k SEL$k iob]
 }
-row n 1 $devices
+row n $devices
 
 # WRITE DRIVER, CAL SWITCH AND ENABLES
-row n 1 [concat \
+row n [concat \
     [list [fet write_io_en n 2.0 0.15 io WR_EN write_io] [fet write_io_data n 2.0 0.15 write_io di_n VSS] \
         [fet write_iob_data n 2.0 0.15 write_iob DI VSS] [fet write_iob_en n 2.0 0.15 iob WR_EN write_iob] \
         [fet data_inv_n n 0.42 0.15 di_n DI VSS] [fet cal_inv_n n 0.42 0.15 cal_n CAL VSS] \
@@ -103,13 +103,13 @@ for {set b 0} {$b < 3} {incr b} {
     lappend devices [fet load_gate${b}_p_a p 0.84 0.15 load_n$b CSA_EN VDDG] \
         [fet load_gate${b}_p_b p 0.84 0.15 load_n$b LOAD_TRIM$b VDDG]
 }
-row p 1 $devices
+row p $devices
 set devices {}
 for {set b 0} {$b < 3} {incr b} {
     lappend devices [fet load_gate${b}_n_a n 0.84 0.15 load_n$b CSA_EN load_gate${b}_s1] \
         [fet load_gate${b}_n_b n 0.84 0.15 load_gate${b}_s1 LOAD_TRIM$b VSS]
 }
-row n 1 [concat $devices [fingers csa_return n $return_w 0.15 csa_return CSA_EN VSS $return_fingers] \
+row n [concat $devices [fingers csa_return n $return_w 0.15 csa_return CSA_EN VSS $return_fingers] \
     [list [fet eq_so_n n $eq_so_w 0.15 so csa_en_n sob]]]
 
 # CSA LOADS
@@ -119,14 +119,14 @@ foreach {b i} {0 0 1 0 1 1} {
     lappend devices [fet load_io_${b}_$i p $load_unit_w 0.15 io load_n$b VDDG] \
         [fet load_iob_${b}_$i p $load_unit_w 0.15 iob load_n$b VDDG]
 }
-row p 1 $devices
+row p $devices
 set devices {}
 for {set i 0} {$i < 4} {incr i} {
     lappend devices [fet load_io_2_$i p $load_unit_w 0.15 io load_n2 VDDG] \
         [fet load_iob_2_$i p $load_unit_w 0.15 iob load_n2 VDDG]
 }
 lappend devices [fet return_up p $return_up_w 0.15 csa_return CSA_EN VDDG] [fet eq_so_p p $eq_so_w 0.15 so CSA_EN sob]
-row p 1 $devices
+row p $devices
 
 # CSA PAIRS
 # Fingers run ABBA across the row, so both sides share one centroid, with a dummy at each end.
@@ -137,22 +137,22 @@ proc centroid {a b count} {
     }
     return $out
 }
-proc pair_row {kind tap w l a b count} {
-    row $kind $tap [concat [list [dummy [lindex $a 0 0]_dummy_left $kind $w $l]] \
+proc pair_row {kind w l a b count} {
+    row $kind [concat [list [dummy [lindex $a 0 0]_dummy_left $kind $w $l]] \
         [centroid $a $b $count] [list [dummy [lindex $a 0 0]_dummy_right $kind $w $l]]]
 }
-pair_row p 0 $cross_w $cross_l [fingers cross_so p $cross_w $cross_l so sob io $cross_fingers] \
+pair_row p $cross_w $cross_l [fingers cross_so p $cross_w $cross_l so sob io $cross_fingers] \
     [fingers cross_sob p $cross_w $cross_l sob so iob $cross_fingers] $cross_fingers
-pair_row p 0 $up_w $up_l [fingers up_so p $up_w $up_l so so VDDG $up_fingers] \
+pair_row p $up_w $up_l [fingers up_so p $up_w $up_l so so VDDG $up_fingers] \
     [fingers up_sob p $up_w $up_l sob sob VDDG $up_fingers] $up_fingers
-pair_row n 0 $source_w $source_l [fingers source_so n $source_w $source_l so VBN csa_return $source_fingers] \
+pair_row n $source_w $source_l [fingers source_so n $source_w $source_l so VBN csa_return $source_fingers] \
     [fingers source_sob n $source_w $source_l sob VBN csa_return $source_fingers] $source_fingers
-row n 0 [concat [centroid [fingers cancel_so n $cancel_w $cancel_l CSA_EN VBN CSA_EN $cancel_fingers] \
+row n [concat [centroid [fingers cancel_so n $cancel_w $cancel_l CSA_EN VBN CSA_EN $cancel_fingers] \
     [fingers cancel_sob n $cancel_w $cancel_l CSA_EN VBN CSA_EN $cancel_fingers] $cancel_fingers] \
     [list [fet diode_so n $diode_w $diode_l so so csa_return] [fet diode_sob n $diode_w $diode_l sob sob csa_return]]]
 
 # RESISTORS
-row r 0 [list [fet cal_res r 0.35 $cal_res_l cal_io cal_iob VSS] [fet diff_res r 0.35 $diff_res_l so sob VSS]]
+row r [list [fet cal_res r 0.35 $cal_res_l cal_io cal_iob VSS] [fet diff_res r 0.35 $diff_res_l so sob VSS]]
 
 # DECISION DETECT
 set pdevices {}
@@ -163,32 +163,32 @@ foreach side {x y} {
     lassign [inverter high_inv_$side high_n_$side high_$side VDDG] p n
     lappend pdevices $p; lappend ndevices $n
 }
-row p 1 $pdevices
-row n 1 $ndevices
+row p $pdevices
+row n $ndevices
 
 # OUTPUT HOLD LATCH AND DONE
-row p 1 [list [fet pdi_p p 0.42 0.22 pdi_n PDI VDD] [fet set_p_high_y p 0.42 0.15 set_n high_y VDD] \
+row p [list [fet pdi_p p 0.42 0.22 pdi_n PDI VDD] [fet set_p_high_y p 0.42 0.15 set_n high_y VDD] \
     [fet set_p_low_x p 0.42 0.15 set_n low_x VDD] [fet set_p_pdi_n p 0.42 0.15 set_n pdi_n VDD] \
     [fet reset_p_high_x p 0.42 0.15 reset_n high_x VDD] [fet reset_p_low_y p 0.42 0.15 reset_n low_y VDD] \
     [fet reset_p_pdi_n p 0.42 0.15 reset_n pdi_n VDD] [fet done_p_a p 0.84 0.15 DONE set_n VDDG] \
     [fet done_p_b p 0.84 0.15 DONE reset_n VDDG]]
-row n 1 [list [fet pdi_n n 0.42 0.15 pdi_n PDI VSS] [fet set_n_high_y n 1.26 0.15 set_n high_y set_s1] \
+row n [list [fet pdi_n n 0.42 0.15 pdi_n PDI VSS] [fet set_n_high_y n 1.26 0.15 set_n high_y set_s1] \
     [fet set_n_low_x n 1.26 0.15 set_s1 low_x set_s2] [fet set_n_pdi n 1.26 0.15 set_s2 pdi_n VSS] \
     [fet reset_n_high_x n 1.26 0.15 reset_n high_x reset_s1] [fet reset_n_low_y n 1.26 0.15 reset_s1 low_y reset_s2] \
     [fet reset_n_pdi n 1.26 0.15 reset_s2 pdi_n VSS] [fet done_n_a n 0.84 0.15 DONE set_n done_s1] \
     [fet done_n_b n 0.84 0.15 done_s1 reset_n VSS]]
-row p 1 [list [fet hold_p_set p 1.26 0.22 hold set_n VDD] [fet hold_p_fb p 0.42 0.22 hold hold_n VDD] \
+row p [list [fet hold_p_set p 1.26 0.22 hold set_n VDD] [fet hold_p_fb p 0.42 0.22 hold hold_n VDD] \
     [fet hold_p_reset p 1.26 0.22 hold_n reset_n VDD] [fet hold_p_fbn p 0.42 0.22 hold_n hold VDD] \
     [fet q_p p 2.0 0.22 Q hold_n VDD]]
-row n 1 [list [fet hold_n_set n 1.26 0.15 hold set_n hold_s] [fet hold_n_fb n 1.26 0.15 hold_s hold_n VSS] \
+row n [list [fet hold_n_set n 1.26 0.15 hold set_n hold_s] [fet hold_n_fb n 1.26 0.15 hold_s hold_n VSS] \
     [fet hold_n_reset n 1.26 0.15 hold_n reset_n hold_ns] [fet hold_n_fbn n 1.26 0.15 hold_ns hold VSS] \
     [fet q_n n 1.0 0.15 Q hold_n VSS]]
 
 # LATCH
-row p 1 [concat [fingers tail p $tail_w 0.15 tail sae_n VDDG $tail_fingers] \
+row p [concat [fingers tail p $tail_w 0.15 tail sae_n VDDG $tail_fingers] \
     [list [fet sae_p p $sae_p_w 0.15 sae_n SAE VDDG] [fet latch_px p $latch_p_w 0.15 x y px] \
         [fet latch_py p $latch_p_w 0.15 y x py]]]
-row n 1 [list [fet sae_n n $sae_n_w 0.15 sae_n SAE VSS] [fet latch_nx n $latch_n_w 0.15 x y VSS] \
+row n [list [fet sae_n n $sae_n_w 0.15 sae_n SAE VSS] [fet latch_nx n $latch_n_w 0.15 x y VSS] \
     [fet latch_ny n $latch_n_w 0.15 y x VSS] [fet reset_x n $reset_w 0.15 x sae_n VSS] \
     [fet reset_y n $reset_w 0.15 y sae_n VSS] [fet reset_px n $reset_w 0.15 px sae_n VSS] \
     [fet reset_py n $reset_w 0.15 py sae_n VSS]]
@@ -253,7 +253,7 @@ for {set r 0} {$r < $array_rows} {incr r} {
         set devices [concat $devices $item]
     }
     lappend devices [dummy array${r}_dummy_right p $unit_w $unit_l]
-    row p [expr {$r % 2 == 0}] $devices
+    row p $devices
 }
 
 # TRIM DRIVERS
@@ -265,8 +265,8 @@ for {set b 0} {$b < $trim_bits} {incr b} {
     lassign [inverter trim_buf$b trim_n$b trim_p$b VDDG] p n
     lappend pdevices $p; lappend ndevices $n
 }
-row p 1 $pdevices
-row n 1 $ndevices
+row p $pdevices
+row n $ndevices
 
 # GEOMETRY
 # Coordinates below are integer nanometres on the 5 nm grid. Every device is one finger from the
@@ -292,7 +292,7 @@ set rows [lreverse $rows]
 set placed {}
 foreach spec $rows {
     lassign $spec kind tap devices
-    set x [expr {$tap ? 1020 : 200}]
+    set x [expr {$tap ? 900 : 200}]
     set gate_pins {}
     set sd_pins {}
     set bottom [expr {$kind eq "p" ? -310 : ($kind eq "r" ? -200 : -130)}]
@@ -546,6 +546,10 @@ for {set c 0} {$c <= $row_count} {incr c} {
     }
 }
 set height $y
+for {set r 0} {$r < $row_count} {incr r} {
+    puts [format "row %2d %s y %8.3f  channel below %8.3f with %d tracks  %s" $r [lindex $placed $r 0] [expr {$row_y($r) / 1000.0}] \
+        [expr {$channel_bottom($r) / 1000.0}] $channel_tracks($r) [lindex $placed $r 2 0 0]]
+}
 proc track_y {c t} {
     global channel_bottom track_pitch
     return [expr {$channel_bottom($c) + 390 + $t * $track_pitch}]
@@ -584,7 +588,7 @@ for {set r 0} {$r < $row_count} {incr r} {
         rect $contact_layer 325 [expr {$yd + 125}] 495 [expr {$yd + 295}]
         rect locali 285 [expr {$yd + 45}] 535 [expr {$yd + 375}]
         rect mcon 325 [expr {$yd + 125}] 495 [expr {$yd + 295}]
-        rect metal1 280 [expr {$yd + 80}] 540 [expr {$yd + 340}]
+        rect metal1 265 [expr {$yd + 60}] 555 [expr {$yd + 360}]
     }
     if {$kind eq "p"} {
         set well_top [expr {$yd + [lindex $placed $r 6]}]
@@ -605,7 +609,6 @@ for {set c 0} {$c <= $row_count} {incr c} {
             lassign $pin net x offset
             set ty [track_y $c $gate_track($c,$net)]
             rect metal1 [expr {$x - 130}] [expr {$yd + $offset}] [expr {$x + 130}] [expr {$ty + 160}]
-            rect via1 [expr {$x - 130}] [expr {$ty - 130}] [expr {$x + 130}] [expr {$ty + 130}]
             dict lappend extents [list $net $gate_track($c,$net)] $x
         }
     }
@@ -615,13 +618,24 @@ for {set c 0} {$c <= $row_count} {incr c} {
             lassign $pin net x offset
             set ty [track_y $c $sd_track($c,$net)]
             rect metal1 [expr {$x - 130}] [expr {$ty - 160}] [expr {$x + 130}] [expr {$yd + $offset}]
-            rect via1 [expr {$x - 130}] [expr {$ty - 130}] [expr {$x + 130}] [expr {$ty + 130}]
             dict lappend extents [list $net $sd_track($c,$net)] $x
         }
     }
     dict for {key xs} $extents {
         lassign $key net t
         set ty [track_y $c $t]
+        set previous ""
+        set last_via ""
+        foreach x [lsort -integer $xs] {
+            if {$previous ne "" && $x - $previous < 430} {
+                rect metal1 [expr {$previous - 130}] [expr {$ty - 160}] [expr {$x + 130}] [expr {$ty + 160}]
+            }
+            if {$last_via eq "" || $x - $last_via >= 430} {
+                rect via1 [expr {$x - 130}] [expr {$ty - 130}] [expr {$x + 130}] [expr {$ty + 130}]
+                set last_via $x
+            }
+            set previous $x
+        }
         if {[info exists trunk_x($net)]} {
             lappend xs $trunk_x($net)
             rect via2 [expr {$trunk_x($net) - 160}] [expr {$ty - 160}] [expr {$trunk_x($net) + 160}] [expr {$ty + 160}]
