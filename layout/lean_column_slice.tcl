@@ -154,49 +154,23 @@ row n [concat [centroid [fingers cancel_so n $cancel_w $cancel_l CSA_EN VBN CSA_
 # RESISTORS
 row r [list [fet cal_res r 0.35 $cal_res_l cal_io cal_iob VSS] [fet diff_res r 0.35 $diff_res_l so sob VSS]]
 
-# DECISION DETECT
+# TRIM DRIVERS
+# They sit in the middle of the array, so that their outputs stay inside it.
 set pdevices {}
 set ndevices {}
-foreach side {x y} {
-    lappend pdevices [fet high_p_$side p 2.0 0.15 high_n_$side $side VDDG] [fet low_p_$side p 0.42 0.15 low_$side $side VDDG]
-    lappend ndevices [fet high_n_$side n 0.42 0.15 high_n_$side $side VSS] [fet low_n_$side n 1.0 0.15 low_$side $side VSS]
-    lassign [inverter high_inv_$side high_n_$side high_$side VDDG] p n
+for {set b 0} {$b < $trim_bits} {incr b} {
+    lassign [inverter trim_inv$b OFFSET_TRIM$b trim_n$b VDDG] p n
+    lappend pdevices $p; lappend ndevices $n
+    lassign [inverter trim_buf$b trim_n$b trim_p$b VDDG] p n
     lappend pdevices $p; lappend ndevices $n
 }
-row p $pdevices
-row n $ndevices
-
-# OUTPUT HOLD LATCH AND DONE
-row p [list [fet pdi_p p 0.42 0.22 pdi_n PDI VDD] [fet set_p_high_y p 0.42 0.15 set_n high_y VDD] \
-    [fet set_p_low_x p 0.42 0.15 set_n low_x VDD] [fet set_p_pdi_n p 0.42 0.15 set_n pdi_n VDD] \
-    [fet reset_p_high_x p 0.42 0.15 reset_n high_x VDD] [fet reset_p_low_y p 0.42 0.15 reset_n low_y VDD] \
-    [fet reset_p_pdi_n p 0.42 0.15 reset_n pdi_n VDD] [fet done_p_a p 0.84 0.15 DONE set_n VDDG] \
-    [fet done_p_b p 0.84 0.15 DONE reset_n VDDG]]
-row n [list [fet pdi_n n 0.42 0.15 pdi_n PDI VSS] [fet set_n_high_y n 1.26 0.15 set_n high_y set_s1] \
-    [fet set_n_low_x n 1.26 0.15 set_s1 low_x set_s2] [fet set_n_pdi n 1.26 0.15 set_s2 pdi_n VSS] \
-    [fet reset_n_high_x n 1.26 0.15 reset_n high_x reset_s1] [fet reset_n_low_y n 1.26 0.15 reset_s1 low_y reset_s2] \
-    [fet reset_n_pdi n 1.26 0.15 reset_s2 pdi_n VSS] [fet done_n_a n 0.84 0.15 DONE set_n done_s1] \
-    [fet done_n_b n 0.84 0.15 done_s1 reset_n VSS]]
-row p [list [fet hold_p_set p 1.26 0.22 hold set_n VDD] [fet hold_p_fb p 0.42 0.22 hold hold_n VDD] \
-    [fet hold_p_reset p 1.26 0.22 hold_n reset_n VDD] [fet hold_p_fbn p 0.42 0.22 hold_n hold VDD] \
-    [fet q_p p 2.0 0.22 Q hold_n VDD]]
-row n [list [fet hold_n_set n 1.26 0.15 hold set_n hold_s] [fet hold_n_fb n 1.26 0.15 hold_s hold_n VSS] \
-    [fet hold_n_reset n 1.26 0.15 hold_n reset_n hold_ns] [fet hold_n_fbn n 1.26 0.15 hold_ns hold VSS] \
-    [fet q_n n 1.0 0.15 Q hold_n VSS]]
-
-# LATCH
-row p [concat [fingers tail p $tail_w 0.15 tail sae_n VDDG $tail_fingers] \
-    [list [fet sae_p p $sae_p_w 0.15 sae_n SAE VDDG] [fet latch_px p $latch_p_w 0.15 x y px] \
-        [fet latch_py p $latch_p_w 0.15 y x py]]]
-row n [list [fet sae_n n $sae_n_w 0.15 sae_n SAE VSS] [fet latch_nx n $latch_n_w 0.15 x y VSS] \
-    [fet latch_ny n $latch_n_w 0.15 y x VSS] [fet reset_x n $reset_w 0.15 x sae_n VSS] \
-    [fet reset_y n $reset_w 0.15 y sae_n VSS] [fet reset_px n $reset_w 0.15 px sae_n VSS] \
-    [fet reset_py n $reset_w 0.15 py sae_n VSS]]
+set trim_rows [list [list p $pdevices] [list n $ndevices]]
 
 # LATCH INPUT ARRAY
-# Items are pairs of devices: two input units, or a trim switch and its finger. Every x item is
-# placed at the point mirror of its y twin, so both sides share the centroid of the array, and
-# each row ends in dummies.
+# Items are pairs of devices: two input units, or a trim switch and its finger, interleaved. Every
+# x item is placed at the point mirror of its y twin, so both sides share the centroid of the
+# array. Rows alternate between the sides, which keeps so and sob out of each other's channels,
+# and each row ends in dummies.
 proc unit {name d g s} {
     global unit_w unit_l
     return [fet $name p $unit_w $unit_l $d $g $s]
@@ -237,7 +211,7 @@ set grid [lrepeat $positions {}]
 for {set i 0} {$i < $count} {incr i} {
     set here $i
     set there [expr {$positions - 1 - $i}]
-    if {($i / $items_per_row + $i % $items_per_row) % 2} { lassign [list $there $here] here there }
+    if {($i / $items_per_row) % 2} { lassign [list $there $here] here there }
     lset grid $here [lindex $x_items $i]
     lset grid $there [lreverse [lindex $y_items $i]]
 }
@@ -254,19 +228,49 @@ for {set r 0} {$r < $array_rows} {incr r} {
     }
     lappend devices [dummy array${r}_dummy_right p $unit_w $unit_l]
     row p $devices
+    if {$r == $array_rows / 2 - 1} {
+        foreach spec $trim_rows { row {*}$spec }
+    }
 }
 
-# TRIM DRIVERS
+# LATCH
+row p [concat [fingers tail p $tail_w 0.15 tail sae_n VDDG $tail_fingers] \
+    [list [fet sae_p p $sae_p_w 0.15 sae_n SAE VDDG] [fet latch_px p $latch_p_w 0.15 x y px] \
+        [fet latch_py p $latch_p_w 0.15 y x py]]]
+row n [list [fet sae_n n $sae_n_w 0.15 sae_n SAE VSS] [fet latch_nx n $latch_n_w 0.15 x y VSS] \
+    [fet latch_ny n $latch_n_w 0.15 y x VSS] [fet reset_x n $reset_w 0.15 x sae_n VSS] \
+    [fet reset_y n $reset_w 0.15 y sae_n VSS] [fet reset_px n $reset_w 0.15 px sae_n VSS] \
+    [fet reset_py n $reset_w 0.15 py sae_n VSS]]
+
+# DECISION DETECT
 set pdevices {}
 set ndevices {}
-for {set b 0} {$b < $trim_bits} {incr b} {
-    lassign [inverter trim_inv$b OFFSET_TRIM$b trim_n$b VDDG] p n
-    lappend pdevices $p; lappend ndevices $n
-    lassign [inverter trim_buf$b trim_n$b trim_p$b VDDG] p n
+foreach side {x y} {
+    lappend pdevices [fet high_p_$side p 2.0 0.15 high_n_$side $side VDDG] [fet low_p_$side p 0.42 0.15 low_$side $side VDDG]
+    lappend ndevices [fet high_n_$side n 0.42 0.15 high_n_$side $side VSS] [fet low_n_$side n 1.0 0.15 low_$side $side VSS]
+    lassign [inverter high_inv_$side high_n_$side high_$side VDDG] p n
     lappend pdevices $p; lappend ndevices $n
 }
 row p $pdevices
 row n $ndevices
+
+# OUTPUT HOLD LATCH AND DONE
+row p [list [fet pdi_p p 0.42 0.22 pdi_n PDI VDD] [fet set_p_high_y p 0.42 0.15 set_n high_y VDD] \
+    [fet set_p_low_x p 0.42 0.15 set_n low_x VDD] [fet set_p_pdi_n p 0.42 0.15 set_n pdi_n VDD] \
+    [fet reset_p_high_x p 0.42 0.15 reset_n high_x VDD] [fet reset_p_low_y p 0.42 0.15 reset_n low_y VDD] \
+    [fet reset_p_pdi_n p 0.42 0.15 reset_n pdi_n VDD] [fet done_p_a p 0.84 0.15 DONE set_n VDDG] \
+    [fet done_p_b p 0.84 0.15 DONE reset_n VDDG]]
+row n [list [fet pdi_n n 0.42 0.15 pdi_n PDI VSS] [fet set_n_high_y n 1.26 0.15 set_n high_y set_s1] \
+    [fet set_n_low_x n 1.26 0.15 set_s1 low_x set_s2] [fet set_n_pdi n 1.26 0.15 set_s2 pdi_n VSS] \
+    [fet reset_n_high_x n 1.26 0.15 reset_n high_x reset_s1] [fet reset_n_low_y n 1.26 0.15 reset_s1 low_y reset_s2] \
+    [fet reset_n_pdi n 1.26 0.15 reset_s2 pdi_n VSS] [fet done_n_a n 0.84 0.15 DONE set_n done_s1] \
+    [fet done_n_b n 0.84 0.15 done_s1 reset_n VSS]]
+row p [list [fet hold_p_set p 1.26 0.22 hold set_n VDD] [fet hold_p_fb p 0.42 0.22 hold hold_n VDD] \
+    [fet hold_p_reset p 1.26 0.22 hold_n reset_n VDD] [fet hold_p_fbn p 0.42 0.22 hold_n hold VDD] \
+    [fet q_p p 2.0 0.22 Q hold_n VDD]]
+row n [list [fet hold_n_set n 1.26 0.15 hold set_n hold_s] [fet hold_n_fb n 1.26 0.15 hold_s hold_n VSS] \
+    [fet hold_n_reset n 1.26 0.15 hold_n reset_n hold_ns] [fet hold_n_fbn n 1.26 0.15 hold_ns hold VSS] \
+    [fet q_n n 1.0 0.15 Q hold_n VSS]]
 
 # GEOMETRY
 # Coordinates below are integer nanometres on the 5 nm grid. Every device is one finger from the
@@ -325,33 +329,96 @@ set row_count [llength $placed]
 set placed_devices $placed
 
 # CHANNEL CONTENTS
-# Channel c lies under row c: it takes the gates of row c-1 and the sources and drains of row c.
-# A net that joins only neighbouring channels climbs on met1 through the free end of the rows
-# between them, which leaves the trunks to the long nets. A net with gates and sources or drains
-# in one channel shares the boundary track between the gate tracks below and the source-drain
-# tracks above; where two such nets overlap, the later one is split and joined by its trunk.
+# Channel c lies under row c: it takes the gates of row c-1 from below and the sources and
+# drains of row c from above. A net that joins only neighbouring channels climbs on met1 through
+# the free end of the rows between them, which leaves the trunks to the long nets.
 proc span {xs margin} {
     return [list [expr {[tcl::mathfunc::min {*}$xs] - $margin}] [expr {[tcl::mathfunc::max {*}$xs] + $margin}]]
 }
-proc boundary {c} {
-    global channel_gates channel_sds net_span trunk_x
-    set fixed {}
-    set movable {}
-    foreach net [dict keys $channel_gates($c)] {
-        if {![dict exists $channel_sds($c) $net]} continue
-        if {[info exists trunk_x($net)]} { lappend movable [list $net {*}$net_span($c,$net)] } else { lappend fixed [list $net {*}$net_span($c,$net)] }
-    }
-    set kept {}
+
+# Tracks of a channel. A strap from below that lies within 0.4 um of a strap from above must end
+# on a lower track, so the tracks are taken in that order. Where two nets would each have to lie
+# below the other, one is split into a lower and an upper part, which its trunk joins.
+proc assign_tracks {c} {
+    global channel_gates channel_sds trunk_x
+    set below $channel_gates($c)
+    set above $channel_sds($c)
     set split {}
-    foreach item [concat [lsort -integer -index 1 $fixed] [lsort -integer -index 1 $movable]] {
-        lassign $item net lo hi
-        set free 1
-        foreach other $kept {
-            if {$lo < [lindex $other 2] + 200 && [lindex $other 1] < $hi + 200} { set free 0 }
+    while 1 {
+        set nodes [dict create]
+        foreach {side pins} [list below $below above $above] {
+            dict for {net xs} $pins {
+                set key [expr {$net in $split ? "$net/$side" : $net}]
+                dict lappend nodes $key {*}$xs
+            }
         }
-        if {$free} { lappend kept $item } else { lappend split $net }
+        set edges [dict create]
+        set incoming [dict create]
+        foreach key [dict keys $nodes] { dict set incoming $key 0; dict set edges $key {} }
+        dict for {low_net low_xs} $below {
+            set from [expr {$low_net in $split ? "$low_net/below" : $low_net}]
+            dict for {high_net high_xs} $above {
+                if {$high_net eq $low_net} continue
+                set to [expr {$high_net in $split ? "$high_net/above" : $high_net}]
+                set near 0
+                foreach xa $low_xs { foreach xb $high_xs { if {abs($xa - $xb) < 400} { set near 1 } } }
+                if {$near && $to ni [dict get $edges $from]} {
+                    dict lappend edges $from $to
+                    dict incr incoming $to
+                }
+            }
+        }
+        set spans [dict create]
+        dict for {key xs} $nodes {
+            set net [lindex [split $key /] 0]
+            if {[info exists trunk_x($net)]} { lappend xs $trunk_x($net); set margin 190 } else { set margin 160 }
+            dict set spans $key [span $xs $margin]
+        }
+        set floor [dict create]
+        dict for {key xs} $nodes { dict set floor $key 0 }
+        set tracks {}
+        set assigned [dict create]
+        set left [dict keys $nodes]
+        while {[llength $left]} {
+            set ready {}
+            foreach key $left {
+                if {[dict get $incoming $key] == 0} { lappend ready [list $key [lindex [dict get $spans $key] 0]] }
+            }
+            if {![llength $ready]} break
+            foreach item [lsort -integer -index 1 $ready] {
+                set key [lindex $item 0]
+                lassign [dict get $spans $key] lo hi
+                set t [dict get $floor $key]
+                while {$t < [llength $tracks]} {
+                    set free 1
+                    foreach used [lindex $tracks $t] {
+                        if {$lo < [lindex $used 1] + 200 && [lindex $used 0] < $hi + 200} { set free 0; break }
+                    }
+                    if {$free} break
+                    incr t
+                }
+                while {$t >= [llength $tracks]} { lappend tracks {} }
+                lset tracks $t [concat [lindex $tracks $t] [list [list $lo $hi]]]
+                dict set assigned $key $t
+                foreach to [dict get $edges $key] {
+                    dict incr incoming $to -1
+                    dict set floor $to [expr {max([dict get $floor $to], $t + 1)}]
+                }
+                set left [lsearch -all -inline -not -exact $left $key]
+            }
+        }
+        if {![llength $left]} break
+        # split the most entangled whole net that is left
+        set best ""
+        foreach key $left {
+            if {[string first / $key] >= 0 || ![dict exists $below $key] || ![dict exists $above $key]} continue
+            set weight [expr {[llength [dict get $edges $key]] + [dict get $incoming $key]}]
+            if {$best eq "" || $weight > $best_weight} { set best $key; set best_weight $weight }
+        }
+        if {$best eq ""} { error "channel $c has a loop of straps that no split clears" }
+        lappend split $best
     }
-    return [list [lmap item $kept {lindex $item 0}] $split]
+    return [list [llength $tracks] $assigned $split]
 }
 proc pin_channels {} {
     global placed row_count
@@ -366,9 +433,14 @@ set trunk_only {}
 while 1 {
     set placed $placed_devices
     set risers {}
+    set candidates {}
     dict for {net channels} [pin_channels] {
         set low [tcl::mathfunc::min {*}$channels]
         set high [tcl::mathfunc::max {*}$channels]
+        lappend candidates [list $net $low $high [expr {$high - $low}]]
+    }
+    foreach candidate [lsort -integer -index 3 $candidates] {
+        lassign $candidate net low high
         if {$high == $low || $high - $low > 2 || $net in $trunk_only || [string match BL* $net]} continue
         set room 1
         for {set r $low} {$r < $high} {incr r} {
@@ -407,7 +479,7 @@ while 1 {
     }
     set retry 0
     for {set c 0} {$c <= $row_count} {incr c} {
-        foreach net [lindex [boundary $c] 1] {
+        foreach net [lindex [assign_tracks $c] 2] {
             set needs_trunk($net) 1
             if {$net in $risers} { lappend trunk_only $net; set retry 1 }
         }
@@ -481,56 +553,16 @@ foreach item [lsort -integer -decreasing -index 1 $pending] {
 }
 
 # TRACKS
-proc pack {items} {
-    set tracks {}
-    set assigned {}
-    foreach item [lsort -integer -index 1 $items] {
-        lassign $item key lo hi
-        set t 0
-        foreach end $tracks {
-            if {$lo >= $end + 200} break
-            incr t
-        }
-        if {$t == [llength $tracks]} { lappend tracks $hi } else { lset tracks $t $hi }
-        lappend assigned [list $key $t]
-    }
-    return [list [llength $tracks] $assigned]
-}
 for {set c 0} {$c <= $row_count} {incr c} {
-    foreach net [concat [dict keys $channel_gates($c)] [dict keys $channel_sds($c)]] {
-        set net_span($c,$net) $pin_span($c,$net)
-        if {[info exists trunk_x($net)]} {
-            lassign $net_span($c,$net) lo hi
-            set net_span($c,$net) [list [expr {min($lo, $trunk_x($net) - 190)}] [expr {max($hi, $trunk_x($net) + 190)}]]
-        }
-    }
-    lassign [boundary $c] kept split
+    lassign [assign_tracks $c] channel_tracks($c) assigned split
     foreach net $split {
         if {![info exists trunk_x($net)]} { error "$net is split in channel $c and has no trunk" }
     }
-    set gate_items {}
-    set sd_items {}
-    foreach net [dict keys $channel_gates($c)] {
-        if {$net in $kept} continue
-        set xs [dict get $channel_gates($c) $net]
-        if {[info exists trunk_x($net)]} { lappend xs $trunk_x($net) }
-        lappend gate_items [list $net {*}[span $xs 190]]
+    dict for {net xs} $channel_gates($c) {
+        set gate_track($c,$net) [dict get $assigned [expr {$net in $split ? "$net/below" : $net}]]
     }
-    foreach net [dict keys $channel_sds($c)] {
-        if {$net in $kept} continue
-        set xs [dict get $channel_sds($c) $net]
-        if {[info exists trunk_x($net)]} { lappend xs $trunk_x($net) }
-        lappend sd_items [list $net {*}[span $xs 190]]
-    }
-    lassign [pack $gate_items] gate_tracks gate_assigned
-    lassign [pack $sd_items] sd_tracks sd_assigned
-    set shared_tracks [expr {[llength $kept] > 0}]
-    set channel_tracks($c) [expr {$gate_tracks + $shared_tracks + $sd_tracks}]
-    foreach pair $gate_assigned { set gate_track($c,[lindex $pair 0]) [lindex $pair 1] }
-    foreach pair $sd_assigned { set sd_track($c,[lindex $pair 0]) [expr {[lindex $pair 1] + $gate_tracks + $shared_tracks}] }
-    foreach net $kept {
-        set gate_track($c,$net) $gate_tracks
-        set sd_track($c,$net) $gate_tracks
+    dict for {net xs} $channel_sds($c) {
+        set sd_track($c,$net) [dict get $assigned [expr {$net in $split ? "$net/above" : $net}]]
     }
 }
 
