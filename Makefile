@@ -53,6 +53,10 @@ layout:
 	@grep -a "^lean_column_slice:" build/layout/magic.log
 	@test -s build/layout/lean_column_slice.gds
 
+# the picture in doc/, from the GDS; KLayout's Python module is needed
+layout-image: layout
+	$(PYTHON_EXE) layout/slice_image.py build/layout/lean_column_slice.gds doc/slice_layout.png
+
 signoff: layout
 
-.PHONY: layout
+.PHONY: layout layout-image
