@@ -1,5 +1,3 @@
-# Run from build/layout: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/lean_column_slice.tcl
-
 # CELL PITCH
 # A 6T cell drawn with logic rules sets the column pitch. Across the thin cell lie two pull-down
 # diffusions 0.42 um wide, two contacted pull-up diffusions 0.25 um wide and 0.27 um apart, an
@@ -32,9 +30,16 @@ set sae_p_w 2.0;        set sae_n_w 1.0
 set items_per_row 4                         ;# input pairs or trim pairs in one row of the array
 
 # PORTS
-set ports {BL0 BL1 BL2 BL3 BLB0 BLB1 BLB2 BLB3 SEL0 SEL1 SEL2 SEL3 SEL_N0 SEL_N1 SEL_N2 SEL_N3
-    PRE_N CSA_EN SAE WR_EN DI CAL VBN LOAD_TRIM0 LOAD_TRIM1 LOAD_TRIM2
-    OFFSET_TRIM0 OFFSET_TRIM1 OFFSET_TRIM2 OFFSET_TRIM3 PDI Q DONE VDDG VDD VSS}
+# Names and order come from the subcircuit line of the slice netlist.
+set netlist [open [file join [file dirname [info script]] .. spice lean_column_slice.sp]]
+set header ""
+set reading 0
+while {[gets $netlist line] >= 0} {
+    if {[string match ".subckt lean_column_slice *" $line]} { set reading 1 } elseif {$reading && ![string match "+*" $line]} break
+    if {$reading} { append header " " [string trimleft $line "+"] }
+}
+close $netlist
+set ports [lrange $header 2 end]
 
 # DEVICE LIST HELPERS
 # A device is {name model w l d g s}: model n or p, or r for a res_high_po (d at the bottom
