@@ -46,17 +46,27 @@ clean:
 # The drawn slice: Magic writes build/layout/lean_column_slice.gds from the layout script.
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout:
+layout: layout/lean_column_slice_lvs.sp
 	rm -rf build/layout
 	mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGIC_RC) ../../layout/lean_column_slice.tcl </dev/null >magic.log 2>&1 || { tail -5 magic.log; exit 1; }
 	@grep -a "^lean_column_slice:" build/layout/magic.log
 	@test -s build/layout/lean_column_slice.gds
 
+# LVS compares the layout with the slice netlist less its wire-load capacitors
+layout/lean_column_slice_lvs.sp: spice/lean_column_slice.sp layout/lvs_netlist.py
+	$(PYTHON) layout/lvs_netlist.py spice/lean_column_slice.sp $@
+
+check-layout-netlist:
+	mkdir -p build
+	$(PYTHON) layout/lvs_netlist.py spice/lean_column_slice.sp build/lean_column_slice_lvs.sp
+	diff layout/lean_column_slice_lvs.sp build/lean_column_slice_lvs.sp
+
 # the picture in doc/, from the GDS; KLayout's Python module is needed
 layout-image: layout
 	$(PYTHON_EXE) layout/slice_image.py build/layout/lean_column_slice.gds doc/slice_layout.png
 
 signoff: layout
+test: check-layout-netlist
 
-.PHONY: layout layout-image
+.PHONY: layout layout-image check-layout-netlist

@@ -42,8 +42,9 @@ close $netlist
 set ports [lrange $header 2 end]
 
 # DEVICE LIST HELPERS
-# A device is {name model w l d g s}: model n or p, or r for a res_high_po (d at the bottom
-# head, g at the top). Rows are listed from the top of the slice down.
+# A device is {name model w l d g s}: model n, nlvt or p, or r for a res_high_po (d at the bottom
+# head, g at the top). Rows of kind v hold NMOS drawn upright. Rows are listed from the top of
+# the slice down.
 set rows {}
 proc row {kind devices} {
     global rows
@@ -319,6 +320,17 @@ foreach spec $rows {
             set top [expr {max($top, $l + 4360)}]
             lappend devs [list $name $model $w $l $x]
             incr x 3000
+            continue
+        }
+        if {$kind eq "v"} {
+            # drawn upright: d at the bottom end, s at the top end, gate contact on the right
+            if {$x + $w + 590 > $width - 100} { error "row of $name is wider than the slice" }
+            lappend sd_pins [list $d [expr {$x + 130 + $w / 2}] 150]
+            lappend gate_pins [list $s [expr {$x + 130 + $w / 2}] [expr {$l + 400}]] \
+                [list $g [expr {$x + $w + 405}] [expr {max(400, $l)}]]
+            set top [expr {max($top, $l + 705)}]
+            lappend devs [list $name $model $w $l $x]
+            incr x [expr {$w + 900}]
             continue
         }
         if {$x + $l + 580 > $width - 180} { error "row of $name is wider than the slice" }
@@ -603,19 +615,20 @@ for {set r 0} {$r < $row_count} {incr r} {
     set yd $row_y($r)
     foreach dev $devs {
         lassign $dev name model w l x
-        switch $model {
-            n {
-                box [um $x] [um [expr {$yd - 130}]] [um $x] [um [expr {$yd - 130}]]
-                magic::gencell sky130::sky130_fd_pr__nfet_01v8 $name w [expr {$w / 1000.0}] l [expr {$l / 1000.0}] nf 1 guard 0 topc 1 botc 0
-            }
-            p {
-                box [um [expr {$x - 180}]] [um [expr {$yd - 310}]] [um [expr {$x - 180}]] [um [expr {$yd - 310}]]
-                magic::gencell sky130::sky130_fd_pr__pfet_01v8 $name w [expr {$w / 1000.0}] l [expr {$l / 1000.0}] nf 1 guard 0 topc 1 botc 0
-            }
-            r {
-                box [um $x] [um $yd] [um $x] [um $yd]
-                magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 $name l [expr {$l / 1000.0}] guard 0
-            }
+        set cell [dict get {n nfet_01v8 nlvt nfet_01v8_lvt p pfet_01v8 r res_high_po_0p35} $model]
+        if {$model eq "r"} {
+            box [um $x] [um $yd] [um $x] [um $yd]
+            magic::gencell sky130::sky130_fd_pr__$cell $name l [expr {$l / 1000.0}] guard 0
+        } elseif {$kind eq "v"} {
+            box [um $x] [um $yd] [um $x] [um $yd]
+            magic::gencell sky130::sky130_fd_pr__$cell $name w [expr {$w / 1000.0}] l [expr {$l / 1000.0}] nf 1 guard 0 topc 1 botc 0
+            select cell $name
+            rotate 90
+            select clear
+        } else {
+            set corner [expr {$model eq "p" ? [list [expr {$x - 180}] [expr {$yd - 310}]] : [list $x [expr {$yd - 130}]]}]
+            box [um [lindex $corner 0]] [um [lindex $corner 1]] [um [lindex $corner 0]] [um [lindex $corner 1]]
+            magic::gencell sky130::sky130_fd_pr__$cell $name w [expr {$w / 1000.0}] l [expr {$l / 1000.0}] nf 1 guard 0 topc 1 botc 0
         }
     }
     if {$tap} {
