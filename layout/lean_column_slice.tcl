@@ -588,7 +588,7 @@ set y 0
 for {set c 0} {$c <= $row_count} {incr c} {
     set channel_bottom($c) $y
     set n $channel_tracks($c)
-    set y [expr {$y + ($n > 0 ? 780 + ($n - 1) * $track_pitch : 600)}]
+    set y [expr {$y + ($n > 0 ? 640 + ($n - 1) * $track_pitch : 600)}]
     if {$c < $row_count} {
         set row_y($c) [expr {$y - [lindex $placed $c 5]}]
         set y [expr {$row_y($c) + [lindex $placed $c 6]}]
@@ -601,7 +601,7 @@ for {set r 0} {$r < $row_count} {incr r} {
 }
 proc track_y {c t} {
     global channel_bottom track_pitch
-    return [expr {$channel_bottom($c) + 390 + $t * $track_pitch}]
+    return [expr {$channel_bottom($c) + 320 + $t * $track_pitch}]
 }
 
 # DRAWING
