@@ -688,7 +688,7 @@ for {set c 0} {$c <= $row_count} {incr c} {
         }
         if {[info exists trunk_x($net)]} {
             lappend xs $trunk_x($net)
-            rect via2 [expr {$trunk_x($net) - 160}] [expr {$ty - 160}] [expr {$trunk_x($net) + 160}] [expr {$ty + 160}]
+            rect via2 [expr {$trunk_x($net) - 170}] [expr {$ty - 140}] [expr {$trunk_x($net) + 170}] [expr {$ty + 140}]
             if {$trunk_layer($net) eq "metal4"} {
                 rect metal3 [expr {$trunk_x($net) - 170}] [expr {$ty - 190}] [expr {$trunk_x($net) + 170}] [expr {$ty + 190}]
                 rect via3 [expr {$trunk_x($net) - 160}] [expr {$ty - 160}] [expr {$trunk_x($net) + 160}] [expr {$ty + 160}]
