@@ -461,11 +461,11 @@ while 1 {
         if {$high == $low || $high - $low > 2 || $net in $trunk_only || [string match BL* $net]} continue
         set room 1
         for {set r $low} {$r < $high} {incr r} {
-            if {[lindex $placed $r 7] + 330 > $width - 100} { set room 0 }
+            if {[lindex $placed $r 7] + 130 > $width - 150} { set room 0 }
         }
         if {!$room} continue
         for {set r $low} {$r < $high} {incr r} {
-            set x [expr {[lindex $placed $r 7] + 100}]
+            set x [lindex $placed $r 7]
             lset placed $r 3 [concat [lindex $placed $r 3] [list [list $net $x 200]]]
             lset placed $r 4 [concat [lindex $placed $r 4] [list [list $net $x 200]]]
             lset placed $r 7 [expr {$x + 400}]
