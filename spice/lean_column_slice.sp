@@ -100,16 +100,19 @@ Xup_so so so VDDG VDD sky130_fd_pr__pfet_01v8 w=16 l=0.25 ad=4.64 as=4.64 pd=32.
 Xup_sob sob sob VDDG VDD sky130_fd_pr__pfet_01v8 w=16 l=0.25 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ gL above gmP at every corner, long so the outputs sit near 0.35 V at ss
 Xdiode_so so so csa_return VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long and narrow, takes over only at the high supply
 Xdiode_sob sob sob csa_return VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long and narrow, takes over only at the high supply
-Xsource_so so VBN csa_return VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 10 times the reference unit, about 50 uA at tt
-Xsource_sob sob VBN csa_return VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 10 times the reference unit, about 50 uA at tt
-* The sources draw their channel charge from VBN when CSA_EN rises and return it when it falls,
-* which moved VBN by 40 to 50 mV. Two MOS capacitors on VBN, with source and drain on CSA_EN, lose
-* their channel as the sources gain theirs and take that charge. The shared source is driven to
-* VDDG when off, so the sources give their charge back at once and not as the node floats up.
-Xcancel_so CSA_EN VBN CSA_EN VSS sky130_fd_pr__nfet_01v8 w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ 0.7 of a source, best of 0.6 to 1.0 at tt and ss
-Xcancel_sob CSA_EN VBN CSA_EN VSS sky130_fd_pr__nfet_01v8 w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ as cancel_so
-Xreturn_up csa_return CSA_EN VDDG VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lifts the shared source in about 0.2 ns
-Xcsa_return csa_return CSA_EN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 20 mV drop at 110 uA
+Xsource_so src_d_so VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ CSA current source, about 48 uA at tt, always biased, its drain switched
+Xsource_sw_so so CSA_EN src_d_so VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drain switch, about 20 mV at the current, the source keeps its channel while off
+Xsource_sob src_d_sob VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ CSA current source, about 48 uA at tt, always biased, its drain switched
+Xsource_sw_sob sob CSA_EN src_d_sob VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drain switch, about 20 mV at the current, the source keeps its channel while off
+* The sources and the trim units stay biased and keep their channel while the CSA is off; CSA_EN
+* switches their drains. Switching their common source (stage 1) took their whole channel charge
+* from VBN at each edge, and the read after a write missed the current-source row. Now only the
+* change from triode to saturation reaches VBN, and two MOS capacitors on VBN with source and drain
+* on csa_en_n take it back (sized in a one-slice fixture at ss for under 0.5 mV of VBN at SAE).
+Xcancel_so csa_en_n VBN csa_en_n VSS sky130_fd_pr__nfet_01v8 w=8.5 l=1 ad=2.465 as=2.465 pd=17.58 ps=17.58 $ takes back the charge that the sources and trim units give VBN as they leave triode
+Xcancel_sob csa_en_n VBN csa_en_n VSS sky130_fd_pr__nfet_01v8 w=8.5 l=1 ad=2.465 as=2.465 pd=17.58 ps=17.58 $ takes back the charge that the sources and trim units give VBN as they leave triode
+Xreturn_up csa_return CSA_EN VDDG VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lifts the NMOS diodes' return while the CSA is off
+Xcsa_return csa_return CSA_EN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ return of the NMOS diodes only
 Xdiff_res so sob VSS sky130_fd_pr__res_high_po w=0.35 l=12 $ about 13 kohm, raises the differential gL by a third for less CSA offset and faster settling, and has no pair to mismatch
 
 * SENSE OUTPUT EQUALIZE
@@ -118,79 +121,59 @@ Xeq_so_p so CSA_EN sob VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 
 * SENSE LATCH
 Xsae_p sae_n SAE VDDG VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the tail and reset gates
-Xsae_n sae_n SAE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fires the latch, fast fall of sae_n
-Xtail tail sae_n VDDG VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ under 0.1 V drop at ss, keeps the pair overdrive
-* The input pair is built of the same unit as the trim fingers, because the kit shifts the
-* threshold of a narrow device further at the skew corners and the step would follow it.
-Xin_x0 px so tail VDD sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ input unit, 28 a side against two units a step, about 3 to 4.5 mV a step
-Xin_x1 px so tail VDD sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ input unit, 28 a side against two units a step, about 3 to 4.5 mV a step
-Xin_x2 px so tail VDD sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ input unit, 28 a side against two units a step, about 3 to 4.5 mV a step
-Xin_x3 px so tail VDD sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ input unit, 28 a side against two units a step, about 3 to 4.5 mV a step
-Xin_x4 px so tail VDD sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ input unit, 28 a side against two units a step, about 3 to 4.5 mV a step
-Xin_x5 px so tail VDD sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ input unit, 28 a side against two units a step, about 3 to 4.5 mV a step
-Xin_x6 px so tail VDD sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ input unit, 28 a side against two units a step, about 3 to 4.5 mV a step
-Xin_x7 px so tail VDD sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ input unit, 28 a side against two units a step, about 3 to 4.5 mV a step
-Xin_x8 px so tail VDD sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ input unit, 28 a side against two units a step, about 3 to 4.5 mV a step
-Xin_x9 px so tail VDD sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ input unit, 28 a side against two units a step, about 3 to 4.5 mV a step
-Xin_x10 px so tail VDD sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ input unit, 28 a side against two units a step, about 3 to 4.5 mV a step
-Xin_x11 px so tail VDD sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ input unit, 28 a side against two units a step, about 3 to 4.5 mV a step
-Xin_x12 px so tail VDD sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ input unit, 28 a side against two units a step, about 3 to 4.5 mV a step
-Xin_x13 px so tail VDD sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ input unit, 28 a side against two units a step, about 3 to 4.5 mV a step
-Xin_x14 px so tail VDD sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ input unit, 28 a side against two units a step, about 3 to 4.5 mV a step
-Xin_x15 px so tail VDD sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ input unit, 28 a side against two units a step, about 3 to 4.5 mV a step
-Xin_x16 px so tail VDD sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ input unit, 28 a side against two units a step, about 3 to 4.5 mV a step
-Xin_x17 px so tail VDD sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ input unit, 28 a side against two units a step, about 3 to 4.5 mV a step
-Xin_x18 px so tail VDD sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ input unit, 28 a side against two units a step, about 3 to 4.5 mV a step
-Xin_x19 px so tail VDD sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ input unit, 28 a side against two units a step, about 3 to 4.5 mV a step
-Xin_x20 px so tail VDD sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ input unit, 28 a side against two units a step, about 3 to 4.5 mV a step
-Xin_x21 px so tail VDD sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ input unit, 28 a side against two units a step, about 3 to 4.5 mV a step
-Xin_x22 px so tail VDD sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ input unit, 28 a side against two units a step, about 3 to 4.5 mV a step
-Xin_x23 px so tail VDD sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ input unit, 28 a side against two units a step, about 3 to 4.5 mV a step
-Xin_x24 px so tail VDD sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ input unit, 28 a side against two units a step, about 3 to 4.5 mV a step
-Xin_x25 px so tail VDD sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ input unit, 28 a side against two units a step, about 3 to 4.5 mV a step
-Xin_x26 px so tail VDD sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ input unit, 28 a side against two units a step, about 3 to 4.5 mV a step
-Xin_x27 px so tail VDD sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ input unit, 28 a side against two units a step, about 3 to 4.5 mV a step
-Xin_y0 py sob tail VDD sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ input unit, 28 a side against two units a step, about 3 to 4.5 mV a step
-Xin_y1 py sob tail VDD sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ input unit, 28 a side against two units a step, about 3 to 4.5 mV a step
-Xin_y2 py sob tail VDD sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ input unit, 28 a side against two units a step, about 3 to 4.5 mV a step
-Xin_y3 py sob tail VDD sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ input unit, 28 a side against two units a step, about 3 to 4.5 mV a step
-Xin_y4 py sob tail VDD sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ input unit, 28 a side against two units a step, about 3 to 4.5 mV a step
-Xin_y5 py sob tail VDD sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ input unit, 28 a side against two units a step, about 3 to 4.5 mV a step
-Xin_y6 py sob tail VDD sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ input unit, 28 a side against two units a step, about 3 to 4.5 mV a step
-Xin_y7 py sob tail VDD sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ input unit, 28 a side against two units a step, about 3 to 4.5 mV a step
-Xin_y8 py sob tail VDD sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ input unit, 28 a side against two units a step, about 3 to 4.5 mV a step
-Xin_y9 py sob tail VDD sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ input unit, 28 a side against two units a step, about 3 to 4.5 mV a step
-Xin_y10 py sob tail VDD sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ input unit, 28 a side against two units a step, about 3 to 4.5 mV a step
-Xin_y11 py sob tail VDD sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ input unit, 28 a side against two units a step, about 3 to 4.5 mV a step
-Xin_y12 py sob tail VDD sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ input unit, 28 a side against two units a step, about 3 to 4.5 mV a step
-Xin_y13 py sob tail VDD sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ input unit, 28 a side against two units a step, about 3 to 4.5 mV a step
-Xin_y14 py sob tail VDD sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ input unit, 28 a side against two units a step, about 3 to 4.5 mV a step
-Xin_y15 py sob tail VDD sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ input unit, 28 a side against two units a step, about 3 to 4.5 mV a step
-Xin_y16 py sob tail VDD sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ input unit, 28 a side against two units a step, about 3 to 4.5 mV a step
-Xin_y17 py sob tail VDD sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ input unit, 28 a side against two units a step, about 3 to 4.5 mV a step
-Xin_y18 py sob tail VDD sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ input unit, 28 a side against two units a step, about 3 to 4.5 mV a step
-Xin_y19 py sob tail VDD sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ input unit, 28 a side against two units a step, about 3 to 4.5 mV a step
-Xin_y20 py sob tail VDD sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ input unit, 28 a side against two units a step, about 3 to 4.5 mV a step
-Xin_y21 py sob tail VDD sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ input unit, 28 a side against two units a step, about 3 to 4.5 mV a step
-Xin_y22 py sob tail VDD sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ input unit, 28 a side against two units a step, about 3 to 4.5 mV a step
-Xin_y23 py sob tail VDD sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ input unit, 28 a side against two units a step, about 3 to 4.5 mV a step
-Xin_y24 py sob tail VDD sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ input unit, 28 a side against two units a step, about 3 to 4.5 mV a step
-Xin_y25 py sob tail VDD sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ input unit, 28 a side against two units a step, about 3 to 4.5 mV a step
-Xin_y26 py sob tail VDD sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ input unit, 28 a side against two units a step, about 3 to 4.5 mV a step
-Xin_y27 py sob tail VDD sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ input unit, 28 a side against two units a step, about 3 to 4.5 mV a step
-Xlatch_px x y px VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ regeneration, twice the NMOS
-Xlatch_py y x py VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ regeneration, twice the NMOS
-Xlatch_nx x y VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ regeneration
-Xlatch_ny y x VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ regeneration
+Xsae_n sae_n SAE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fires the latch, fast fall of sae_n
+Xtail tail tail_n VDDG VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ input tail, about 0.1 V drop at ss, off again once DONE rises
+* 8 input units a side, separate instances for matching and a common-centroid layout.
+Xin_x0 x so tail VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ input unit
+Xin_x1 x so tail VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ input unit
+Xin_x2 x so tail VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ input unit
+Xin_x3 x so tail VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ input unit
+Xin_x4 x so tail VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ input unit
+Xin_x5 x so tail VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ input unit
+Xin_x6 x so tail VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ input unit
+Xin_x7 x so tail VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ input unit
+Xin_y0 y sob tail VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ input unit
+Xin_y1 y sob tail VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ input unit
+Xin_y2 y sob tail VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ input unit
+Xin_y3 y sob tail VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ input unit
+Xin_y4 y sob tail VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ input unit
+Xin_y5 y sob tail VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ input unit
+Xin_y6 y sob tail VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ input unit
+Xin_y7 y sob tail VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ input unit
+* The input tail turns off once DONE rises, so the losing side draws no current through
+* its input units while SAE stays high; the small keeper pair has its own switch and holds the result.
+Xtail_gate_a tail_n SAE tail_s VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NAND of SAE and not DONE, fast fall fires the tail
+Xtail_gate_b tail_s done_n VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ second of the two in series
+Xtail_gate_pa tail_n SAE VDDG VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ restores the tail gate
+Xtail_gate_pb tail_n done_n VDDG VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ turns the tail off at DONE
+Xdone_inv DONE done_n VDDG VDD VSS lean_column_slice_inv
+Xtail_latch tail_l sae_n VDDG VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ supply of the keeper pair, on while SAE is high
+Xlatch_px x y tail_l VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small keeper: holds the result once the input tail is off; its mismatch moved with supply when it was 2 um
+Xlatch_py y x tail_l VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small keeper: holds the result once the input tail is off; its mismatch moved with supply when it was 2 um
+Xlatch_nx x y VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ regeneration
+Xlatch_ny y x VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ regeneration
 Xreset_x x sae_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, reset has the whole precharge time
 Xreset_y y sae_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, reset has the whole precharge time
-Xreset_px px sae_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, reset has the whole precharge time
-Xreset_py py sae_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, reset has the whole precharge time
+* WIRE ESTIMATE: plain capacitors until the layout replaces them, removed for the drawn slice.
+Cwire_so so VSS 7f $ wire estimate
+Cwire_sob sob VSS 7f $ wire estimate
+Cwire_x x VSS 7f $ wire estimate
+Cwire_y y VSS 7f $ wire estimate
+Cwire_tail tail VSS 7f $ wire estimate, the common source of the 16 input units
 
-* OFFSET TRIM
-* Every unit finger of the code sits on the SOB side when its bit is 1 and on the SO side when
-* it is 0, so the sum stays at 16 units and the step is even. One fixed unit on the SO side
-* balances code 8, and one more SO unit is on in CAL only, half a step towards Q = 0.
+* OFFSET TRIM IN THE CSA
+* The offset is trimmed where it mostly arises, as a current step at the sense outputs made of
+* units biased from VBN like the current source (gate VBN, drain switched by CSA_EN), so the step
+* follows the source current and the output resistance as a source mismatch does, and not the
+* overdrive of the latch pair. Each binary finger is steered by its bit: to SOB when the bit is
+* 1 (lowers SOB, favours Q = 1), to SO when it is 0. A fixed unit on SO balances code 8 and one
+* more SO unit is on in CAL only, half a step towards Q = 0, so the sign-only search rounds to
+* the nearest code. A dummy unit on SOB mirrors it and is never switched on.
+* The units are low-threshold devices (l=8) at a higher overdrive than the source at the same VBN,
+* so their current moves with supply and temperature as the source's gm does: from 1.8 V, 27 C to
+* the corner, the step and the offset of a shifted source move by the same 2 to 4 %. Units of the
+* source's own device type followed the source current instead and lost 14 % at ss, 1.4 V, 0 C.
+* All units are alike (separate instances), since narrow and wide devices differ at the corners.
 Xtrim_inv0 OFFSET_TRIM0 trim_n0 VDDG VDD VSS lean_column_slice_inv
 Xtrim_buf0 trim_n0 trim_p0 VDDG VDD VSS lean_column_slice_inv
 Xtrim_inv1 OFFSET_TRIM1 trim_n1 VDDG VDD VSS lean_column_slice_inv
@@ -199,87 +182,54 @@ Xtrim_inv2 OFFSET_TRIM2 trim_n2 VDDG VDD VSS lean_column_slice_inv
 Xtrim_buf2 trim_n2 trim_p2 VDDG VDD VSS lean_column_slice_inv
 Xtrim_inv3 OFFSET_TRIM3 trim_n3 VDDG VDD VSS lean_column_slice_inv
 Xtrim_buf3 trim_n3 trim_p3 VDDG VDD VSS lean_column_slice_inv
-* Each switch sits between the tail and its finger, so the drain capacitance of each side
-* stays the same at every code and only the current moves.
-Xtrim_sw_y0_0 trim_y0_0 trim_n0 tail VDD sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ switch, as wide as the finger
-Xtrim_y0_0 py sob trim_y0_0 VDD sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ unit finger of bit 0, same width as the input units
-Xtrim_sw_x0_0 trim_x0_0 trim_p0 tail VDD sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ switch, as wide as the finger
-Xtrim_x0_0 px so trim_x0_0 VDD sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ unit finger of bit 0, on when the bit is 0
-Xtrim_sw_y1_0 trim_y1_0 trim_n1 tail VDD sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ switch, as wide as the finger
-Xtrim_y1_0 py sob trim_y1_0 VDD sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ unit finger of bit 1, same width as the input units
-Xtrim_sw_x1_0 trim_x1_0 trim_p1 tail VDD sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ switch, as wide as the finger
-Xtrim_x1_0 px so trim_x1_0 VDD sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ unit finger of bit 1, on when the bit is 0
-Xtrim_sw_y1_1 trim_y1_1 trim_n1 tail VDD sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ switch, as wide as the finger
-Xtrim_y1_1 py sob trim_y1_1 VDD sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ unit finger of bit 1, same width as the input units
-Xtrim_sw_x1_1 trim_x1_1 trim_p1 tail VDD sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ switch, as wide as the finger
-Xtrim_x1_1 px so trim_x1_1 VDD sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ unit finger of bit 1, on when the bit is 0
-Xtrim_sw_y2_0 trim_y2_0 trim_n2 tail VDD sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ switch, as wide as the finger
-Xtrim_y2_0 py sob trim_y2_0 VDD sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ unit finger of bit 2, same width as the input units
-Xtrim_sw_x2_0 trim_x2_0 trim_p2 tail VDD sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ switch, as wide as the finger
-Xtrim_x2_0 px so trim_x2_0 VDD sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ unit finger of bit 2, on when the bit is 0
-Xtrim_sw_y2_1 trim_y2_1 trim_n2 tail VDD sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ switch, as wide as the finger
-Xtrim_y2_1 py sob trim_y2_1 VDD sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ unit finger of bit 2, same width as the input units
-Xtrim_sw_x2_1 trim_x2_1 trim_p2 tail VDD sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ switch, as wide as the finger
-Xtrim_x2_1 px so trim_x2_1 VDD sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ unit finger of bit 2, on when the bit is 0
-Xtrim_sw_y2_2 trim_y2_2 trim_n2 tail VDD sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ switch, as wide as the finger
-Xtrim_y2_2 py sob trim_y2_2 VDD sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ unit finger of bit 2, same width as the input units
-Xtrim_sw_x2_2 trim_x2_2 trim_p2 tail VDD sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ switch, as wide as the finger
-Xtrim_x2_2 px so trim_x2_2 VDD sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ unit finger of bit 2, on when the bit is 0
-Xtrim_sw_y2_3 trim_y2_3 trim_n2 tail VDD sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ switch, as wide as the finger
-Xtrim_y2_3 py sob trim_y2_3 VDD sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ unit finger of bit 2, same width as the input units
-Xtrim_sw_x2_3 trim_x2_3 trim_p2 tail VDD sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ switch, as wide as the finger
-Xtrim_x2_3 px so trim_x2_3 VDD sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ unit finger of bit 2, on when the bit is 0
-Xtrim_sw_y3_0 trim_y3_0 trim_n3 tail VDD sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ switch, as wide as the finger
-Xtrim_y3_0 py sob trim_y3_0 VDD sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ unit finger of bit 3, same width as the input units
-Xtrim_sw_x3_0 trim_x3_0 trim_p3 tail VDD sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ switch, as wide as the finger
-Xtrim_x3_0 px so trim_x3_0 VDD sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ unit finger of bit 3, on when the bit is 0
-Xtrim_sw_y3_1 trim_y3_1 trim_n3 tail VDD sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ switch, as wide as the finger
-Xtrim_y3_1 py sob trim_y3_1 VDD sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ unit finger of bit 3, same width as the input units
-Xtrim_sw_x3_1 trim_x3_1 trim_p3 tail VDD sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ switch, as wide as the finger
-Xtrim_x3_1 px so trim_x3_1 VDD sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ unit finger of bit 3, on when the bit is 0
-Xtrim_sw_y3_2 trim_y3_2 trim_n3 tail VDD sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ switch, as wide as the finger
-Xtrim_y3_2 py sob trim_y3_2 VDD sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ unit finger of bit 3, same width as the input units
-Xtrim_sw_x3_2 trim_x3_2 trim_p3 tail VDD sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ switch, as wide as the finger
-Xtrim_x3_2 px so trim_x3_2 VDD sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ unit finger of bit 3, on when the bit is 0
-Xtrim_sw_y3_3 trim_y3_3 trim_n3 tail VDD sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ switch, as wide as the finger
-Xtrim_y3_3 py sob trim_y3_3 VDD sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ unit finger of bit 3, same width as the input units
-Xtrim_sw_x3_3 trim_x3_3 trim_p3 tail VDD sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ switch, as wide as the finger
-Xtrim_x3_3 px so trim_x3_3 VDD sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ unit finger of bit 3, on when the bit is 0
-Xtrim_sw_y3_4 trim_y3_4 trim_n3 tail VDD sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ switch, as wide as the finger
-Xtrim_y3_4 py sob trim_y3_4 VDD sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ unit finger of bit 3, same width as the input units
-Xtrim_sw_x3_4 trim_x3_4 trim_p3 tail VDD sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ switch, as wide as the finger
-Xtrim_x3_4 px so trim_x3_4 VDD sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ unit finger of bit 3, on when the bit is 0
-Xtrim_sw_y3_5 trim_y3_5 trim_n3 tail VDD sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ switch, as wide as the finger
-Xtrim_y3_5 py sob trim_y3_5 VDD sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ unit finger of bit 3, same width as the input units
-Xtrim_sw_x3_5 trim_x3_5 trim_p3 tail VDD sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ switch, as wide as the finger
-Xtrim_x3_5 px so trim_x3_5 VDD sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ unit finger of bit 3, on when the bit is 0
-Xtrim_sw_y3_6 trim_y3_6 trim_n3 tail VDD sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ switch, as wide as the finger
-Xtrim_y3_6 py sob trim_y3_6 VDD sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ unit finger of bit 3, same width as the input units
-Xtrim_sw_x3_6 trim_x3_6 trim_p3 tail VDD sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ switch, as wide as the finger
-Xtrim_x3_6 px so trim_x3_6 VDD sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ unit finger of bit 3, on when the bit is 0
-Xtrim_sw_y3_7 trim_y3_7 trim_n3 tail VDD sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ switch, as wide as the finger
-Xtrim_y3_7 py sob trim_y3_7 VDD sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ unit finger of bit 3, same width as the input units
-Xtrim_sw_x3_7 trim_x3_7 trim_p3 tail VDD sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ switch, as wide as the finger
-Xtrim_x3_7 px so trim_x3_7 VDD sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ unit finger of bit 3, on when the bit is 0
-Xtrim_sw_fixed trim_fixed VSS tail VDD sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ always on
-Xtrim_fixed px so trim_fixed VDD sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ balances code 8
-Xtrim_sw_fixed_dummy trim_fixed_dummy VDDG tail VDD sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ always off, mirrors the fixed unit
-Xtrim_fixed_dummy py sob trim_fixed_dummy VDD sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ mirrors the fixed unit
-Xtrim_sw_half trim_half cal_n tail VDD sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ on only in CAL
-Xtrim_half px so trim_half VDD sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ one unit is half a step, since a step moves two
-Xtrim_sw_half_dummy trim_half_dummy VDDG tail VDD sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ always off, mirrors the CAL switch
-Xtrim_half_dummy py sob trim_half_dummy VDD sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ mirrors the CAL unit
+Xtrim_src0_0 trim_d0 VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit 0 of bit 0, all units alike so the binary weights hold
+Xtrim_en0 trim_e0 CSA_EN trim_d0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drain switch of bit 0
+Xtrim_sw_sob0 sob trim_p0 trim_e0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steers the bit to SOB when it is 1
+Xtrim_sw_so0 so trim_n0 trim_e0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steers the bit to SO when it is 0
+Xtrim_src1_0 trim_d1 VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit 0 of bit 1, all units alike so the binary weights hold
+Xtrim_en1 trim_e1 CSA_EN trim_d1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drain switch of bit 1
+Xtrim_src1_1 trim_d1 VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit 1 of bit 1, all units alike so the binary weights hold
+Xtrim_sw_sob1 sob trim_p1 trim_e1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steers the bit to SOB when it is 1
+Xtrim_sw_so1 so trim_n1 trim_e1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steers the bit to SO when it is 0
+Xtrim_src2_0 trim_d2 VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit 0 of bit 2, all units alike so the binary weights hold
+Xtrim_en2 trim_e2 CSA_EN trim_d2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drain switch of bit 2
+Xtrim_src2_1 trim_d2 VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit 1 of bit 2, all units alike so the binary weights hold
+Xtrim_src2_2 trim_d2 VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit 2 of bit 2, all units alike so the binary weights hold
+Xtrim_src2_3 trim_d2 VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit 3 of bit 2, all units alike so the binary weights hold
+Xtrim_sw_sob2 sob trim_p2 trim_e2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steers the bit to SOB when it is 1
+Xtrim_sw_so2 so trim_n2 trim_e2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steers the bit to SO when it is 0
+Xtrim_src3_0 trim_d3 VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit 0 of bit 3, all units alike so the binary weights hold
+Xtrim_en3 trim_e3 CSA_EN trim_d3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drain switch of bit 3
+Xtrim_src3_1 trim_d3 VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit 1 of bit 3, all units alike so the binary weights hold
+Xtrim_src3_2 trim_d3 VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit 2 of bit 3, all units alike so the binary weights hold
+Xtrim_src3_3 trim_d3 VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit 3 of bit 3, all units alike so the binary weights hold
+Xtrim_src3_4 trim_d3 VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit 4 of bit 3, all units alike so the binary weights hold
+Xtrim_src3_5 trim_d3 VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit 5 of bit 3, all units alike so the binary weights hold
+Xtrim_src3_6 trim_d3 VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit 6 of bit 3, all units alike so the binary weights hold
+Xtrim_src3_7 trim_d3 VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit 7 of bit 3, all units alike so the binary weights hold
+Xtrim_sw_sob3 sob trim_p3 trim_e3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steers the bit to SOB when it is 1
+Xtrim_sw_so3 so trim_n3 trim_e3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steers the bit to SO when it is 0
+Xtrim_fixed trim_df VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one unit, balances code 8
+Xtrim_en_fixed so CSA_EN trim_df VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drain switch of the fixed unit
+Xtrim_fixed_dummy trim_dfd VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off, mirrors the fixed unit on SOB
+Xtrim_en_fixed_dummy sob VSS trim_dfd VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off, mirrors the fixed unit's switch
+Xtrim_half trim_dh VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one unit, half a step towards Q = 0, CAL only
+Xtrim_en_half trim_eh CSA_EN trim_dh VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drain switch of the CAL unit
+Xtrim_sw_half so CAL trim_eh VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ on only in CAL
+Xtrim_half_dummy trim_dhd VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ mirrors the CAL unit
+Xtrim_en_half_dummy trim_ehd CSA_EN trim_dhd VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ mirrors the CAL unit's drain switch
+Xtrim_sw_half_dummy sob VSS trim_ehd VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ always off, mirrors the CAL switch
 
 * DECISION DETECT
 * The outputs of the PMOS-input latch rise together before they split, so each one is read by a
 * high-threshold and a low-threshold inverter, and a decision needs one high and the other low.
-Xhigh_p_x high_n_x x VDDG VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ strong pull-up, switch point 0.52 to 0.56 of the supply
-Xhigh_n_x high_n_x x VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, pulls down once the output is clearly high
+Xhigh_p_x high_n_x x VDDG VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pull-up, switch point about half the supply
+Xhigh_n_x high_n_x x VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls down as the output passes about half the supply
 Xlow_p_x low_x x VDDG VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, pulls up once the output is clearly low
 Xlow_n_x low_x x VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ strong pull-down, switch point 0.41 to 0.46 of the supply
 Xhigh_inv_x high_n_x high_x VDDG VDD VSS lean_column_slice_inv
-Xhigh_p_y high_n_y y VDDG VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ strong pull-up, switch point 0.52 to 0.56 of the supply
-Xhigh_n_y high_n_y y VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, pulls down once the output is clearly high
+Xhigh_p_y high_n_y y VDDG VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pull-up, switch point about half the supply
+Xhigh_n_y high_n_y y VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls down as the output passes about half the supply
 Xlow_p_y low_y y VDDG VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, pulls up once the output is clearly low
 Xlow_n_y low_y y VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ strong pull-down, switch point 0.41 to 0.46 of the supply
 Xhigh_inv_y high_n_y high_y VDDG VDD VSS lean_column_slice_inv
