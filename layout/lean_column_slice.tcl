@@ -10,24 +10,29 @@ set slice_width [expr {4 * $column_pitch}]
 # CSA SIZES
 set cross_w 4.0;        set cross_l 0.25;   set cross_fingers 4    ;# a side
 set up_w 4.0;           set up_l 0.25;      set up_fingers 4
-set source_w 5.0;       set source_l 1.0;   set source_fingers 2
+set source_w 4.0;       set source_l 1.0;   set source_fingers 2
+set source_switch_w 2.0
 set diode_w 0.42;       set diode_l 1.0
-set cancel_w 3.5;       set cancel_l 1.0;   set cancel_fingers 2
-set return_w 2.0;       set return_fingers 2
-set return_up_w 1.0
+set cancel_w 4.25;      set cancel_l 1.0;   set cancel_fingers 2
+set return_w 1.0;       set return_up_w 1.0
 set base_load_w 2.0;    set load_unit_w 0.84
 set eq_so_w 0.42
 set diff_res_l 12;      set cal_res_l 15
 
-# LATCH SIZES
-set unit_w 0.75;        set unit_l 0.15     ;# input units and trim fingers
-set input_units 28                          ;# a side
+# OFFSET TRIM SIZES
 set trim_bits 4
+set trim_unit_w 0.42;   set trim_unit_l 8.0 ;# current-source units, drawn upright
+set trim_switch_w 0.42
+set trim_units_per_row 5                    ;# between the dummies of a row
+
+# LATCH SIZES
+set input_w 1.0;        set input_units 8   ;# a side
 set tail_w 2.0;         set tail_fingers 5
-set latch_p_w 4.0;      set latch_n_w 2.0
+set tail_gate_n_w 2.0;  set tail_gate_p_w 1.0
+set tail_latch_w 2.0
+set latch_p_w 0.42;     set latch_n_w 1.5
 set reset_w 0.42
-set sae_p_w 2.0;        set sae_n_w 1.0
-set items_per_row 4                         ;# input pairs or trim pairs in one row of the array
+set sae_p_w 2.0;        set sae_n_w 2.0
 
 # PORTS
 # Names and order come from the subcircuit line of the slice netlist.
@@ -115,8 +120,7 @@ for {set b 0} {$b < 3} {incr b} {
     lappend devices [fet load_gate${b}_n_a n 0.84 0.15 load_n$b CSA_EN load_gate${b}_s1] \
         [fet load_gate${b}_n_b n 0.84 0.15 load_gate${b}_s1 LOAD_TRIM$b VSS]
 }
-row n [concat $devices [fingers csa_return n $return_w 0.15 csa_return CSA_EN VSS $return_fingers] \
-    [list [fet eq_so_n n $eq_so_w 0.15 so csa_en_n sob]]]
+row n $devices
 
 # CSA LOADS
 # Each code finger of io sits beside its iob twin.
@@ -151,17 +155,17 @@ pair_row p $cross_w $cross_l [fingers cross_so p $cross_w $cross_l so sob io $cr
     [fingers cross_sob p $cross_w $cross_l sob so iob $cross_fingers] $cross_fingers
 pair_row p $up_w $up_l [fingers up_so p $up_w $up_l so so VDDG $up_fingers] \
     [fingers up_sob p $up_w $up_l sob sob VDDG $up_fingers] $up_fingers
-pair_row n $source_w $source_l [fingers source_so n $source_w $source_l so VBN csa_return $source_fingers] \
-    [fingers source_sob n $source_w $source_l sob VBN csa_return $source_fingers] $source_fingers
-row n [concat [centroid [fingers cancel_so n $cancel_w $cancel_l CSA_EN VBN CSA_EN $cancel_fingers] \
-    [fingers cancel_sob n $cancel_w $cancel_l CSA_EN VBN CSA_EN $cancel_fingers] $cancel_fingers] \
-    [list [fet diode_so n $diode_w $diode_l so so csa_return] [fet diode_sob n $diode_w $diode_l sob sob csa_return]]]
+row n [list [fet source_sw_so n $source_switch_w 0.15 so CSA_EN src_d_so] [fet source_sw_sob n $source_switch_w 0.15 sob CSA_EN src_d_sob] \
+    [fet diode_so n $diode_w $diode_l so so csa_return] [fet diode_sob n $diode_w $diode_l sob sob csa_return] \
+    [fet csa_return n $return_w 0.15 csa_return CSA_EN VSS] [fet eq_so_n n $eq_so_w 0.15 so csa_en_n sob]]
+pair_row n $source_w $source_l [fingers source_so n $source_w $source_l src_d_so VBN VSS $source_fingers] \
+    [fingers source_sob n $source_w $source_l src_d_sob VBN VSS $source_fingers] $source_fingers
+row n [centroid [fingers cancel_so n $cancel_w $cancel_l csa_en_n VBN csa_en_n $cancel_fingers] \
+    [fingers cancel_sob n $cancel_w $cancel_l csa_en_n VBN csa_en_n $cancel_fingers] $cancel_fingers]
 
-# RESISTORS
-row r [list [fet cal_res r 0.35 $cal_res_l cal_io cal_iob VSS] [fet diff_res r 0.35 $diff_res_l so sob VSS]]
-
-# TRIM DRIVERS
-# They sit in the middle of the array, so that their outputs stay inside it.
+# OFFSET TRIM DRIVERS AND SWITCHES
+# The drivers sit right above the steering switches, so that their outputs meet the switch gates
+# in one channel. The drain switches sit under them, over the tops of the units.
 set pdevices {}
 set ndevices {}
 for {set b 0} {$b < $trim_bits} {incr b} {
@@ -170,90 +174,76 @@ for {set b 0} {$b < $trim_bits} {incr b} {
     lassign [inverter trim_buf$b trim_n$b trim_p$b VDDG] p n
     lappend pdevices $p; lappend ndevices $n
 }
-set trim_rows [list [list p $pdevices] [list n $ndevices]]
+row p $pdevices
+row n $ndevices
+set devices {}
+for {set b 0} {$b < $trim_bits} {incr b} {
+    lappend devices [fet trim_sw_sob$b n $trim_switch_w 0.15 sob trim_p$b trim_e$b] \
+        [fet trim_sw_so$b n $trim_switch_w 0.15 so trim_n$b trim_e$b]
+}
+lappend devices [fet trim_sw_half n $trim_switch_w 0.15 so CAL trim_eh] [fet trim_sw_half_dummy n $trim_switch_w 0.15 sob VSS trim_ehd]
+row n $devices
+set devices {}
+for {set b 0} {$b < $trim_bits} {incr b} {
+    lappend devices [fet trim_en$b n $trim_switch_w 0.15 trim_e$b CSA_EN trim_d$b]
+}
+lappend devices [fet trim_en_fixed n $trim_switch_w 0.15 so CSA_EN trim_df] [fet trim_en_fixed_dummy n $trim_switch_w 0.15 sob VSS trim_dfd] \
+    [fet trim_en_half n $trim_switch_w 0.15 trim_eh CSA_EN trim_dh] [fet trim_en_half_dummy n $trim_switch_w 0.15 trim_ehd CSA_EN trim_dhd]
+row n $devices
 
-# LATCH INPUT ARRAY
-# Items are pairs of devices: two input units, or a trim switch and its finger, interleaved. Every
-# x item is placed at the point mirror of its y twin, so both sides share the centroid of the
-# array. Rows alternate between the sides, which keeps so and sob out of each other's channels,
-# and each row ends in dummies.
-proc unit {name d g s} {
-    global unit_w unit_l
-    return [fet $name p $unit_w $unit_l $d $g $s]
+# OFFSET TRIM UNITS
+# The units of a bit are spread over the rows in ruler order (3 2 3 1 3 2 3 0 ...), the fixed and
+# CAL units sit opposite their dummies, and each row ends in dummies.
+proc trim_unit {name drain gate} {
+    global trim_unit_w trim_unit_l
+    return [fet $name nlvt $trim_unit_w $trim_unit_l VSS $gate $drain]
 }
-set x_inputs {}
-set y_inputs {}
-for {set i 0} {$i < $input_units} {incr i 2} {
-    lappend x_inputs [list [unit in_x$i px so tail] [unit in_x[expr {$i + 1}] px so tail]]
-    lappend y_inputs [list [unit in_y$i py sob tail] [unit in_y[expr {$i + 1}] py sob tail]]
+set units {}
+set next [lrepeat $trim_bits 0]
+for {set i 1} {$i < (1 << $trim_bits)} {incr i} {
+    set b [expr {$trim_bits - 1}]
+    while {!($i & (1 << ($trim_bits - 1 - $b)))} { incr b -1 }
+    set k [lindex $next $b]
+    lset next $b [expr {$k + 1}]
+    lappend units [trim_unit trim_src${b}_$k trim_d$b VBN]
 }
-set x_trims {}
-set y_trims {}
-for {set b [expr {$trim_bits - 1}]} {$b >= 0} {incr b -1} {
-    for {set k 0} {$k < (1 << $b)} {incr k} {
-        lappend x_trims [list [unit trim_sw_x${b}_$k trim_x${b}_$k trim_p$b tail] [unit trim_x${b}_$k px so trim_x${b}_$k]]
-        lappend y_trims [list [unit trim_sw_y${b}_$k trim_y${b}_$k trim_n$b tail] [unit trim_y${b}_$k py sob trim_y${b}_$k]]
-    }
-}
-set x_items {}
-set y_items {}
-for {set i 0} {$i < max([llength $x_inputs], [llength $x_trims])} {incr i} {
-    foreach list {inputs trims} {
-        set item [lindex [set x_$list] $i]
-        if {$item ne ""} {
-            lappend x_items $item
-            lappend y_items [lindex [set y_$list] $i]
-        }
-    }
-}
-lappend x_items [list [unit trim_sw_fixed trim_fixed VSS tail] [unit trim_fixed px so trim_fixed]] \
-    [list [unit trim_sw_half trim_half cal_n tail] [unit trim_half px so trim_half]]
-lappend y_items [list [unit trim_sw_fixed_dummy trim_fixed_dummy VDDG tail] [unit trim_fixed_dummy py sob trim_fixed_dummy]] \
-    [list [unit trim_sw_half_dummy trim_half_dummy VDDG tail] [unit trim_half_dummy py sob trim_half_dummy]]
-set count [llength $x_items]
-set array_rows [expr {2 * (($count + $items_per_row - 1) / $items_per_row)}]
-set positions [expr {$array_rows * $items_per_row}]
-set grid [lrepeat $positions {}]
-for {set i 0} {$i < $count} {incr i} {
-    set here $i
-    set there [expr {$positions - 1 - $i}]
-    if {($i / $items_per_row) % 2} { lassign [list $there $here] here there }
-    lset grid $here [lindex $x_items $i]
-    lset grid $there [lreverse [lindex $y_items $i]]
-}
+set units [concat [list [trim_unit trim_fixed trim_df VBN] [trim_unit trim_half trim_dh VBN]] $units \
+    [list [trim_unit trim_half_dummy trim_dhd VBN] [trim_unit trim_fixed_dummy trim_dfd VSS]]]
 set filler 0
-for {set r 0} {$r < $array_rows} {incr r} {
-    set devices [list [dummy array${r}_dummy_left p $unit_w $unit_l]]
-    for {set c 0} {$c < $items_per_row} {incr c} {
-        set item [lindex $grid [expr {$r * $items_per_row + $c}]]
-        if {$item eq ""} {
-            set item [list [dummy array_fill$filler p $unit_w $unit_l] [dummy array_fill[incr filler] p $unit_w $unit_l]]
-            incr filler
-        }
-        set devices [concat $devices $item]
-    }
-    lappend devices [dummy array${r}_dummy_right p $unit_w $unit_l]
-    row p $devices
-    if {$r == $array_rows / 2 - 1} {
-        foreach spec $trim_rows { row {*}$spec }
-    }
+while {[llength $units] % $trim_units_per_row} {
+    lappend units [dummy trim_fill[incr filler] n $trim_unit_w $trim_unit_l]
 }
+for {set i 0} {$i < [llength $units]} {incr i $trim_units_per_row} {
+    row v [concat [list [dummy trim_row${i}_left n $trim_unit_w $trim_unit_l]] \
+        [lrange $units $i [expr {$i + $trim_units_per_row - 1}]] [list [dummy trim_row${i}_right n $trim_unit_w $trim_unit_l]]]
+}
+
+# RESISTORS
+row r [list [fet cal_res r 0.35 $cal_res_l cal_io cal_iob VSS] [fet diff_res r 0.35 $diff_res_l so sob VSS]]
 
 # LATCH
-row p [concat [fingers tail p $tail_w 0.15 tail sae_n VDDG $tail_fingers] \
-    [list [fet sae_p p $sae_p_w 0.15 sae_n SAE VDDG] [fet latch_px p $latch_p_w 0.15 x y px] \
-        [fet latch_py p $latch_p_w 0.15 y x py]]]
+# The input units run ABBA over two rows, with a dummy at each end.
+row p [concat [fingers tail p $tail_w 0.15 tail tail_n VDDG $tail_fingers] \
+    [list [fet sae_p p $sae_p_w 0.15 sae_n SAE VDDG] [fet tail_latch p $tail_latch_w 0.15 tail_l sae_n VDDG] \
+        [fet latch_px p $latch_p_w 0.15 x y tail_l] [fet latch_py p $latch_p_w 0.15 y x tail_l]]]
+set inputs_x [fingers in_x p $input_w 0.15 x so tail $input_units]
+set inputs_y [fingers in_y p $input_w 0.15 y sob tail $input_units]
+set half [expr {$input_units / 2}]
+pair_row p $input_w 0.15 [lrange $inputs_x 0 $half-1] [lrange $inputs_y 0 $half-1] $half
+pair_row p $input_w 0.15 [lrange $inputs_y $half end] [lrange $inputs_x $half end] $half
+lassign [inverter done_inv DONE done_n VDDG] done_inv_p done_inv_n
+row p [list [fet tail_gate_pa p $tail_gate_p_w 0.15 tail_n SAE VDDG] [fet tail_gate_pb p $tail_gate_p_w 0.15 tail_n done_n VDDG] $done_inv_p]
 row n [list [fet sae_n n $sae_n_w 0.15 sae_n SAE VSS] [fet latch_nx n $latch_n_w 0.15 x y VSS] \
     [fet latch_ny n $latch_n_w 0.15 y x VSS] [fet reset_x n $reset_w 0.15 x sae_n VSS] \
-    [fet reset_y n $reset_w 0.15 y sae_n VSS] [fet reset_px n $reset_w 0.15 px sae_n VSS] \
-    [fet reset_py n $reset_w 0.15 py sae_n VSS]]
+    [fet reset_y n $reset_w 0.15 y sae_n VSS] [fet tail_gate_a n $tail_gate_n_w 0.15 tail_n SAE tail_s] \
+    [fet tail_gate_b n $tail_gate_n_w 0.15 tail_s done_n VSS] $done_inv_n]
 
 # DECISION DETECT
 set pdevices {}
 set ndevices {}
 foreach side {x y} {
-    lappend pdevices [fet high_p_$side p 2.0 0.15 high_n_$side $side VDDG] [fet low_p_$side p 0.42 0.15 low_$side $side VDDG]
-    lappend ndevices [fet high_n_$side n 0.42 0.15 high_n_$side $side VSS] [fet low_n_$side n 1.0 0.15 low_$side $side VSS]
+    lappend pdevices [fet high_p_$side p 1.0 0.15 high_n_$side $side VDDG] [fet low_p_$side p 0.42 0.15 low_$side $side VDDG]
+    lappend ndevices [fet high_n_$side n 1.0 0.15 high_n_$side $side VSS] [fet low_n_$side n 1.0 0.15 low_$side $side VSS]
     lassign [inverter high_inv_$side high_n_$side high_$side VDDG] p n
     lappend pdevices $p; lappend ndevices $n
 }
