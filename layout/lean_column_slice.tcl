@@ -272,7 +272,7 @@ row n [list [fet hold_n_set n 1.26 0.15 hold set_n hold_s] [fet hold_n_fb n 1.26
 # Coordinates below are integer nanometres on the 5 nm grid. Every device is one finger from the
 # kit's generator with its gate contact on top. Gates are strapped up into the channel above
 # their row and sources and drains down into the channel below, on met1. Each channel holds
-# horizontal met2 tracks, and met3 trunks on a 0.64 um grid join the channels.
+# horizontal met2 tracks, and trunks on met3 or met4 on a 0.64 um grid join the channels.
 proc nm {value} { return [expr {5 * int(round($value * 200.0))}] }
 proc um {value} { return [format %.3fum [expr {$value / 1000.0}]] }
 proc rect {layer x0 y0 x1 y1} {
