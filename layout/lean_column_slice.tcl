@@ -530,6 +530,8 @@ for {set k 0} {$k < 4} {incr k} {
         unset needs_trunk($net)
     }
 }
+# The two sides of a differential node keep two trunks between them, which cuts their coupling.
+set twins [dict create so sob sob so x y y x io iob iob io]
 set pending {}
 foreach net [array names needs_trunk] {
     lappend pending [list $net [expr {[lindex $net_channels($net) end] - [lindex $net_channels($net) 0]}]]
@@ -547,6 +549,9 @@ foreach item [lsort -integer -decreasing -index 1 $pending] {
             foreach c $net_channels($net) {
                 lassign $pin_span($c,$net) lo hi
                 incr cost [expr {max(0, $lo - $x, $x - $hi)}]
+            }
+            if {[dict exists $twins $net] && [info exists trunk_x([dict get $twins $net])]} {
+                if {abs($trunk_x([dict get $twins $net]) - $x) < 3 * $trunk_pitch} { incr cost 100000 }
             }
             if {$best < 0 || $cost < $best_cost} { set best $position; set best_cost $cost }
         }
