@@ -179,3 +179,25 @@ Sweeps outside CI
   described above, so its first offsets used the slice before that change. It has not been
   repeated since.
 
+
+Drawn slice
+-----------
+
+The sense slice is drawn by layout/lean_column_slice.tcl (``make layout``) from the kit's device
+generators, one finger a device, in rows across four array columns. Gates are strapped up and
+sources and drains down on met1 into a channel of met2 tracks beside each row, and trunks on met3
+or met4 join the channels. Every row has its own substrate or well tap. The column pitch is
+3.0 um, the width of a 6T cell under logic rules, so the slice is 12.0 um wide and 240 um tall.
+
+- The first placement of the stage-1 netlist put the trim drivers under the latch input array.
+  Their eight outputs, the latch outputs and the supplies then needed more than the 18 trunk
+  positions that 12 um gives. Nets that join only neighbouring channels now climb through the
+  free end of the rows, and the drivers sit next to the switches they drive.
+- On the first-cut netlist the extracted wiring is 72.6 fF on so, 72.5 fF on sob, 22.6 fF on x,
+  23.3 fF on y and 23.4 fF on tail, against wire estimates of 7 fF each. With the so and sob trunks
+  side by side their coupling was 22.7 fF. Two trunk positions between them cut it to 8.0 fF.
+- benches/rin.sp and benches/access.sp read device currents by the schematic's instance names
+  (``@m.xslice.xsource_so...``). The extracted slice has no such names, so once the slice has a
+  layout every rin run ends in ngspice errors. The slice's own configuration therefore runs
+  layout/rin_slice.sp, which prints node voltages beside the resistance and includes the control
+  block's schematic for VBN, since that block is not drawn.
