@@ -192,27 +192,31 @@ lappend devices [fet trim_en_fixed n $trim_switch_w 0.15 so CSA_EN trim_df] [fet
 row n $devices
 
 # OFFSET TRIM UNITS
-# The units of a bit are spread over the rows in ruler order (3 2 3 1 3 2 3 0 ...), the fixed and
-# CAL units sit opposite their dummies, and each row ends in dummies.
+# The units run in ruler order (3 2 3 1 3 2 3 0 3 2 3 1 3 2 3), which reads the same both ways, so
+# every bit is point-symmetric about the centre of the block. The fixed and CAL units sit at the
+# point mirror of their dummies, and each row ends in dummies.
 proc trim_unit {name drain gate} {
     global trim_unit_w trim_unit_l
     return [fet $name nlvt $trim_unit_w $trim_unit_l VSS $gate $drain]
 }
-set units {}
+set ruler {}
 set next [lrepeat $trim_bits 0]
 for {set i 1} {$i < (1 << $trim_bits)} {incr i} {
     set b [expr {$trim_bits - 1}]
     while {!($i & (1 << ($trim_bits - 1 - $b)))} { incr b -1 }
     set k [lindex $next $b]
     lset next $b [expr {$k + 1}]
-    lappend units [trim_unit trim_src${b}_$k trim_d$b VBN]
+    lappend ruler [trim_unit trim_src${b}_$k trim_d$b VBN]
 }
-set units [concat [list [trim_unit trim_fixed trim_df VBN] [trim_unit trim_half trim_dh VBN]] $units \
+set count [expr {[llength $ruler] + 4}]
+set fillers {}
+for {set i 0} {($count + $i) % $trim_units_per_row} {incr i} {
+    lappend fillers [dummy trim_fill$i n $trim_unit_w $trim_unit_l]
+}
+set middle [expr {[llength $ruler] / 2}]
+set units [concat [list [trim_unit trim_fixed trim_df VBN] [trim_unit trim_half trim_dh VBN]] \
+    [lrange $ruler 0 $middle] $fillers [lrange $ruler $middle+1 end] \
     [list [trim_unit trim_half_dummy trim_dhd VBN] [trim_unit trim_fixed_dummy trim_dfd VSS]]]
-set filler 0
-while {[llength $units] % $trim_units_per_row} {
-    lappend units [dummy trim_fill[incr filler] n $trim_unit_w $trim_unit_l]
-}
 for {set i 0} {$i < [llength $units]} {incr i $trim_units_per_row} {
     row v [concat [list [dummy trim_row${i}_left n $trim_unit_w $trim_unit_l]] \
         [lrange $units $i [expr {$i + $trim_units_per_row - 1}]] [list [dummy trim_row${i}_right n $trim_unit_w $trim_unit_l]]]
