@@ -337,100 +337,110 @@ foreach spec $rows {
     lappend placed [list $kind $tap $devs $gate_pins $sd_pins $bottom $top $x]
 }
 set row_count [llength $placed]
-set placed_devices $placed
 
-# CHANNEL CONTENTS
-# Channel c lies under row c: it takes the gates of row c-1 from below and the sources and
-# drains of row c from above. A net that joins only neighbouring channels climbs on met1 through
-# the free end of the rows between them, which leaves the trunks to the long nets.
-proc span {xs margin} {
-    return [list [expr {[tcl::mathfunc::min {*}$xs] - $margin}] [expr {[tcl::mathfunc::max {*}$xs] + $margin}]]
+# RISERS
+# Nets that join only neighbouring channels climb on met1 past the right end of the rows between
+# them, in this order from the left, so the trunks are left to the long nets.
+set risers {Q PDI trim_d0 trim_e0 trim_e1 trim_e2 trim_e3 trim_eh trim_ehd load_n0 DI PRE_N hold
+    low_x high_x low_y high_n_x high_n_y done_n tail trim_d1 trim_n0 trim_n1 trim_n2 trim_n3 load_n2}
+
+# TRUNKS
+# Net, position on the trunk grid (0.4 um from the left edge, then every 0.64 um) and layer.
+# Bitline trunks lie under their own columns. Two trunks lie between so and sob, and between x
+# and y, to cut their coupling.
+set trunks {
+    OFFSET_TRIM0   0 metal3
+    SAE            0 metal3
+    src_d_sob      0 metal3
+    VDD            1 metal3
+    VSS            2 metal3
+    cal_n          3 metal3
+    set_n          3 metal3
+    src_d_so       3 metal3
+    tail_n         3 metal3
+    trim_d3        3 metal3
+    trim_p0        3 metal3
+    di_n           4 metal3
+    high_y         4 metal3
+    hold_n         4 metal3
+    so             4 metal3
+    cal_io         5 metal3
+    pdi_n          5 metal3
+    cal_iob        6 metal3
+    x              6 metal3
+    LOAD_TRIM0     7 metal3
+    reset_n        7 metal3
+    sob            7 metal3
+    csa_en_n       8 metal3
+    sae_n          8 metal3
+    trim_d2        8 metal3
+    trim_p1        8 metal3
+    VDDG           9 metal3
+    LOAD_TRIM1    10 metal3
+    VBN           10 metal3
+    y             10 metal3
+    CSA_EN        11 metal3
+    trim_dfd      11 metal3
+    CAL           12 metal3
+    DONE          12 metal3
+    trim_dhd      12 metal3
+    LOAD_TRIM2    13 metal3
+    csa_return    13 metal3
+    trim_p2       13 metal3
+    load_n1       14 metal3
+    trim_p3       14 metal3
+    OFFSET_TRIM1  15 metal3
+    iob           15 metal3
+    OFFSET_TRIM2  16 metal3
+    io            16 metal3
+    OFFSET_TRIM3  17 metal3
 }
 
-# Tracks of a channel. A strap from below that lies within 0.4 um of a strap from above must end
-# on a lower track, so the tracks are taken in that order. Where two nets would each have to lie
-# below the other, one is split into a lower and an upper part, which its trunk joins.
-proc assign_tracks {c} {
-    global channel_gates channel_sds trunk_x
-    set below $channel_gates($c)
-    set above $channel_sds($c)
-    set split {}
-    while 1 {
-        set nodes [dict create]
-        foreach {side pins} [list below $below above $above] {
-            dict for {net xs} $pins {
-                set key [expr {$net in $split ? "$net/$side" : $net}]
-                dict lappend nodes $key {*}$xs
-            }
-        }
-        set edges [dict create]
-        set incoming [dict create]
-        foreach key [dict keys $nodes] { dict set incoming $key 0; dict set edges $key {} }
-        dict for {low_net low_xs} $below {
-            set from [expr {$low_net in $split ? "$low_net/below" : $low_net}]
-            dict for {high_net high_xs} $above {
-                if {$high_net eq $low_net} continue
-                set to [expr {$high_net in $split ? "$high_net/above" : $high_net}]
-                set near 0
-                foreach xa $low_xs { foreach xb $high_xs { if {abs($xa - $xb) < 400} { set near 1 } } }
-                if {$near && $to ni [dict get $edges $from]} {
-                    dict lappend edges $from $to
-                    dict incr incoming $to
-                }
-            }
-        }
-        set spans [dict create]
-        dict for {key xs} $nodes {
-            set net [lindex [split $key /] 0]
-            if {[info exists trunk_x($net)]} { lappend xs $trunk_x($net); set margin 190 } else { set margin 160 }
-            dict set spans $key [span $xs $margin]
-        }
-        set floor [dict create]
-        dict for {key xs} $nodes { dict set floor $key 0 }
-        set tracks {}
-        set assigned [dict create]
-        set left [dict keys $nodes]
-        while {[llength $left]} {
-            set ready {}
-            foreach key $left {
-                if {[dict get $incoming $key] == 0} { lappend ready [list $key [lindex [dict get $spans $key] 0]] }
-            }
-            if {![llength $ready]} break
-            foreach item [lsort -integer -index 1 $ready] {
-                set key [lindex $item 0]
-                lassign [dict get $spans $key] lo hi
-                set t [dict get $floor $key]
-                while {$t < [llength $tracks]} {
-                    set free 1
-                    foreach used [lindex $tracks $t] {
-                        if {$lo < [lindex $used 1] + 200 && [lindex $used 0] < $hi + 200} { set free 0; break }
-                    }
-                    if {$free} break
-                    incr t
-                }
-                while {$t >= [llength $tracks]} { lappend tracks {} }
-                lset tracks $t [concat [lindex $tracks $t] [list [list $lo $hi]]]
-                dict set assigned $key $t
-                foreach to [dict get $edges $key] {
-                    dict incr incoming $to -1
-                    dict set floor $to [expr {max([dict get $floor $to], $t + 1)}]
-                }
-                set left [lsearch -all -inline -not -exact $left $key]
-            }
-        }
-        if {![llength $left]} break
-        # split the most entangled whole net that is left
-        set best ""
-        foreach key $left {
-            if {[string first / $key] >= 0 || ![dict exists $below $key] || ![dict exists $above $key]} continue
-            set weight [expr {[llength [dict get $edges $key]] + [dict get $incoming $key]}]
-            if {$best eq "" || $weight > $best_weight} { set best $key; set best_weight $weight }
-        }
-        if {$best eq ""} { error "channel $c has a loop of straps that no split clears" }
-        lappend split $best
-    }
-    return [list [llength $tracks] $assigned $split]
+# TRACKS
+# Met2 tracks of each channel from the bottom up. A braced group shares one track side by side.
+# A strap from below that lies within 0.4 um of a strap from above must end on a lower track.
+# Where that order would loop, a net is split: net/below takes the gates of the row under the
+# channel, net/above the sources and drains of the row over it, and its trunk joins the two.
+set tracks {
+    0  {VSS hold {hold_s hold_n Q} hold_ns}
+    1  {{set_n reset_n} hold_n/below Q VDD hold hold_n/above}
+    2  {{hold_n DONE} {reset_n done_s1 set_n} {hold set_s1} {set_s2 reset_s1} {reset_s2 pdi_n} VSS}
+    3  {PDI {high_y high_x} low_x low_y pdi_n VDD set_n reset_n VDDG DONE}
+    4  {PDI set_n {high_y/below pdi_n} reset_n high_n_x low_x high_n_y high_x low_y VSS high_y/above}
+    5  {{VDD y} {x low_y} low_x high_n_x high_x high_n_y VDDG high_y}
+    6  {{high_n_x done_n} high_n_y tail_n y {tail_s x} VSS sae_n}
+    7  {{SAE DONE} {VDD y} {x tail_n} sae_n VDDG done_n}
+    8  {{SAE done_n} DONE VDD y tail x}
+    9  {VDD sob so x tail y}
+    10 {VDD so sob tail VDDG x {sae_n y} tail_l}
+    11 {SAE {cal_io x} {tail_n y} {so sae_n}}
+    12 {cal_iob sob VSS}
+    13 {{trim_d3 trim_dhd} VBN {trim_d2 trim_dfd} VSS}
+    14 {{trim_d3 trim_d1} VBN trim_d2 VSS}
+    15 {trim_d3 trim_d1 VBN {trim_d2 trim_d0} VSS}
+    16 {VSS VBN trim_e0 trim_d0 trim_e1 trim_d3 trim_e2 {sob trim_dhd} trim_df so trim_dh trim_d1 {trim_d2 trim_ehd} trim_e3 trim_dfd trim_eh}
+    17 {VSS CSA_EN trim_e0 trim_e1 trim_e2 trim_e3 sob so trim_eh trim_ehd}
+    18 {{trim_p0/below trim_p1/below trim_p3/below} VSS/below trim_p2/below CAL trim_n0 {trim_n1 trim_p0/above} trim_n2 {trim_n3 trim_p1/above} VSS/above trim_p2/above trim_p3/above}
+    19 {{OFFSET_TRIM0 OFFSET_TRIM1} {VDD OFFSET_TRIM2} OFFSET_TRIM3 trim_n0 {trim_n1 trim_p0} trim_n2 {trim_n3 trim_p1} VDDG trim_p2 trim_p3}
+    20 {{OFFSET_TRIM0 trim_n0} {VSS OFFSET_TRIM1} trim_n1 OFFSET_TRIM2 trim_n2 OFFSET_TRIM3 trim_n3 csa_en_n}
+    21 {src_d_sob VSS VBN src_d_so}
+    22 {{src_d_sob VBN} so csa_return VSS src_d_so sob}
+    23 {CSA_EN csa_en_n VDD sob so VDDG}
+    24 {VDD so sob io iob}
+    25 {VDD sob io so VDDG iob csa_return}
+    26 {{VDD CSA_EN} load_n2 io VDDG iob}
+    27 {csa_en_n {load_n1/below load_gate0_s1} load_n0 {load_n2 load_gate1_s1} load_gate2_s1 VSS load_n1/above}
+    28 {{VDD LOAD_TRIM0 LOAD_TRIM2} {CSA_EN load_n1} {LOAD_TRIM1 di_n} {load_n2 cal_n cal_io cal_iob} VDDG io iob csa_en_n load_n0}
+    29 {{CAL LOAD_TRIM2} LOAD_TRIM0 CSA_EN {LOAD_TRIM1 cal_n} DI {di_n write_io} cal_io cal_iob {csa_en_n write_iob} VSS io iob}
+    30 {{VSS di_n CAL} {WR_EN CSA_EN} {DI BL0 BLB0} io iob {BL1 BL2 BLB3} {BLB1 BL3} BLB2}
+    31 {{VDD SEL1 SEL2 SEL3} {SEL0 BL1 BL2 BLB3} {BL0 BLB0 BLB1 BL3} io iob BLB2}
+    32 {{VDD SEL_N1 SEL_N2 SEL_N3} {SEL_N0 BL2} {BL0 BL1 BLB3} {BLB0 BLB2} {BLB1 iob} BL3 io VDDG}
+    33 {{VDD BLB3} PRE_N {BL0 BLB0 BL1 BL2} VDDG {BLB1 BL3} BLB2}
+    34 {PRE_N}
 }
+
+# RISER PINS
+# A riser crosses each row between its lowest and highest channel at the free right end.
 proc pin_channels {} {
     global placed row_count
     set channels [dict create]
@@ -440,146 +450,106 @@ proc pin_channels {} {
     }
     return $channels
 }
-set trunk_only {}
-while 1 {
-    set placed $placed_devices
-    set risers {}
-    set candidates {}
-    dict for {net channels} [pin_channels] {
-        set low [tcl::mathfunc::min {*}$channels]
-        set high [tcl::mathfunc::max {*}$channels]
-        lappend candidates [list $net $low $high [expr {$high - $low}]]
+set channels [pin_channels]
+foreach net $risers {
+    set low [tcl::mathfunc::min {*}[dict get $channels $net]]
+    set high [tcl::mathfunc::max {*}[dict get $channels $net]]
+    for {set r $low} {$r < $high} {incr r} {
+        set x [lindex $placed $r 7]
+        if {$x + 130 > $width - 150} { error "no room for riser $net in row $r" }
+        lset placed $r 3 [concat [lindex $placed $r 3] [list [list $net $x 200]]]
+        lset placed $r 4 [concat [lindex $placed $r 4] [list [list $net $x 200]]]
+        lset placed $r 7 [expr {$x + 400}]
     }
-    foreach candidate [lsort -integer -index 3 $candidates] {
-        lassign $candidate net low high
-        if {$high == $low || $high - $low > 2 || $net in $trunk_only || [string match BL* $net]} continue
-        set room 1
-        for {set r $low} {$r < $high} {incr r} {
-            if {[lindex $placed $r 7] + 130 > $width - 150} { set room 0 }
-        }
-        if {!$room} continue
-        for {set r $low} {$r < $high} {incr r} {
-            set x [lindex $placed $r 7]
-            lset placed $r 3 [concat [lindex $placed $r 3] [list [list $net $x 200]]]
-            lset placed $r 4 [concat [lindex $placed $r 4] [list [list $net $x 200]]]
-            lset placed $r 7 [expr {$x + 400}]
-        }
-        lappend risers $net
-    }
-    array unset channel_gates
-    array unset channel_sds
-    array unset net_channels
-    array unset pin_span
-    array unset net_span
-    array unset needs_trunk
-    for {set c 0} {$c <= $row_count} {incr c} {
-        set gates [dict create]
-        set sds [dict create]
-        if {$c > 0} { foreach pin [lindex $placed [expr {$c - 1}] 3] { dict lappend gates [lindex $pin 0] [lindex $pin 1] } }
-        if {$c < $row_count} { foreach pin [lindex $placed $c 4] { dict lappend sds [lindex $pin 0] [lindex $pin 1] } }
-        set channel_gates($c) $gates
-        set channel_sds($c) $sds
-        foreach net [lsort -unique [concat [dict keys $gates] [dict keys $sds]]] {
-            lappend net_channels($net) $c
-            set xs {}
-            if {[dict exists $gates $net]} { lappend xs {*}[dict get $gates $net] }
-            if {[dict exists $sds $net]} { lappend xs {*}[dict get $sds $net] }
-            set pin_span($c,$net) [span $xs 160]
-            set net_span($c,$net) $pin_span($c,$net)
-        }
-    }
-    set retry 0
-    for {set c 0} {$c <= $row_count} {incr c} {
-        foreach net [lindex [assign_tracks $c] 2] {
-            set needs_trunk($net) 1
-            if {$net in $risers} { lappend trunk_only $net; set retry 1 }
-        }
-    }
-    if {!$retry} break
-}
-foreach net [array names net_channels] {
-    if {[llength $net_channels($net)] > 1 && $net ni $risers} { set needs_trunk($net) 1 }
 }
 
-# TRUNKS
-# Trunks run on met3, or on met4 where met3 is taken, with a met3 pad under each via3. Bitline
-# trunks sit under their columns and run to the top edge; the others take the free position
-# nearest to their pins.
-proc take_trunk {net position layer low high} {
-    global trunk_x trunk_layer trunk_used trunk_first trunk_pitch net_channels
-    set trunk_x($net) [expr {$trunk_first + $position * $trunk_pitch}]
-    set trunk_layer($net) $layer
-    lappend trunk_used($position) [list $layer $low $high $net_channels($net)]
+# CHANNEL CONTENTS
+# Channel c lies under row c: it takes the gates of row c-1 from below and the sources and
+# drains of row c from above.
+proc span {xs margin} {
+    return [list [expr {[tcl::mathfunc::min {*}$xs] - $margin}] [expr {[tcl::mathfunc::max {*}$xs] + $margin}]]
 }
-proc trunk_free {position layer low high vias} {
-    global trunk_used
-    if {![info exists trunk_used($position)]} { return 1 }
-    foreach used $trunk_used($position) {
-        lassign $used used_layer used_low used_high used_vias
-        if {$used_layer eq $layer} {
-            if {$low <= $used_high && $used_low <= $high} { return 0 }
-        } elseif {$layer eq "metal4"} {
-            foreach c $vias { if {$c >= $used_low && $c <= $used_high} { return 0 } }
-        } else {
-            foreach c $used_vias { if {$c >= $low && $c <= $high} { return 0 } }
-        }
-    }
-    return 1
+for {set c 0} {$c <= $row_count} {incr c} {
+    set gates [dict create]
+    set sds [dict create]
+    if {$c > 0} { foreach pin [lindex $placed [expr {$c - 1}] 3] { dict lappend gates [lindex $pin 0] [lindex $pin 1] } }
+    if {$c < $row_count} { foreach pin [lindex $placed $c 4] { dict lappend sds [lindex $pin 0] [lindex $pin 1] } }
+    set channel_gates($c) $gates
+    set channel_sds($c) $sds
+    foreach net [lsort -unique [concat [dict keys $gates] [dict keys $sds]]] { lappend net_channels($net) $c }
 }
+
+# TRUNK CHECK
 for {set k 0} {$k < 4} {incr k} {
     foreach {net offset} [list BL$k 0.6 BLB$k 2.4] {
         set position [expr {int(round(([nm [expr {$k * $column_pitch + $offset}]] - $trunk_first) / double($trunk_pitch)))}]
-        set position [expr {min($position, $trunk_count - 1)}]
-        take_trunk $net $position metal3 [lindex $net_channels($net) 0] [expr {$row_count + 1}]
-        unset needs_trunk($net)
+        lappend trunks $net [expr {min($position, $trunk_count - 1)}] metal3
     }
 }
-# The two sides of a differential node keep two trunks between them, which cuts their coupling.
-set twins [dict create so sob sob so x y y x io iob iob io]
-set pending {}
-foreach net [array names needs_trunk] {
-    lappend pending [list $net [expr {[lindex $net_channels($net) end] - [lindex $net_channels($net) 0]}]]
-}
-foreach item [lsort -integer -decreasing -index 1 $pending] {
-    set net [lindex $item 0]
+set used {}
+foreach {net position layer} $trunks {
+    set trunk_x($net) [expr {$trunk_first + $position * $trunk_pitch}]
+    set trunk_layer($net) $layer
     set low [lindex $net_channels($net) 0]
-    set high [lindex $net_channels($net) end]
-    set best -1
-    foreach layer {metal3 metal4} {
-        for {set position 0} {$position < $trunk_count} {incr position} {
-            if {![trunk_free $position $layer $low $high $net_channels($net)]} continue
-            set x [expr {$trunk_first + $position * $trunk_pitch}]
-            set cost 0
-            foreach c $net_channels($net) {
-                lassign $pin_span($c,$net) lo hi
-                incr cost [expr {max(0, $lo - $x, $x - $hi)}]
-            }
-            if {[dict exists $twins $net] && [info exists trunk_x([dict get $twins $net])]} {
-                if {abs($trunk_x([dict get $twins $net]) - $x) < 3 * $trunk_pitch} { incr cost 100000 }
-            }
-            if {$best < 0 || $cost < $best_cost} { set best $position; set best_cost $cost }
+    set high [expr {[string match BL* $net] ? $row_count + 1 : [lindex $net_channels($net) end]}]
+    foreach other $used {
+        lassign $other other_net other_position other_layer other_low other_high
+        if {$other_position == $position && $other_layer eq $layer && $low <= $other_high && $other_low <= $high} {
+            error "trunks of $net and $other_net overlap at position $position"
         }
-        if {$best >= 0} break
     }
-    if {$best < 0} {
-        foreach position [lsort -integer [array names trunk_used]] { puts "$position: $trunk_used($position)" }
-        error "no free trunk for $net over channels $low to $high"
+    lappend used [list $net $position $layer $low $high]
+}
+foreach net [array names net_channels] {
+    if {[llength $net_channels($net)] > 1 && $net ni $risers && ![info exists trunk_x($net)]} {
+        error "$net joins channels $net_channels($net) but has no trunk"
     }
-    take_trunk $net $best $layer $low $high
 }
 
-# TRACKS
-for {set c 0} {$c <= $row_count} {incr c} {
-    lassign [assign_tracks $c] channel_tracks($c) assigned split
-    foreach net $split {
-        if {![info exists trunk_x($net)]} { error "$net is split in channel $c and has no trunk" }
+# TRACK CHECK
+foreach {c order} $tracks {
+    set channel_tracks($c) [llength $order]
+    set spans {}
+    for {set t 0} {$t < [llength $order]} {incr t} {
+        foreach key [lindex $order $t] {
+            lassign [split $key /] net part
+            set xs {}
+            if {$part ne "above" && [dict exists $channel_gates($c) $net]} {
+                set gate_track($c,$net) $t
+                lappend xs {*}[dict get $channel_gates($c) $net]
+            }
+            if {$part ne "below" && [dict exists $channel_sds($c) $net]} {
+                set sd_track($c,$net) $t
+                lappend xs {*}[dict get $channel_sds($c) $net]
+            }
+            if {![llength $xs]} continue
+            if {$part ne "" && ![info exists trunk_x($net)]} { error "$net is split in channel $c and has no trunk" }
+            if {[info exists trunk_x($net)]} { lappend xs $trunk_x($net); set margin 190 } else { set margin 160 }
+            lassign [span $xs $margin] lo hi
+            foreach other $spans {
+                lassign $other other_key other_t other_lo other_hi
+                if {$other_t == $t && $lo < $other_hi + 200 && $other_lo < $hi + 200} {
+                    error "$key and $other_key overlap on track $t of channel $c"
+                }
+            }
+            lappend spans [list $key $t $lo $hi]
+        }
     }
     dict for {net xs} $channel_gates($c) {
-        set gate_track($c,$net) [dict get $assigned [expr {$net in $split ? "$net/below" : $net}]]
+        if {![info exists gate_track($c,$net)]} { error "gates of $net have no track in channel $c" }
     }
     dict for {net xs} $channel_sds($c) {
-        set sd_track($c,$net) [dict get $assigned [expr {$net in $split ? "$net/above" : $net}]]
+        if {![info exists sd_track($c,$net)]} { error "sources and drains of $net have no track in channel $c" }
+        dict for {low_net low_xs} $channel_gates($c) {
+            if {$low_net eq $net || $gate_track($c,$low_net) < $sd_track($c,$net)} continue
+            foreach xa $low_xs { foreach xb $xs {
+                if {abs($xa - $xb) < 400} { error "gate strap of $low_net crosses $net in channel $c" }
+            } }
+        }
     }
+}
+for {set c 0} {$c <= $row_count} {incr c} {
+    if {![info exists channel_tracks($c)]} { error "channel $c has no track list" }
 }
 
 # VERTICAL PLACEMENT
