@@ -165,7 +165,7 @@ row n [centroid [fingers cancel_so n $cancel_w $cancel_l csa_en_n VBN csa_en_n $
 
 # OFFSET TRIM DRIVERS AND SWITCHES
 # The drivers sit right above the steering switches, so that their outputs meet the switch gates
-# in one channel. The drain switches sit under them, over the tops of the units.
+# in one channel. The drain switches sit under them.
 set pdevices {}
 set ndevices {}
 for {set b 0} {$b < $trim_bits} {incr b} {
@@ -190,37 +190,6 @@ for {set b 0} {$b < $trim_bits} {incr b} {
 lappend devices [fet trim_en_fixed n $trim_switch_w 0.15 so CSA_EN trim_df] [fet trim_en_fixed_dummy n $trim_switch_w 0.15 sob VSS trim_dfd] \
     [fet trim_en_half n $trim_switch_w 0.15 trim_eh CSA_EN trim_dh] [fet trim_en_half_dummy n $trim_switch_w 0.15 trim_ehd CSA_EN trim_dhd]
 row n $devices
-
-# OFFSET TRIM UNITS
-# The units run in ruler order (3 2 3 1 3 2 3 0 3 2 3 1 3 2 3), which reads the same both ways, so
-# every bit is point-symmetric about the centre of the block. The fixed and CAL units sit at the
-# point mirror of their dummies, and each row ends in dummies.
-proc trim_unit {name drain gate} {
-    global trim_unit_w trim_unit_l
-    return [fet $name nlvt $trim_unit_w $trim_unit_l VSS $gate $drain]
-}
-set ruler {}
-set next [lrepeat $trim_bits 0]
-for {set i 1} {$i < (1 << $trim_bits)} {incr i} {
-    set b [expr {$trim_bits - 1}]
-    while {!($i & (1 << ($trim_bits - 1 - $b)))} { incr b -1 }
-    set k [lindex $next $b]
-    lset next $b [expr {$k + 1}]
-    lappend ruler [trim_unit trim_src${b}_$k trim_d$b VBN]
-}
-set count [expr {[llength $ruler] + 4}]
-set fillers {}
-for {set i 0} {($count + $i) % $trim_units_per_row} {incr i} {
-    lappend fillers [dummy trim_fill$i n $trim_unit_w $trim_unit_l]
-}
-set middle [expr {[llength $ruler] / 2}]
-set units [concat [list [trim_unit trim_fixed trim_df VBN] [trim_unit trim_half trim_dh VBN]] \
-    [lrange $ruler 0 $middle] $fillers [lrange $ruler $middle+1 end] \
-    [list [trim_unit trim_half_dummy trim_dhd VBN] [trim_unit trim_fixed_dummy trim_dfd VSS]]]
-for {set i 0} {$i < [llength $units]} {incr i $trim_units_per_row} {
-    row v [concat [list [dummy trim_row${i}_left n $trim_unit_w $trim_unit_l]] \
-        [lrange $units $i [expr {$i + $trim_units_per_row - 1}]] [list [dummy trim_row${i}_right n $trim_unit_w $trim_unit_l]]]
-}
 
 # RESISTORS
 row r [list [fet cal_res r 0.35 $cal_res_l cal_io cal_iob VSS] [fet diff_res r 0.35 $diff_res_l so sob VSS]]
@@ -271,6 +240,38 @@ row p [list [fet hold_p_set p 1.26 0.22 hold set_n VDD] [fet hold_p_fb p 0.42 0.
 row n [list [fet hold_n_set n 1.26 0.15 hold set_n hold_s] [fet hold_n_fb n 1.26 0.15 hold_s hold_n VSS] \
     [fet hold_n_reset n 1.26 0.15 hold_n reset_n hold_ns] [fet hold_n_fbn n 1.26 0.15 hold_ns hold VSS] \
     [fet q_n n 1.0 0.15 Q hold_n VSS]]
+
+# OFFSET TRIM UNITS
+# The units run in ruler order (3 2 3 1 3 2 3 0 3 2 3 1 3 2 3), which reads the same both ways, so
+# every bit is point-symmetric about the centre of the block. The fixed and CAL units sit at the
+# point mirror of their dummies, and each row ends in dummies. The units sit at the bottom of the
+# slice, below the latch, which keeps so and sob short from the CSA to the latch inputs.
+proc trim_unit {name drain gate} {
+    global trim_unit_w trim_unit_l
+    return [fet $name nlvt $trim_unit_w $trim_unit_l VSS $gate $drain]
+}
+set ruler {}
+set next [lrepeat $trim_bits 0]
+for {set i 1} {$i < (1 << $trim_bits)} {incr i} {
+    set b [expr {$trim_bits - 1}]
+    while {!($i & (1 << ($trim_bits - 1 - $b)))} { incr b -1 }
+    set k [lindex $next $b]
+    lset next $b [expr {$k + 1}]
+    lappend ruler [trim_unit trim_src${b}_$k trim_d$b VBN]
+}
+set count [expr {[llength $ruler] + 4}]
+set fillers {}
+for {set i 0} {($count + $i) % $trim_units_per_row} {incr i} {
+    lappend fillers [dummy trim_fill$i n $trim_unit_w $trim_unit_l]
+}
+set middle [expr {[llength $ruler] / 2}]
+set units [concat [list [trim_unit trim_fixed trim_df VBN] [trim_unit trim_half trim_dh VBN]] \
+    [lrange $ruler 0 $middle] $fillers [lrange $ruler $middle+1 end] \
+    [list [trim_unit trim_half_dummy trim_dhd VBN] [trim_unit trim_fixed_dummy trim_dfd VSS]]]
+for {set i 0} {$i < [llength $units]} {incr i $trim_units_per_row} {
+    row v [concat [list [dummy trim_row${i}_left n $trim_unit_w $trim_unit_l]] \
+        [lrange $units $i [expr {$i + $trim_units_per_row - 1}]] [list [dummy trim_row${i}_right n $trim_unit_w $trim_unit_l]]]
+}
 
 # GEOMETRY
 # Coordinates below are integer nanometres on the 5 nm grid. Every device is one finger from the
@@ -341,58 +342,63 @@ set row_count [llength $placed]
 # RISERS
 # Nets that join only neighbouring channels climb on met1 past the right end of the rows between
 # them, in this order from the left, so the trunks are left to the long nets.
-set risers {Q PDI trim_d0 trim_e0 trim_e1 trim_e2 trim_e3 trim_eh trim_ehd load_n0 DI PRE_N hold
-    low_x high_x low_y high_n_x high_n_y done_n tail trim_d1 trim_n0 trim_n1 trim_n2 trim_n3 load_n2}
+set risers {Q PDI trim_e0 trim_e1 trim_e2 trim_e3 trim_eh trim_ehd load_n0 DI PRE_N hold low_x
+    high_x low_y high_n_x high_n_y done_n tail trim_n0 trim_n1 trim_n2 trim_n3 load_n2}
 
 # TRUNKS
 # Net, position on the trunk grid (0.4 um from the left edge, then every 0.64 um) and layer.
 # Bitline trunks lie under their own columns. Two trunks lie between so and sob, and between x
-# and y, to cut their coupling.
+# and y, to cut their coupling. The drains of the trim units cross the latch on met4, because met3
+# is full there, and the CSA source drains take met4 to leave met3 to the CSA.
 set trunks {
-    OFFSET_TRIM0   0 metal3
-    SAE            0 metal3
-    src_d_sob      0 metal3
-    VDD            1 metal3
-    VSS            2 metal3
-    cal_n          3 metal3
+    cal_io         0 metal3
+    VSS            1 metal3
+    SAE            2 metal3
+    iob            2 metal3
+    pdi_n          2 metal3
+    src_d_so       2 metal4
+    trim_d0        2 metal4
+    trim_p0        2 metal3
+    cal_iob        3 metal3
     set_n          3 metal3
-    src_d_so       3 metal3
     tail_n         3 metal3
-    trim_d3        3 metal3
-    trim_p0        3 metal3
-    di_n           4 metal3
+    LOAD_TRIM0     4 metal3
+    OFFSET_TRIM0   4 metal3
     high_y         4 metal3
     hold_n         4 metal3
-    so             4 metal3
-    cal_io         5 metal3
-    pdi_n          5 metal3
-    cal_iob        6 metal3
-    x              6 metal3
-    LOAD_TRIM0     7 metal3
+    src_d_sob      4 metal4
+    trim_d1        4 metal4
+    cal_n          5 metal3
+    trim_df        5 metal4
+    trim_p1        5 metal3
+    x              5 metal3
+    VBN            6 metal3
+    io             6 metal3
+    LOAD_TRIM1     7 metal3
+    OFFSET_TRIM1   7 metal3
     reset_n        7 metal3
-    sob            7 metal3
+    trim_d2        7 metal4
     csa_en_n       8 metal3
-    sae_n          8 metal3
-    trim_d2        8 metal3
-    trim_p1        8 metal3
-    VDDG           9 metal3
-    LOAD_TRIM1    10 metal3
-    VBN           10 metal3
-    y             10 metal3
+    trim_d3        8 metal4
+    trim_p2        8 metal3
+    y              8 metal3
+    CAL            9 metal3
+    sae_n          9 metal3
+    trim_dh        9 metal4
+    LOAD_TRIM2    10 metal3
+    csa_return    10 metal3
+    trim_dfd      10 metal4
+    trim_p3       10 metal3
     CSA_EN        11 metal3
-    trim_dfd      11 metal3
-    CAL           12 metal3
-    DONE          12 metal3
-    trim_dhd      12 metal3
-    LOAD_TRIM2    13 metal3
-    csa_return    13 metal3
-    trim_p2       13 metal3
-    load_n1       14 metal3
-    trim_p3       14 metal3
-    OFFSET_TRIM1  15 metal3
-    iob           15 metal3
-    OFFSET_TRIM2  16 metal3
-    io            16 metal3
+    DONE          11 metal3
+    trim_dhd      11 metal4
+    VDD           12 metal3
+    load_n1       13 metal3
+    so            13 metal3
+    OFFSET_TRIM2  14 metal3
+    VDDG          15 metal3
+    di_n          16 metal3
+    sob           16 metal3
     OFFSET_TRIM3  17 metal3
 }
 
@@ -402,40 +408,40 @@ set trunks {
 # Where that order would loop, a net is split: net/below takes the gates of the row under the
 # channel, net/above the sources and drains of the row over it, and its trunk joins the two.
 set tracks {
-    0  {VSS hold {hold_s hold_n Q} hold_ns}
-    1  {{set_n reset_n} hold_n/below Q VDD hold hold_n/above}
-    2  {{hold_n DONE} {reset_n done_s1 set_n} {hold set_s1} {set_s2 reset_s1} {reset_s2 pdi_n} VSS}
-    3  {PDI {high_y high_x} low_x low_y pdi_n VDD set_n reset_n VDDG DONE}
-    4  {PDI set_n {high_y/below pdi_n} reset_n high_n_x low_x high_n_y high_x low_y VSS high_y/above}
-    5  {{VDD y} {x low_y} low_x high_n_x high_x high_n_y VDDG high_y}
-    6  {{high_n_x done_n} high_n_y tail_n y {tail_s x} VSS sae_n}
-    7  {{SAE DONE} {VDD y} {x tail_n} sae_n VDDG done_n}
-    8  {{SAE done_n} DONE VDD y tail x}
-    9  {VDD sob so x tail y}
-    10 {VDD so sob tail VDDG x {sae_n y} tail_l}
-    11 {SAE {cal_io x} {tail_n y} {so sae_n}}
-    12 {cal_iob sob VSS}
-    13 {{trim_d3 trim_dhd} VBN {trim_d2 trim_dfd} VSS}
-    14 {{trim_d3 trim_d1} VBN trim_d2 VSS}
-    15 {trim_d3 trim_d1 VBN {trim_d2 trim_d0} VSS}
-    16 {VSS VBN trim_e0 trim_d0 trim_e1 trim_d3 trim_e2 {sob trim_dhd} trim_df so trim_dh trim_d1 {trim_d2 trim_ehd} trim_e3 trim_dfd trim_eh}
+    0  {VSS}
+    1  {{trim_d3 trim_dhd} VBN {trim_d2 trim_dfd} VSS}
+    2  {trim_d1 trim_d3 VBN trim_d2 VSS}
+    3  {trim_d0 {trim_d1 trim_d3} VBN trim_d2 VSS}
+    4  {{trim_df trim_d2} VBN {trim_dh hold_n} {trim_d3 hold_ns} VSS {Q hold_s} hold}
+    5  {{set_n reset_n} hold_n/below Q VDD hold hold_n/above}
+    6  {{hold_n DONE} {reset_n done_s1 set_n} {hold set_s1 pdi_n} {set_s2 reset_s1} reset_s2 VSS}
+    7  {PDI {high_y high_x} low_x low_y pdi_n VDD set_n reset_n DONE VDDG}
+    8  {PDI pdi_n set_n {high_y/below reset_n} high_n_x low_x high_n_y high_x low_y VSS high_y/above}
+    9  {VDD {x y} low_x low_y high_n_x high_x high_n_y VDDG high_y}
+    10 {{high_n_x done_n} {high_n_y y} tail_n {tail_s x} VSS sae_n}
+    11 {VDD {SAE DONE} y {x sae_n tail_n} VDDG done_n}
+    12 {{SAE done_n} DONE VDD y tail x}
+    13 {VDD sob so x tail y}
+    14 {VDD so sob tail VDDG x y {sae_n tail_l}}
+    15 {{cal_io SAE} {tail_n sae_n} x so y}
+    16 {{VSS trim_e1} {cal_iob trim_e2} {trim_d0 trim_d1 trim_df trim_dh trim_ehd} sob {trim_d3 trim_dfd trim_dhd} so {trim_eh trim_d2} trim_e0 trim_e3}
     17 {VSS CSA_EN trim_e0 trim_e1 trim_e2 trim_e3 sob so trim_eh trim_ehd}
-    18 {{trim_p0/below trim_p1/below trim_p3/below} VSS/below trim_p2/below CAL trim_n0 {trim_n1 trim_p0/above} trim_n2 {trim_n3 trim_p1/above} VSS/above trim_p2/above trim_p3/above}
-    19 {{OFFSET_TRIM0 OFFSET_TRIM1} {VDD OFFSET_TRIM2} OFFSET_TRIM3 trim_n0 {trim_n1 trim_p0} trim_n2 {trim_n3 trim_p1} VDDG trim_p2 trim_p3}
-    20 {{OFFSET_TRIM0 trim_n0} {VSS OFFSET_TRIM1} trim_n1 OFFSET_TRIM2 trim_n2 OFFSET_TRIM3 trim_n3 csa_en_n}
-    21 {src_d_sob VSS VBN src_d_so}
-    22 {{src_d_sob VBN} so csa_return VSS src_d_so sob}
+    18 {VSS/below {trim_p0/below trim_p1/below trim_p2/below CAL} trim_p3/below trim_n0 {trim_n1 trim_p0/above} {trim_n2 trim_p1/above} {trim_n3 trim_p2/above} VSS/above trim_p3/above}
+    19 {VDD {OFFSET_TRIM0 OFFSET_TRIM2} {OFFSET_TRIM1 OFFSET_TRIM3} trim_n0 {trim_n1 trim_p0} {trim_n2 trim_p1} {trim_n3 trim_p2} VDDG trim_p3}
+    20 {{VSS trim_n0} {OFFSET_TRIM0 trim_n1} {OFFSET_TRIM1 trim_n2} OFFSET_TRIM2 OFFSET_TRIM3 trim_n3 csa_en_n}
+    21 {VSS src_d_so VBN src_d_sob}
+    22 {so {src_d_sob VBN} csa_return VSS src_d_so sob}
     23 {CSA_EN csa_en_n VDD sob so VDDG}
-    24 {VDD so sob io iob}
+    24 {VDD so sob iob io}
     25 {VDD sob io so VDDG iob csa_return}
-    26 {{VDD CSA_EN} load_n2 io VDDG iob}
+    26 {VDD CSA_EN load_n2 io VDDG iob}
     27 {csa_en_n {load_n1/below load_gate0_s1} load_n0 {load_n2 load_gate1_s1} load_gate2_s1 VSS load_n1/above}
-    28 {{VDD LOAD_TRIM0 LOAD_TRIM2} {CSA_EN load_n1} {LOAD_TRIM1 di_n} {load_n2 cal_n cal_io cal_iob} VDDG io iob csa_en_n load_n0}
-    29 {{CAL LOAD_TRIM2} LOAD_TRIM0 CSA_EN {LOAD_TRIM1 cal_n} DI {di_n write_io} cal_io cal_iob {csa_en_n write_iob} VSS io iob}
-    30 {{VSS di_n CAL} {WR_EN CSA_EN} {DI BL0 BLB0} io iob {BL1 BL2 BLB3} {BLB1 BL3} BLB2}
-    31 {{VDD SEL1 SEL2 SEL3} {SEL0 BL1 BL2 BLB3} {BL0 BLB0 BLB1 BL3} io iob BLB2}
-    32 {{VDD SEL_N1 SEL_N2 SEL_N3} {SEL_N0 BL2} {BL0 BL1 BLB3} {BLB0 BLB2} {BLB1 iob} BL3 io VDDG}
-    33 {{VDD BLB3} PRE_N {BL0 BLB0 BL1 BL2} VDDG {BLB1 BL3} BLB2}
+    28 {VDD {CSA_EN load_n1} {LOAD_TRIM0 LOAD_TRIM1 LOAD_TRIM2} {load_n2 cal_io csa_en_n} di_n VDDG {iob load_n0} cal_n cal_iob io}
+    29 {{CAL LOAD_TRIM2} LOAD_TRIM0 LOAD_TRIM1 CSA_EN cal_io DI cal_iob {cal_n write_io} {di_n write_iob} csa_en_n VSS io iob}
+    30 {{VSS di_n} {WR_EN CAL} {DI BL0 BLB0} {CSA_EN BL1 BL2} io iob {BLB1 BL3} BLB2 BLB3}
+    31 {VDD {SEL0 SEL1 SEL2 SEL3} {BL0 iob} io {BLB0 BL1 BL2 BLB3} {BLB1 BL3} BLB2}
+    32 {VDD {SEL_N0 SEL_N1 SEL_N2 SEL_N3} {BL0 iob} {BLB0 BL2} {BL1 io} BLB1 BLB2 BL3 BLB3 VDDG}
+    33 {VDD PRE_N {BLB3 BL0 BLB0 BL1 BL2} VDDG {BLB1 BL3} BLB2}
     34 {PRE_N}
 }
 
@@ -494,8 +500,19 @@ foreach {net position layer} $trunks {
     set high [expr {[string match BL* $net] ? $row_count + 1 : [lindex $net_channels($net) end]}]
     foreach other $used {
         lassign $other other_net other_position other_layer other_low other_high
-        if {$other_position == $position && $other_layer eq $layer && $low <= $other_high && $other_low <= $high} {
+        if {$other_position != $position} continue
+        if {$other_layer eq $layer && $low <= $other_high && $other_low <= $high} {
             error "trunks of $net and $other_net overlap at position $position"
+        }
+        # a met4 trunk lands on a met3 pad in each of its channels
+        if {$other_layer ne $layer} {
+            set over [expr {$layer eq "metal3" ? $other_net : $net}]
+            set under [expr {$layer eq "metal3" ? $net : $other_net}]
+            set under_low [expr {$layer eq "metal3" ? $low : $other_low}]
+            set under_high [expr {$layer eq "metal3" ? $high : $other_high}]
+            foreach c $net_channels($over) {
+                if {$c >= $under_low && $c <= $under_high} { error "via of $over lands on the trunk of $under in channel $c" }
+            }
         }
     }
     lappend used [list $net $position $layer $low $high]
@@ -659,7 +676,7 @@ for {set c 0} {$c <= $row_count} {incr c} {
             lappend xs $trunk_x($net)
             rect via2 [expr {$trunk_x($net) - 170}] [expr {$ty - 140}] [expr {$trunk_x($net) + 170}] [expr {$ty + 140}]
             if {$trunk_layer($net) eq "metal4"} {
-                rect metal3 [expr {$trunk_x($net) - 170}] [expr {$ty - 190}] [expr {$trunk_x($net) + 170}] [expr {$ty + 190}]
+                rect metal3 [expr {$trunk_x($net) - 170}] [expr {$ty - 360}] [expr {$trunk_x($net) + 170}] [expr {$ty + 360}]
                 rect via3 [expr {$trunk_x($net) - 160}] [expr {$ty - 160}] [expr {$trunk_x($net) + 160}] [expr {$ty + 160}]
             }
             lappend trunk_ys($net) $ty
