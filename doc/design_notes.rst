@@ -189,13 +189,30 @@ sources and drains down on met1 into a channel of met2 tracks beside each row, a
 or met4 join the channels. Every row has its own substrate or well tap. The column pitch is
 3.0 um, the width of a 6T cell under logic rules, so the slice is 12.0 um wide and 240 um tall.
 
+The wiring is written into the script as three tables: the nets that climb on met1 past the free
+end of the rows between neighbouring channels, the trunk position and layer of every other net
+that joins several channels, and the met2 track order of every channel. The script draws what
+the tables give and stops with an error where a pin has no track, two nets on one track come
+within 0.2 um, a gate strap would cross a strap from above, or two trunks or a trunk and a via3
+pad meet. A change of row order or device count therefore means editing the tables by hand.
+
 - The first placement of the stage-1 netlist put the trim drivers under the latch input array.
   Their eight outputs, the latch outputs and the supplies then needed more than the 18 trunk
   positions that 12 um gives. Nets that join only neighbouring channels now climb through the
   free end of the rows, and the drivers sit next to the switches they drive.
-- On the first-cut netlist the extracted wiring is 72.6 fF on so, 72.5 fF on sob, 22.6 fF on x,
-  23.3 fF on y and 23.4 fF on tail, against wire estimates of 7 fF each. With the so and sob trunks
-  side by side their coupling was 22.7 fF. Two trunk positions between them cut it to 8.0 fF.
+- With the offset-trim units between the trim switches and the latch, so and sob ran 140 um
+  from the CSA to the latch inputs, and the extracted wiring was 72.6 fF on so and 72.5 fF on
+  sob, against the schematic's estimate of 7 fF. The units now sit at the bottom of the slice,
+  below the latch, and so and sob carry 62.9 fF and 60.2 fF. Their eight drains cross the latch
+  on met4, because met3 has no free position there. x, y and tail went from 22.6, 23.3 and
+  23.4 fF to 26.1, 25.6 and 24.5 fF.
+- so and sob still pass the CSA source pair, its cancellation row, the trim drivers and the
+  19 um resistor row. Moving the source pair and cancellation row below the latch as well needed
+  more than the 18 trunk positions at the trim drivers, so it was not done.
+- With the so and sob trunks side by side their coupling was 22.7 fF. Two trunk positions
+  between them cut it to 8.0 fF, and it is 8.5 fF with the units below the latch.
+- A met4 trunk lands on a met3 pad of 0.34 x 0.72 um under each via3, because a smaller pad
+  fails the met3 minimum area (met3.6).
 - benches/rin.sp and benches/access.sp read device currents by the schematic's instance names
   (``@m.xslice.xsource_so...``). The extracted slice has no such names, so once the slice has a
   layout every rin run ends in ngspice errors. The slice's own configuration therefore runs

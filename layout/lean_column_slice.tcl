@@ -403,7 +403,8 @@ set trunks {
 }
 
 # TRACKS
-# Met2 tracks of each channel from the bottom up. A braced group shares one track side by side.
+# Met2 tracks of each channel from the bottom up. Channel c lies under row c, counted from the
+# bottom as the build log prints them. A braced group shares one track side by side.
 # A strap from below that lies within 0.4 um of a strap from above must end on a lower track.
 # Where that order would loop, a net is split: net/below takes the gates of the row under the
 # channel, net/above the sources and drains of the row over it, and its trunk joins the two.
