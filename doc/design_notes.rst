@@ -187,7 +187,7 @@ The sense slice is drawn by layout/lean_column_slice.tcl (``make layout``) from 
 generators, one finger a device, in rows across four array columns. Gates are strapped up and
 sources and drains down on met1 into a channel of met2 tracks beside each row, and trunks on met3
 or met4 join the channels. Every row has its own substrate or well tap. The column pitch is
-3.0 um, the width of a 6T cell under logic rules, so the slice is 12.0 um wide and 240 um tall.
+3.0 um, the width of a 6T cell under logic rules, so the slice is 12.0 um wide and 243 um tall.
 
 The wiring is written into the script as three tables: the nets that climb on met1 past the free
 end of the rows between neighbouring channels, the trunk position and layer of every other net
@@ -203,9 +203,9 @@ pad meet. A change of row order or device count therefore means editing the tabl
 - With the offset-trim units between the trim switches and the latch, so and sob ran 140 um
   from the CSA to the latch inputs, and the extracted wiring was 72.6 fF on so and 72.5 fF on
   sob, against the schematic's estimate of 7 fF. The units now sit at the bottom of the slice,
-  below the latch, and so and sob carry 62.9 fF and 60.2 fF. Their eight drains cross the latch
+  below the latch, and so and sob carry 62.8 fF and 60.4 fF. Their eight drains cross the latch
   on met4, because met3 has no free position there. x, y and tail went from 22.6, 23.3 and
-  23.4 fF to 26.1, 25.6 and 24.5 fF.
+  23.4 fF to 26.7, 26.1 and 26.1 fF with the keeper supply switch of the latch.
 - so and sob still pass the CSA source pair, its cancellation row, the trim drivers and the
   19 um resistor row. Moving the source pair and cancellation row below the latch as well needed
   more than the 18 trunk positions at the trim drivers, so it was not done.

@@ -197,7 +197,7 @@ row r [list [fet cal_res r 0.35 $cal_res_l cal_io cal_iob VSS] [fet diff_res r 0
 # LATCH
 # The input units run ABBA over two rows, with a dummy at each end.
 row p [concat [fingers tail p $tail_w 0.15 tail tail_n VDDG $tail_fingers] \
-    [list [fet sae_p p $sae_p_w 0.15 sae_n SAE VDDG] [fet tail_latch p $tail_latch_w 0.15 tail_l sae_n VDDG] \
+    [list [fet sae_p p $sae_p_w 0.15 sae_n SAE VDDG] \
         [fet latch_px p $latch_p_w 0.15 x y tail_l] [fet latch_py p $latch_p_w 0.15 y x tail_l]]]
 set inputs_x [fingers in_x p $input_w 0.15 x so tail $input_units]
 set inputs_y [fingers in_y p $input_w 0.15 y sob tail $input_units]
@@ -205,7 +205,8 @@ set half [expr {$input_units / 2}]
 pair_row p $input_w 0.15 [lrange $inputs_x 0 $half-1] [lrange $inputs_y 0 $half-1] $half
 pair_row p $input_w 0.15 [lrange $inputs_y $half end] [lrange $inputs_x $half end] $half
 lassign [inverter done_inv DONE done_n VDDG] done_inv_p done_inv_n
-row p [list [fet tail_gate_pa p $tail_gate_p_w 0.15 tail_n SAE VDDG] [fet tail_gate_pb p $tail_gate_p_w 0.15 tail_n done_n VDDG] $done_inv_p]
+row p [list [fet tail_gate_pa p $tail_gate_p_w 0.15 tail_n SAE VDDG] [fet tail_gate_pb p $tail_gate_p_w 0.15 tail_n done_n VDDG] $done_inv_p \
+    [fet tail_latch p $tail_latch_w 0.15 tail_k sae_n VDDG] [fet tail_keep p $tail_latch_w 0.15 tail_l done_n tail_k]]
 row n [list [fet sae_n n $sae_n_w 0.15 sae_n SAE VSS] [fet latch_nx n $latch_n_w 0.15 x y VSS] \
     [fet latch_ny n $latch_n_w 0.15 y x VSS] [fet reset_x n $reset_w 0.15 x sae_n VSS] \
     [fet reset_y n $reset_w 0.15 y sae_n VSS] [fet tail_gate_a n $tail_gate_n_w 0.15 tail_n SAE tail_s] \
@@ -343,7 +344,7 @@ set row_count [llength $placed]
 # Nets that join only neighbouring channels climb on met1 past the right end of the rows between
 # them, in this order from the left, so the trunks are left to the long nets.
 set risers {Q PDI trim_e0 trim_e1 trim_e2 trim_e3 trim_eh trim_ehd load_n0 DI PRE_N hold low_x
-    high_x low_y high_n_x high_n_y done_n tail trim_n0 trim_n1 trim_n2 trim_n3 load_n2}
+    high_x low_y high_n_x high_n_y done_n tail tail_l trim_n0 trim_n1 trim_n2 trim_n3 load_n2}
 
 # TRUNKS
 # Net, position on the trunk grid (0.4 um from the left edge, then every 0.64 um) and layer.
@@ -420,9 +421,9 @@ set tracks {
     8  {PDI pdi_n set_n {high_y/below reset_n} high_n_x low_x high_n_y high_x low_y VSS high_y/above}
     9  {VDD {x y} low_x low_y high_n_x high_x high_n_y VDDG high_y}
     10 {{high_n_x done_n} {high_n_y y} tail_n {tail_s x} VSS sae_n}
-    11 {VDD {SAE DONE} y {x sae_n tail_n} VDDG done_n}
-    12 {{SAE done_n} DONE VDD y tail x}
-    13 {VDD sob so x tail y}
+    11 {VDD {SAE DONE} y {x sae_n tail_n} VDDG done_n tail_k tail_l}
+    12 {{SAE done_n} DONE sae_n tail_l VDD y tail x}
+    13 {VDD sob so x tail y tail_l}
     14 {VDD so sob tail VDDG x y {sae_n tail_l}}
     15 {{cal_io SAE} {tail_n sae_n} x so y}
     16 {{VSS trim_e1} {cal_iob trim_e2} {trim_d0 trim_d1 trim_df trim_dh trim_ehd} sob {trim_d3 trim_dfd trim_dhd} so {trim_eh trim_d2} trim_e0 trim_e3}

@@ -140,16 +140,19 @@ Xin_y4 y sob tail VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 Xin_y5 y sob tail VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ input unit
 Xin_y6 y sob tail VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ input unit
 Xin_y7 y sob tail VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ input unit
-* The input tail turns off once DONE rises, so the losing side draws no current through
-* its input units while SAE stays high; the small keeper pair has its own switch and holds the result.
+* The input tail turns off once DONE rises, so the losing side draws no current through its input
+* units while SAE stays high. The keeper pair is powered only from DONE on and holds the result. Its
+* small devices match worst in the latch, and while it shared the decision with the input tail its
+* offset fell at low supply faster than the trim step.
 Xtail_gate_a tail_n SAE tail_s VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NAND of SAE and not DONE, fast fall fires the tail
 Xtail_gate_b tail_s done_n VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ second of the two in series
 Xtail_gate_pa tail_n SAE VDDG VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ restores the tail gate
 Xtail_gate_pb tail_n done_n VDDG VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ turns the tail off at DONE
 Xdone_inv DONE done_n VDDG VDD VSS lean_column_slice_inv
-Xtail_latch tail_l sae_n VDDG VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ supply of the keeper pair, on while SAE is high
-Xlatch_px x y tail_l VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small keeper: holds the result once the input tail is off; its mismatch moved with supply when it was 2 um
-Xlatch_py y x tail_l VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small keeper: holds the result once the input tail is off; its mismatch moved with supply when it was 2 um
+Xtail_latch tail_k sae_n VDDG VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ supply of the keeper pair, on while SAE is high
+Xtail_keep tail_l done_n tail_k VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ keeper supply waits for DONE, so the keeper takes no part in the decision
+Xlatch_px x y tail_l VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small keeper, holds the result once the input tail is off
+Xlatch_py y x tail_l VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small keeper, holds the result once the input tail is off
 Xlatch_nx x y VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ regeneration
 Xlatch_ny y x VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ regeneration
 Xreset_x x sae_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, reset has the whole precharge time
