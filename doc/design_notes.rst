@@ -460,7 +460,7 @@ within 0.2 um, a gate strap would cross a strap from above, or two trunks or a t
 pad meet. A change of row order or device count therefore means editing the tables by hand. The
 tables were first filled from a greedy channel assignment that was run once outside the project
 on an earlier placement. That assignment is not part of the project, and the tables have been
-edited by hand since.
+edited in the script since.
 
 - The first placement of the stage-1 netlist put the trim drivers under the latch input array.
   Their eight outputs, the latch outputs and the supplies then needed more than the 18 trunk

@@ -342,7 +342,7 @@ set row_count [llength $placed]
 
 # RISERS
 # The riser order, trunk positions and track orders below were first taken from a greedy channel
-# assignment run outside this project on an earlier placement, and are edited by hand since.
+# assignment run outside this project on an earlier placement, and have been edited in the script since.
 # Nets that join only neighbouring channels climb on met1 past the right end of the rows between
 # them, in this order from the left, so the trunks are left to the long nets.
 set risers {Q PDI trim_e0 trim_e1 trim_e2 trim_e3 trim_eh trim_ehd load_n0 DI PRE_N hold low_x

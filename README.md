@@ -21,41 +21,58 @@ replica column, so the strobe follows the array over process, supply and tempera
 
 ## Results
 
-Figures from the clean-clone run of `make test` on the schematic of every block (no layout is
-drawn yet), with junction areas and the estimated wire loads of spice/lean_column.sp. Each figure
-names the bench that made it; the corners are those of the sign-off configuration.
+Figures on the schematic of every block, with junction areas, the estimated wire loads of
+spice/lean_column.sp and the production load code of each corner. Each figure names the run that
+made it: a run of one bench at one corner with `signoff sim` during the stage-2 work, or the
+clean-clone CI run of stage 1 where the circuit it measured is unchanged. The CI log of the current
+tree holds every row at every corner. The drawn slice is extracted and judged on its own (below),
+but the macro benches do not simulate it yet.
 
-| Row | Limit | Figure | Where | Bench | Status |
+| Row | Limit | Figure | Where | Source and run | Status |
 |---|---|---|---|---|---|
-| checkerboard_typical | 256 bits | 256 | tt, 1.8 V, 27 C | checkerboard | met |
-| checkerboard | 256 bits | 256 at every corner | every corner | checkerboard | met (sf from a run of this bench alone, after its sense window was moved) |
-| access | 8 ns or less | 7.50 ns (6.84 ns at 85 C) | ss, 1.4 V, 0 C | access | met, on the schematic and not with the slice extracted |
-| access_stretch | 6 ns or less | 7.50 ns | ss, 1.4 V, 0 C | access | missed (stretch) |
-| offset_trimmed | 6 mV or less | 4.27 mV (sf, sample 17) | 20 samples a corner | offset | met |
-| offset_trimmed_stretch | 3 mV or less | 4.27 mV, 11 of 100 samples above 3 mV | 20 samples a corner | offset | missed (stretch) |
-| offset_untrimmed | printed | up to 15.6 mV | 20 samples a corner | offset | printed |
-| offset_trim_range | 0 mV or more | 6.2 mV (ss, sample 8) | 20 samples a corner | offset | met |
-| rin_every_code | positive | 277 to 1438 ohm | every corner and load code | rin | met |
-| rin_selected | 1 kohm or less | 0.547 to 0.591 kohm | every corner | rin_select | met |
-| read_energy | 6 pJ or less | 12.08 pJ | tt, 1.8 V, 27 C | energy | missed, open |
-| powerdown_current | 5 uA or less | 0.16 uA | ff, 1.95 V, 85 C | powerdown | met |
-| powerdown_retention | 256 bits | 256 | ff, 1.95 V, 85 C | powerdown | met |
-| bias_startup | 100 ns or less | 78 ns (18 to 78 ns) | ss, worst of every corner | startup | met |
-| model_access | 15 % or less | not built yet | | | open |
-| trim_bench, trim_reset, trim_route, trim_slack_slow, trim_slack_fast | no failure, unknown or violation; no negative slack | not built yet | | | open |
+| checkerboard_typical | 256 bits | 256 | tt, 1.8 V, 27 C | schematic, CI of stage 1 | met |
+| checkerboard | 256 bits | 256 at ss (first-cut slice) and fs (stage-1 slice) | ss, fs | schematic, checkerboard runs of stage 2 | met; the other corners are judged in CI |
+| access | 8 ns or less | 7.08 ns (6.51 ns at 85 C) | ss, 1.4 V, 0 C | schematic, access run of stage 2 | met, not yet with the slice extracted |
+| access_stretch | 6 ns or less | 7.08 ns | ss, 1.4 V, 0 C | schematic, same run | missed (stretch) |
+| offset_trimmed | 6 mV or less | 3.72 mV (ss), 3.50 mV (sf) | 20 samples at ss and sf | schematic, offset runs of stage 2 | met |
+| offset_untrimmed | printed | up to 17.5 mV (ss), 18.4 mV (sf) | 20 samples at ss and sf | schematic, same runs | printed |
+| offset_trim_range | 0 mV or more | 8.9 mV (ss), 15.8 mV (sf) | 20 samples at ss and sf | schematic, same runs | met |
+| rin_every_code | positive | 268 to 1382 ohm | every corner and load code | schematic, rin runs of stage 2 | met |
+| rin_selected | 1 kohm or less | 0.556 to 0.578 kohm | every corner | schematic, rin_select runs of stage 2 | met |
+| read_energy | 6 pJ or less | 12.23 pJ (stage-1 slice) | tt, 1.8 V, 27 C | schematic, energy_split run of stage 2 | missed, open |
+| powerdown_current | 5 uA or less | 0.13 uA | ff, 1.95 V, 85 C | schematic, powerdown run of stage 2 | met |
+| powerdown_retention | 256 bits | 256 | ff, 1.95 V, 85 C | schematic, same run | met |
+| bias_startup | 100 ns or less | 78.2 ns | ss | schematic, startup run of stage 2 | met |
+| model_access, trim_bench, trim_reset, trim_route, trim_slack_slow, trim_slack_fast | | not built yet | | | open |
 
 Rows of the project's own configuration:
 
-| Row | Limit | Figure | Where | Bench | Status |
+| Row | Limit | Figure | Where | Source and run | Status |
 |---|---|---|---|---|---|
-| decoder_onehot | 0 lines | 0 | ss, ff | decoder | met |
-| decoder_powerdown_wordline | 50 mV or less | 0.02 mV | ff | decoder | met |
-| energy_bits | 256 bits | 256 | tt | energy | met |
-| powerdown_wordline | 50 mV or less | 13.6 mV | ff | powerdown | met (read-back rerun on the same waveforms after the watch was moved to 10 ns after PD) |
-| powerdown_q_held | 4 bits | 4 | ff | powerdown | met |
-| access_stale_write | 100 mV or less | 4.56 mV | ss, 0 and 85 C | access | met |
-| access_source_after_write | 2 % or less | 2.25 % (0.52 % at 85 C) | ss, 1.4 V, 0 C | access | missed, open |
-| access_source_after_idle | 2 % or less | 0.03 % | ss, 1.4 V, 0 C | access | met |
+| backstop_wordline, backstop_csa | 50 mV or less | 5.3 mV, 0.54 mV (ff); 2.5 mV, 0.29 mV (ss) | ss, ff | schematic, backstop runs of stage 2 | met |
+| backstop_bits | 16 bits | 16 | ss, ff | schematic, same runs | met |
+| decoder_onehot | 0 lines | 0 | ss, ff | schematic, CI of stage 1 | met |
+| decoder_powerdown_wordline | 50 mV or less | 0.02 mV | ff | schematic, CI of stage 1 | met |
+| energy_bits | 256 bits | 256 | tt | schematic, energy_split run of stage 2 | met |
+| powerdown_wordline | 50 mV or less | 14.2 mV | ff | schematic, powerdown run of stage 2 | met |
+| powerdown_q_held | 4 bits | 4 | ff | schematic, same run | met |
+| access_stale_write | 100 mV or less | 4.66 mV | ss, 0 and 85 C | schematic, access run of stage 2 | met |
+| access_source_after_write | 2 % or less | 0.98 % (0.83 % at 85 C) | ss, 1.4 V, 0 C | schematic, access run of stage 2 | met |
+| access_source_after_idle | 2 % or less | 0.46 % (0.80 % at 85 C) | ss, 1.4 V, 0 C | schematic, same run | met |
+| offset_trim_tracking | 6 mV or less | 5.01 mV (ss), 2.92 mV (sf) | ss, sf | schematic, trim_track runs of stage 2 | met |
+
+The drawn slice, in its own configuration signoff/lean_column_slice.toml:
+
+| Row or check | Limit | Figure | Source and run |
+|---|---|---|---|
+| DRC, KLayout deck and Magic full rules | 0 errors | 0 | layout, slice sign-off run of stage 2 |
+| LVS | match | 217 devices and 36 ports match | layout, same run |
+| rin_every_code | positive | 268 to 1399 ohm | extracted slice, same run |
+| size | 4 columns of 3.0 um | 12.0 x 243.3 um | layout |
+
+![Drawn slice, from the GDS of layout/lean_column_slice.tcl](doc/slice_layout.png)
+
+The picture is made by layout/slice_image.py from the GDS that `make layout` writes.
 
 Every row still open is listed with its reason in signoff/pending, which CI prints.
 
@@ -95,8 +112,8 @@ down, so the next cycle's inputs may arrive while CLK is still high.
 
 ## Tools
 
-The project needs ngspice (one thread a run), Python 3 with numpy, scipy and pytest, GNU make and the
-SKY130 PDK under `$PDK_ROOT`. It also needs `signoff`, the sign-off command of this design flow,
+The project needs ngspice (one thread a run), Magic, netgen and KLayout, Python 3 with numpy, scipy and
+pytest, GNU make and the SKY130 PDK under `$PDK_ROOT`. It also needs `signoff`, the sign-off command of this design flow,
 installed on the machine (`signoff help`). Only a run whose last line is `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that every failing item is on the list of open items in signoff/pending, which CI
 prints at the end of every run.
@@ -109,5 +126,6 @@ prints at the end of every run.
 | benches/ | ngspice testbenches; benches/stimulus/ is generated by `python3 -m lean_column.stimulus` |
 | lean_column/ | measurement code in Python (read-back, access, offset search, settling) |
 | tests/ | pytest tests of the measurement code; tests/cases/ holds inputs the project wrote |
-| signoff/ | the sign-off configuration, the locked limits it includes, and the open items |
+| layout/ | the Magic Tcl script of the drawn slice, its LVS netlist and generator, the slice's own Rin deck, the layout fault |
+| signoff/ | the sign-off configurations of the macro and of the drawn slice, the locked limits they include, and the open items |
 | doc/ | design review, design notes and the datasheet |
