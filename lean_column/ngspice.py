@@ -10,6 +10,7 @@ import pty
 import re
 import select
 import subprocess
+import sys
 from pathlib import Path
 
 VALUE = re.compile(r"^\s*([A-Za-z_][\w.\[\]@()#:,-]*)\s*=\s*(\S+)", re.M)
@@ -170,3 +171,15 @@ class Session:
 
     def __exit__(self, *exc):
         self.close()
+
+
+def print_figures(tag, run, errors):
+    """Exit status of a command bench: its figures as name = value, or 1 with the error."""
+    try:
+        values = run()
+    except errors as error:
+        print(f"{tag}: {error}", file=sys.stderr)
+        return 1
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    return 0

@@ -63,14 +63,7 @@ def run():
 
 
 def main():
-    try:
-        values = run()
-    except (KeyError, ngspice.SimulationError) as error:
-        print(f"rin_select: {error}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return ngspice.print_figures("rin_select", run, (KeyError, ngspice.SimulationError))
 
 
 if __name__ == "__main__":

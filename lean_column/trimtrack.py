@@ -93,14 +93,7 @@ def run():
 
 
 def main():
-    try:
-        values = run()
-    except (KeyError, ngspice.SimulationError, search.SearchError, sb.DecisionError) as error:
-        print(f"trimtrack: {error}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return ngspice.print_figures("trimtrack", run, (KeyError, ngspice.SimulationError, search.SearchError, sb.DecisionError))
 
 
 if __name__ == "__main__":
