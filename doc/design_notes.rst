@@ -368,6 +368,51 @@ energy bench of the read-energy row keeps KLU and no meters. The backstop bench 
 project's own benches are listed in the order of the locked rows, so energy and power-down start
 right after the checkerboards.
 
+The clean-clone run of stage 2 (six jobs, with the extracted slice judged in its own
+configuration) spent these wall times, taken from the run folders of its macro configuration:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Minutes a run
+   * - checkerboard
+     - 5 corners
+     - 33.5 to 37.7
+   * - energy
+     - tt
+     - 37.4
+   * - powerdown
+     - ff
+     - 28.4
+   * - access
+     - ss, 0 and 85 C
+     - 14.0
+   * - startup
+     - 5 corners
+     - 7.4 to 8.7
+   * - trim_track
+     - ss, sf
+     - 6.0 to 6.5
+   * - backstop
+     - ss, ff
+     - 4.9 to 5.3
+   * - decoder
+     - ss, ff, and again with the predecoder fault
+     - 3.2 to 3.3
+   * - offset
+     - 100 samples
+     - 0.9 to 2.2 (157 core-minutes)
+   * - rin, rin_select
+     - 40 and 5
+     - under 0.2
+
+The sign-off of the macro took about 90 minutes and the whole run about 95, against the 90
+minutes that stage 2 allows. The offset samples are still the largest block of core time. The
+trim_track rows stood last in the configuration, so their runs started after every other, and
+they now come first among the project's own rows.
+
 Sweeps outside CI
 -----------------
 
