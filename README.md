@@ -21,53 +21,52 @@ replica column, so the strobe follows the array over process, supply and tempera
 
 ## Results
 
-Figures on the schematic of every block, with junction areas, the estimated wire loads of
-spice/lean_column.sp and the production load code of each corner. Each figure names the run that
-made it: a run of one bench at one corner with `signoff sim` during the stage-2 work, or the
-clean-clone CI run of stage 1 where the circuit it measured is unchanged. The CI log of the current
-tree holds every row at every corner. The drawn slice is extracted and judged on its own (below),
-but the macro benches do not simulate it yet.
+Figures from the clean-clone CI run of stage 2 on the schematic of every block, with junction
+areas, the estimated wire loads of spice/lean_column.sp and the production load code of each
+corner. The drawn slice is extracted and judged in its own configuration (below), but the macro
+benches do not simulate it yet, so no figure of the macro comes from an extracted layout.
 
-| Row | Limit | Figure | Where | Source and run | Status |
-|---|---|---|---|---|---|
-| checkerboard_typical | 256 bits | 256 | tt, 1.8 V, 27 C | schematic, CI of stage 1 | met |
-| checkerboard | 256 bits | 256 at ss (first-cut slice) and fs (stage-1 slice) | ss, fs | schematic, checkerboard runs of stage 2 | met; the other corners are judged in CI |
-| access | 8 ns or less | 7.08 ns (6.51 ns at 85 C) | ss, 1.4 V, 0 C | schematic, access run of stage 2 | met, not yet with the slice extracted |
-| access_stretch | 6 ns or less | 7.08 ns | ss, 1.4 V, 0 C | schematic, same run | missed (stretch) |
-| offset_trimmed | 6 mV or less | 3.72 mV (ss), 3.50 mV (sf) | 20 samples at ss and sf | schematic, offset runs of stage 2 | met |
-| offset_untrimmed | printed | up to 17.5 mV (ss), 18.4 mV (sf) | 20 samples at ss and sf | schematic, same runs | printed |
-| offset_trim_range | 0 mV or more | 8.9 mV (ss), 15.8 mV (sf) | 20 samples at ss and sf | schematic, same runs | met |
-| rin_every_code | positive | 268 to 1382 ohm | every corner and load code | schematic, rin runs of stage 2 | met |
-| rin_selected | 1 kohm or less | 0.556 to 0.578 kohm | every corner | schematic, rin_select runs of stage 2 | met |
-| read_energy | 6 pJ or less | 12.23 pJ (stage-1 slice) | tt, 1.8 V, 27 C | schematic, energy_split run of stage 2 | missed, open |
-| powerdown_current | 5 uA or less | 0.13 uA | ff, 1.95 V, 85 C | schematic, powerdown run of stage 2 | met |
-| powerdown_retention | 256 bits | 256 | ff, 1.95 V, 85 C | schematic, same run | met |
-| bias_startup | 100 ns or less | 78.2 ns | ss | schematic, startup run of stage 2 | met |
-| model_access, trim_bench, trim_reset, trim_route, trim_slack_slow, trim_slack_fast | | not built yet | | | open |
+| Row | Limit | Figure | Where | Status |
+|---|---|---|---|---|
+| checkerboard_typical | 256 bits | 256 | tt, 1.8 V, 27 C | met |
+| checkerboard | 256 bits | 256 at every corner | every corner | met |
+| access | 8 ns or less | 7.10 ns (6.58 ns at 85 C) | ss, 1.4 V, 0 C | met on the schematic, not yet with the slice extracted |
+| access_stretch | 6 ns or less | 7.10 ns | ss, 1.4 V, 0 C | missed (stretch) |
+| offset_trimmed | 6 mV or less | 3.72 mV (ss, sample 15) | 20 samples a corner | met |
+| offset_trimmed_stretch | 3 mV or less | 3.72 mV | 20 samples a corner | missed (stretch) |
+| offset_untrimmed | printed | up to 18.4 mV | 20 samples a corner | printed |
+| offset_trim_range | 0 mV or more | 8.9 mV (ss, sample 9) | 20 samples a corner | met |
+| rin_every_code | positive | 268 to 1382 ohm | every corner and load code | met |
+| rin_selected | 1 kohm or less | 0.556 to 0.578 kohm | every corner | met |
+| read_energy | 6 pJ or less | 12.70 pJ | tt, 1.8 V, 27 C | missed, open |
+| powerdown_current | 5 uA or less | 0.083 uA | ff, 1.95 V, 85 C | met |
+| powerdown_retention | 256 bits | 256 | ff, 1.95 V, 85 C | met |
+| bias_startup | 100 ns or less | 78.1 ns (18.4 to 78.1 ns) | ss, worst of every corner | met |
+| model_access, trim_bench, trim_reset, trim_route, trim_slack_slow, trim_slack_fast | | not built yet | | open |
 
-Rows of the project's own configuration:
+Rows of the project's own configuration, from the same run:
 
-| Row | Limit | Figure | Where | Source and run | Status |
-|---|---|---|---|---|---|
-| backstop_wordline, backstop_csa | 50 mV or less | 5.3 mV, 0.54 mV (ff); 2.5 mV, 0.29 mV (ss) | ss, ff | schematic, backstop runs of stage 2 | met |
-| backstop_bits | 16 bits | 16 | ss, ff | schematic, same runs | met |
-| decoder_onehot | 0 lines | 0 | ss, ff | schematic, CI of stage 1 | met |
-| decoder_powerdown_wordline | 50 mV or less | 0.02 mV | ff | schematic, CI of stage 1 | met |
-| energy_bits | 256 bits | 256 | tt | schematic, energy_split run of stage 2 | met |
-| powerdown_wordline | 50 mV or less | 14.2 mV | ff | schematic, powerdown run of stage 2 | met |
-| powerdown_q_held | 4 bits | 4 | ff | schematic, same run | met |
-| access_stale_write | 100 mV or less | 4.66 mV | ss, 0 and 85 C | schematic, access run of stage 2 | met |
-| access_source_after_write | 2 % or less | 0.98 % (0.83 % at 85 C) | ss, 1.4 V, 0 C | schematic, access run of stage 2 | met |
-| access_source_after_idle | 2 % or less | 0.46 % (0.80 % at 85 C) | ss, 1.4 V, 0 C | schematic, same run | met |
-| offset_trim_tracking | 6 mV or less | 5.01 mV (ss), 2.92 mV (sf) | ss, sf | schematic, trim_track runs of stage 2 | met |
+| Row | Limit | Figure | Where | Status |
+|---|---|---|---|---|
+| offset_trim_tracking | 6 mV or less | 5.01 mV (ss), 2.92 mV (sf) | ss, sf | met |
+| energy_bits | 256 bits | 256 | tt | met |
+| powerdown_wordline | 50 mV or less | 14.2 mV | ff | met |
+| powerdown_q_held | 4 bits | 4 | ff | met |
+| access_stale_write | 100 mV or less | 4.68 mV | ss, 0 and 85 C | met |
+| access_source_after_write | 2 % or less | 0.98 % | ss, 0 and 85 C | met |
+| access_source_after_idle | 2 % or less | 0.79 % | ss, 0 and 85 C | met |
+| backstop_wordline, backstop_csa | 50 mV or less | 5.25 mV, 1.13 mV | ss, ff | met |
+| backstop_bits | 16 bits | 16 | ss, ff | met |
+| decoder_onehot | 0 lines | 0 | ss, ff | met |
+| decoder_powerdown_wordline | 50 mV or less | 0.02 mV | ff | met |
 
 The drawn slice, in its own configuration signoff/lean_column_slice.toml:
 
-| Row or check | Limit | Figure | Source and run |
+| Row or check | Limit | Figure | Source |
 |---|---|---|---|
-| DRC, KLayout deck and Magic full rules | 0 errors | 0 | layout, slice sign-off run of stage 2 |
-| LVS | match | 217 devices and 36 ports match | layout, same run |
-| rin_every_code | positive | 268 to 1399 ohm | extracted slice, same run |
+| DRC, KLayout deck and Magic full rules | 0 errors | 0 | layout |
+| LVS | match | 217 devices and 36 ports match | layout |
+| rin_every_code | positive | 268 to 1399 ohm | extracted slice |
 | size | 4 columns of 3.0 um | 12.0 x 243.3 um | layout |
 
 ![Drawn slice, from the GDS of layout/lean_column_slice.tcl](doc/slice_layout.png)
