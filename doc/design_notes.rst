@@ -408,8 +408,8 @@ configuration) spent these wall times, taken from the run folders of its macro c
      - 40 and 5
      - under 0.2
 
-The sign-off of the macro took about 90 minutes and the whole run about 95, against the 90
-minutes that stage 2 allows. The offset samples are still the largest block of core time. The
+make test took 5672 s (94.5 minutes) in all, with the macro's spec check at 5258 s, against the
+90 minutes that stage 2 allows. The offset samples are still the largest block of core time. The
 trim_track rows stood last in the configuration, so their runs started after every other, and
 they now come first among the project's own rows.
 

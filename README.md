@@ -60,7 +60,7 @@ Rows of the project's own configuration, from the same run:
 | decoder_onehot | 0 lines | 0 | ss, ff | met |
 | decoder_powerdown_wordline | 50 mV or less | 0.02 mV | ff | met |
 
-The drawn slice, in its own configuration signoff/lean_column_slice.toml:
+The drawn slice, in its own configuration signoff/lean_column_slice.toml, from the same run (SIGNOFF PASS):
 
 | Row or check | Limit | Figure | Source |
 |---|---|---|---|
