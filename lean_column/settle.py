@@ -3,6 +3,8 @@ import sys
 
 import numpy as np
 
+from . import ngspice
+
 TOLERANCE = 0.02        # band around the final probe current
 TAIL = 100e-9           # final value is the mean over this span before an event ends
 TAIL_FLATNESS = 0.005   # the tail itself must stay within this share of its mean
@@ -126,14 +128,7 @@ def analyse(waves):
 def main(argv):
     path = argv[1] if len(argv) > 1 else os.path.join(os.environ.get("SIGNOFF_DIR", "."),
                                                       "startup.txt")
-    try:
-        figures = analyse(load(path))
-    except SettleError as error:
-        print(f"settle: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return ngspice.print_figures("settle", lambda: analyse(load(path)), SettleError)
 
 
 if __name__ == "__main__":
