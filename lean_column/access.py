@@ -6,15 +6,28 @@ is reported with the stages of that read.
 """
 
 import os
+import re
+import subprocess
 import sys
 from pathlib import Path
 
+from . import netlist
+from . import ngspice
 from . import patterns as pat
 from . import waves
 from .readback import ReadbackError, latest_sense_ns
 
 STALE_WINDOW_NS = 0.2       # the wordline must be this far up before the bitline watch ends
 SETTLED_BEFORE_FALL_NS = 0.5
+
+# BENCH DECK
+DECK = Path("benches/access.sp")
+TOP = Path("spice/lean_column.sp")
+OTHER_CELLS = ("lean_column_array", "lean_column_rowdec", "lean_column_ctrl", "lean_column_slice")
+SLICE = "xmac.xslice0"
+SCHEMATIC_PROBE = f"@m.{SLICE}.xsource_so.m{netlist.SOURCE_MODEL}[id]"
+# signoff's own start-up lines for a deck run, which a command run does not get
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
 
 
 def launch_ns(index):
@@ -115,6 +128,23 @@ def source_current(data, schedule):
     return figures
 
 
+def sense_signal_mv(data, schedule):
+    """Smallest latch-input differential |SO - SOB| at SAE's half-supply point over every read and bit."""
+    time = waves.vector(data, "time")
+    supply = waves.vector(data, "v(vdd)")
+    smallest = None
+    for edge in pat.read_edges(schedule):
+        level = waves.value_at(time, supply, edge * 1e-9) / 2
+        sense = first_crossing(data, "sae", level, edge, "rise") * 1e-9
+        for bit in range(pat.BITS):
+            signal = abs(waves.value_at(time, waves.vector(data, f"so{bit}"), sense)
+                         - waves.value_at(time, waves.vector(data, f"sob{bit}"), sense)) * 1e3
+            smallest = signal if smallest is None else min(smallest, signal)
+    if smallest is None:
+        raise ReadbackError("the schedule has no read")
+    return smallest
+
+
 def run(folder):
     schedule = pat.access_schedule()
     data = waves.load(Path(folder) / "access.txt")
@@ -129,10 +159,58 @@ def run(folder):
     figures["stale_write_drop_mv"] = stale_write_drop_mv(data, schedule)
     figures.update(source_current(data, schedule))
     figures["sae_latest_ns"] = latest_sense_ns(data, pat.read_edges(schedule))
+    figures["sense_mv"] = sense_signal_mv(data, schedule)
     return figures
 
 
+def probe(name):
+    return f"@m.{SLICE}.{name.lower()}.m{netlist.SOURCE_MODEL}[id]"
+
+
+def bench_deck(template, includes, fingers, root):
+    """The access deck with the cells that signoff made, and the source probe on every finger."""
+    lines = template.splitlines()
+    include = [i for i, line in enumerate(lines) if line.split()[:2] == [".include", str(TOP)]]
+    save = [i for i, line in enumerate(lines) if line.strip().lower() == f"save {SCHEMATIC_PROBE}".lower()]
+    let = [i for i, line in enumerate(lines) if line.strip().lower() == f"let i_source = {SCHEMATIC_PROBE}".lower()]
+    if len(include) != 1 or len(save) != 1 or len(let) != 1:
+        raise ReadbackError("the access deck lacks its top-level include or its source probe")
+    total = " ".join(f"+ {probe(name)}" for name, _ in fingers)
+    lines[include[0]] = includes.rstrip("\n")
+    lines[save[0]] = "save " + " ".join(probe(name) for name, _ in fingers)
+    lines[let[0]] = f"let i_source = 0 {total}"
+    return "\n".join(lines).replace("$ROOT", str(root)) + "\n"
+
+
+def simulate():
+    """Run the access deck at the corner signoff set, on the netlist it made, in $SIGNOFF_DIR."""
+    folder = ngspice.work_dir()
+    _, cells = ngspice.signoff_files()
+    root = Path.cwd().resolve()
+    includes = ngspice.includes(OTHER_CELLS) + f".include {(root / TOP)}\n"
+    fingers = netlist.source_fingers(cells.read_text())
+    deck = bench_deck((root / DECK).read_text(), includes, fingers, root)
+    path = folder / "access.sp"
+    path.write_text(deck)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    text = result.stdout + result.stderr
+    path.with_suffix(".log").write_text(text)
+    if result.returncode != 0:
+        raise ngspice.SimulationError(f"ngspice exit {result.returncode}, see {path.with_suffix('.log')}")
+    ngspice.check(text, str(path))
+    print(f"source_fingers = {len(fingers)}")
+    return folder
+
+
 def main(argv):
+    if argv[1:2] == ["--simulate"]:
+        try:
+            folder = simulate()
+        except (ngspice.SimulationError, netlist.NetlistError, ReadbackError, OSError) as error:
+            print(f"access: {error}", file=sys.stderr)
+            return 1
+        argv = argv[:1] + [str(folder)]
     folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR")
     if not folder:
         print("access: no folder and no SIGNOFF_DIR", file=sys.stderr)

@@ -1,7 +1,8 @@
 """Offset trim tracking: a CSA device shifted to force a known offset, trimmed at 1.8 V, 27 C, read at the corner.
 
 python3 -m lean_column.trimtrack runs in $SIGNOFF_DIR with the corner that signoff set. The gate of
-one CSA current source (Xsource_so) gets a series source, which shifts it as a delvto would. The
+one CSA current source (Xsource_so, every finger of it in the extracted slice) gets a series source,
+which shifts it as a delvto would. The
 shift is first calibrated at the corner (untrimmed offset with and without 10 mV), then set so that
 the untrimmed offset at the corner is about -30, -20, +20 and +30 mV. For each, the SAR search in
 CAL finds the code at the production supply and temperature, and the offset is read at the corner
@@ -13,29 +14,41 @@ import re
 import sys
 from pathlib import Path
 
+from . import netlist as nl
 from . import ngspice
 from . import offset as ofs
 from . import rin_select
 from . import search
 from . import slicebench as sb
 
-DEVICE = "Xsource_so"            # CSA current source on the SO side
 SOURCE = "vtrack_shift"          # series gate source added by the bench, not part of the design
+GATE = "source_so_gate"
 PROBE_V = 0.010                  # calibration shift of the threshold
 TARGETS_MV = (-30.0, -20.0, 20.0, 30.0)
 TITLE = "* lean-column offset trim tracking"
 
 
-def shifted_netlist(text, device=DEVICE, source=SOURCE):
-    """The netlist with a series source on the gate of `device`, so that a positive source value
-    raises its threshold (lowers its gate drive)."""
-    pattern = re.compile(rf"^({re.escape(device)})\s+(\S+)\s+(\S+)(\s.*)$", re.M | re.I)
-    match = pattern.search(text)
-    if not match or len(pattern.findall(text)) != 1:
-        raise ngspice.SimulationError(f"{device} is not in the netlist exactly once")
-    name, drain, gate, rest = match.groups()
-    line = f"{name} {drain} {device.lower()}_gate{rest}\nV{source} {gate} {device.lower()}_gate dc 0 $ test shift, not part of the design"
-    return text[:match.start()] + line + text[match.end():]
+def shifted_netlist(text, source=SOURCE):
+    """The netlist with a series source on the gate of the SO-side CSA current source, so that a
+    positive source value raises its threshold (lowers its gate drive)."""
+    try:
+        fingers = [name for name, _ in nl.source_fingers(text)]
+    except nl.NetlistError as error:
+        raise ngspice.SimulationError(str(error)) from error
+    lines = text.splitlines(keepends=True)
+    starts = [i for i, line in enumerate(lines) if line.lower().split()[:2] == [".subckt", "lean_column_slice"]]
+    ends = [i for i, line in enumerate(lines) if line.lower().split()[:1] == [".ends"] and starts and i > starts[0]]
+    if len(starts) != 1 or not ends:
+        raise ngspice.SimulationError("lean_column_slice is not defined exactly once")
+    for position, name in enumerate(fingers):
+        matches = [i for i in range(starts[0], ends[0]) if lines[i].split()[:1] == [name]]
+        if len(matches) != 1:
+            raise ngspice.SimulationError(f"{name} is not in the slice exactly once")
+        lines[matches[0]] = re.sub(r"^(\s*\S+\s+\S+\s+)(\S+)", rf"\g<1>{GATE}", lines[matches[0]])
+        if position == 0:
+            end = "" if lines[matches[0]].endswith("\n") else "\n"
+            lines[matches[0]] += f"{end}V{source} VBN {GATE} dc 0 $ test shift, not part of the design\n"
+    return "".join(lines)
 
 
 def shift_for(target_mv, zero_mv, gain_mv_per_v):

@@ -16,7 +16,7 @@ def ramp(time, start_ns, rise_ns, high=True):
 
 
 def synthetic_access_run(folder, q_delay_ns, fall_extra_ns=0.0, drop=0.0, source=(50e-6, 50e-6, 50e-6),
-                         sae_ns=4.0):
+                         sae_ns=4.0, sense=(0.030, 0.030, 0.030, 0.030)):
     """Waveforms of the access schedule: Q bits follow each read q_delay_ns after the address edge."""
     schedule = pat.access_schedule()
     end = pat.edge_ns(len(schedule))
@@ -68,6 +68,16 @@ def synthetic_access_run(folder, q_delay_ns, fall_extra_ns=0.0, drop=0.0, source
         window = (time * 1e9 >= pat.edge_ns(index)) & (time * 1e9 < pat.edge_ns(index) + 5)
         current[window] = value
     columns["i_source"] = current
+    # SO - SOB grows at 10 mV/ns from the wordline up to sense[bit] volts, the sign set by the bit read
+    for bit in range(4):
+        so = np.full(time.size, 0.4)
+        for index in [i for i, c in enumerate(schedule) if c.kind == "read"]:
+            edge = pat.edge_ns(index)
+            sign = 1 if expected.get(index, 0) >> bit & 1 else -1
+            window = (time * 1e9 >= edge + 1.0) & (time * 1e9 < edge + 7.0)
+            so[window] += sign * np.minimum((time[window] * 1e9 - edge - 1.0) * 0.010, sense[bit])
+        columns[f"so{bit}"] = so
+        columns[f"sob{bit}"] = np.full(time.size, 0.4)
     names = list(columns)
     np.savetxt(folder / "access.txt", np.array([columns[n] for n in names]).T,
                header=" ".join(names), comments=" ")
@@ -114,6 +124,57 @@ def test_source_current_error(tmp_path):
     figures = access.run(tmp_path)
     assert figures["source_error_pct_after_write"] == pytest.approx(10, abs=0.1)
     assert figures["source_error_pct_after_idle"] == pytest.approx(4, abs=0.1)
+
+
+def test_sense_signal_at_sae(tmp_path):
+    # 10 mV/ns from the wordline 3 ns before SAE gives 30 mV unless the bit's own limit is lower
+    synthetic_access_run(tmp_path, 5.5)
+    assert access.run(tmp_path)["sense_mv"] == pytest.approx(30, abs=0.6)
+    synthetic_access_run(tmp_path, 5.5, sense=(0.030, 0.012, 0.030, 0.030))
+    assert access.run(tmp_path)["sense_mv"] == pytest.approx(12, abs=0.3)
+    synthetic_access_run(tmp_path, 5.5, sense=(0.030, 0.030, 0.030, 0.012))
+    assert access.run(tmp_path)["sense_mv"] == pytest.approx(12, abs=0.3)
+
+
+def test_sense_signal_needs_its_vectors(tmp_path):
+    synthetic_access_run(tmp_path, 5.5)
+    rows = np.loadtxt(tmp_path / "access.txt", skiprows=1)
+    names = (tmp_path / "access.txt").read_text().split("\n")[0].split()
+    keep = [i for i, n in enumerate(names) if n != "sob2"]
+    np.savetxt(tmp_path / "access.txt", rows[:, keep], header=" ".join(names[i] for i in keep), comments=" ")
+    assert access.main(["access", str(tmp_path)]) != 0
+
+
+DECK = """lean-column read-access testbench
+.include spice/lean_column.sp
+.include $ROOT/benches/stimulus/access.inc
+.control
+save @m.xmac.xslice0.xsource_so.msky130_fd_pr__nfet_01v8[id]
+tran 0.5n 1u
+let i_source = @m.xmac.xslice0.xsource_so.msky130_fd_pr__nfet_01v8[id]
+.endc
+.end
+"""
+
+
+def test_deck_probes_every_finger():
+    deck = access.bench_deck(DECK, ".include header.spice\n.include cells.spice\n", [("X12", -1), ("X30", 1)], "/root")
+    lines = deck.splitlines()
+    assert lines[0] == "lean-column read-access testbench"
+    assert lines[1:3] == [".include header.spice", ".include cells.spice"]
+    assert ".include /root/benches/stimulus/access.inc" in lines
+    assert ("save @m.xmac.xslice0.x12.msky130_fd_pr__nfet_01v8[id] @m.xmac.xslice0.x30.msky130_fd_pr__nfet_01v8[id]"
+            in lines)
+    assert ("let i_source = 0 + @m.xmac.xslice0.x12.msky130_fd_pr__nfet_01v8[id] "
+            "+ @m.xmac.xslice0.x30.msky130_fd_pr__nfet_01v8[id]") in lines
+    assert "xsource_so" not in deck
+
+
+def test_deck_without_its_probe_fails():
+    with pytest.raises(readback.ReadbackError):
+        access.bench_deck(DECK.replace("let i_source", "let other"), "", [("X12", 1)], "/root")
+    with pytest.raises(readback.ReadbackError):
+        access.bench_deck(DECK.replace(".include spice/lean_column.sp\n", ""), "", [("X12", 1)], "/root")
 
 
 def test_missing_q_edge_fails(tmp_path):

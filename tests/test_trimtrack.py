@@ -4,23 +4,41 @@ from lean_column import ngspice
 from lean_column import trimtrack as tt
 
 NETLIST = """.subckt lean_column_slice a b
-Xsource_so so VBN csa_return VSS sky130_fd_pr__nfet_01v8 w=10 l=1 $ CSA current source
-Xsource_sob sob VBN csa_return VSS sky130_fd_pr__nfet_01v8 w=10 l=1 $ CSA current source
+Xsource_so src_d_so VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 $ CSA current source
+Xsource_sob src_d_sob VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 $ CSA current source
+.ends
+"""
+
+# the extracted form: fingers renumbered, one of them with drain and source exchanged
+EXTRACTED = """.subckt lean_column_slice a b
+X3 trim_dh VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8
+X12 VSS VBN src_d_so VSS sky130_fd_pr__nfet_01v8 w=4 l=1
+X40 src_d_sob VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1
+X41  src_d_so  VBN  VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1
 .ends
 """
 
 
 def test_shift_goes_in_series_with_the_gate_of_one_device():
     text = tt.shifted_netlist(NETLIST)
-    assert "Xsource_so so xsource_so_gate csa_return VSS" in text
-    assert "Vvtrack_shift VBN xsource_so_gate dc 0" in text
-    assert "Xsource_sob sob VBN csa_return" in text
+    assert "Xsource_so src_d_so source_so_gate VSS VSS" in text
+    assert "Vvtrack_shift VBN source_so_gate dc 0" in text
+    assert "Xsource_sob src_d_sob VBN VSS" in text
     assert text.count("\n") == NETLIST.count("\n") + 1
+
+
+def test_shift_reaches_every_finger_of_the_extracted_source():
+    text = tt.shifted_netlist(EXTRACTED)
+    assert "X12 VSS source_so_gate src_d_so VSS" in text
+    assert "X41  src_d_so  source_so_gate  VSS" in text
+    assert "X40 src_d_sob VBN VSS" in text
+    assert "X3 trim_dh VBN VSS" in text
+    assert text.count("Vvtrack_shift") == 1
 
 
 def test_shift_needs_the_device_exactly_once():
     with pytest.raises(ngspice.SimulationError):
-        tt.shifted_netlist(NETLIST.replace("Xsource_so so", "Xother so"))
+        tt.shifted_netlist(NETLIST.replace("Xsource_so src_d_so", "Xother so"))
     with pytest.raises(ngspice.SimulationError):
         tt.shifted_netlist(NETLIST + NETLIST)
 
