@@ -529,3 +529,96 @@ edited in the script since.
   layout every rin run ends in ngspice errors. The slice's own configuration therefore runs
   layout/rin_slice.sp, which prints node voltages beside the resistance and includes the control
   block's schematic for VBN, since that block is not drawn.
+
+Latch input through the decision
+--------------------------------
+
+The sae_skew bench reads Q = 0 and Q = 1 in the one-slice read fixture (wordline through the row
+decoder, SAE from the copied replica path, cell-like current on one bitline, production load code,
+offset code 8). It compares the latch-input differential v(so) - v(sob) at SAE with the same
+differential when the latch outputs x and y are half the supply apart. Both outputs rise together
+before they split, so one output passing half the supply comes before the decision and is not
+used. The fixture holds CSA_EN high and precharge off through the whole run, as the control block
+does until all four DONE outputs are high, so the bench shows what the latch does to its own input.
+
+- The cell current comes from a replica cell whose bitline the bench holds at the level that the
+  read gives at SAE, repeated until current and level agree within 1 %. The bitline of the read
+  side falls to about 0.64 V at ss, 1.4 V, 0 C, and the current settles at 43.9 uA there
+  (50.0 uA with the bitline at the supply) and at 68.1 uA at sf, 1.4 V, 85 C.
+- SAE is moved by kit devices in the fixture's SAE path: a PMOS beside the RBL detector's own
+  raises its switch point (early), and a MIM capacitor on sae_x slows the first gate after the
+  detector (late). One 1.2 x 1.2 um capacitor moved SAE by 121 ps at ss, 0 C and by 61 ps at sf,
+  85 C, so the bench sizes both devices at each corner by a secant search to within 10 ps of
+  100 ps, and it fails when the skew it measures lies outside 70 to 130 ps.
+- Moving SAE by 100 ps changes the signal at SAE by under 0.3 mV on the schematic, because the
+  sense outputs have settled when SAE fires.
+
+Results of ``signoff sim`` at offset code 8 (sense: worst differential at SAE with SAE on time,
+kept: worst of the six reads):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Slice
+     - Condition
+     - Sense (mV)
+     - Kept (%)
+     - Wrong reads
+     - Early, late (ps)
+   * - schematic
+     - ss, 1.4 V, 0 C
+     - 26.0
+     - 92.9
+     - 0
+     - 95.2, 103.3
+   * - schematic
+     - ss, 1.4 V, 85 C
+     - 27.1
+     - 90.1
+     - 0
+     - 96.2, 103.7
+   * - schematic
+     - sf, 1.4 V, 85 C
+     - 36.9
+     - 95.2
+     - 0
+     - 98.5, 95.6
+   * - extracted
+     - ss, 1.4 V, 0 C
+     - 22.5
+     - 81.5
+     - 0
+     - 95.4, 103.2
+   * - extracted
+     - ss, 1.4 V, 85 C
+     - 23.3
+     - 78.8
+     - 0
+     - 97.5, 100.8
+   * - extracted
+     - sf, 1.4 V, 85 C
+     - 26.4
+     - 93.7
+     - 0
+     - 97.8, 95.0
+
+The extracted slice is the GDS of ``make layout`` given to a copy of the configuration that was not
+committed. The sf runs also covered 0 C (95.5 % on the schematic, 91.6 % extracted). tt, ff and
+fs, mismatch samples and the macro benches were not run with this bench.
+
+- **Kickback of the drawn latch (R5).** Every read decides right, but on the extracted slice the
+  Q = 0 reads at ss keep only 78.8 to 82.4 % of their input. At ss, 1.4 V, 0 C the Q = 0 read
+  loses 4.1 mV between SAE and the split (22.5 to 18.4 mV) against 1.8 mV on the schematic,
+  while the Q = 1 read loses 1.5 mV against 1.7 mV. In a Q = 0 read x wins and rises by the
+  supply. The extracted so has 1.52 fF to x, while sob has 0.19 fF to x, so the rising x pulls so
+  towards sob. y, which wins in a Q = 1 read, couples 0.30 fF to sob and 0.43 fF to so and helps
+  slightly. The CSA holds so and sob (about 61 fF each), which limits the loss to a few mV. The
+  remaining loss on the schematic is the gate-drain charge of the eight input units a side.
+  Possible fixes, not made here: route x and y so that each couples equally to so and sob (or
+  keep a supply trunk between them and so), and cancel the input units' gate-drain kick with
+  cross-connected dummy units. The schematic alone keeps 90.1 % at ss, 85 C (Q = 1: 28.3 mV at
+  SAE, 25.5 mV at the split), so a layout fix by itself leaves the row at its limit.
+- **Offset of the drawn slice at code 8.** The extracted slice favours Q = 1 at code 8: the
+  signal at SAE is 22.5 mV for Q = 0 against 27.7 mV for Q = 1 at ss, 0 C, and 26.4 against
+  39.6 mV at sf, 85 C, where the Q = 0 signal still grows by about 1 mV per 100 ps of SAE delay.
+  CAL would trim most of this. The bench keeps code 8 and does not trim.
