@@ -552,6 +552,8 @@ does until all four DONE outputs are high, so the bench shows what the latch doe
   100 ps, and it fails when the skew it measures lies outside 70 to 130 ps.
 - Moving SAE by 100 ps changes the signal at SAE by under 0.3 mV on the schematic, because the
   sense outputs have settled when SAE fires.
+- A run takes 40 to 60 s on one core at each condition (ss at 0 and 85 C, sf at 85 C), with 13
+  to 17 transients of the fixture.
 
 Results of ``signoff sim`` at offset code 8 (sense: worst differential at SAE with SAE on time,
 kept: worst of the six reads):
