@@ -614,8 +614,11 @@ fs, mismatch samples and the macro benches were not run with this bench.
   while the Q = 1 read loses 1.5 mV against 1.7 mV. In a Q = 0 read x wins and rises by the
   supply. The extracted so has 1.52 fF to x, while sob has 0.19 fF to x, so the rising x pulls so
   towards sob. y, which wins in a Q = 1 read, couples 0.30 fF to sob and 0.43 fF to so and helps
-  slightly. The CSA holds so and sob (about 61 fF each), which limits the loss to a few mV. The
-  remaining loss on the schematic is the gate-drain charge of the eight input units a side.
+  slightly. The CSA holds so and sob (about 61 fF each), which limits the loss to a few mV. A
+  copy of the extracted netlist with the so-x capacitor set to the sob-x value (0.19 fF), run
+  outside signoff with signoff's ss header, keeps 95.2 % at 0 C and 93.5 % at 85 C, so this one
+  coupling accounts for the miss. The remaining loss on the schematic is the gate-drain charge
+  of the eight input units a side.
   Possible fixes, not made here: route x and y so that each couples equally to so and sob (or
   keep a supply trunk between them and so), and cancel the input units' gate-drain kick with
   cross-connected dummy units. The schematic alone keeps 90.1 % at ss, 85 C (Q = 1: 28.3 mV at
