@@ -619,10 +619,11 @@ fs, mismatch samples and the macro benches were not run with this bench.
   outside signoff with signoff's ss header, keeps 95.2 % at 0 C and 93.5 % at 85 C, so this one
   coupling accounts for the miss. The remaining loss on the schematic is the gate-drain charge
   of the eight input units a side.
-  Possible fixes, not made here: route x and y so that each couples equally to so and sob (or
-  keep a supply trunk between them and so), and cancel the input units' gate-drain kick with
-  cross-connected dummy units. The schematic alone keeps 90.1 % at ss, 85 C (Q = 1: 28.3 mV at
-  SAE, 25.5 mV at the split), so a layout fix by itself leaves the row at its limit.
+- Possible fixes, not made here: route x and y so that each couples equally to so and sob (or
+  keep a supply trunk between x and so), and cancel the input units' gate-drain kick with
+  cross-connected dummy units. The schematic keeps only 90.1 % at ss, 85 C (Q = 1: 28.3 mV at
+  SAE, 25.5 mV at the split), so the margin depends on the drawn couplings, and the rows must be
+  judged again on the redrawn slice.
 - **Offset of the drawn slice at code 8.** The extracted slice favours Q = 1 at code 8: the
   signal at SAE is 22.5 mV for Q = 0 against 27.7 mV for Q = 1 at ss, 0 C, and 26.4 against
   39.6 mV at sf, 85 C, where the Q = 0 signal still grows by about 1 mV per 100 ps of SAE delay.
