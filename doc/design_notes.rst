@@ -628,3 +628,83 @@ fs, mismatch samples and the macro benches were not run with this bench.
   signal at SAE is 22.5 mV for Q = 0 against 27.7 mV for Q = 1 at ss, 0 C, and 26.4 against
   39.6 mV at sf, 85 C, where the Q = 0 signal still grows by about 1 mV per 100 ps of SAE delay.
   CAL would trim most of this. The bench keeps code 8 and does not trim.
+
+Drawn slice in the macro
+------------------------
+
+We gave a copy of the macro's configuration the slice's layout key, so that signoff simulated the
+extracted slice (capacitance only) in every slice of the macro, and ran the access bench at ss
+and the trim tracking bench at ss with it. The extracted slice misses three rows of the macro,
+so the committed configuration still simulates the slice schematic, and the access row there is
+judged on the schematic. Access with the slice extracted, ss, 1.4 V (run
+``signoff sim`` of the access bench, 14.5 minutes):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Schematic, 0 C
+     - Extracted, 0 C
+     - Extracted, 85 C
+   * - access (ns)
+     - 7.10
+     - 8.89
+     - 8.05
+   * - address to wordline (ns)
+     - 2.35
+     - 2.35
+     - 2.17
+   * - wordline to SAE (ns)
+     - 3.43
+     - 3.64
+     - 3.41
+   * - SAE to DONE (ns)
+     - 0.94
+     - 2.43
+     - 2.08
+   * - latch input at SAE (mV)
+     - not printed then
+     - 22.5
+     - 25.2
+   * - source current after a write (%)
+     - 0.98
+     - 2.45
+     - 6.04
+   * - source current after idle (%)
+     - 0.79
+     - 3.31
+     - 5.86
+
+- **Latch and decision wiring.** The drawn slice puts 26 fF of wire on each latch output (x, y)
+  and on the input tail, 60 fF on so and sob, and 11 to 14 fF on each net of the decision detect
+  and DONE logic (high_x, low_x, set_n, reset_n, DONE, tail_n), against 7 fF estimates on five
+  nets and none on the rest. In the one-slice fixture at ss, 1.4 V, 0 C with about 13 mV at SAE,
+  SAE to DONE is 0.80 ns on the schematic and 2.12 ns extracted. With every wiring capacitor taken
+  out of the extracted netlist it is 0.72 ns, so the devices as drawn are not the cause. Putting
+  the 7 fF estimates back on x, y, the tail, so and sob alone gives 1.72 ns, and removing the
+  wiring of the decision detect, the DONE gate or the tail gate each saves 0.35 to 0.5 ns. Every
+  stage after SAE is slower: the outputs split 1.06 ns after SAE (0.54 ns on the schematic), the
+  decision detect takes 0.35 ns more, and DONE follows set_n 0.42 ns later (0.10 ns).
+- Scaling the drivers in a copy of the extracted netlist, with the wiring left as drawn: the
+  decision detect, the set and reset stacks and the DONE gate two to three times wider give
+  1.70 ns, and the input units, tail and NMOS pair twice as wide on top give 1.39 ns. Wider devices
+  alone therefore leave access near 8.1 ns. The latch, decision and DONE devices must be placed
+  together so that their nets are short, which is a new floorplan of the latch rows, and the
+  drivers then sized against the wiring that remains. That has not been done.
+- **Current source after a write.** At SAE the CSA source carries 2.4 to 6 % more than at the
+  end of the CAL cycle with the slice extracted, against under 1 % on the schematic. The cause
+  has not been isolated; VBN carries 83 fF of wire in each slice.
+- **Trim tracking.** The trim_track bench at ss on the extracted slice (8.5 minutes) gives a
+  residual of 8.57 mV for the die forced to +20 mV (untrimmed 19.3 mV, code 15 found at 1.8 V,
+  27 C), against 6 mV, and 2.88, -0.19 and 1.86 mV for the other three. The sae_skew note above
+  shows an offset of the drawn slice at code 8 from the coupling of so to x, which differs
+  between 1.8 V and ss because it acts through the latch's own timing.
+- The one-slice fixture read its decision 2 ns after SAE. With the extracted slice at ss, inputs
+  near the trip point took longer than that, and the trim tracking run stopped with no decision
+  at zero injection. A run with 3.5 ns produced the figures above. The committed fixture keeps
+  2 ns, because the slice it simulates in CI is the schematic one.
+- The access bench is now a command: it finds the fingers of the CSA source by their nets in the
+  netlist that signoff gives (two fingers of 4 um in the extracted slice, drawn with the drain
+  towards ground), probes each of them and adds their currents, and the trim tracking bench
+  shifts the gate of every finger. ngspice gives the drain current of such a finger positive, so
+  no sign is applied.
