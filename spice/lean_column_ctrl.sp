@@ -290,6 +290,7 @@ xend wend_n late_n cycle_end VDDG VDD VSS lean_column_ctrl_nand2
 xdn1 DONE0 DONE1 done01_n VDDG VDD VSS lean_column_ctrl_nand2
 xdn2 DONE2 DONE3 done23_n VDDG VDD VSS lean_column_ctrl_nand2
 xdn3 done01_n done23_n all_done VDDG VDD VSS lean_column_ctrl_nor2
+xdn4 all_done all_done_n VDDG VDD VSS lean_column_ctrl_inv wn=0.84 wp=1.68 $ drives the ends of WL_EN and CSA_EN
 
 * backstop
 * A read or CAL cycle that is still busy a fixed delay after CLK falls is ended there, whatever SAE
@@ -326,11 +327,14 @@ xbg1 busy busyg_n VDDG VDD VSS lean_column_ctrl_inv wn=0.84 wp=1.68
 xbg2 busyg_n busyg VDDG VDD VSS lean_column_ctrl_inv wn=1.68 wp=3.36
 
 * ENABLES
+* The wordline and the CSA end as soon as every slice has decided, without waiting for the cycle
+* state to reset. This cuts the CSA current after DONE, and the wordline is down before the
+* precharge turns on again.
 xpre busyg_n PRE_N VDDG VDD VSS lean_column_ctrl_inv wn=3.36 wp=6.72
-xwl1 busyg cal_bn wl_en_n VDDG VDD VSS lean_column_ctrl_nand2
+xwl1 busyg cal_bn all_done_n wl_en_n VDDG VDD VSS lean_column_ctrl_nand3 wn=1.68 $ stack of three a little stronger than the old NAND2, WL_EN rise on the access path
 xwl2 wl_en_n WL_EN VDDG VDD VSS lean_column_ctrl_inv wn=0.84 wp=1.68
 xcs1 we_l cal_bn rdcal VDDG VDD VSS lean_column_ctrl_nand2
-xcs2 busyg rdcal csa_en_n VDDG VDD VSS lean_column_ctrl_nand2
+xcs2 busyg rdcal all_done_n csa_en_n VDDG VDD VSS lean_column_ctrl_nand3 wn=1.68 $ as xwl1
 xcs3 csa_en_n CSA_EN VDDG VDD VSS lean_column_ctrl_inv wn=1.68 wp=3.36
 xwr1 busyg we_l cal_bn wr_en_n VDDG VDD VSS lean_column_ctrl_nand3
 xwr2 wr_en_n WR_EN VDDG VDD VSS lean_column_ctrl_inv wn=1.68 wp=3.36
