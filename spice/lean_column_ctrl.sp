@@ -350,10 +350,11 @@ xsi2 SEL_N2 SEL2 VDDG VDD VSS lean_column_ctrl_inv wn=0.84 wp=1.68
 xsi3 SEL_N3 SEL3 VDDG VDD VSS lean_column_ctrl_inv wn=0.84 wp=1.68
 
 * replica bitline precharge, delay capacitor and detector
-* The capacitor makes the replica fall about as slowly as the sense outputs develop, so SAE
-* comes about 1.3 ns after the wordline at tt and 3.4 ns at ss, 1.4 V, 0 C.
+* The capacitor sets SAE about 3.1 ns after the wordline at ss, 1.4 V, 0 C, when the sense outputs
+* of the drawn slice are 21 mV apart. A 6 x 6 um capacitor gave 3.7 ns and only 1 mV more, and
+* the extracted latch needs the time.
 xrbp RBL PRE_N VDDG VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrbc RBL VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xrbc RBL VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xrbd RBL rbld VDDG VDD VSS lean_column_ctrl_inv wn=0.84 wp=0.42
 
 * sense enable: replica in a read, falling clock in CAL
