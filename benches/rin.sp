@@ -77,20 +77,14 @@ Iin 0 BL0 dc 0 ac 0.5
 Iinb BLB0 0 dc 0 ac 0.5
 
 * FIGURES
-* csa_ua is the current of one side (source and diode), inv_gmn_ohm is 1/gm of the NMOS current
-* source and inv_gl_ohm is 1/gL of the load at a sense output (pull-up and NMOS diode).
+* The extracted slice has no schematic device names, so only node voltages are printed beside
+* the resistance.
 .control
 op
-let csa = @m.xslice.xsource_so.msky130_fd_pr__nfet_01v8[id] + @m.xslice.xdiode_so.msky130_fd_pr__nfet_01v8[id]
-let gmn = @m.xslice.xsource_so.msky130_fd_pr__nfet_01v8[gm]
-let gl = @m.xslice.xup_so.msky130_fd_pr__pfet_01v8[gm] + @m.xslice.xdiode_so.msky130_fd_pr__nfet_01v8[gm]
-let csa_ua = csa*1e6
-let inv_gmn_ohm = 1/gmn
-let inv_gl_ohm = 1/gl
 let io_v = v(xslice.io)
 let so_v = v(xslice.so)
 let vbn_v = v(vbn)
-print csa_ua inv_gmn_ohm inv_gl_ohm io_v so_v vbn_v
+print io_v so_v vbn_v
 ac lin 1 10meg 10meg
 let rin_ohm = real(v(xslice.io) - v(xslice.iob))
 print rin_ohm

@@ -495,7 +495,8 @@ The sense slice is drawn by layout/lean_column_slice.tcl (``make layout``) from 
 generators, one finger a device, in rows across four array columns. Gates are strapped up and
 sources and drains down on met1 into a channel of met2 tracks beside each row, and trunks on met3
 or met4 join the channels. Every row has its own substrate or well tap. The column pitch is
-3.0 um, the width of a 6T cell under logic rules, so the slice is 12.0 um wide and 243 um tall.
+3.0 um, the width of a 6T cell under logic rules, so the slice is 12.0 um wide. It is 256 um
+tall, 243 um before the latch and its logic were sized for the drawn wiring.
 
 The wiring is written into the script as three tables: the nets that climb on met1 past the free
 end of the rows between neighbouring channels, the trunk position and layer of every other net
@@ -525,10 +526,10 @@ edited in the script since.
 - A met4 trunk lands on a met3 pad of 0.34 x 0.72 um under each via3, because a smaller pad
   fails the met3 minimum area (met3.6).
 - benches/rin.sp and benches/access.sp read device currents by the schematic's instance names
-  (``@m.xslice.xsource_so...``). The extracted slice has no such names, so once the slice has a
-  layout every rin run ends in ngspice errors. The slice's own configuration therefore runs
-  layout/rin_slice.sp, which prints node voltages beside the resistance and includes the control
-  block's schematic for VBN, since that block is not drawn.
+  (``@m.xslice.xsource_so...``). The extracted slice has no such names, so every rin run with the
+  layout ended in ngspice errors. Both rin decks now print node voltages beside the resistance.
+  The slice's own configuration runs layout/rin_slice.sp, which includes the control block's
+  schematic for VBN, since that block is not drawn.
 
 Latch input through the decision
 --------------------------------
@@ -632,79 +633,92 @@ fs, mismatch samples and the macro benches were not run with this bench.
 Drawn slice in the macro
 ------------------------
 
-We gave a copy of the macro's configuration the slice's layout key, so that signoff simulated the
-extracted slice (capacitance only) in every slice of the macro, and ran the access bench at ss
-and the trim tracking bench at ss with it. The extracted slice misses three rows of the macro,
-so the committed configuration still simulates the slice schematic, and the access row there is
-judged on the schematic. Access with the slice extracted, ss, 1.4 V (run
-``signoff sim`` of the access bench, 14.5 minutes):
+The macro's configuration gives the slice its layout, so every macro bench simulates the
+extracted slice (wiring capacitance, and the junctions as drawn) in all four slices. The first
+drawn slice missed access in the macro by far, and the slice and the replica delay were changed
+as below. Figures are from ``signoff sim`` of the access bench at ss, 1.4 V (14.5 minutes a run)
+and from the one-slice read fixture with about 13 mV at SAE.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
-     - Schematic, 0 C
-     - Extracted, 0 C
-     - Extracted, 85 C
+   * - Access bench, ss, 1.4 V, 0 C
+     - Schematic
+     - First drawn slice
+     - Resized slice
+     - Resized slice, replica 5 x 5 um
    * - access (ns)
      - 7.10
      - 8.89
-     - 8.05
+     - 8.14
+     - 7.56
    * - address to wordline (ns)
+     - 2.34
      - 2.35
      - 2.35
-     - 2.17
+     - 2.35
    * - wordline to SAE (ns)
-     - 3.43
+     - 3.49
      - 3.64
-     - 3.41
+     - 3.68
+     - 3.09
    * - SAE to DONE (ns)
-     - 0.94
+     - 0.98
      - 2.43
-     - 2.08
+     - 1.78
+     - 1.78
    * - latch input at SAE (mV)
-     - not printed then
+     - 25.7
      - 22.5
-     - 25.2
+     - 22.2
+     - 21.1
    * - source current after a write (%)
      - 0.98
      - 2.45
-     - 6.04
-   * - source current after idle (%)
-     - 0.79
-     - 3.31
-     - 5.86
+     - 2.16
+     - 6.70
 
-- **Latch and decision wiring.** The drawn slice puts 26 fF of wire on each latch output (x, y)
-  and on the input tail, 60 fF on so and sob, and 11 to 14 fF on each net of the decision detect
-  and DONE logic (high_x, low_x, set_n, reset_n, DONE, tail_n), against 7 fF estimates on five
-  nets and none on the rest. In the one-slice fixture at ss, 1.4 V, 0 C with about 13 mV at SAE,
-  SAE to DONE is 0.80 ns on the schematic and 2.12 ns extracted. With every wiring capacitor taken
-  out of the extracted netlist it is 0.72 ns, so the devices as drawn are not the cause. Putting
-  the 7 fF estimates back on x, y, the tail, so and sob alone gives 1.72 ns, and removing the
-  wiring of the decision detect, the DONE gate or the tail gate each saves 0.35 to 0.5 ns. Every
-  stage after SAE is slower: the outputs split 1.06 ns after SAE (0.54 ns on the schematic), the
-  decision detect takes 0.35 ns more, and DONE follows set_n 0.42 ns later (0.10 ns).
-- Scaling the drivers in a copy of the extracted netlist, with the wiring left as drawn: the
-  decision detect, the set and reset stacks and the DONE gate two to three times wider give
-  1.70 ns, and the input units, tail and NMOS pair twice as wide on top give 1.39 ns. Wider devices
-  alone therefore leave access near 8.1 ns. The latch, decision and DONE devices must be placed
-  together so that their nets are short, which is a new floorplan of the latch rows, and the
-  drivers then sized against the wiring that remains. That has not been done.
-- **Current source after a write.** At SAE the CSA source carries 2.4 to 6 % more than at the
-  end of the CAL cycle with the slice extracted, against under 1 % on the schematic. The cause
-  has not been isolated; VBN carries 83 fF of wire in each slice.
-- **Trim tracking.** The trim_track bench at ss on the extracted slice (8.5 minutes) gives a
-  residual of 8.57 mV for the die forced to +20 mV (untrimmed 19.3 mV, code 15 found at 1.8 V,
-  27 C), against 6 mV, and 2.88, -0.19 and 1.86 mV for the other three. The sae_skew note above
-  shows an offset of the drawn slice at code 8 from the coupling of so to x, which differs
-  between 1.8 V and ss because it acts through the latch's own timing.
-- The one-slice fixture read its decision 2 ns after SAE. With the extracted slice at ss, inputs
-  near the trip point took longer than that, and the trim tracking run stopped with no decision
-  at zero injection. A run with 3.5 ns produced the figures above. The committed fixture keeps
-  2 ns, because the slice it simulates in CI is the schematic one.
-- The access bench is now a command: it finds the fingers of the CSA source by their nets in the
+At 85 C the last column gives 6.88 ns, 26.5 mV and 9.88 %.
+
+- **Latch and decision wiring.** The first drawn slice put 26 fF of wire on each latch output (x,
+  y) and on the input tail, 60 fF on so and sob, and 11 to 14 fF on every net of the decision
+  detect and the DONE gate (high_x, low_x, set_n, reset_n, DONE, tail_n), where the schematic
+  had 7 fF estimates on five nets and none on the rest. In the fixture at ss, 1.4 V, 0 C, SAE to
+  DONE was 0.80 ns on the schematic and 2.12 ns extracted, and 0.72 ns with every wiring
+  capacitor taken out of the extracted netlist, so the drawn devices were not the cause. With
+  the 7 fF estimates back on x, y, the tail, so and sob alone it was 1.72 ns, and taking out the
+  wiring of the decision detect, the DONE gate or the tail gate saved 0.35 to 0.5 ns each.
+- Fix: the drivers are sized for the drawn wiring. The NMOS pair of the latch is 3 um, the input
+  units 2 um and the tail 20 um, the high and low detectors and their inverters twice as wide,
+  the set and reset stacks 2.52 um, the DONE gate and its inverter explicit devices of 2 um and
+  1.68/0.84 um, the tail gate 3 um, and the hold latch and Q driver about twice as wide. SAE to
+  DONE in the fixture went to 1.51 ns extracted (0.74 ns on the schematic). The latch, decision
+  and DONE devices still span eleven rows (43 to 105 um of the slice height), which sets their
+  wiring. A floorplan that keeps them in fewer rows is the next step for access and energy.
+- **Kickback from the track order.** The sae_skew note above found 1.52 fF from so to x against
+  0.19 fF from sob to x. x ran on the met2 track next to so in two channels of the latch. With
+  the tail and the decision nets between them, so to x is 0.56 fF, sob to x 0.13 fF, so to y
+  0.23 fF and sob to y 0.41 fF.
+- **Replica delay.** The latch input at SAE was close to its settled value: a 5 x 5 um replica
+  capacitor in place of 6 x 6 um fires SAE 0.6 ns earlier at ss, 0 C for 1.1 mV less signal.
+  The sense windows of the time-step grid (benches/stimulus) now start 2.6 ns after the edge at
+  1.4 V, because SAE at sf comes near 3.1 ns, and have 18 intervals, so the steps are no longer
+  than before.
+- **Current source at SAE.** With the slice extracted the CSA source carries more at SAE than
+  at the end of the CAL cycle: 2.2 to 2.5 % at 0 C and about 6 % at 85 C with the first replica,
+  6.7 and 9.9 % with the earlier SAE, against under 1 % on the schematic. Its current overshoots
+  to about 50 uA within 1 ns of CSA_EN and falls to 42 uA over 3 to 4 ns, while the schematic
+  settles within 2 ns. The sources keep their channel and CSA_EN switches their drains, so the
+  step of the drain node couples into VBN, and the cancelling devices were sized on the
+  schematic. They have not been sized again against the extracted VBN.
+- **Trim tracking.** On the first drawn slice the trim_track bench at ss gave 8.57 mV for the die
+  forced to +20 mV (untrimmed 19.3 mV, code 15 found at 1.8 V, 27 C), against 6 mV.
+- The one-slice fixture reads its decision 2 ns after SAE. On the first drawn slice at ss,
+  inputs near the trip point took longer, and the trim tracking run stopped with no decision at
+  zero injection; a run with 3.5 ns gave the figure above.
+- The access bench is now a command. It finds the fingers of the CSA source by their nets in the
   netlist that signoff gives (two fingers of 4 um in the extracted slice, drawn with the drain
   towards ground), probes each of them and adds their currents, and the trim tracking bench
   shifts the gate of every finger. ngspice gives the drain current of such a finger positive, so
-  no sign is applied.
+  no sign is applied. The rin bench of the macro prints node voltages beside the resistance, as
+  the slice's own rin bench does.
