@@ -60,8 +60,9 @@ covering run does not exist yet, and the item is listed in signoff/pending.
      - high
      - SAE first. WL_EN, CSA_EN and SAE fall and precharge returns only when all four slices report
        DONE.
-     - checkerboard at every corner (end of cycle on DONE); the read with SAE skewed by 100 ps
-       each way comes in stage 2.
+     - checkerboard at every corner (end of cycle on DONE); sae_skew bench at ss (0 and 85 C) and
+       sf (rows sae_skew_kept, sae_skew_reads and their sf rows), with SAE on time and moved about
+       100 ps each way.
    * - R6
      - A row NAND followed by two inverters gives fifteen wordlines high, and in PD the second
        inverter floated.
@@ -167,10 +168,11 @@ covering run does not exist yet, and the item is listed in signoff/pending.
        0.52 ns left for extraction.
      - high
      - The input units drive the latch outputs directly, 8 a side, with NMOS regeneration, and the
-       trim fingers left the latch. SAE to DONE fell to 0.93 ns in the macro. Wire estimates of
-       7 fF sit on so, sob, x, y and the tail until the drawn slice replaces them.
-     - access bench at ss, 0 and 85 C (row access and its stages). Access with the slice
-       extracted is open.
+       trim fingers left the latch. With the slice drawn, the latch and its logic are sized for the
+       extracted wiring, and the replica fires SAE 0.6 ns earlier, since the signal at SAE had
+       settled.
+     - access bench at ss, 0 and 85 C on the macro with the slice extracted (row access, its
+       stages and the latch input at SAE).
    * - R16
      - The trim step was a width ratio in the latch pair and followed its overdrive, so a code found
        at 1.8 V, 27 C under-corrected a large offset at ss.
