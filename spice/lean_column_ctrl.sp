@@ -31,10 +31,10 @@ Xno OUT SENSE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps
 * REFERENCE
 * The main cell alone sets VBN in operation. During a boost window after power-up or power-down
 * exit, twelve copies of the cell (on VDDC) also drive VBN through the transmission gate, so that
-* the decoupled VBN settles in well under 100 ns. The copies' header then fades over about a
-* microsecond. Their output devices have their gates on VBN, and switched off at once they would
-* enter triode together and pull VBN down by about 3%. Faded, their gate charge is absorbed by
-* the main cell.
+* the decoupled VBN settles in well under 100 ns. The copies' header then fades, and the copies
+* are off within about a microsecond of the window. Their output devices have their gates on VBN,
+* and switched off at once they would enter triode together and pull VBN down by about 3%. Faded,
+* their gate charge is absorbed by the main cell.
 .subckt lean_column_ctrl_bias VBN PDI VDDG VDD VSS
 * main cell
 Xphm VDDM VSS VDDG VDD sky130_fd_pr__pfet_01v8 w=10 l=0.22 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ same drop as the copy header, at 1/12 of its current
@@ -73,7 +73,7 @@ Xpfade FADEM VBP VDDG VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1.4 ad=0.1218 as=0.12
 Xpfadeen FADE KN FADEM VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ enable on the drain side, so VBP is not kicked
 Xnfade FADE SA VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ header on in the window
 Xnfadeclr FADE PDI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ header on again at power-down exit
-Xcfade VSS FADE VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 0.85 pF, fade in 0.7 to 1.8 us
+Xcfade VSS FADE VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 0.34 pF, copies off 0.9 to 1.3 us after the supply ramp, VBN dip under 1.3 %
 
 * VBN precharge
 Xpgv GV SAN VDDG VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, so ngv wins below the target
