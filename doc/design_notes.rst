@@ -529,3 +529,104 @@ edited in the script since.
   layout every rin run ends in ngspice errors. The slice's own configuration therefore runs
   layout/rin_slice.sp, which prints node voltages beside the resistance and includes the control
   block's schematic for VBN, since that block is not drawn.
+
+Read energy at the macro level
+------------------------------
+
+The energy bench reads all 64 words at tt, 1.8 V, 27 C with load code 2 and the slice schematic,
+and gave 12.70 pJ a read word against the 6 pJ row. Before changing anything we looked at where a
+read spends its energy, with scratch decks outside CI: a short run of the whole macro with eight
+writes and sixteen reads, the same kind of run with a zero-volt meter on the supply of every gate
+of the control logic (Sparse, four reads averaged), and the control block alone without a clock
+for its static current.
+
+- **Timing of a read at tt.** From the clock edge, CSA_EN rises at 0.68 ns and the wordline at
+  0.82 ns, SAE at 2.14 ns, the last DONE at 2.60 ns and all_done at 2.75 ns. The reset of the cycle
+  state then took until 3.18 ns to turn the precharge on again, 3.39 ns to drop CSA_EN and 3.60 ns
+  to drop the wordline. The CSA ran 0.8 ns past the decision, and the precharge fought the raised
+  row for 0.4 ns.
+- **Bitlines.** The unselected bitlines fall to ground within 0.3 ns of the wordline, so their
+  swing is full whatever the length of the wordline. The selected pair and IO sit near 0.9 V, where
+  the CSA holds them. The replica bitline falls to 0.02 V in every read.
+- **Control logic**, 2.21 pJ a read in all. The replica bitline precharge and detector take 0.38 pJ,
+  the CSA_EN, PRE_N and SAE paths 0.28, 0.24 and 0.23 pJ and the column selects 0.17 pJ (their loads
+  are mostly the slices' gates), the cycle state and busy buffers 0.31 pJ, the backstop 0.16 pJ, the
+  input latch clock 0.14 pJ and the clock buffers and strobe 0.12 pJ. The rest takes 0.18 pJ.
+- **Static current.** The control block draws 11.5 uA at tt once the boost copies are off, of which
+  10.7 uA in the main reference cell, so 0.41 pJ over a 20 ns cycle.
+- **Boost copies.** The twelve copies draw 126 uA until their header fades. At tt the fade ran from
+  1.4 to 2.0 us after power-up, inside the bench's read window (1.38 to 2.66 us). In the metered run
+  of the earlier control block, its share fell from 6.1 pJ a cycle in the first reads to 3.1 pJ
+  after 2 us, which added 0.46 pJ to the average read.
+
+We made three changes, each added to the one before and run as the energy bench at tt and the
+access bench at ss, 1.4 V, 0 and 85 C (12.70 pJ, 7.10 and 6.58 ns before).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Read energy (pJ)
+     - Access, 0 and 85 C (ns)
+     - Kept
+   * - 1: WL_EN and CSA_EN end at all_done
+     - 11.42
+     - 7.093, 6.573
+     - yes
+   * - 2: fade capacitor 0.34 pF instead of 0.85 pF
+     - 10.95
+     - 7.093, 6.573
+     - yes
+   * - 3: all_done_n from one NAND4 of the DONE lines
+     - 10.85
+     - 7.094, 6.573
+     - no
+
+- **1. Read ends at DONE.** WL_EN and CSA_EN took busyg alone, so they fell only after the cycle
+  state had been reset. Their NAND gates now take all_done_n as a third input. The NAND3 has
+  1.68 um NMOS, a little stronger than the NAND2 it replaces, because the WL_EN rise is on the
+  access path. The energy fell by 1.28 pJ, and by 1.3 pJ in the steady reads after the fade
+  (10.95 pJ in the last 32 reads, about 12.25 pJ before). The unselected bitlines were at ground
+  0.3 ns after the wordline anyway, so the saving comes from the CSA current after DONE and the
+  shorter fight between precharge and wordline. The current-source error at SAE is 1.01 % after a
+  write (0 C) and 0.76 % after idle cycles (85 C), against 0.98 and 0.79 % before and 2 % in the
+  rows.
+- **2. Faster fade of the boost copies.** Their header is turned off by a MOS capacitor charged with
+  a fraction of a microampere, and most of the fade time went into charging it up to the header's
+  threshold. With 0.34 pF instead of 0.85 pF, a scratch run of the control block alone has the
+  copies off 0.9 to 1.3 us after the supply ramp at the five corners, against 1.3 to 2.2 us. The dip
+  of VBN as they fade grows from 0.99 to 1.26 % at ss in the startup bench, inside its 2 % band, and
+  settle_ns is 78.27 ns at ss (78.18 ns before), 60.62 at sf, 30.29 at tt, 30.94 at fs and 19.74 ns
+  at ff. Every read cycle of the energy bench now costs 10.9 to 11.1 pJ. This change does not lower
+  the steady cost of a read. It takes the copies' current out of the bench's read window, and the
+  copies take 0.19 nJ after each power-up or power-down exit at tt instead of 0.32 nJ. The
+  current-source error after idle cycles is 0.87 % at 85 C.
+- **3. Faster all_done.** The end of WL_EN and CSA_EN went through two NAND2, a NOR2 and an
+  inverter after the DONE lines. One NAND4 of the four DONE lines gave all_done_n, while the old
+  chain still fed the reset of the cycle state. The energy fell by 0.10 pJ, but the NAND4 loads the
+  DONE lines: SAE to DONE in the worst read at ss, 0 C grew from 0.970 to 1.005 ns, and access from
+  7.0934 to 7.0943 ns (6.5732 to 6.5729 ns at 85 C). The change was taken back, since the row
+  stays out of reach and access will lose margin with the extracted slice.
+
+6 pJ is out of reach with the present slice. The slices took 8.1 pJ in the metered run, with the
+CSA on for 2.7 ns. With the CSA on only from the wordline to the last DONE (1.8 ns at tt), the
+four CSAs would still take about 2.6 pJ, the bitline and IO precharge up to 2.1 pJ (full swing on
+twelve unselected bitlines, 0.9 V on the selected pairs and on IO) and the latches 1.6 pJ, about
+6.7 pJ with the rest of the slices. The control logic (2.2 pJ, most of it the drivers of the
+slices' enables and the replica bitline), the static current (0.41 pJ) and the row decoder
+(0.55 pJ) bring the floor to about 10 pJ, so 10.95 pJ is close to what the control block can
+reach. Further savings need the slice: a lower CSA current, IO precharged near the CSA's operating
+point, or precharge held on in the unselected columns.
+
+Two more control-block ideas were looked at and not tried. CSA_EN leads the wordline by only
+0.14 ns at tt (at most 0.2 pJ), and the CSA needs that time to pull the selected bitline and IO to
+their operating level, so a later start would cost signal at SAE. A main reference cell at half
+the current would save about 0.2 pJ, but that cell alone absorbs the gate charge of the fading
+copies, and the VBN dip would about double.
+
+With changes 1 and 2 the startup bench met its row at the five corners (figures above), the backstop
+bench at ss and ff gave 2.52 and 5.11 mV on the stuck wordline, 0.38 and 1.09 mV on CSA_EN and 16 of
+16 bits, and the stuck read at ss ended 6.62 ns after CLK fell. The power-down bench at ff ran with
+change 3 still in and gave 0.107 uA, 256 bits held and 13.9 mV on the highest wordline. The
+checkerboard was not run on these changes, and the decoder bench carries only the row decoder and
+the array, which did not change.

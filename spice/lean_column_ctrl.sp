@@ -328,8 +328,8 @@ xbg2 busyg_n busyg VDDG VDD VSS lean_column_ctrl_inv wn=1.68 wp=3.36
 
 * ENABLES
 * The wordline and the CSA end as soon as every slice has decided, without waiting for the cycle
-* state to reset. This cuts the CSA current after DONE, and the wordline is down before the
-* precharge turns on again.
+* state to reset. This cuts the CSA current after DONE and the time that the precharge fights a
+* raised wordline.
 xpre busyg_n PRE_N VDDG VDD VSS lean_column_ctrl_inv wn=3.36 wp=6.72
 xwl1 busyg cal_bn all_done_n wl_en_n VDDG VDD VSS lean_column_ctrl_nand3 wn=1.68 $ stack of three a little stronger than the old NAND2, WL_EN rise on the access path
 xwl2 wl_en_n WL_EN VDDG VDD VSS lean_column_ctrl_inv wn=0.84 wp=1.68
