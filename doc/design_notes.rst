@@ -734,11 +734,14 @@ the array, which did not change.
 Drawn slice in the macro
 ------------------------
 
-The macro's configuration gives the slice its layout, so every macro bench simulates the
-extracted slice (wiring capacitance, and the junctions as drawn) in all four slices. The first
-drawn slice missed access in the macro by far, and the slice and the replica delay were changed
-as below. Figures are from ``signoff sim`` of the access bench at ss, 1.4 V (14.5 minutes a run)
-and from the one-slice read fixture with about 13 mV at SAE.
+We ran the macro benches with the slice's layout key in a copy of the macro's configuration, so
+that signoff simulated the extracted slice (wiring capacitance, and the junctions as drawn) in all
+four slices. The first drawn slice missed access by far, and the slice and the replica delay were
+changed as below. The resized slice meets access extracted, but its offset trim does not work
+(below), so the committed configuration still simulates the slice schematic in the macro, and
+the drawn slice is judged in its own configuration. Figures are from ``signoff sim`` of the access
+bench at ss, 1.4 V (14.5 minutes a run) and from the one-slice read fixture with about 13 mV at
+SAE.
 
 .. list-table::
    :header-rows: 1
@@ -796,6 +799,15 @@ At 85 C the last column gives 6.88 ns, 26.5 mV and 9.88 %.
   DONE in the fixture went to 1.51 ns extracted (0.74 ns on the schematic). The latch, decision
   and DONE devices still span eleven rows (43 to 105 um of the slice height), which sets their
   wiring. A floorplan that keeps them in fewer rows is the next step for access and energy.
+- **Kickback of the wider input units.** On the schematic the resized latch keeps 86.9 % (ss,
+  0 C) and 82.0 % (ss, 85 C) of its input through the split in the sae_skew bench, against 92.9
+  and 90.1 % with 1 um input units, because the 2 um units couple twice the gate-drain charge
+  into so and sob. The sf rows keep 91.1 %. The row sae_skew_kept is listed as missed. The other
+  slice rows on the schematic with the resized latch: trimmed offset 5.01 mV worst of the 100
+  samples (sf, sample 5; 3.72 mV before), headroom 13.9 mV or more, trim tracking 4.15 mV (ss)
+  and 4.54 mV (sf), access 6.38 ns at ss, 0 C and 5.86 ns at 85 C with the earlier replica, and
+  current-source errors of 1.60 and 1.87 % at 85 C (``signoff sim`` of offset, trim_track,
+  sae_skew, rin, rin_select and access, 27 minutes on seven cores).
 - **Kickback from the track order.** The sae_skew note above found 1.52 fF from so to x against
   0.19 fF from sob to x. x ran on the met2 track next to so in two channels of the latch. With
   the tail and the decision nets between them, so to x is 0.56 fF, sob to x 0.13 fF, so to y
@@ -813,7 +825,18 @@ At 85 C the last column gives 6.88 ns, 26.5 mV and 9.88 %.
   step of the drain node couples into VBN, and the cancelling devices were sized on the
   schematic. They have not been sized again against the extracted VBN.
 - **Trim tracking.** On the first drawn slice the trim_track bench at ss gave 8.57 mV for the die
-  forced to +20 mV (untrimmed 19.3 mV, code 15 found at 1.8 V, 27 C), against 6 mV.
+  forced to +20 mV (untrimmed 19.3 mV, code 15 found at 1.8 V, 27 C), against 6 mV. On the resized
+  slice with the first replica it gave 6.43 mV for the die forced to +30 mV.
+- **Whole run with the resized slice extracted.** A ``signoff run`` of the copy (five jobs,
+  stopped after 55 minutes) gave 256 of 256 bits in the checkerboard at all five corners (33 to
+  37 minutes a run), access 7.58 ns at 0 C and 6.86 ns at 85 C with 21.2 and 26.3 mV at SAE, and
+  a current-source error at SAE of 6.3 and 9.9 % after a write and 7.0 and 9.7 % after idle. The
+  offset bench at tt found a trim step of 8.8 mV (about 4 mV on the schematic), and the CAL search
+  chose codes 13, 5 and 13 for untrimmed offsets of 9.6, 12.7 and 13.6 mV, which left 30.0, 11.3
+  and 24.6 mV. The fixture counts a CAL decision that is still open 2 ns after SAE as a vote for
+  Q = 1, and the drawn latch decides slowly near balance, which would push the search upwards.
+  Why the step doubled has not been found. The run was stopped there, and the energy, power-down,
+  backstop and start-up benches did not finish on it.
 - The one-slice fixture reads its decision 2 ns after SAE. On the first drawn slice at ss,
   inputs near the trip point took longer, and the trim tracking run stopped with no decision at
   zero injection; a run with 3.5 ns gave the figure above.
