@@ -495,8 +495,8 @@ The sense slice is drawn by layout/lean_column_slice.tcl (``make layout``) from 
 generators, one finger a device, in rows across four array columns. Gates are strapped up and
 sources and drains down on met1 into a channel of met2 tracks beside each row, and trunks on met3
 or met4 join the channels. Every row has its own substrate or well tap. The column pitch is
-3.0 um, the width of a 6T cell under logic rules, so the slice is 12.0 um wide. It is 256 um
-tall, 243 um before the latch and its logic were sized for the drawn wiring.
+3.0 um, the width of a 6T cell under logic rules, so the slice is 12.0 um wide and 243 um tall
+(256 um with the resized latch of the next section, which was taken out again).
 
 The wiring is written into the script as three tables: the nets that climb on met1 past the free
 end of the rows between neighbouring channels, the trunk position and layer of every other net
@@ -731,15 +731,22 @@ change 3 still in and gave 0.107 uA, 256 bits held and 13.9 mV on the highest wo
 checkerboard was not run on these changes, and the decoder bench carries only the row decoder and
 the array, which did not change.
 
+Changes 1 and 2 were later taken out again together with the resized slice, because the tree that
+held them all lost checkerboard bits at tt and fs (see the next section). They were not run alone
+on the checkerboard, so which change caused it is not known.
+
 Drawn slice in the macro
 ------------------------
 
 We ran the macro benches with the slice's layout key in a copy of the macro's configuration, so
 that signoff simulated the extracted slice (wiring capacitance, and the junctions as drawn) in all
 four slices. The first drawn slice missed access by far, and the slice and the replica delay were
-changed as below. The resized slice meets access extracted, but its offset trim does not work
-(below), so the committed configuration still simulates the slice schematic in the macro, and
-the drawn slice is judged in its own configuration. Figures are from ``signoff sim`` of the access
+changed as below. The resized slice met access extracted, but its offset trim did not work, its
+wider input units missed the sae_skew row on the schematic, and together with the control-block
+energy changes it lost bits in the checkerboard at tt and fs (see the end of this section). The
+slice, the replica capacitor, the sense windows and the control block are therefore back as they
+were in the stage-2 landing, the committed configuration simulates the slice schematic in the
+macro, and the drawn slice is judged in its own configuration. Figures are from ``signoff sim`` of the access
 bench at ss, 1.4 V (14.5 minutes a run) and from the one-slice read fixture with about 13 mV at
 SAE.
 
@@ -792,7 +799,7 @@ At 85 C the last column gives 6.88 ns, 26.5 mV and 9.88 %.
   capacitor taken out of the extracted netlist, so the drawn devices were not the cause. With
   the 7 fF estimates back on x, y, the tail, so and sob alone it was 1.72 ns, and taking out the
   wiring of the decision detect, the DONE gate or the tail gate saved 0.35 to 0.5 ns each.
-- Fix: the drivers are sized for the drawn wiring. The NMOS pair of the latch is 3 um, the input
+- Resized latch (taken out again, see the end of this section): the drivers sized for the drawn wiring. The NMOS pair of the latch is 3 um, the input
   units 2 um and the tail 20 um, the high and low detectors and their inverters twice as wide,
   the set and reset stacks 2.52 um, the DONE gate and its inverter explicit devices of 2 um and
   1.68/0.84 um, the tail gate 3 um, and the hold latch and Q driver about twice as wide. SAE to
@@ -846,3 +853,14 @@ At 85 C the last column gives 6.88 ns, 26.5 mV and 9.88 %.
   shifts the gate of every finger. ngspice gives the drain current of such a finger positive, so
   no sign is applied. The rin bench of the macro prints node voltages beside the resistance, as
   the slice's own rin bench does.
+- **Taken out again.** The clean-clone run of the tree with the resized slice, the 5 x 5 um
+  replica capacitor, the 18-interval sense windows and the first two control-block energy changes
+  (stopped after 37 minutes) read 244 of 256 bits in the checkerboard at tt and 248 at fs, and
+  256 at ss, ff and sf. At tt the reads of words 31, 47 and 55 (rows 7, 11 and 13, column 3)
+  returned 0xF for 0x0 in all four bits, with SAE at 1.94 ns as in every other read, which
+  points at the wordline or the cells of those reads and not at one latch. The control-block
+  change ends WL_EN and CSA_EN with the last DONE, and the resized latch decides sooner, but the
+  cause was not found in the time left. The extracted run of the same slice and replica with the
+  first energy change alone had read 256 bits at all five corners. All of these changes were
+  reverted to the stage-2 landing, and the benches, tests and notes of the work stay. The read
+  energy figure is therefore the stage-2 one, and the three energy attempts stand as recorded.

@@ -168,11 +168,11 @@ covering run does not exist yet, and the item is listed in signoff/pending.
        0.52 ns left for extraction.
      - high
      - The input units drive the latch outputs directly, 8 a side, with NMOS regeneration, and the
-       trim fingers left the latch. With the slice drawn, the latch and its logic are sized for the
-       extracted wiring, and the replica fires SAE 0.6 ns earlier, since the signal at SAE had
-       settled.
-     - access bench at ss, 0 and 85 C on the macro with the slice extracted (row access, its
-       stages and the latch input at SAE).
+       trim fingers left the latch. SAE to DONE fell to 0.98 ns in the macro. Wire estimates of
+       7 fF sit on so, sob, x, y and the tail. With the slice drawn and extracted, access is
+       8.89 ns, from the wiring of the latch and its logic, and is open.
+     - access bench at ss, 0 and 85 C (row access, its stages and the latch input at SAE); the same
+       bench on a copy of the configuration with the slice's layout key for the extracted figure.
    * - R16
      - The trim step was a width ratio in the latch pair and followed its overdrive, so a code found
        at 1.8 V, 27 C under-corrected a large offset at ss.

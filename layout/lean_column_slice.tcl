@@ -26,11 +26,11 @@ set trim_switch_w 0.42
 set trim_units_per_row 5                    ;# between the dummies of a row
 
 # LATCH SIZES
-set input_w 2.0;        set input_units 8   ;# a side
-set tail_w 4.0;         set tail_fingers 5
-set tail_gate_n_w 3.0;  set tail_gate_p_w 1.0
+set input_w 1.0;        set input_units 8   ;# a side
+set tail_w 2.0;         set tail_fingers 5
+set tail_gate_n_w 2.0;  set tail_gate_p_w 1.0
 set tail_latch_w 2.0
-set latch_p_w 0.42;     set latch_n_w 3.0
+set latch_p_w 0.42;     set latch_n_w 1.5
 set reset_w 0.42
 set sae_p_w 2.0;        set sae_n_w 2.0
 
@@ -69,8 +69,8 @@ proc dummy {name model w l} {
     set rail [expr {$model eq "p" ? "VDD" : "VSS"}]
     return [fet $name $model $w $l $rail $rail $rail]
 }
-proc inverter {name a y supply {wp 0.84} {wn 0.42}} {
-    return [list [fet ${name}_p p $wp 0.15 $y $a $supply] [fet ${name}_n n $wn 0.15 $y $a VSS]]
+proc inverter {name a y supply} {
+    return [list [fet ${name}_p p 0.84 0.15 $y $a $supply] [fet ${name}_n n 0.42 0.15 $y $a VSS]]
 }
 
 # BITLINE PRECHARGE AND EQUALIZE
@@ -204,7 +204,7 @@ set inputs_y [fingers in_y p $input_w 0.15 y sob tail $input_units]
 set half [expr {$input_units / 2}]
 pair_row p $input_w 0.15 [lrange $inputs_x 0 $half-1] [lrange $inputs_y 0 $half-1] $half
 pair_row p $input_w 0.15 [lrange $inputs_y $half end] [lrange $inputs_x $half end] $half
-lassign [inverter done_inv DONE done_n VDDG 1.68 0.84] done_inv_p done_inv_n
+lassign [inverter done_inv DONE done_n VDDG] done_inv_p done_inv_n
 row p [list [fet tail_gate_pa p $tail_gate_p_w 0.15 tail_n SAE VDDG] [fet tail_gate_pb p $tail_gate_p_w 0.15 tail_n done_n VDDG] $done_inv_p \
     [fet tail_latch p $tail_latch_w 0.15 tail_k sae_n VDDG] [fet tail_keep p $tail_latch_w 0.15 tail_l done_n tail_k]]
 row n [list [fet sae_n n $sae_n_w 0.15 sae_n SAE VSS] [fet latch_nx n $latch_n_w 0.15 x y VSS] \
@@ -216,9 +216,9 @@ row n [list [fet sae_n n $sae_n_w 0.15 sae_n SAE VSS] [fet latch_nx n $latch_n_w
 set pdevices {}
 set ndevices {}
 foreach side {x y} {
-    lappend pdevices [fet high_p_$side p 2.0 0.15 high_n_$side $side VDDG] [fet low_p_$side p 0.84 0.15 low_$side $side VDDG]
-    lappend ndevices [fet high_n_$side n 2.0 0.15 high_n_$side $side VSS] [fet low_n_$side n 2.0 0.15 low_$side $side VSS]
-    lassign [inverter high_inv_$side high_n_$side high_$side VDDG 1.68 0.84] p n
+    lappend pdevices [fet high_p_$side p 1.0 0.15 high_n_$side $side VDDG] [fet low_p_$side p 0.42 0.15 low_$side $side VDDG]
+    lappend ndevices [fet high_n_$side n 1.0 0.15 high_n_$side $side VSS] [fet low_n_$side n 1.0 0.15 low_$side $side VSS]
+    lassign [inverter high_inv_$side high_n_$side high_$side VDDG] p n
     lappend pdevices $p; lappend ndevices $n
 }
 row p $pdevices
@@ -228,19 +228,19 @@ row n $ndevices
 row p [list [fet pdi_p p 0.42 0.22 pdi_n PDI VDD] [fet set_p_high_y p 0.42 0.15 set_n high_y VDD] \
     [fet set_p_low_x p 0.42 0.15 set_n low_x VDD] [fet set_p_pdi_n p 0.42 0.15 set_n pdi_n VDD] \
     [fet reset_p_high_x p 0.42 0.15 reset_n high_x VDD] [fet reset_p_low_y p 0.42 0.15 reset_n low_y VDD] \
-    [fet reset_p_pdi_n p 0.42 0.15 reset_n pdi_n VDD] [fet done_p_a p 2.0 0.15 DONE set_n VDDG] \
-    [fet done_p_b p 2.0 0.15 DONE reset_n VDDG]]
-row n [list [fet pdi_n n 0.42 0.15 pdi_n PDI VSS] [fet set_n_high_y n 2.52 0.15 set_n high_y set_s1] \
-    [fet set_n_low_x n 2.52 0.15 set_s1 low_x set_s2] [fet set_n_pdi n 2.52 0.15 set_s2 pdi_n VSS] \
-    [fet reset_n_high_x n 2.52 0.15 reset_n high_x reset_s1] [fet reset_n_low_y n 2.52 0.15 reset_s1 low_y reset_s2] \
-    [fet reset_n_pdi n 2.52 0.15 reset_s2 pdi_n VSS] [fet done_n_a n 2.0 0.15 DONE set_n done_s1] \
-    [fet done_n_b n 2.0 0.15 done_s1 reset_n VSS]]
-row p [list [fet hold_p_set p 3.0 0.22 hold set_n VDD] [fet hold_p_fb p 0.42 0.22 hold hold_n VDD] \
-    [fet hold_p_reset p 3.0 0.22 hold_n reset_n VDD] [fet hold_p_fbn p 0.42 0.22 hold_n hold VDD] \
-    [fet q_p p 4.0 0.22 Q hold_n VDD]]
-row n [list [fet hold_n_set n 2.52 0.15 hold set_n hold_s] [fet hold_n_fb n 2.52 0.15 hold_s hold_n VSS] \
-    [fet hold_n_reset n 2.52 0.15 hold_n reset_n hold_ns] [fet hold_n_fbn n 2.52 0.15 hold_ns hold VSS] \
-    [fet q_n n 2.0 0.15 Q hold_n VSS]]
+    [fet reset_p_pdi_n p 0.42 0.15 reset_n pdi_n VDD] [fet done_p_a p 0.84 0.15 DONE set_n VDDG] \
+    [fet done_p_b p 0.84 0.15 DONE reset_n VDDG]]
+row n [list [fet pdi_n n 0.42 0.15 pdi_n PDI VSS] [fet set_n_high_y n 1.26 0.15 set_n high_y set_s1] \
+    [fet set_n_low_x n 1.26 0.15 set_s1 low_x set_s2] [fet set_n_pdi n 1.26 0.15 set_s2 pdi_n VSS] \
+    [fet reset_n_high_x n 1.26 0.15 reset_n high_x reset_s1] [fet reset_n_low_y n 1.26 0.15 reset_s1 low_y reset_s2] \
+    [fet reset_n_pdi n 1.26 0.15 reset_s2 pdi_n VSS] [fet done_n_a n 0.84 0.15 DONE set_n done_s1] \
+    [fet done_n_b n 0.84 0.15 done_s1 reset_n VSS]]
+row p [list [fet hold_p_set p 1.26 0.22 hold set_n VDD] [fet hold_p_fb p 0.42 0.22 hold hold_n VDD] \
+    [fet hold_p_reset p 1.26 0.22 hold_n reset_n VDD] [fet hold_p_fbn p 0.42 0.22 hold_n hold VDD] \
+    [fet q_p p 2.0 0.22 Q hold_n VDD]]
+row n [list [fet hold_n_set n 1.26 0.15 hold set_n hold_s] [fet hold_n_fb n 1.26 0.15 hold_s hold_n VSS] \
+    [fet hold_n_reset n 1.26 0.15 hold_n reset_n hold_ns] [fet hold_n_fbn n 1.26 0.15 hold_ns hold VSS] \
+    [fet q_n n 1.0 0.15 Q hold_n VSS]]
 
 # OFFSET TRIM UNITS
 # The units run in ruler order (3 2 3 1 3 2 3 0 3 2 3 1 3 2 3), which reads the same both ways, so
@@ -425,9 +425,9 @@ set tracks {
     10 {{high_n_x done_n} {high_n_y y} tail_n {tail_s x} VSS sae_n}
     11 {VDD {SAE DONE} y {x sae_n tail_n} VDDG done_n tail_k tail_l}
     12 {{SAE done_n} DONE sae_n tail_l VDD y tail x}
-    13 {VDD sob so tail x y tail_l}
+    13 {VDD sob so x tail y tail_l}
     14 {VDD so sob tail VDDG x y {sae_n tail_l}}
-    15 {{cal_io SAE} x y {tail_n sae_n} so}
+    15 {{cal_io SAE} {tail_n sae_n} x so y}
     16 {{VSS trim_e1} {cal_iob trim_e2} {trim_d0 trim_d1 trim_df trim_dh trim_ehd} sob {trim_d3 trim_dfd trim_dhd} so {trim_eh trim_d2} trim_e0 trim_e3}
     17 {VSS CSA_EN trim_e0 trim_e1 trim_e2 trim_e3 sob so trim_eh trim_ehd}
     18 {VSS/below {trim_p0/below trim_p1/below trim_p2/below CAL} trim_p3/below trim_n0 {trim_n1 trim_p0/above} {trim_n2 trim_p1/above} {trim_n3 trim_p2/above} VSS/above trim_p3/above}

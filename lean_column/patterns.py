@@ -16,11 +16,11 @@ HOLD_NS = 0.5
 SETUP_NS = 0.5
 SOURCE_OHM = 50.0
 
-# Sense window after a read edge, where the simulation time step is held short. SAE comes 1.4 to
-# 2.0 ns after the edge at the high supply and 3.1 to 5.0 ns at 1.4 V.
+# Sense window after a read edge, where the simulation time step is held short. SAE comes 1.5 to
+# 2.2 ns after the edge at the high supply and 3.5 to 5.8 ns at 1.4 V.
 LOW_SUPPLY_V = 1.6
-SENSE_WINDOW_NS = {"high": (1.2, 3.8), "low": (2.6, 7.4)}
-GRID_INTERVALS = 18         # breakpoints a window, 0.14 ns apart at the high supply and 0.27 ns at the low
+SENSE_WINDOW_NS = {"high": (1.2, 3.8), "low": (3.0, 7.4)}
+GRID_INTERVALS = 16         # breakpoints a window, 0.16 ns apart at the high supply and 0.28 ns at the low
 DECISION_NS = 1.0           # of the window left after SAE
 
 

@@ -163,7 +163,7 @@ def replica_lines():
         "xreplica_off RBL 0 0 0 sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=21.3 ps=21.3",
         "crbl_wire RBL 0 4f",
         "xrbp RBL PRE_N VDDG VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58",
-        "xrbc RBL 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5",
+        "xrbc RBL 0 sky130_fd_pr__cap_mim_m3_1 w=6 l=6",
         "xrbd RBL rbld VDDG VDD 0 lean_column_ctrl_inv wn=0.84 wp=0.42",
         "xsa1 BUSYG VDDG CAL_BN rbld sae_rd_n VDDG VDD 0 lean_column_ctrl_nand4",
         "xsa3 sae_rd_n SAE_CAL_N sae_x VDDG VDD 0 lean_column_ctrl_nand2",

@@ -127,8 +127,8 @@ def step_grid(edges):
     lines = [" ".join(points[i:i + 6]) for i in range(0, len(points), 6)]
     return ["* time-step grid of the sense windows",
             f".param sense_grid_start = {{{threshold} ? {low[0] * 1e-9:g} : {high[0] * 1e-9:g}}}",
-            f".param sense_grid_step = {{{threshold} ? {pat.grid_step_ns(low) * 1e-9:.9g} : "
-            f"{pat.grid_step_ns(high) * 1e-9:.9g}}}",
+            f".param sense_grid_step = {{{threshold} ? {pat.grid_step_ns(low) * 1e-9:g} : "
+            f"{pat.grid_step_ns(high) * 1e-9:g}}}",
             "vgrid grid 0 pwl(" + "\n+ ".join(lines) + ")"]
 
 

@@ -31,10 +31,10 @@ Xno OUT SENSE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps
 * REFERENCE
 * The main cell alone sets VBN in operation. During a boost window after power-up or power-down
 * exit, twelve copies of the cell (on VDDC) also drive VBN through the transmission gate, so that
-* the decoupled VBN settles in well under 100 ns. The copies' header then fades, and the copies
-* are off within about a microsecond of the window. Their output devices have their gates on VBN,
-* and switched off at once they would enter triode together and pull VBN down by about 3%. Faded,
-* their gate charge is absorbed by the main cell.
+* the decoupled VBN settles in well under 100 ns. The copies' header then fades over about a
+* microsecond. Their output devices have their gates on VBN, and switched off at once they would
+* enter triode together and pull VBN down by about 3%. Faded, their gate charge is absorbed by
+* the main cell.
 .subckt lean_column_ctrl_bias VBN PDI VDDG VDD VSS
 * main cell
 Xphm VDDM VSS VDDG VDD sky130_fd_pr__pfet_01v8 w=10 l=0.22 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ same drop as the copy header, at 1/12 of its current
@@ -73,7 +73,7 @@ Xpfade FADEM VBP VDDG VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1.4 ad=0.1218 as=0.12
 Xpfadeen FADE KN FADEM VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ enable on the drain side, so VBP is not kicked
 Xnfade FADE SA VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ header on in the window
 Xnfadeclr FADE PDI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ header on again at power-down exit
-Xcfade VSS FADE VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 0.34 pF, copies off 0.9 to 1.3 us after the supply ramp, VBN dip under 1.3 %
+Xcfade VSS FADE VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 0.85 pF, fade in 0.7 to 1.8 us
 
 * VBN precharge
 Xpgv GV SAN VDDG VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, so ngv wins below the target
@@ -290,7 +290,6 @@ xend wend_n late_n cycle_end VDDG VDD VSS lean_column_ctrl_nand2
 xdn1 DONE0 DONE1 done01_n VDDG VDD VSS lean_column_ctrl_nand2
 xdn2 DONE2 DONE3 done23_n VDDG VDD VSS lean_column_ctrl_nand2
 xdn3 done01_n done23_n all_done VDDG VDD VSS lean_column_ctrl_nor2
-xdn4 all_done all_done_n VDDG VDD VSS lean_column_ctrl_inv wn=0.84 wp=1.68 $ drives the ends of WL_EN and CSA_EN
 
 * backstop
 * A read or CAL cycle that is still busy a fixed delay after CLK falls is ended there, whatever SAE
@@ -327,14 +326,11 @@ xbg1 busy busyg_n VDDG VDD VSS lean_column_ctrl_inv wn=0.84 wp=1.68
 xbg2 busyg_n busyg VDDG VDD VSS lean_column_ctrl_inv wn=1.68 wp=3.36
 
 * ENABLES
-* The wordline and the CSA end as soon as every slice has decided, without waiting for the cycle
-* state to reset. This cuts the CSA current after DONE and the time that the precharge fights a
-* raised wordline.
 xpre busyg_n PRE_N VDDG VDD VSS lean_column_ctrl_inv wn=3.36 wp=6.72
-xwl1 busyg cal_bn all_done_n wl_en_n VDDG VDD VSS lean_column_ctrl_nand3 wn=1.68 $ stack of three a little stronger than the old NAND2, WL_EN rise on the access path
+xwl1 busyg cal_bn wl_en_n VDDG VDD VSS lean_column_ctrl_nand2
 xwl2 wl_en_n WL_EN VDDG VDD VSS lean_column_ctrl_inv wn=0.84 wp=1.68
 xcs1 we_l cal_bn rdcal VDDG VDD VSS lean_column_ctrl_nand2
-xcs2 busyg rdcal all_done_n csa_en_n VDDG VDD VSS lean_column_ctrl_nand3 wn=1.68 $ as xwl1
+xcs2 busyg rdcal csa_en_n VDDG VDD VSS lean_column_ctrl_nand2
 xcs3 csa_en_n CSA_EN VDDG VDD VSS lean_column_ctrl_inv wn=1.68 wp=3.36
 xwr1 busyg we_l cal_bn wr_en_n VDDG VDD VSS lean_column_ctrl_nand3
 xwr2 wr_en_n WR_EN VDDG VDD VSS lean_column_ctrl_inv wn=1.68 wp=3.36
@@ -350,11 +346,10 @@ xsi2 SEL_N2 SEL2 VDDG VDD VSS lean_column_ctrl_inv wn=0.84 wp=1.68
 xsi3 SEL_N3 SEL3 VDDG VDD VSS lean_column_ctrl_inv wn=0.84 wp=1.68
 
 * replica bitline precharge, delay capacitor and detector
-* The capacitor sets SAE about 3.1 ns after the wordline at ss, 1.4 V, 0 C, when the sense outputs
-* of the drawn slice are 21 mV apart. A 6 x 6 um capacitor gave 3.7 ns and only 1 mV more, and
-* the extracted latch needs the time.
+* The capacitor makes the replica fall about as slowly as the sense outputs develop, so SAE
+* comes about 1.3 ns after the wordline at tt and 3.4 ns at ss, 1.4 V, 0 C.
 xrbp RBL PRE_N VDDG VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrbc RBL VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xrbc RBL VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 xrbd RBL rbld VDDG VDD VSS lean_column_ctrl_inv wn=0.84 wp=0.42
 
 * sense enable: replica in a read, falling clock in CAL

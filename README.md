@@ -21,72 +21,70 @@ replica column, so the strobe follows the array over process, supply and tempera
 
 ## Results
 
-Figures from `signoff sim` runs of this tree on the schematic of every block (or, where the Run
-column says so, from the clean-clone CI of stage 2 or an earlier run), with junction areas,
-the estimated wire loads of spice/lean_column.sp and the production load code of each corner. The
-macro's configuration simulates the slice schematic. The drawn slice passes DRC, LVS and its Rin
-row extracted in its own configuration (below). With the slice extracted in the macro, access is
-met but the offset trim is not (last table), so it is not yet the slice that the macro benches use.
+Figures on the schematic of every block, with junction areas, the estimated wire loads of
+spice/lean_column.sp and the production load code of each corner, from the clean-clone CI run of
+stage 2 unless the Run column names another run. The macro's configuration simulates the slice
+schematic. The drawn slice passes DRC, LVS and its Rin row extracted in its own configuration
+(below). With the slice extracted in the macro, access is missed (last table), so it is not yet
+the slice that the macro benches use.
 
 | Row | Limit | Figure | Where | Run | Status |
 |---|---|---|---|---|---|
-| checkerboard_typical | 256 bits | 256 | tt, 1.8 V, 27 C | clean-clone CI of stage 2 | met |
-| checkerboard | 256 bits | 256 at every corner | every corner | clean-clone CI of stage 2 | met |
-| access | 8 ns or less | 6.38 ns (5.86 ns at 85 C) | ss, 1.4 V, 0 C | access bench | met on the schematic |
-| access_stretch | 6 ns or less | 6.38 ns | ss, 1.4 V, 0 C | access bench | missed (stretch) |
-| offset_trimmed | 6 mV or less | 5.01 mV (sf, sample 5) | 20 samples a corner | offset bench | met |
-| offset_trimmed_stretch | 3 mV or less | 5.01 mV | 20 samples a corner | offset bench | missed (stretch) |
-| offset_untrimmed | printed | up to 14.4 mV | 20 samples a corner | offset bench | printed |
-| offset_trim_range | 0 mV or more | 13.9 mV (ss, sample 9) | 20 samples a corner | offset bench | met |
-| rin_every_code | positive | 268 to 1382 ohm | every corner and load code | rin bench | met |
-| rin_selected | 1 kohm or less | 0.556 to 0.578 kohm | every corner | rin_select bench | met |
-| read_energy | 6 pJ or less | 10.95 pJ | tt, 1.8 V, 27 C | energy bench, before the latch was resized | missed, open |
-| powerdown_current | 5 uA or less | 0.107 uA | ff, 1.95 V, 85 C | power-down bench | met |
-| powerdown_retention | 256 bits | 256 | ff, 1.95 V, 85 C | power-down bench | met |
-| bias_startup | 100 ns or less | 78.3 ns (19.7 to 78.3 ns) | ss, worst of every corner | startup bench | met |
+| checkerboard_typical | 256 bits | 256 | tt, 1.8 V, 27 C | CI of stage 2 | met |
+| checkerboard | 256 bits | 256 at every corner | every corner | CI of stage 2 | met |
+| access | 8 ns or less | 7.10 ns (6.58 ns at 85 C) | ss, 1.4 V, 0 C | access bench as a command | met on the schematic |
+| access_stretch | 6 ns or less | 7.10 ns | ss, 1.4 V, 0 C | access bench as a command | missed (stretch) |
+| offset_trimmed | 6 mV or less | 3.72 mV (ss, sample 15) | 20 samples a corner | CI of stage 2 | met |
+| offset_trimmed_stretch | 3 mV or less | 3.72 mV | 20 samples a corner | CI of stage 2 | missed (stretch) |
+| offset_untrimmed | printed | up to 18.4 mV | 20 samples a corner | CI of stage 2 | printed |
+| offset_trim_range | 0 mV or more | 8.9 mV (ss, sample 9) | 20 samples a corner | CI of stage 2 | met |
+| rin_every_code | positive | 268 to 1382 ohm | every corner and load code | CI of stage 2 | met |
+| rin_selected | 1 kohm or less | 0.556 to 0.578 kohm | every corner | CI of stage 2 | met |
+| read_energy | 6 pJ or less | 12.70 pJ | tt, 1.8 V, 27 C | CI of stage 2 | missed, open |
+| powerdown_current | 5 uA or less | 0.083 uA | ff, 1.95 V, 85 C | CI of stage 2 | met |
+| powerdown_retention | 256 bits | 256 | ff, 1.95 V, 85 C | CI of stage 2 | met |
+| bias_startup | 100 ns or less | 78.1 ns (18.4 to 78.1 ns) | ss, worst of every corner | CI of stage 2 | met |
 | model_access, trim_bench, trim_reset, trim_route, trim_slack_slow, trim_slack_fast | | not built yet | | | open |
 
 Rows of the project's own configuration:
 
 | Row | Limit | Figure | Where | Run | Status |
 |---|---|---|---|---|---|
-| offset_trim_tracking | 6 mV or less | 4.15 mV (ss), 4.54 mV (sf) | ss, sf | trim_track bench | met |
-| sae_skew_kept | 90 % or more | 86.9 % (0 C), 82.0 % (85 C) | ss | sae_skew bench | missed, open |
-| sae_skew_kept_sf | 90 % or more | 91.1 % | sf | sae_skew bench | met |
+| offset_trim_tracking | 6 mV or less | 5.01 mV (ss), 2.92 mV (sf) | ss, sf | CI of stage 2 | met |
+| sae_skew_kept, sae_skew_kept_sf | 90 % or more | 92.9 % (ss, 0 C), 90.1 % (ss, 85 C), 95.2 % (sf) | ss, sf | sae_skew bench | met |
 | sae_skew_reads, sae_skew_reads_sf | 0 reads | 0 | ss, sf | sae_skew bench | met |
-| energy_bits | 256 bits | 256 | tt | energy bench | met |
-| powerdown_wordline | 50 mV or less | 13.9 mV | ff | power-down bench | met |
-| powerdown_q_held | 4 bits | 4 | ff | power-down bench | met |
-| access_stale_write | 100 mV or less | 4.72 mV | ss, 0 and 85 C | access bench | met |
-| access_source_after_write | 2 % or less | 1.60 % | ss, 0 and 85 C | access bench | met |
-| access_source_after_idle | 2 % or less | 1.87 % | ss, 0 and 85 C | access bench | met |
-| backstop_wordline, backstop_csa | 50 mV or less | 5.11 mV, 1.09 mV | ss, ff | backstop bench | met |
-| backstop_bits | 16 bits | 16 | ss, ff | backstop bench | met |
-| decoder_onehot | 0 lines | 0 | ss, ff | clean-clone CI of stage 2 | met |
-| decoder_powerdown_wordline | 50 mV or less | 0.02 mV | ff | clean-clone CI of stage 2 | met |
+| energy_bits | 256 bits | 256 | tt | CI of stage 2 | met |
+| powerdown_wordline | 50 mV or less | 14.2 mV | ff | CI of stage 2 | met |
+| powerdown_q_held | 4 bits | 4 | ff | CI of stage 2 | met |
+| access_stale_write | 100 mV or less | 4.68 mV | ss, 0 and 85 C | access bench as a command | met |
+| access_source_after_write | 2 % or less | 0.98 % | ss, 0 and 85 C | access bench as a command | met |
+| access_source_after_idle | 2 % or less | 0.79 % | ss, 0 and 85 C | access bench as a command | met |
+| backstop_wordline, backstop_csa | 50 mV or less | 5.25 mV, 1.13 mV | ss, ff | CI of stage 2 | met |
+| backstop_bits | 16 bits | 16 | ss, ff | CI of stage 2 | met |
+| decoder_onehot | 0 lines | 0 | ss, ff | CI of stage 2 | met |
+| decoder_powerdown_wordline | 50 mV or less | 0.02 mV | ff | CI of stage 2 | met |
 
-The drawn slice, in its own configuration signoff/lean_column_slice.toml:
+The drawn slice, in its own configuration signoff/lean_column_slice.toml, from the CI of stage 2:
 
 | Row or check | Limit | Figure | Source |
 |---|---|---|---|
 | DRC, KLayout deck and Magic full rules | 0 errors | 0 | layout |
-| LVS | match | every device and port matches | layout |
+| LVS | match | 217 devices and 36 ports match | layout |
 | rin_every_code | positive | 268 to 1399 ohm | extracted slice |
-| size | 4 columns of 3.0 um | 12.0 x 256.0 um | layout |
+| size | 4 columns of 3.0 um | 12.0 x 243.3 um | layout |
 
-The macro with the slice extracted in all four slices, from runs of a copy of the macro's
-configuration with the slice's layout key (access bench, and a whole sign-off stopped after
-55 minutes):
+The macro with the drawn slice extracted in all four slices, from the access bench run on a copy
+of the macro's configuration with the slice's layout key:
 
 | Figure | Limit | Extracted | Schematic |
 |---|---|---|---|
-| checkerboard bits, every corner | 256 | 256 | 256 |
-| access at ss, 0 C / 85 C | 8 ns or less | 7.58 / 6.86 ns | 6.38 / 5.86 ns |
-| SAE to DONE at ss, 0 C | | 1.77 ns | 0.86 ns |
-| latch input at SAE, ss, 0 C | | 21.2 mV | 25.1 mV |
-| current-source error at SAE after a write, ss, 85 C | 2 % or less | 9.9 % | 1.6 % |
-| offset trim step at tt | | 8.8 mV | about 4.5 mV |
-| trimmed offset, three samples at tt | 6 mV or less | up to 30.0 mV | up to 3.8 mV |
+| access at ss, 0 C / 85 C | 8 ns or less | 8.89 / 8.05 ns | 7.10 / 6.58 ns |
+| SAE to DONE at ss, 0 C | | 2.43 ns | 0.98 ns |
+| latch input at SAE, ss, 0 C | | 22.5 mV | 25.7 mV |
+| current-source error at SAE after a write, ss, 0 / 85 C | 2 % or less | 2.45 / 6.04 % | 0.98 / 0.83 % |
+
+The design notes (Drawn slice in the macro) give the cause, the resized latch that met access
+extracted, and why it was taken out again.
 
 ![Drawn slice, from the GDS of layout/lean_column_slice.tcl](doc/slice_layout.png)
 
