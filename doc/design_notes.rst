@@ -413,6 +413,41 @@ make test took 5672 s (94.5 minutes) in all, with the macro's spec check at 5258
 trim_track rows stood last in the configuration, so their runs started after every other, and
 they now come first among the project's own rows.
 
+The clean-clone run of the final stage-2 tree (six jobs) took 4555 s for make test, 75.9 minutes.
+Analysis time of each macro run from ngspice's rusage, and wall time of the command benches from
+their run folders:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Minutes a run
+   * - checkerboard
+     - 5 corners
+     - 30.0 to 32.9
+   * - energy
+     - tt
+     - 32.7
+   * - powerdown
+     - ff
+     - 22.3
+   * - access
+     - ss, 0 and 85 C
+     - 11.5 to 12.3
+   * - startup
+     - 5 corners
+     - 5.1 to 6.0
+   * - trim_track
+     - ss, sf
+     - 4.2 to 5.0
+   * - backstop
+     - ss, ff
+     - 3.2
+   * - sae_skew
+     - ss at 0 and 85 C, sf
+     - 0.7 to 0.9
+
 Sweeps outside CI
 -----------------
 
