@@ -530,7 +530,7 @@ The sense slice is drawn by layout/lean_column_slice.tcl (``make layout``) from 
 generators, one finger a device, in rows across four array columns. Gates are strapped up and
 sources and drains down on met1 into a channel of met2 tracks beside each row, and trunks on met3
 or met4 join the channels. Every row has its own substrate or well tap. The column pitch is
-3.0 um, the width of a 6T cell under logic rules, so the slice is 12.0 um wide and 243 um tall
+3.0 um, the width of a 6T cell under logic rules, so the slice is 12.0 um wide and 244.7 um tall
 (256 um with the resized latch of the next section, which was taken out again).
 
 The wiring is written into the script as three tables: the nets that climb on met1 past the free
@@ -549,10 +549,13 @@ edited in the script since.
   free end of the rows, and the drivers sit next to the switches they drive.
 - With the offset-trim units between the trim switches and the latch, so and sob ran 140 um
   from the CSA to the latch inputs, and the extracted wiring was 72.6 fF on so and 72.5 fF on
-  sob, against the schematic's estimate of 7 fF. The units now sit at the bottom of the slice,
-  below the latch, and so and sob carry 62.8 fF and 60.4 fF. Their eight drains cross the latch
-  on met4, because met3 has no free position there. x, y and tail went from 22.6, 23.3 and
-  23.4 fF to 26.7, 26.1 and 26.1 fF with the keeper supply switch of the latch.
+  sob, against the schematic's estimate of 7 fF. The units then sat at the bottom of the slice,
+  below the latch, and so and sob carried 62.8 fF and 60.4 fF. Their eight drains crossed the
+  latch on met4 and carried 207 fF of wire in all, which the drains take from so or sob at every
+  read (see Offset trim on the drawn slice). The units now sit right under their drain switches,
+  between the switches and the resistor row. The drains carry 62.8 fF in all, so and sob 71.2 and
+  66.9 fF, and x, y and the tail 22.9, 23.5 and 25.7 fF (26.7, 26.1 and 26.1 fF with the drains
+  across the latch).
 - so and sob still pass the CSA source pair, its cancellation row, the trim drivers and the
   19 um resistor row. Moving the source pair and cancellation row below the latch as well needed
   more than the 18 trunk positions at the trim drivers, so it was not done.
@@ -899,3 +902,79 @@ At 85 C the last column gives 6.88 ns, 26.5 mV and 9.88 %.
   first energy change alone had read 256 bits at all five corners. All of these changes were
   reverted to the stage-2 landing, and the benches, tests and notes of the work stay. The read
   energy figure is therefore the stage-2 one, and the three energy attempts stand as recorded.
+
+Offset trim on the drawn slice
+------------------------------
+
+The trim units are biased from VBN all the time, and CSA_EN switches their drains. While the CSA
+is off the units pull their drains to ground and sit in triode with a full channel. When CSA_EN
+rises, each bit's drain node is charged from so or sob, whichever its code selects, and the unit
+gives up its triode channel charge on the way into saturation. The sense outputs take this charge
+and settle it back with the time constant of the CSA. A read therefore sees the static trim
+current plus a code-dependent kick that has not died out at SAE, while CAL decides at the falling
+clock, 9.5 ns after the strobe, and sees the static part alone. The code found in CAL then
+corrects too much in a read.
+
+Differential v(so) - v(sob) in the one-slice read fixture at tt, 1.8 V, 27 C, load code 2, no
+mismatch and no test current. Static is the operating point with every input at its final level.
+SAE comes 1.3 to 1.5 ns after CSA_EN.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Slice
+     - Code 0 (mV)
+     - Code 8 (mV)
+     - Code 15 (mV)
+   * - schematic, static
+     - -28.0
+     - 0.0
+     - 24.5
+   * - schematic, at SAE
+     - -31.3
+     - 0.3
+     - 27.3
+   * - drawn, drains across the latch, at SAE
+     - -70.2
+     - 5.4
+     - 59.4
+   * - drawn, units under their switches, at SAE
+     - -60.6
+     - 6.7
+     - 56.4
+   * - resized latch, units under their switches, at SAE
+     - -82.2
+     - 8.8
+     - 76.2
+   * - resized latch, units under their switches, drain wiring removed, at SAE
+     - -67.0
+     - 11.4
+     - 63.9
+
+The static figures of the resized latch extracted agree with the schematic within 1 mV. On the
+schematic the kick reaches -291 mV at code 0, 0.3 ns after CSA_EN, and has fallen to about 3 mV
+beyond the static figure at SAE.
+The drawn so and sob carry about 70 fF of wire against the 7 fF estimate, so the CSA settles more
+slowly and more than half of the read's trim step at SAE is the kick. Moving the units under their
+switches cut the drain wiring from 207 to 63 fF, but the channel charge remains.
+
+- ``signoff sim`` of the offset bench on the resized latch extracted (three samples at tt) found
+  steps of 6.9 and 7.2 mV, and the codes from CAL left 11.2 and 27.5 mV of 5.2 and 16.1 mV
+  untrimmed. The third sample stopped with no flip within 80 uA at code 0, where the read sees
+  about -84 mV. With the drains across the latch the step was 8.8 mV.
+- A wider so-sob equalizer released by a delayed copy of CSA_EN did not remove the kick. With
+  1 um devices and a 2 um long delay inverter the read saw -75 and +72 mV at codes 0 and 15. With
+  2 um devices and a 4 um long inverter it saw -48 and +48 mV, and 0.3 ns after CSA_EN still
+  -140 mV at code 0, because the kick is larger than the equalizer can carry.
+- Holding both steering switches of every bit closed for a short time after CSA_EN, so that each
+  bit charges from so and sob alike, removed the kick: with the hold released by a delayed copy
+  of CSA_EN (a 4 um long inverter) the differential 0.3 ns after CSA_EN was under 26 mV at every
+  code, against 290 mV, and at SAE it was -21 and +13 mV at codes 0 and 15. Released later (an
+  8 um long inverter) it was near zero at SAE, because the static differential had no time to form.
+  These runs put NAND gates of kit devices into a copy of the extracted netlist outside the
+  project. The fixed unit needs the same treatment.
+- The hold is the repair we take next. The steering drivers become two NAND gates a bit with a
+  shared delay from CSA_EN, about twenty more devices in the driver rows, and the delay must let
+  the static step form before SAE at every corner while it covers the kick. Until the slice has
+  it, the macro benches keep the slice schematic, where the trim step at SAE is within 12 % of the
+  static step.

@@ -191,6 +191,39 @@ lappend devices [fet trim_en_fixed n $trim_switch_w 0.15 so CSA_EN trim_df] [fet
     [fet trim_en_half n $trim_switch_w 0.15 trim_eh CSA_EN trim_dh] [fet trim_en_half_dummy n $trim_switch_w 0.15 trim_ehd CSA_EN trim_dhd]
 row n $devices
 
+# OFFSET TRIM UNITS
+# The units run in ruler order (3 2 3 1 3 2 3 0 3 2 3 1 3 2 3), which reads the same both ways, so
+# every bit is point-symmetric about the centre of the block. The fixed and CAL units sit at the
+# point mirror of their dummies, and each row ends in dummies. The units sit right under their
+# drain switches. Their drains rest at ground while the CSA is off and take charge from so or sob
+# when CSA_EN rises, so a long drain wire gives an offset that depends on the code.
+proc trim_unit {name drain gate} {
+    global trim_unit_w trim_unit_l
+    return [fet $name nlvt $trim_unit_w $trim_unit_l VSS $gate $drain]
+}
+set ruler {}
+set next [lrepeat $trim_bits 0]
+for {set i 1} {$i < (1 << $trim_bits)} {incr i} {
+    set b [expr {$trim_bits - 1}]
+    while {!($i & (1 << ($trim_bits - 1 - $b)))} { incr b -1 }
+    set k [lindex $next $b]
+    lset next $b [expr {$k + 1}]
+    lappend ruler [trim_unit trim_src${b}_$k trim_d$b VBN]
+}
+set count [expr {[llength $ruler] + 4}]
+set fillers {}
+for {set i 0} {($count + $i) % $trim_units_per_row} {incr i} {
+    lappend fillers [dummy trim_fill$i n $trim_unit_w $trim_unit_l]
+}
+set middle [expr {[llength $ruler] / 2}]
+set units [concat [list [trim_unit trim_fixed trim_df VBN] [trim_unit trim_half trim_dh VBN]] \
+    [lrange $ruler 0 $middle] $fillers [lrange $ruler $middle+1 end] \
+    [list [trim_unit trim_half_dummy trim_dhd VBN] [trim_unit trim_fixed_dummy trim_dfd VSS]]]
+for {set i 0} {$i < [llength $units]} {incr i $trim_units_per_row} {
+    row v [concat [list [dummy trim_row${i}_left n $trim_unit_w $trim_unit_l]] \
+        [lrange $units $i [expr {$i + $trim_units_per_row - 1}]] [list [dummy trim_row${i}_right n $trim_unit_w $trim_unit_l]]]
+}
+
 # RESISTORS
 row r [list [fet cal_res r 0.35 $cal_res_l cal_io cal_iob VSS] [fet diff_res r 0.35 $diff_res_l so sob VSS]]
 
@@ -241,38 +274,6 @@ row p [list [fet hold_p_set p 1.26 0.22 hold set_n VDD] [fet hold_p_fb p 0.42 0.
 row n [list [fet hold_n_set n 1.26 0.15 hold set_n hold_s] [fet hold_n_fb n 1.26 0.15 hold_s hold_n VSS] \
     [fet hold_n_reset n 1.26 0.15 hold_n reset_n hold_ns] [fet hold_n_fbn n 1.26 0.15 hold_ns hold VSS] \
     [fet q_n n 1.0 0.15 Q hold_n VSS]]
-
-# OFFSET TRIM UNITS
-# The units run in ruler order (3 2 3 1 3 2 3 0 3 2 3 1 3 2 3), which reads the same both ways, so
-# every bit is point-symmetric about the centre of the block. The fixed and CAL units sit at the
-# point mirror of their dummies, and each row ends in dummies. The units sit at the bottom of the
-# slice, below the latch, which keeps so and sob short from the CSA to the latch inputs.
-proc trim_unit {name drain gate} {
-    global trim_unit_w trim_unit_l
-    return [fet $name nlvt $trim_unit_w $trim_unit_l VSS $gate $drain]
-}
-set ruler {}
-set next [lrepeat $trim_bits 0]
-for {set i 1} {$i < (1 << $trim_bits)} {incr i} {
-    set b [expr {$trim_bits - 1}]
-    while {!($i & (1 << ($trim_bits - 1 - $b)))} { incr b -1 }
-    set k [lindex $next $b]
-    lset next $b [expr {$k + 1}]
-    lappend ruler [trim_unit trim_src${b}_$k trim_d$b VBN]
-}
-set count [expr {[llength $ruler] + 4}]
-set fillers {}
-for {set i 0} {($count + $i) % $trim_units_per_row} {incr i} {
-    lappend fillers [dummy trim_fill$i n $trim_unit_w $trim_unit_l]
-}
-set middle [expr {[llength $ruler] / 2}]
-set units [concat [list [trim_unit trim_fixed trim_df VBN] [trim_unit trim_half trim_dh VBN]] \
-    [lrange $ruler 0 $middle] $fillers [lrange $ruler $middle+1 end] \
-    [list [trim_unit trim_half_dummy trim_dhd VBN] [trim_unit trim_fixed_dummy trim_dfd VSS]]]
-for {set i 0} {$i < [llength $units]} {incr i $trim_units_per_row} {
-    row v [concat [list [dummy trim_row${i}_left n $trim_unit_w $trim_unit_l]] \
-        [lrange $units $i [expr {$i + $trim_units_per_row - 1}]] [list [dummy trim_row${i}_right n $trim_unit_w $trim_unit_l]]]
-}
 
 # GEOMETRY
 # Coordinates below are integer nanometres on the 5 nm grid. Every device is one finger from the
@@ -351,8 +352,8 @@ set risers {Q PDI trim_e0 trim_e1 trim_e2 trim_e3 trim_eh trim_ehd load_n0 DI PR
 # TRUNKS
 # Net, position on the trunk grid (0.4 um from the left edge, then every 0.64 um) and layer.
 # Bitline trunks lie under their own columns. Two trunks lie between so and sob, and between x
-# and y, to cut their coupling. The drains of the trim units cross the latch on met4, because met3
-# is full there, and the CSA source drains take met4 to leave met3 to the CSA.
+# and y, to cut their coupling. The drains of the trim units and of the CSA sources take met4 to
+# leave met3 to the nets that pass them.
 set trunks {
     cal_io         0 metal3
     VSS            1 metal3
@@ -372,7 +373,6 @@ set trunks {
     src_d_sob      4 metal4
     trim_d1        4 metal4
     cal_n          5 metal3
-    trim_df        5 metal4
     trim_p1        5 metal3
     x              5 metal3
     VBN            6 metal3
@@ -387,7 +387,6 @@ set trunks {
     y              8 metal3
     CAL            9 metal3
     sae_n          9 metal3
-    trim_dh        9 metal4
     LOAD_TRIM2    10 metal3
     csa_return    10 metal3
     trim_dfd      10 metal4
@@ -412,23 +411,23 @@ set trunks {
 # Where that order would loop, a net is split: net/below takes the gates of the row under the
 # channel, net/above the sources and drains of the row over it, and its trunk joins the two.
 set tracks {
-    0  {VSS}
-    1  {{trim_d3 trim_dhd} VBN {trim_d2 trim_dfd} VSS}
-    2  {trim_d1 trim_d3 VBN trim_d2 VSS}
-    3  {trim_d0 {trim_d1 trim_d3} VBN trim_d2 VSS}
-    4  {{trim_df trim_d2} VBN {trim_dh hold_n} {trim_d3 hold_ns} VSS {Q hold_s} hold}
-    5  {{set_n reset_n} hold_n/below Q VDD hold hold_n/above}
-    6  {{hold_n DONE} {reset_n done_s1 set_n} {hold set_s1 pdi_n} {set_s2 reset_s1} reset_s2 VSS}
-    7  {PDI {high_y high_x} low_x low_y pdi_n VDD set_n reset_n DONE VDDG}
-    8  {PDI pdi_n set_n {high_y/below reset_n} high_n_x low_x high_n_y high_x low_y VSS high_y/above}
-    9  {VDD {x y} low_x low_y high_n_x high_x high_n_y VDDG high_y}
-    10 {{high_n_x done_n} {high_n_y y} tail_n {tail_s x} VSS sae_n}
-    11 {VDD {SAE DONE} y {x sae_n tail_n} VDDG done_n tail_k tail_l}
-    12 {{SAE done_n} DONE sae_n tail_l VDD y tail x}
-    13 {VDD sob so x tail y tail_l}
-    14 {VDD so sob tail VDDG x y {sae_n tail_l}}
-    15 {{cal_io SAE} {tail_n sae_n} x so y}
-    16 {{VSS trim_e1} {cal_iob trim_e2} {trim_d0 trim_d1 trim_df trim_dh trim_ehd} sob {trim_d3 trim_dfd trim_dhd} so {trim_eh trim_d2} trim_e0 trim_e3}
+    0  {hold_n hold_ns VSS {Q hold_s} hold}
+    1  {{set_n reset_n} hold_n/below Q VDD hold hold_n/above}
+    2  {{hold_n DONE} {reset_n done_s1 set_n} {hold set_s1 pdi_n} {set_s2 reset_s1} reset_s2 VSS}
+    3  {PDI {high_y high_x} low_x low_y pdi_n VDD set_n reset_n DONE VDDG}
+    4  {PDI pdi_n set_n {high_y/below reset_n} high_n_x low_x high_n_y high_x low_y VSS high_y/above}
+    5  {VDD {x y} low_x low_y high_n_x high_x high_n_y VDDG high_y}
+    6  {{high_n_x done_n} {high_n_y y} tail_n {tail_s x} VSS sae_n}
+    7  {VDD {SAE DONE} y {x sae_n tail_n} VDDG done_n tail_k tail_l}
+    8  {{SAE done_n} DONE sae_n tail_l VDD y tail x}
+    9  {VDD sob so x tail y tail_l}
+    10 {VDD so sob tail VDDG x y {sae_n tail_l}}
+    11 {{cal_io SAE} {tail_n sae_n} x so y}
+    12 {{cal_iob sob} VSS}
+    13 {{trim_d3 trim_dhd} VBN {trim_d2 trim_dfd} VSS}
+    14 {trim_d1 trim_d3 VBN trim_d2 VSS}
+    15 {trim_d0 {trim_d1 trim_d3} VBN trim_d2 VSS}
+    16 {VSS {trim_d0 VBN} trim_d3 {trim_df trim_eh} {trim_d1 trim_dh trim_ehd} {trim_d2 trim_dhd} trim_dfd trim_e0 trim_e1 trim_e2 trim_e3 so sob}
     17 {VSS CSA_EN trim_e0 trim_e1 trim_e2 trim_e3 sob so trim_eh trim_ehd}
     18 {VSS/below {trim_p0/below trim_p1/below trim_p2/below CAL} trim_p3/below trim_n0 {trim_n1 trim_p0/above} {trim_n2 trim_p1/above} {trim_n3 trim_p2/above} VSS/above trim_p3/above}
     19 {VDD {OFFSET_TRIM0 OFFSET_TRIM2} {OFFSET_TRIM1 OFFSET_TRIM3} trim_n0 {trim_n1 trim_p0} {trim_n2 trim_p1} {trim_n3 trim_p2} VDDG trim_p3}

@@ -64,14 +64,15 @@ Rows of the project's own configuration:
 | decoder_onehot | 0 lines | 0 | ss, ff | CI of stage 2 | met |
 | decoder_powerdown_wordline | 50 mV or less | 0.02 mV | ff | CI of stage 2 | met |
 
-The drawn slice, in its own configuration signoff/lean_column_slice.toml, from the CI of stage 2:
+The drawn slice, in its own configuration signoff/lean_column_slice.toml, with the trim units under
+their drain switches (``signoff run`` of that configuration outside CI):
 
 | Row or check | Limit | Figure | Source |
 |---|---|---|---|
 | DRC, KLayout deck and Magic full rules | 0 errors | 0 | layout |
 | LVS | match | 217 devices and 36 ports match | layout |
 | rin_every_code | positive | 268 to 1399 ohm | extracted slice |
-| size | 4 columns of 3.0 um | 12.0 x 243.3 um | layout |
+| size | 4 columns of 3.0 um | 12.0 x 244.7 um | layout |
 
 The macro with the drawn slice extracted in all four slices, from the access bench run on a copy
 of the macro's configuration with the slice's layout key:
@@ -83,8 +84,10 @@ of the macro's configuration with the slice's layout key:
 | latch input at SAE, ss, 0 C | | 22.5 mV | 25.7 mV |
 | current-source error at SAE after a write, ss, 0 / 85 C | 2 % or less | 2.45 / 6.04 % | 0.98 / 0.83 % |
 
-The design notes (Drawn slice in the macro) give the cause, the resized latch that met access
-extracted, and why it was taken out again.
+These figures are from the slice as drawn before the trim units moved. The design notes (Drawn
+slice in the macro) give the cause, the resized latch that met access extracted, and why it was
+taken out again. The offset trim of the drawn slice also needs a repair first (design notes,
+Offset trim on the drawn slice).
 
 ![Drawn slice, from the GDS of layout/lean_column_slice.tcl](doc/slice_layout.png)
 
