@@ -65,7 +65,7 @@ Rows of the project's own configuration:
 | decoder_powerdown_wordline | 50 mV or less | 0.02 mV | ff | CI of stage 2 | met |
 
 The drawn slice, in its own configuration signoff/lean_column_slice.toml, with the trim units under
-their drain switches (``signoff run`` of that configuration outside CI):
+their drain switches (`signoff run` of that configuration outside CI):
 
 | Row or check | Limit | Figure | Source |
 |---|---|---|---|
