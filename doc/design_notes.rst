@@ -530,7 +530,7 @@ The sense slice is drawn by layout/lean_column_slice.tcl (``make layout``) from 
 generators, one finger a device, in rows across four array columns. Gates are strapped up and
 sources and drains down on met1 into a channel of met2 tracks beside each row, and trunks on met3
 or met4 join the channels. Every row has its own substrate or well tap. The column pitch is
-3.0 um, the width of a 6T cell under logic rules, so the slice is 12.0 um wide and 244.7 um tall
+3.0 um, the width of a 6T cell under logic rules, so the slice is 12.0 um wide and 252.4 um tall
 (256 um with the resized latch of the next section, which was taken out again).
 
 The wiring is written into the script as three tables: the nets that climb on met1 past the free
@@ -973,8 +973,45 @@ switches cut the drain wiring from 207 to 63 fF, but the channel charge remains.
   8 um long inverter) it was near zero at SAE, because the static differential had no time to form.
   These runs put NAND gates of kit devices into a copy of the extracted netlist outside the
   project. The fixed unit needs the same treatment.
-- The hold is the repair we take next. The steering drivers become two NAND gates a bit with a
-  shared delay from CSA_EN, about twenty more devices in the driver rows, and the delay must let
-  the static step form before SAE at every corner while it covers the kick. Until the slice has
-  it, the macro benches keep the slice schematic, where the trim step at SAE is within 12 % of the
-  static step.
+- The slice now has the hold. The drivers of each bit keep their two inverters, whose NMOS pull
+  down through one shared footer, and a small PMOS on each driver output holds both steering
+  switches closed while trim_go is low. trim_go is CSA_EN through an inverter with a 1.5 um long
+  NMOS and a second inverter, so the hold ends 0.25 ns after CSA_EN at tt, 1.8 V, 0.39 ns at sf,
+  1.4 V, 85 C and 0.44 ns at ss, 1.4 V, 0 C, and it returns at once when CSA_EN falls. The fixed
+  unit has no hold; its kick is common to every code and CAL trims it with the rest. The layout
+  has a third driver row, 13 more devices and 7.7 um more height.
+
+With the hold, the schematic reads -29.1, 0.0 and +25.4 mV at codes 0, 8 and 15 at SAE in the
+fixture at tt (static -28.0, 0.0, +24.5 mV), -22.6, 0.1 and +19.8 mV at ss and -30.2, 0.1 and
++26.4 mV at sf. At tt the kick 0.3 ns after CSA_EN is under 21 mV at every code. ``signoff sim`` on the
+schematic with the hold: offset at all five corners with 4 samples each, trimmed 2.56 mV worst
+(sf, sample 2), untrimmed up to 6.76 mV, range 20.5 mV or more beyond the untrimmed offset; trim
+tracking 5.03 mV (ss) and 2.48 mV (sf); sae_skew 92.8 % (ss, 0 C), 90.4 % (ss, 85 C) and 95.0 %
+(sf) with every read right.
+
+- On the resized latch with the hold, extracted (a copy of the configuration with the layout key,
+  the 5 x 5 um replica capacitor and the units under their switches), the offset bench at tt with
+  3 samples found steps of 2.3 to 2.8 mV and left 0.62, 3.25 and 7.56 mV of 5.8, 3.8 and
+  27.0 mV untrimmed. The last sample needed more than code 15 and its range fell 7.7 mV short.
+  The kick is gone (+0.5 mV at code 8 without mismatch, against +8.8 mV before the hold), but
+  the read step at SAE is now smaller than the static step. In the fixture the extracted slice
+  reads -14.1 and +8.3 mV at codes 0 and 15 at tt, -21.1 and +19.9 mV at ss and -14.0 and
+  +10.7 mV at sf. The drawn CSA, with about 70 fF on so and sob, forms the differential of the
+  trim current more slowly than SAE follows the end of the hold. With a 0.5 um long delay NMOS
+  the read saw -23.4 and +24.3 mV at tt, -22.6 and +21.2 mV at ss, and -18.9 and +20.4 mV at
+  sf, where the step at SAE is still short of the schematic's. A shorter hold therefore helps
+  the drawn slice, while the schematic does not need it, and shorter so and sob wiring helps
+  both the signal and the trim. On the drawn slice with the units under their switches, the
+  largest differences in the coupling of so and sob are to the supplies (so 43.3 fF, sob
+  40.2 fF in all), to iob (1.9 against 4.7 fF), to io (4.1 against 2.5 fF), to VBN (1.8 against
+  0.1 fF) and to x (1.6 against 0.2 fF). With the hold, taking each of these out of the extracted
+  netlist moved the code-8 reading by 1 mV or less.
+- The access bench on the same extracted copy at ss, 1.4 V, 0 C gave 7.49 ns, SAE to DONE
+  1.70 ns, 15.0 mV at the latch input at SAE (20.3 mV before the hold, where the code-8 kick
+  added to the read, and 25.6 mV on the schematic), and a current-source error of 9.4 % after a
+  write and 9.7 % after idle. The source current at SAE is within 1 % of the schematic's, but at
+  the end of the CAL cycle it is 10 % lower (32.7 against 36.3 uA), so VBN has not recovered from
+  the edges of the cycle. In the drawn wiring VBN couples to the trim drains (8.7 fF in all),
+  csa_en_n (3.1 fF), trim_wait (1.8 fF) and the source drains (2.7 fF), which all switch with
+  CSA_EN, while the cancelling devices were sized for the schematic. VBN tracks beside quiet
+  nets and cancelling devices sized for the drawn couplings come with the so and sob rework.
