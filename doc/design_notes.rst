@@ -530,8 +530,8 @@ The sense slice is drawn by layout/lean_column_slice.tcl (``make layout``) from 
 generators, one finger a device, in rows across four array columns. Gates are strapped up and
 sources and drains down on met1 into a channel of met2 tracks beside each row, and trunks on met3
 or met4 join the channels. Every row has its own substrate or well tap. The column pitch is
-3.0 um, the width of a 6T cell under logic rules, so the slice is 12.0 um wide and 275.0 um tall
-with the resized latch, its neutralising capacitors and the trim hold.
+3.0 um, the width of a 6T cell under logic rules, so the slice is 12.0 um wide and 252.4 um tall
+(256 um with the resized latch of the next section, which was taken out again).
 
 The wiring is written into the script as three tables: the nets that climb on met1 past the free
 end of the rows between neighbouring channels, the trunk position and layer of every other net
@@ -671,9 +671,9 @@ fs, mismatch samples and the macro benches were not run with this bench.
 Resized and neutralised latch
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The latch now has the sizes of the resized latch (Drawn slice in the macro): a 3 um NMOS pair,
-2 um input units, wider detectors, set stacks, DONE gate and hold latch. The wider input units
-lose more of the input through the decision, for two reasons of about equal size (Q = 1 at ss,
+The resized latch (Drawn slice in the macro) has a 3 um NMOS pair, 2 um input units, wider
+detectors, set stacks, DONE gate and hold latch, which the drawn wiring needs. Its wider input
+units lose more of the input through the decision, for two reasons of about equal size (Q = 1 at ss,
 1.4 V, 85 C, in a copy of the sae_skew deck). When SAE fires, the tail steps from about 1.0 V to
 1.33 V and each side's input units take gate charge in proportion to their own overdrive, about
 3 mV of the differential before x and y move. As the outputs split, the winner couples back
@@ -682,7 +682,7 @@ through the gate-drain capacitance of its own units and takes another 2 to 3 mV.
 - Three PMOS capacitors a side (1 x 0.15 um), with the gate on so or sob and source and drain on
   the opposite output, return a little more than both losses. A capacitor's channel forms once
   the opposite output is a threshold above the input, which is about when that output's input
-  units leave saturation. They sit in a third ABBA row under the input units.
+  units leave saturation. In the layout they sit in a third ABBA row under the input units.
 - Their load on x and y cost about 30 ps of SAE to DONE at ss, 0 C. A 28 um tail (20 um before)
   and a 6 um lower tail-gate device (3 um) win it back, and a 3 um tail-gate pull-up (1 um)
   turns the wider tail off after DONE as fast as before. Without the wider pull-up the slice drew
@@ -693,6 +693,14 @@ through the gate-drain capacitance of its own units and takes another 2 to 3 mV.
 ``signoff sim`` of sae_skew on the schematic: 98.9 % worst at ss, 0 C and 99.7 % at ss, 85 C
 (every read right; figures above 100 % mean the neutralisers return more than the input loses),
 100.4 % at sf. Trim tracking 2.89 mV (ss) and 3.62 mV (sf).
+
+The resized and neutralised latch with the trim hold, on the schematic (``signoff sim``; the change
+is in the history of main and was taken out again): offset at all five corners with 4 samples each,
+2.38 mV worst trimmed and up to 9.0 mV untrimmed, access 6.96 ns at ss, 1.4 V, 0 C with 0.87 ns
+from SAE to DONE, 256 bits in the checkerboard at tt and fs, and a read energy of 14.45 pJ at tt
+against 13.03 pJ with the stage-2 latch. Its layout passed DRC and LVS (236 devices, 275 um tall).
+On the schematic it gains 0.14 ns of access for 1.4 pJ a read, so the macro keeps the stage-2
+latch until the drawn slice, which needs the resized latch for access, goes into the macro.
 
 Read energy at the macro level
 ------------------------------
@@ -808,10 +816,8 @@ four slices. The first drawn slice missed access by far, and the slice and the r
 changed as below. The resized slice met access extracted, but its offset trim did not work, its
 wider input units missed the sae_skew row on the schematic, and together with the control-block
 energy changes it lost bits in the checkerboard at tt and fs (see the end of this section). The
-slice, the replica capacitor, the sense windows and the control block therefore went back to
-the stage-2 landing. The resized latch has since returned with neutralising capacitors on its
-inputs (Resized and neutralised latch), with the 6 x 6 um replica capacitor and the stage-2 sense
-windows, the committed configuration simulates the slice schematic in the
+slice, the replica capacitor, the sense windows and the control block are therefore back as they
+were in the stage-2 landing, the committed configuration simulates the slice schematic in the
 macro, and the drawn slice is judged in its own configuration. Figures are from ``signoff sim`` of the access
 bench at ss, 1.4 V (14.5 minutes a run) and from the one-slice read fixture with about 13 mV at
 SAE.

@@ -168,11 +168,9 @@ covering run does not exist yet, and the item is listed in signoff/pending.
        0.52 ns left for extraction.
      - high
      - The input units drive the latch outputs directly, 8 a side, with NMOS regeneration, and the
-       trim fingers left the latch. SAE to DONE fell to 0.98 ns in the macro, and to 0.87 ns with
-       the resized latch, whose wider input units are neutralised by MOS capacitors to the opposite
-       output. Wire estimates of 7 fF sit on so, sob, x, y and the tail. With the first drawn slice
-       extracted, access was 8.89 ns, and 7.49 ns with the resized latch, but the extracted slice
-       still misses other rows and is open.
+       trim fingers left the latch. SAE to DONE fell to 0.98 ns in the macro. Wire estimates of
+       7 fF sit on so, sob, x, y and the tail. With the slice drawn and extracted, access is
+       8.89 ns, from the wiring of the latch and its logic, and is open.
      - access bench at ss, 0 and 85 C (row access, its stages and the latch input at SAE); the same
        bench on a copy of the configuration with the slice's layout key for the extracted figure.
    * - R16
@@ -180,9 +178,7 @@ covering run does not exist yet, and the item is listed in signoff/pending.
        at 1.8 V, 27 C under-corrected a large offset at ss.
      - high
      - The offset is trimmed in the CSA by alike low-threshold units biased from VBN and steered to
-       SO or SOB, so the step follows the output resistance as a source mismatch does. Both
-       steering switches of every bit stay closed until shortly after CSA_EN, so the charge that
-       the units' drains take as the CSA starts does not depend on the code.
+       SO or SOB, so the step follows the output resistance as a source mismatch does.
      - trim_track bench at ss and sf (row offset_trim_tracking) with a CSA source shifted to force
        about -30, -20, +20 and +30 mV, and the offset bench at every corner.
    * - R17

@@ -26,13 +26,11 @@ set trim_switch_w 0.42
 set trim_units_per_row 5                    ;# between the dummies of a row
 
 # LATCH SIZES
-set input_w 2.0;        set input_units 8   ;# a side
-set neutral_w 1.0;      set neutral_units 3 ;# a side
-set tail_w 5.6;         set tail_fingers 5
-set tail_gate_n_w 3.0;  set tail_gate_p_w 1.0
-set tail_gate_nb_w 6.0; set tail_gate_pb_w 3.0
+set input_w 1.0;        set input_units 8   ;# a side
+set tail_w 2.0;         set tail_fingers 5
+set tail_gate_n_w 2.0;  set tail_gate_p_w 1.0
 set tail_latch_w 2.0
-set latch_p_w 0.42;     set latch_n_w 3.0
+set latch_p_w 0.42;     set latch_n_w 1.5
 set reset_w 0.42
 set sae_p_w 2.0;        set sae_n_w 2.0
 
@@ -71,8 +69,8 @@ proc dummy {name model w l} {
     set rail [expr {$model eq "p" ? "VDD" : "VSS"}]
     return [fet $name $model $w $l $rail $rail $rail]
 }
-proc inverter {name a y supply {wp 0.84} {wn 0.42}} {
-    return [list [fet ${name}_p p $wp 0.15 $y $a $supply] [fet ${name}_n n $wn 0.15 $y $a VSS]]
+proc inverter {name a y supply} {
+    return [list [fet ${name}_p p 0.84 0.15 $y $a $supply] [fet ${name}_n n 0.42 0.15 $y $a VSS]]
 }
 
 # BITLINE PRECHARGE AND EQUALIZE
@@ -234,8 +232,7 @@ for {set i 0} {$i < [llength $units]} {incr i $trim_units_per_row} {
 row r [list [fet cal_res r 0.35 $cal_res_l cal_io cal_iob VSS] [fet diff_res r 0.35 $diff_res_l so sob VSS]]
 
 # LATCH
-# The input units run ABBA over two rows, with a dummy at each end, and the neutralising capacitors
-# run the same way in a third row below them.
+# The input units run ABBA over two rows, with a dummy at each end.
 row p [concat [fingers tail p $tail_w 0.15 tail tail_n VDDG $tail_fingers] \
     [list [fet sae_p p $sae_p_w 0.15 sae_n SAE VDDG] \
         [fet latch_px p $latch_p_w 0.15 x y tail_l] [fet latch_py p $latch_p_w 0.15 y x tail_l]]]
@@ -244,23 +241,21 @@ set inputs_y [fingers in_y p $input_w 0.15 y sob tail $input_units]
 set half [expr {$input_units / 2}]
 pair_row p $input_w 0.15 [lrange $inputs_x 0 $half-1] [lrange $inputs_y 0 $half-1] $half
 pair_row p $input_w 0.15 [lrange $inputs_y $half end] [lrange $inputs_x $half end] $half
-pair_row p $neutral_w 0.15 [fingers neutral_so p $neutral_w 0.15 y so y $neutral_units] \
-    [fingers neutral_sob p $neutral_w 0.15 x sob x $neutral_units] $neutral_units
-lassign [inverter done_inv DONE done_n VDDG 1.68 0.84] done_inv_p done_inv_n
-row p [list [fet tail_gate_pa p $tail_gate_p_w 0.15 tail_n SAE VDDG] [fet tail_gate_pb p $tail_gate_pb_w 0.15 tail_n done_n VDDG] $done_inv_p \
+lassign [inverter done_inv DONE done_n VDDG] done_inv_p done_inv_n
+row p [list [fet tail_gate_pa p $tail_gate_p_w 0.15 tail_n SAE VDDG] [fet tail_gate_pb p $tail_gate_p_w 0.15 tail_n done_n VDDG] $done_inv_p \
     [fet tail_latch p $tail_latch_w 0.15 tail_k sae_n VDDG] [fet tail_keep p $tail_latch_w 0.15 tail_l done_n tail_k]]
 row n [list [fet sae_n n $sae_n_w 0.15 sae_n SAE VSS] [fet latch_nx n $latch_n_w 0.15 x y VSS] \
     [fet latch_ny n $latch_n_w 0.15 y x VSS] [fet reset_x n $reset_w 0.15 x sae_n VSS] \
     [fet reset_y n $reset_w 0.15 y sae_n VSS] [fet tail_gate_a n $tail_gate_n_w 0.15 tail_n SAE tail_s] \
-    [fet tail_gate_b n $tail_gate_nb_w 0.15 tail_s done_n VSS] $done_inv_n]
+    [fet tail_gate_b n $tail_gate_n_w 0.15 tail_s done_n VSS] $done_inv_n]
 
 # DECISION DETECT
 set pdevices {}
 set ndevices {}
 foreach side {x y} {
-    lappend pdevices [fet high_p_$side p 2.0 0.15 high_n_$side $side VDDG] [fet low_p_$side p 0.84 0.15 low_$side $side VDDG]
-    lappend ndevices [fet high_n_$side n 2.0 0.15 high_n_$side $side VSS] [fet low_n_$side n 2.0 0.15 low_$side $side VSS]
-    lassign [inverter high_inv_$side high_n_$side high_$side VDDG 1.68 0.84] p n
+    lappend pdevices [fet high_p_$side p 1.0 0.15 high_n_$side $side VDDG] [fet low_p_$side p 0.42 0.15 low_$side $side VDDG]
+    lappend ndevices [fet high_n_$side n 1.0 0.15 high_n_$side $side VSS] [fet low_n_$side n 1.0 0.15 low_$side $side VSS]
+    lassign [inverter high_inv_$side high_n_$side high_$side VDDG] p n
     lappend pdevices $p; lappend ndevices $n
 }
 row p $pdevices
@@ -270,19 +265,19 @@ row n $ndevices
 row p [list [fet pdi_p p 0.42 0.22 pdi_n PDI VDD] [fet set_p_high_y p 0.42 0.15 set_n high_y VDD] \
     [fet set_p_low_x p 0.42 0.15 set_n low_x VDD] [fet set_p_pdi_n p 0.42 0.15 set_n pdi_n VDD] \
     [fet reset_p_high_x p 0.42 0.15 reset_n high_x VDD] [fet reset_p_low_y p 0.42 0.15 reset_n low_y VDD] \
-    [fet reset_p_pdi_n p 0.42 0.15 reset_n pdi_n VDD] [fet done_p_a p 2.0 0.15 DONE set_n VDDG] \
-    [fet done_p_b p 2.0 0.15 DONE reset_n VDDG]]
-row n [list [fet pdi_n n 0.42 0.15 pdi_n PDI VSS] [fet set_n_high_y n 2.52 0.15 set_n high_y set_s1] \
-    [fet set_n_low_x n 2.52 0.15 set_s1 low_x set_s2] [fet set_n_pdi n 2.52 0.15 set_s2 pdi_n VSS] \
-    [fet reset_n_high_x n 2.52 0.15 reset_n high_x reset_s1] [fet reset_n_low_y n 2.52 0.15 reset_s1 low_y reset_s2] \
-    [fet reset_n_pdi n 2.52 0.15 reset_s2 pdi_n VSS] [fet done_n_a n 2.0 0.15 DONE set_n done_s1] \
-    [fet done_n_b n 2.0 0.15 done_s1 reset_n VSS]]
-row p [list [fet hold_p_set p 3.0 0.22 hold set_n VDD] [fet hold_p_fb p 0.42 0.22 hold hold_n VDD] \
-    [fet hold_p_reset p 3.0 0.22 hold_n reset_n VDD] [fet hold_p_fbn p 0.42 0.22 hold_n hold VDD] \
-    [fet q_p p 4.0 0.22 Q hold_n VDD]]
-row n [list [fet hold_n_set n 2.52 0.15 hold set_n hold_s] [fet hold_n_fb n 2.52 0.15 hold_s hold_n VSS] \
-    [fet hold_n_reset n 2.52 0.15 hold_n reset_n hold_ns] [fet hold_n_fbn n 2.52 0.15 hold_ns hold VSS] \
-    [fet q_n n 2.0 0.15 Q hold_n VSS]]
+    [fet reset_p_pdi_n p 0.42 0.15 reset_n pdi_n VDD] [fet done_p_a p 0.84 0.15 DONE set_n VDDG] \
+    [fet done_p_b p 0.84 0.15 DONE reset_n VDDG]]
+row n [list [fet pdi_n n 0.42 0.15 pdi_n PDI VSS] [fet set_n_high_y n 1.26 0.15 set_n high_y set_s1] \
+    [fet set_n_low_x n 1.26 0.15 set_s1 low_x set_s2] [fet set_n_pdi n 1.26 0.15 set_s2 pdi_n VSS] \
+    [fet reset_n_high_x n 1.26 0.15 reset_n high_x reset_s1] [fet reset_n_low_y n 1.26 0.15 reset_s1 low_y reset_s2] \
+    [fet reset_n_pdi n 1.26 0.15 reset_s2 pdi_n VSS] [fet done_n_a n 0.84 0.15 DONE set_n done_s1] \
+    [fet done_n_b n 0.84 0.15 done_s1 reset_n VSS]]
+row p [list [fet hold_p_set p 1.26 0.22 hold set_n VDD] [fet hold_p_fb p 0.42 0.22 hold hold_n VDD] \
+    [fet hold_p_reset p 1.26 0.22 hold_n reset_n VDD] [fet hold_p_fbn p 0.42 0.22 hold_n hold VDD] \
+    [fet q_p p 2.0 0.22 Q hold_n VDD]]
+row n [list [fet hold_n_set n 1.26 0.15 hold set_n hold_s] [fet hold_n_fb n 1.26 0.15 hold_s hold_n VSS] \
+    [fet hold_n_reset n 1.26 0.15 hold_n reset_n hold_ns] [fet hold_n_fbn n 1.26 0.15 hold_ns hold VSS] \
+    [fet q_n n 1.0 0.15 Q hold_n VSS]]
 
 # GEOMETRY
 # Coordinates below are integer nanometres on the 5 nm grid. Every device is one finger from the
@@ -429,35 +424,34 @@ set tracks {
     5  {VDD {x y} low_x low_y high_n_x high_x high_n_y VDDG high_y}
     6  {{high_n_x done_n} {high_n_y y} tail_n {tail_s x} VSS sae_n}
     7  {VDD {SAE DONE} y {x sae_n tail_n} VDDG done_n tail_k tail_l}
-    8  {{DONE SAE} done_n tail_l y sae_n x VDD}
-    9  {VDD sob so tail {x tail_l} y}
-    10 {VDD sob so tail x y tail_l}
-    11 {VDD so sob tail VDDG x y {sae_n tail_l}}
-    12 {{cal_io SAE} x y {tail_n sae_n} so}
-    13 {{cal_iob sob} VSS}
-    14 {{trim_d3 trim_dhd} VBN {trim_d2 trim_dfd} VSS}
-    15 {trim_d1 trim_d3 VBN trim_d2 VSS}
-    16 {trim_d0 {trim_d1 trim_d3} VBN trim_d2 VSS}
-    17 {VSS {trim_d0 VBN} trim_d3 {trim_df trim_eh} {trim_d1 trim_dh trim_ehd} {trim_d2 trim_dhd} trim_dfd trim_e0 trim_e1 trim_e2 trim_e3 so sob}
-    18 {VSS CSA_EN trim_e0 trim_e1 trim_e2 trim_e3 sob so trim_eh trim_ehd}
-    19 {VSS/below trim_n0 {trim_n1 trim_p0/below} {trim_n2 VSS/above trim_p1/below} {CAL trim_p0/above trim_p2/below} {trim_n3 trim_p3/below trim_p1/above} trim_p3/above trim_p2/above trim_foot}
-    20 {{VDD trim_n3} {OFFSET_TRIM2 OFFSET_TRIM0 OFFSET_TRIM1} OFFSET_TRIM3 trim_n2 trim_n1 trim_n0 trim_go {trim_p3/above trim_p2/above trim_p0/above trim_p1/above} VDDG/above}
-    21 {VDD trim_go trim_n0 trim_n1 trim_n2 trim_wait/below trim_wait/above trim_n3 VDDG/above}
-    22 {trim_go VSS {trim_wait OFFSET_TRIM0} OFFSET_TRIM2 {OFFSET_TRIM3 OFFSET_TRIM1} CSA_EN csa_en_n}
-    23 {trim_wait src_d_so VBN {src_d_sob CSA_EN} VSS}
-    24 {so {src_d_sob VBN} csa_return VSS src_d_so sob}
-    25 {CSA_EN csa_en_n VDD sob so VDDG}
-    26 {VDD so sob iob io}
-    27 {VDD sob io so VDDG iob csa_return}
-    28 {VDD CSA_EN load_n2 io VDDG iob}
-    29 {csa_en_n {load_n1/below load_gate0_s1} load_n0 {load_n2 load_gate1_s1} load_gate2_s1 VSS load_n1/above}
-    30 {VDD {CSA_EN load_n1} {LOAD_TRIM0 LOAD_TRIM1 LOAD_TRIM2} {load_n2 cal_io csa_en_n} di_n VDDG {iob load_n0} cal_n cal_iob io}
-    31 {{CAL LOAD_TRIM2} LOAD_TRIM0 LOAD_TRIM1 CSA_EN cal_io DI cal_iob {cal_n write_io} {di_n write_iob} csa_en_n VSS io iob}
-    32 {{VSS di_n} {WR_EN CAL} {DI BL0 BLB0} {CSA_EN BL1 BL2} io iob {BLB1 BL3} BLB2 BLB3}
-    33 {VDD {SEL0 SEL1 SEL2 SEL3} {BL0 iob} io {BLB0 BL1 BL2 BLB3} {BLB1 BL3} BLB2}
-    34 {VDD {SEL_N0 SEL_N1 SEL_N2 SEL_N3} {BL0 iob} {BLB0 BL2} {BL1 io} BLB1 BLB2 BL3 BLB3 VDDG}
-    35 {VDD PRE_N {BLB3 BL0 BLB0 BL1 BL2} VDDG {BLB1 BL3} BLB2}
-    36 {PRE_N}
+    8  {{SAE done_n} DONE sae_n tail_l VDD y tail x}
+    9  {VDD sob so x tail y tail_l}
+    10 {VDD so sob tail VDDG x y {sae_n tail_l}}
+    11 {{cal_io SAE} {tail_n sae_n} x so y}
+    12 {{cal_iob sob} VSS}
+    13 {{trim_d3 trim_dhd} VBN {trim_d2 trim_dfd} VSS}
+    14 {trim_d1 trim_d3 VBN trim_d2 VSS}
+    15 {trim_d0 {trim_d1 trim_d3} VBN trim_d2 VSS}
+    16 {VSS {trim_d0 VBN} trim_d3 {trim_df trim_eh} {trim_d1 trim_dh trim_ehd} {trim_d2 trim_dhd} trim_dfd trim_e0 trim_e1 trim_e2 trim_e3 so sob}
+    17 {VSS CSA_EN trim_e0 trim_e1 trim_e2 trim_e3 sob so trim_eh trim_ehd}
+    18 {VSS/below trim_n0 {trim_n1 trim_p0/below} {trim_n2 VSS/above trim_p1/below} {CAL trim_p0/above trim_p2/below} {trim_n3 trim_p3/below trim_p1/above} trim_p3/above trim_p2/above trim_foot}
+    19 {{VDD trim_n3} {OFFSET_TRIM2 OFFSET_TRIM0 OFFSET_TRIM1} OFFSET_TRIM3 trim_n2 trim_n1 trim_n0 trim_go {trim_p3/above trim_p2/above trim_p0/above trim_p1/above} VDDG/above}
+    20 {VDD trim_go trim_n0 trim_n1 trim_n2 trim_wait/below trim_wait/above trim_n3 VDDG/above}
+    21 {trim_go VSS {trim_wait OFFSET_TRIM0} OFFSET_TRIM2 {OFFSET_TRIM3 OFFSET_TRIM1} CSA_EN csa_en_n}
+    22 {trim_wait src_d_so VBN {src_d_sob CSA_EN} VSS}
+    23 {so {src_d_sob VBN} csa_return VSS src_d_so sob}
+    24 {CSA_EN csa_en_n VDD sob so VDDG}
+    25 {VDD so sob iob io}
+    26 {VDD sob io so VDDG iob csa_return}
+    27 {VDD CSA_EN load_n2 io VDDG iob}
+    28 {csa_en_n {load_n1/below load_gate0_s1} load_n0 {load_n2 load_gate1_s1} load_gate2_s1 VSS load_n1/above}
+    29 {VDD {CSA_EN load_n1} {LOAD_TRIM0 LOAD_TRIM1 LOAD_TRIM2} {load_n2 cal_io csa_en_n} di_n VDDG {iob load_n0} cal_n cal_iob io}
+    30 {{CAL LOAD_TRIM2} LOAD_TRIM0 LOAD_TRIM1 CSA_EN cal_io DI cal_iob {cal_n write_io} {di_n write_iob} csa_en_n VSS io iob}
+    31 {{VSS di_n} {WR_EN CAL} {DI BL0 BLB0} {CSA_EN BL1 BL2} io iob {BLB1 BL3} BLB2 BLB3}
+    32 {VDD {SEL0 SEL1 SEL2 SEL3} {BL0 iob} io {BLB0 BL1 BL2 BLB3} {BLB1 BL3} BLB2}
+    33 {VDD {SEL_N0 SEL_N1 SEL_N2 SEL_N3} {BL0 iob} {BLB0 BL2} {BL1 io} BLB1 BLB2 BL3 BLB3 VDDG}
+    34 {VDD PRE_N {BLB3 BL0 BLB0 BL1 BL2} VDDG {BLB1 BL3} BLB2}
+    35 {PRE_N}
 }
 
 # RISER PINS

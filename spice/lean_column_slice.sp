@@ -122,52 +122,39 @@ Xeq_so_p so CSA_EN sob VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 * SENSE LATCH
 Xsae_p sae_n SAE VDDG VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the tail and reset gates
 Xsae_n sae_n SAE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fires the latch, fast fall of sae_n
-Xtail tail tail_n VDDG VDD sky130_fd_pr__pfet_01v8 w=28 l=0.15 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ input tail, 28 um keeps SAE to DONE no longer than before the neutralisers, off again once DONE rises
-* 8 input units a side, separate instances for matching and a common-centroid layout. 2 um each,
-* because the drawn wiring puts about 26 fF on x and y.
-Xin_x0 x so tail VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ input unit
-Xin_x1 x so tail VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ input unit
-Xin_x2 x so tail VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ input unit
-Xin_x3 x so tail VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ input unit
-Xin_x4 x so tail VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ input unit
-Xin_x5 x so tail VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ input unit
-Xin_x6 x so tail VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ input unit
-Xin_x7 x so tail VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ input unit
-Xin_y0 y sob tail VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ input unit
-Xin_y1 y sob tail VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ input unit
-Xin_y2 y sob tail VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ input unit
-Xin_y3 y sob tail VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ input unit
-Xin_y4 y sob tail VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ input unit
-Xin_y5 y sob tail VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ input unit
-Xin_y6 y sob tail VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ input unit
-Xin_y7 y sob tail VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ input unit
-* The input units draw gate charge in step with their own overdrive when the tail turns on, and the
-* rising output couples back through their gate-drain capacitance, so both pull so and sob together.
-* Three MOS capacitors a side, from each input to the opposite output, return more than that charge
-* as the outputs split. With them the sae_skew bench keeps at least 96 % of the input at ss and sf,
-* against 80 % without.
-Xneutral_so0 y so y VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ neutraliser, inverts as the opposite output rises, when the input unit leaves saturation
-Xneutral_so1 y so y VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ neutraliser, inverts as the opposite output rises, when the input unit leaves saturation
-Xneutral_so2 y so y VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ neutraliser, inverts as the opposite output rises, when the input unit leaves saturation
-Xneutral_sob0 x sob x VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ neutraliser, inverts as the opposite output rises, when the input unit leaves saturation
-Xneutral_sob1 x sob x VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ neutraliser, inverts as the opposite output rises, when the input unit leaves saturation
-Xneutral_sob2 x sob x VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ neutraliser, inverts as the opposite output rises, when the input unit leaves saturation
+Xtail tail tail_n VDDG VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ input tail, about 0.1 V drop at ss, off again once DONE rises
+* 8 input units a side, separate instances for matching and a common-centroid layout.
+Xin_x0 x so tail VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ input unit
+Xin_x1 x so tail VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ input unit
+Xin_x2 x so tail VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ input unit
+Xin_x3 x so tail VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ input unit
+Xin_x4 x so tail VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ input unit
+Xin_x5 x so tail VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ input unit
+Xin_x6 x so tail VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ input unit
+Xin_x7 x so tail VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ input unit
+Xin_y0 y sob tail VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ input unit
+Xin_y1 y sob tail VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ input unit
+Xin_y2 y sob tail VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ input unit
+Xin_y3 y sob tail VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ input unit
+Xin_y4 y sob tail VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ input unit
+Xin_y5 y sob tail VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ input unit
+Xin_y6 y sob tail VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ input unit
+Xin_y7 y sob tail VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ input unit
 * The input tail turns off once DONE rises, so the losing side draws no current through its input
 * units while SAE stays high. The keeper pair is powered only from DONE on and holds the result. Its
 * small devices match worst in the latch, and while it shared the decision with the input tail its
 * offset fell at low supply faster than the trim step.
-Xtail_gate_a tail_n SAE tail_s VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ NAND of SAE and not DONE, fast fall fires the tail
-Xtail_gate_b tail_s done_n VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ second of the two in series, wide for the wider tail, done_n holds still until DONE
+Xtail_gate_a tail_n SAE tail_s VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NAND of SAE and not DONE, fast fall fires the tail
+Xtail_gate_b tail_s done_n VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ second of the two in series
 Xtail_gate_pa tail_n SAE VDDG VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ restores the tail gate
-Xtail_gate_pb tail_n done_n VDDG VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ turns the tail off at DONE, 3 um so the 28 um tail stops its crowbar current as soon as the 20 um one did
-Xdone_inv_p done_n DONE VDDG VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ twice the library inverter, done_n stops the tail
-Xdone_inv_n done_n DONE VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ half the PMOS
+Xtail_gate_pb tail_n done_n VDDG VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ turns the tail off at DONE
+Xdone_inv DONE done_n VDDG VDD VSS lean_column_slice_inv
 Xtail_latch tail_k sae_n VDDG VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ supply of the keeper pair, on while SAE is high
 Xtail_keep tail_l done_n tail_k VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ keeper supply waits for DONE, so the keeper takes no part in the decision
 Xlatch_px x y tail_l VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small keeper, holds the result once the input tail is off
 Xlatch_py y x tail_l VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small keeper, holds the result once the input tail is off
-Xlatch_nx x y VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ regeneration, wide against the wiring of the drawn latch outputs
-Xlatch_ny y x VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ regeneration, wide against the wiring of the drawn latch outputs
+Xlatch_nx x y VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ regeneration
+Xlatch_ny y x VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ regeneration
 Xreset_x x sae_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, reset has the whole precharge time
 Xreset_y y sae_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, reset has the whole precharge time
 * WIRE ESTIMATE: plain capacitors until the layout replaces them, removed for the drawn slice.
@@ -265,18 +252,16 @@ Xtrim_sw_half_dummy sob VSS trim_ehd VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 a
 * DECISION DETECT
 * The outputs of the PMOS-input latch rise together before they split, so each one is read by a
 * high-threshold and a low-threshold inverter, and a decision needs one high and the other low.
-Xhigh_p_x high_n_x x VDDG VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pull-up, switch point about half the supply, wide for the drawn wiring
-Xhigh_n_x high_n_x x VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pulls down as the output passes about half the supply
-Xlow_p_x low_x x VDDG VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ pulls up once the output is clearly low, wide for the drawn wiring of low_x and low_y
-Xlow_n_x low_x x VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ strong pull-down, switch point 0.41 to 0.46 of the supply
-Xhigh_inv_p_x high_x high_n_x VDDG VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ twice the library inverter, for the wire to the set stacks
-Xhigh_inv_n_x high_x high_n_x VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ half the PMOS
-Xhigh_p_y high_n_y y VDDG VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pull-up, switch point about half the supply, wide for the drawn wiring
-Xhigh_n_y high_n_y y VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pulls down as the output passes about half the supply
-Xlow_p_y low_y y VDDG VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ pulls up once the output is clearly low, wide for the drawn wiring of low_x and low_y
-Xlow_n_y low_y y VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ strong pull-down, switch point 0.41 to 0.46 of the supply
-Xhigh_inv_p_y high_y high_n_y VDDG VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ twice the library inverter, for the wire to the set stacks
-Xhigh_inv_n_y high_y high_n_y VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ half the PMOS
+Xhigh_p_x high_n_x x VDDG VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pull-up, switch point about half the supply
+Xhigh_n_x high_n_x x VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls down as the output passes about half the supply
+Xlow_p_x low_x x VDDG VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, pulls up once the output is clearly low
+Xlow_n_x low_x x VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ strong pull-down, switch point 0.41 to 0.46 of the supply
+Xhigh_inv_x high_n_x high_x VDDG VDD VSS lean_column_slice_inv
+Xhigh_p_y high_n_y y VDDG VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pull-up, switch point about half the supply
+Xhigh_n_y high_n_y y VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls down as the output passes about half the supply
+Xlow_p_y low_y y VDDG VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, pulls up once the output is clearly low
+Xlow_n_y low_y y VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ strong pull-down, switch point 0.41 to 0.46 of the supply
+Xhigh_inv_y high_n_y high_y VDDG VDD VSS lean_column_slice_inv
 
 * OUTPUT HOLD LATCH
 * On the ungated supply. PDI opens both set stacks, so a collapsing VDDG neither sets nor resets Q.
@@ -285,29 +270,26 @@ Xpdi_n pdi_n PDI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 Xset_p_high_y set_n high_y VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ restores the set line, on in power-down
 Xset_p_low_x set_n low_x VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ restores the set line, on in power-down
 Xset_p_pdi_n set_n pdi_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ restores the set line, on in power-down
-Xset_n_high_y set_n high_y set_s1 VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ three in series, wide for the drawn wiring of set_n and reset_n
-Xset_n_low_x set_s1 low_x set_s2 VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ three in series, wide for the drawn wiring of set_n and reset_n
-Xset_n_pdi set_s2 pdi_n VSS VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ three in series, wide for the drawn wiring of set_n and reset_n
+Xset_n_high_y set_n high_y set_s1 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ three in series, about one inverter
+Xset_n_low_x set_s1 low_x set_s2 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ three in series, about one inverter
+Xset_n_pdi set_s2 pdi_n VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ three in series, about one inverter
 Xreset_p_high_x reset_n high_x VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ restores the set line, on in power-down
 Xreset_p_low_y reset_n low_y VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ restores the set line, on in power-down
 Xreset_p_pdi_n reset_n pdi_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ restores the set line, on in power-down
-Xreset_n_high_x reset_n high_x reset_s1 VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ three in series, wide for the drawn wiring of set_n and reset_n
-Xreset_n_low_y reset_s1 low_y reset_s2 VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ three in series, wide for the drawn wiring of set_n and reset_n
-Xreset_n_pdi reset_s2 pdi_n VSS VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ three in series, wide for the drawn wiring of set_n and reset_n
-Xhold_p_set hold set_n VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.22 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ sets Q within 0.2 ns at ss against the drawn wiring of hold, long for leakage
+Xreset_n_high_x reset_n high_x reset_s1 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ three in series, about one inverter
+Xreset_n_low_y reset_s1 low_y reset_s2 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ three in series, about one inverter
+Xreset_n_pdi reset_s2 pdi_n VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ three in series, about one inverter
+Xhold_p_set hold set_n VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.22 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ sets Q within 0.2 ns at ss, long for leakage
 Xhold_p_fb hold hold_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.22 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper, long for leakage
-Xhold_n_set hold set_n hold_s VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ two in series, clears hold on a reset
-Xhold_n_fb hold_s hold_n VSS VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ two in series, clears hold on a reset
-Xhold_p_reset hold_n reset_n VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.22 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ resets Q within 0.2 ns at ss against the drawn wiring of hold_n, long for leakage
+Xhold_n_set hold set_n hold_s VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ two in series, clears hold on a reset
+Xhold_n_fb hold_s hold_n VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ two in series, clears hold on a reset
+Xhold_p_reset hold_n reset_n VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.22 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ resets Q within 0.2 ns at ss, long for leakage
 Xhold_p_fbn hold_n hold VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.22 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper, long for leakage
-Xhold_n_reset hold_n reset_n hold_ns VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ two in series, clears hold_n on a set
-Xhold_n_fbn hold_ns hold VSS VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ two in series, clears hold_n on a set
-Xq_p Q hold_n VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.22 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 fF next stage and the drawn Q wire in about 0.2 ns at ss, long for leakage
-Xq_n Q hold_n VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half the PMOS
+Xhold_n_reset hold_n reset_n hold_ns VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ two in series, clears hold_n on a set
+Xhold_n_fbn hold_ns hold VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ two in series, clears hold_n on a set
+Xq_p Q hold_n VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.22 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 20 fF next stage in about 0.2 ns at ss, long for leakage
+Xq_n Q hold_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the PMOS
 
 * DONE
-Xdone_p_a DONE set_n VDDG VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ DONE drives the slice wire and the control block
-Xdone_p_b DONE reset_n VDDG VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as done_p_a
-Xdone_n_a DONE set_n done_s1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two in series, as the PMOS
-Xdone_n_b done_s1 reset_n VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as done_n_a
+Xdone set_n reset_n DONE VDDG VDD VSS lean_column_slice_nand2
 .ends
