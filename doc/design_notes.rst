@@ -530,7 +530,7 @@ The sense slice is drawn by layout/lean_column_slice.tcl (``make layout``) from 
 generators, one finger a device, in rows across four array columns. Gates are strapped up and
 sources and drains down on met1 into a channel of met2 tracks beside each row, and trunks on met3
 or met4 join the channels. Every row has its own substrate or well tap. The column pitch is
-3.0 um, the width of a 6T cell under logic rules, so the slice is 12.0 um wide and 252.4 um tall
+3.0 um, the width of a 6T cell under logic rules, so the slice is 12.0 um wide and 244.7 um tall
 (256 um with the resized latch of the next section, which was taken out again).
 
 The wiring is written into the script as three tables: the nets that climb on met1 past the free
@@ -1007,8 +1007,8 @@ switches cut the drain wiring from 207 to 63 fF, but the channel charge remains.
   8 um long inverter) it was near zero at SAE, because the static differential had no time to form.
   These runs put NAND gates of kit devices into a copy of the extracted netlist outside the
   project. The fixed unit needs the same treatment.
-- The slice now has the hold. The drivers of each bit keep their two inverters, whose NMOS pull
-  down through one shared footer, and a small PMOS on each driver output holds both steering
+- The hold was drawn and simulated, and taken out again (last item). The drivers of each bit
+  keep their two inverters, whose NMOS pull down through one shared footer, and a small PMOS on each driver output holds both steering
   switches closed while trim_go is low. trim_go is CSA_EN through an inverter with a 1.5 um long
   NMOS and a second inverter, so the hold ends 0.25 ns after CSA_EN at tt, 1.8 V, 0.39 ns at sf,
   1.4 V, 85 C and 0.44 ns at ss, 1.4 V, 0 C, and it returns at once when CSA_EN falls. The fixed
@@ -1049,3 +1049,15 @@ tracking 5.03 mV (ss) and 2.48 mV (sf); sae_skew 92.8 % (ss, 0 C), 90.4 % (ss, 8
   csa_en_n (3.1 fF), trim_wait (1.8 fF) and the source drains (2.7 fF), which all switch with
   CSA_EN, while the cancelling devices were sized for the schematic. VBN tracks beside quiet
   nets and cancelling devices sized for the drawn couplings come with the so and sob rework.
+- **Taken out again.** The clean-clone CI of the tree with the hold (stage-2 latch) read 252 of
+  256 bits in the checkerboard at fs: one read (the 96th of the pattern) returned 0xF for 0x0 in
+  all four slices, with SAE at most 1.89 ns after the edge. Every other row was met or on the
+  open list (read energy 13.03 pJ). The same read of the resized latch with the hold had read
+  256 bits at fs and tt in ``signoff sim``, and the hold alone 256 at tt. All four bits failing
+  together points at the cycle and not at one latch. At fs the hold inverter's PMOS is slow, the
+  high supply brings SAE early, and a hold that is still on at SAE joins so and sob through the
+  two steering switches of every bit, which would slow the decision past the end of the cycle.
+  This was not confirmed in the time left, so the slice went back to its netlist without the
+  hold, which the stage-2 CI had passed, and to the layout with the units under their switches.
+  The hold must end before SAE by a margin at
+  every corner, checked with the checkerboard at fs, before it returns. The CI took 5731 s.

@@ -178,9 +178,7 @@ covering run does not exist yet, and the item is listed in signoff/pending.
        at 1.8 V, 27 C under-corrected a large offset at ss.
      - high
      - The offset is trimmed in the CSA by alike low-threshold units biased from VBN and steered to
-       SO or SOB, so the step follows the output resistance as a source mismatch does. Both
-       steering switches of every bit stay closed until shortly after CSA_EN, so the charge that
-       the units' drains take as the CSA starts does not depend on the code.
+       SO or SOB, so the step follows the output resistance as a source mismatch does.
      - trim_track bench at ss and sf (row offset_trim_tracking) with a CSA source shifted to force
        about -30, -20, +20 and +30 mV, and the offset bench at every corner.
    * - R17

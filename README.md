@@ -65,29 +65,29 @@ Rows of the project's own configuration:
 | decoder_powerdown_wordline | 50 mV or less | 0.02 mV | ff | CI of stage 2 | met |
 
 The drawn slice, in its own configuration signoff/lean_column_slice.toml, with the trim units under
-their drain switches and the trim hold (`signoff run` of that configuration outside CI):
+their drain switches (`signoff run` of that configuration outside CI):
 
 | Row or check | Limit | Figure | Source |
 |---|---|---|---|
 | DRC, KLayout deck and Magic full rules | 0 errors | 0 | layout |
-| LVS | match | 230 devices and 36 ports match | layout |
+| LVS | match | 217 devices and 36 ports match | layout |
 | rin_every_code | positive | 268 to 1399 ohm | extracted slice |
-| size | 4 columns of 3.0 um | 12.0 x 252.4 um | layout |
+| size | 4 columns of 3.0 um | 12.0 x 244.7 um | layout |
 
 The macro with the drawn slice extracted in all four slices, from the access bench run on a copy
-of the macro's configuration with the slice's layout key (first drawn slice: before the trim units
-moved; resized: the resized latch with the units under their switches, the trim hold and a 5 x 5 um
-replica capacitor, 0 C only):
+of the macro's configuration with the slice's layout key:
 
-| Figure | Limit | First drawn slice | Resized, extracted | Schematic |
-|---|---|---|---|---|
-| access at ss, 0 C / 85 C | 8 ns or less | 8.89 / 8.05 ns | 7.49 ns | 7.10 / 6.58 ns |
-| SAE to DONE at ss, 0 C | | 2.43 ns | 1.70 ns | 0.98 ns |
-| latch input at SAE, ss, 0 C | | 22.5 mV | 15.0 mV | 25.6 mV |
-| current-source error at SAE after a write, ss, 0 C | 2 % or less | 2.45 % | 9.41 % | 0.89 % |
+| Figure | Limit | Extracted | Schematic |
+|---|---|---|---|
+| access at ss, 0 C / 85 C | 8 ns or less | 8.89 / 8.05 ns | 7.10 / 6.58 ns |
+| SAE to DONE at ss, 0 C | | 2.43 ns | 0.98 ns |
+| latch input at SAE, ss, 0 C | | 22.5 mV | 25.7 mV |
+| current-source error at SAE after a write, ss, 0 / 85 C | 2 % or less | 2.45 / 6.04 % | 0.98 / 0.83 % |
 
-The design notes (Drawn slice in the macro, Offset trim on the drawn slice) give the causes and
-what the drawn slice still needs before the macro benches take it.
+These figures are from the slice as drawn before the trim units moved. The design notes (Drawn
+slice in the macro) give the cause, the resized latch that met access extracted, and why it was
+taken out again. The offset trim of the drawn slice also needs a repair first (design notes,
+Offset trim on the drawn slice).
 
 ![Drawn slice, from the GDS of layout/lean_column_slice.tcl](doc/slice_layout.png)
 
