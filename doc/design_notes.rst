@@ -1050,8 +1050,11 @@ tracking 5.03 mV (ss) and 2.48 mV (sf); sae_skew 92.8 % (ss, 0 C), 90.4 % (ss, 8
   CSA_EN, while the cancelling devices were sized for the schematic. VBN tracks beside quiet
   nets and cancelling devices sized for the drawn couplings come with the so and sob rework.
 - **Taken out again.** The clean-clone CI of the tree with the hold (stage-2 latch) read 252 of
-  256 bits in the checkerboard at fs: one read (the 96th of the pattern) returned 0xF for 0x0 in
-  all four slices, with SAE at most 1.89 ns after the edge. Every other row was met or on the
+  256 bits in the checkerboard at fs: the read of word 31 (row 7, column 3), right after the read
+  of word 30, returned 0xF for 0x0 in all four slices, with SAE at most 1.89 ns after the edge.
+  Word 31 was also among the words that failed in the trial of the resized slice (words 31, 47
+  and 55, all in column 3 right after a read of column 2), so the cause may lie in the column-3
+  read after a column-2 read and not in the hold. Every other row was met or on the
   open list (read energy 13.03 pJ). The same read of the resized latch with the hold had read
   256 bits at fs and tt in ``signoff sim``, and the hold alone 256 at tt. All four bits failing
   together points at the cycle and not at one latch. At fs the hold inverter's PMOS is slow, the
