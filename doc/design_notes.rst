@@ -1062,5 +1062,5 @@ tracking 5.03 mV (ss) and 2.48 mV (sf); sae_skew 92.8 % (ss, 0 C), 90.4 % (ss, 8
   two steering switches of every bit, which would slow the decision past the end of the cycle.
   This was not confirmed in the time left, so the slice went back to its netlist without the
   hold, which the stage-2 CI had passed, and to the layout with the units under their switches.
-  The hold must end before SAE by a margin at
-  every corner, checked with the checkerboard at fs, before it returns. The CI took 5731 s.
+  The hold must end before SAE by a margin at every corner, checked with the checkerboard at fs,
+  before it returns. The CI took 5731 s.
