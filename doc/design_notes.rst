@@ -1057,10 +1057,12 @@ tracking 5.03 mV (ss) and 2.48 mV (sf); sae_skew 92.8 % (ss, 0 C), 90.4 % (ss, 8
   read after a column-2 read and not in the hold. Every other row was met or on the
   open list (read energy 13.03 pJ). The same read of the resized latch with the hold had read
   256 bits at fs and tt in ``signoff sim``, and the hold alone 256 at tt. All four bits failing
-  together points at the cycle and not at one latch. At fs the hold inverter's PMOS is slow, the
-  high supply brings SAE early, and a hold that is still on at SAE joins so and sob through the
-  two steering switches of every bit, which would slow the decision past the end of the cycle.
-  This was not confirmed in the time left, so the slice went back to its netlist without the
-  hold, which the stage-2 CI had passed, and to the layout with the units under their switches.
-  The hold must end before SAE by a margin at every corner, checked with the checkerboard at fs,
-  before it returns. The CI took 5731 s.
+  together points at the cycle and not at one latch. SAE came 1.886 ns after the edge, as in the
+  reads before and after it, and Q kept 0xF, which is also what column 2 of the same row holds.
+  A mux that still passes column 2 when the CSA starts would give exactly this read. A hold
+  still on at SAE would join so and sob instead, but at fs it ends about 0.3 ns after CSA_EN,
+  long before SAE. Neither was confirmed in the time left, so the slice went back to its netlist
+  without the hold, which the stage-2 CI had passed, and to the layout with the units under their
+  switches.
+  The column-3 read after column 2 must be traced at fs (SEL, IO and the latch of each slice)
+  before the hold returns. The CI took 5731 s.
