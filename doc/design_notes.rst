@@ -1060,9 +1060,8 @@ tracking 5.03 mV (ss) and 2.48 mV (sf); sae_skew 92.8 % (ss, 0 C), 90.4 % (ss, 8
   together points at the cycle and not at one latch. SAE came 1.886 ns after the edge, as in the
   reads before and after it, and Q kept 0xF, which is also what column 2 of the same row holds.
   A mux that still passes column 2 when the CSA starts would give exactly this read. A hold
-  still on at SAE would join so and sob instead, but at fs it ends about 0.3 ns after CSA_EN,
-  long before SAE. Neither was confirmed in the time left, so the slice went back to its netlist
-  without the hold, which the stage-2 CI had passed, and to the layout with the units under their
-  switches.
-  The column-3 read after column 2 must be traced at fs (SEL, IO and the latch of each slice)
-  before the hold returns. The CI took 5731 s.
+  still on at SAE would join so and sob instead, but the hold ends 0.25 ns after CSA_EN at tt and
+  0.44 ns at ss (fs was not measured), well before SAE. Neither was confirmed in the time left,
+  so the slice went back to its netlist without the hold, which the stage-2 CI had passed, and to
+  the layout with the units under their switches. The column-3 read after column 2 must be
+  traced at fs (SEL, IO and the latch of each slice) before the hold returns. The CI took 5731 s.
