@@ -673,8 +673,8 @@ Resized and neutralised latch
 
 The resized latch (Drawn slice in the macro) has a 3 um NMOS pair, 2 um input units, wider
 detectors, set stacks, DONE gate and hold latch, which the drawn wiring needs. Its wider input
-units lose more of the input through the decision, for two reasons of about equal size (Q = 1 at ss,
-1.4 V, 85 C, in a copy of the sae_skew deck). When SAE fires, the tail steps from about 1.0 V to
+units lose more of the input through the decision, for two reasons of about equal size (Q = 1 at
+ss, 1.4 V, 85 C, in a copy of the sae_skew deck). When SAE fires, the tail steps from about 1.0 V to
 1.33 V and each side's input units take gate charge in proportion to their own overdrive, about
 3 mV of the differential before x and y move. As the outputs split, the winner couples back
 through the gate-drain capacitance of its own units and takes another 2 to 3 mV.
@@ -987,10 +987,10 @@ SAE comes 1.3 to 1.5 ns after CSA_EN.
 
 The static figures of the resized latch extracted agree with the schematic within 1 mV. On the
 schematic the kick reaches -291 mV at code 0, 0.3 ns after CSA_EN, and has fallen to about 3 mV
-beyond the static figure at SAE.
-The drawn so and sob carry about 70 fF of wire against the 7 fF estimate, so the CSA settles more
-slowly and more than half of the read's trim step at SAE is the kick. Moving the units under their
-switches cut the drain wiring from 207 to 63 fF, but the channel charge remains.
+beyond the static figure at SAE. The drawn so and sob carry about 70 fF of wire against the 7 fF
+estimate, so the CSA settles more slowly and more than half of the read's trim step at SAE is the
+kick. Moving the units under their switches cut the drain wiring from 207 to 63 fF, but the
+channel charge remains.
 
 - ``signoff sim`` of the offset bench on the resized latch extracted (three samples at tt) found
   steps of 6.9 and 7.2 mV, and the codes from CAL left 11.2 and 27.5 mV of 5.2 and 16.1 mV
@@ -1007,21 +1007,22 @@ switches cut the drain wiring from 207 to 63 fF, but the channel charge remains.
   8 um long inverter) it was near zero at SAE, because the static differential had no time to form.
   These runs put NAND gates of kit devices into a copy of the extracted netlist outside the
   project. The fixed unit needs the same treatment.
-- The hold was drawn and simulated, and taken out again (last item). The drivers of each bit
-  keep their two inverters, whose NMOS pull down through one shared footer, and a small PMOS on each driver output holds both steering
-  switches closed while trim_go is low. trim_go is CSA_EN through an inverter with a 1.5 um long
-  NMOS and a second inverter, so the hold ends 0.25 ns after CSA_EN at tt, 1.8 V, 0.39 ns at sf,
-  1.4 V, 85 C and 0.44 ns at ss, 1.4 V, 0 C, and it returns at once when CSA_EN falls. The fixed
-  unit has no hold; its kick is common to every code and CAL trims it with the rest. The layout
-  has a third driver row, 13 more devices and 7.7 um more height.
+- The hold was drawn and simulated, and taken out again (last item). The drivers of each bit kept
+  their two inverters, whose NMOS pulled down through one shared footer, and a small PMOS on each
+  driver output held both steering switches closed while trim_go was low. trim_go is CSA_EN
+  through an inverter with a 1.5 um long NMOS and a second inverter, so the hold ends 0.25 ns
+  after CSA_EN at tt, 1.8 V, 0.39 ns at sf, 1.4 V, 85 C and 0.44 ns at ss, 1.4 V, 0 C, and it
+  returned at once when CSA_EN fell. The fixed unit had no hold; its kick is common to every code
+  and CAL trims it with the rest. The layout had a third driver row, 13 more devices and 7.7 um
+  more height.
 
 With the hold, the schematic reads -29.1, 0.0 and +25.4 mV at codes 0, 8 and 15 at SAE in the
 fixture at tt (static -28.0, 0.0, +24.5 mV), -22.6, 0.1 and +19.8 mV at ss and -30.2, 0.1 and
-+26.4 mV at sf. At tt the kick 0.3 ns after CSA_EN is under 21 mV at every code. ``signoff sim`` on the
-schematic with the hold: offset at all five corners with 4 samples each, trimmed 2.56 mV worst
-(sf, sample 2), untrimmed up to 6.76 mV, range 20.5 mV or more beyond the untrimmed offset; trim
-tracking 5.03 mV (ss) and 2.48 mV (sf); sae_skew 92.8 % (ss, 0 C), 90.4 % (ss, 85 C) and 95.0 %
-(sf) with every read right.
++26.4 mV at sf. At tt the kick 0.3 ns after CSA_EN is under 21 mV at every code. ``signoff sim``
+on the schematic with the hold: offset at all five corners with 4 samples each, trimmed 2.56 mV
+worst (sf, sample 2), untrimmed up to 6.76 mV, range 20.5 mV or more beyond the untrimmed offset;
+trim tracking 5.03 mV (ss) and 2.48 mV (sf); sae_skew 92.8 % (ss, 0 C), 90.4 % (ss, 85 C) and
+95.0 % (sf) with every read right.
 
 - On the resized latch with the hold, extracted (a copy of the configuration with the layout key,
   the 5 x 5 um replica capacitor and the units under their switches), the offset bench at tt with
@@ -1054,8 +1055,8 @@ tracking 5.03 mV (ss) and 2.48 mV (sf); sae_skew 92.8 % (ss, 0 C), 90.4 % (ss, 8
   of word 30, returned 0xF for 0x0 in all four slices, with SAE at most 1.89 ns after the edge.
   Word 31 was also among the words that failed in the trial of the resized slice (words 31, 47
   and 55, all in column 3 right after a read of column 2), so the cause may lie in the column-3
-  read after a column-2 read and not in the hold. Every other row was met or on the
-  open list (read energy 13.03 pJ). The same read of the resized latch with the hold had read
+  read after a column-2 read and not in the hold. Every other row was met or on the open list
+  (read energy 13.03 pJ). The same read of the resized latch with the hold had read
   256 bits at fs and tt in ``signoff sim``, and the hold alone 256 at tt. All four bits failing
   together points at the cycle and not at one latch. SAE came 1.886 ns after the edge, as in the
   reads before and after it, and Q kept 0xF, which is also what column 2 of the same row holds.
