@@ -160,21 +160,25 @@ row n [list [fet source_sw_so n $source_switch_w 0.15 so CSA_EN src_d_so] [fet s
     [fet csa_return n $return_w 0.15 csa_return CSA_EN VSS] [fet eq_so_n n $eq_so_w 0.15 so csa_en_n sob]]
 pair_row n $source_w $source_l [fingers source_so n $source_w $source_l src_d_so VBN VSS $source_fingers] \
     [fingers source_sob n $source_w $source_l src_d_sob VBN VSS $source_fingers] $source_fingers
-row n [centroid [fingers cancel_so n $cancel_w $cancel_l csa_en_n VBN csa_en_n $cancel_fingers] \
-    [fingers cancel_sob n $cancel_w $cancel_l csa_en_n VBN csa_en_n $cancel_fingers] $cancel_fingers]
+row n [concat [centroid [fingers cancel_so n $cancel_w $cancel_l csa_en_n VBN csa_en_n $cancel_fingers] \
+    [fingers cancel_sob n $cancel_w $cancel_l csa_en_n VBN csa_en_n $cancel_fingers] $cancel_fingers] \
+    [list [fet trim_wait_n n 0.42 1.5 trim_wait CSA_EN VSS] [fet trim_go_n n 0.42 0.15 trim_go trim_wait VSS]]]
 
 # OFFSET TRIM DRIVERS AND SWITCHES
 # The drivers sit right above the steering switches, so that their outputs meet the switch gates
-# in one channel. The drain switches sit under them.
-set pdevices {}
-set ndevices {}
+# in one channel. The drain switches sit under them. The hold delay shares the cancellation row.
+set upper {}
+set lower {}
+set ndevices [list [fet trim_foot n 1.68 0.15 trim_foot trim_go VSS]]
 for {set b 0} {$b < $trim_bits} {incr b} {
-    lassign [inverter trim_inv$b OFFSET_TRIM$b trim_n$b VDDG] p n
-    lappend pdevices $p; lappend ndevices $n
-    lassign [inverter trim_buf$b trim_n$b trim_p$b VDDG] p n
-    lappend pdevices $p; lappend ndevices $n
+    lappend upper [fet trim_inv${b}_p p 0.84 0.15 trim_n$b OFFSET_TRIM$b VDDG] [fet trim_hold_n$b p 0.42 0.15 trim_n$b trim_go VDDG]
+    lappend lower [fet trim_buf${b}_p p 0.84 0.15 trim_p$b trim_n$b VDDG] [fet trim_hold_p$b p 0.42 0.15 trim_p$b trim_go VDDG]
+    lappend ndevices [fet trim_inv${b}_n n 0.42 0.15 trim_n$b OFFSET_TRIM$b trim_foot] [fet trim_buf${b}_n n 0.42 0.15 trim_p$b trim_n$b trim_foot]
 }
-row p $pdevices
+lappend upper [fet trim_wait_p p 0.42 0.15 trim_wait CSA_EN VDDG]
+lappend lower [fet trim_go_p p 0.84 0.15 trim_go trim_wait VDDG]
+row p $upper
+row p $lower
 row n $ndevices
 set devices {}
 for {set b 0} {$b < $trim_bits} {incr b} {
@@ -347,7 +351,7 @@ set row_count [llength $placed]
 # Nets that join only neighbouring channels climb on met1 past the right end of the rows between
 # them, in this order from the left, so the trunks are left to the long nets.
 set risers {Q PDI trim_e0 trim_e1 trim_e2 trim_e3 trim_eh trim_ehd load_n0 DI PRE_N hold low_x
-    high_x low_y high_n_x high_n_y done_n tail tail_l trim_n0 trim_n1 trim_n2 trim_n3 load_n2}
+    high_x low_y high_n_x high_n_y done_n tail tail_l trim_go trim_n0 trim_n1 trim_n2 trim_n3 load_n2}
 
 # TRUNKS
 # Net, position on the trunk grid (0.4 um from the left edge, then every 0.64 um) and layer.
@@ -374,6 +378,7 @@ set trunks {
     trim_d1        4 metal4
     cal_n          5 metal3
     trim_p1        5 metal3
+    trim_wait      5 metal3
     x              5 metal3
     VBN            6 metal3
     io             6 metal3
@@ -429,23 +434,24 @@ set tracks {
     15 {trim_d0 {trim_d1 trim_d3} VBN trim_d2 VSS}
     16 {VSS {trim_d0 VBN} trim_d3 {trim_df trim_eh} {trim_d1 trim_dh trim_ehd} {trim_d2 trim_dhd} trim_dfd trim_e0 trim_e1 trim_e2 trim_e3 so sob}
     17 {VSS CSA_EN trim_e0 trim_e1 trim_e2 trim_e3 sob so trim_eh trim_ehd}
-    18 {VSS/below {trim_p0/below trim_p1/below trim_p2/below CAL} trim_p3/below trim_n0 {trim_n1 trim_p0/above} {trim_n2 trim_p1/above} {trim_n3 trim_p2/above} VSS/above trim_p3/above}
-    19 {VDD {OFFSET_TRIM0 OFFSET_TRIM2} {OFFSET_TRIM1 OFFSET_TRIM3} trim_n0 {trim_n1 trim_p0} {trim_n2 trim_p1} {trim_n3 trim_p2} VDDG trim_p3}
-    20 {{VSS trim_n0} {OFFSET_TRIM0 trim_n1} {OFFSET_TRIM1 trim_n2} OFFSET_TRIM2 OFFSET_TRIM3 trim_n3 csa_en_n}
-    21 {VSS src_d_so VBN src_d_sob}
-    22 {so {src_d_sob VBN} csa_return VSS src_d_so sob}
-    23 {CSA_EN csa_en_n VDD sob so VDDG}
-    24 {VDD so sob iob io}
-    25 {VDD sob io so VDDG iob csa_return}
-    26 {VDD CSA_EN load_n2 io VDDG iob}
-    27 {csa_en_n {load_n1/below load_gate0_s1} load_n0 {load_n2 load_gate1_s1} load_gate2_s1 VSS load_n1/above}
-    28 {VDD {CSA_EN load_n1} {LOAD_TRIM0 LOAD_TRIM1 LOAD_TRIM2} {load_n2 cal_io csa_en_n} di_n VDDG {iob load_n0} cal_n cal_iob io}
-    29 {{CAL LOAD_TRIM2} LOAD_TRIM0 LOAD_TRIM1 CSA_EN cal_io DI cal_iob {cal_n write_io} {di_n write_iob} csa_en_n VSS io iob}
-    30 {{VSS di_n} {WR_EN CAL} {DI BL0 BLB0} {CSA_EN BL1 BL2} io iob {BLB1 BL3} BLB2 BLB3}
-    31 {VDD {SEL0 SEL1 SEL2 SEL3} {BL0 iob} io {BLB0 BL1 BL2 BLB3} {BLB1 BL3} BLB2}
-    32 {VDD {SEL_N0 SEL_N1 SEL_N2 SEL_N3} {BL0 iob} {BLB0 BL2} {BL1 io} BLB1 BLB2 BL3 BLB3 VDDG}
-    33 {VDD PRE_N {BLB3 BL0 BLB0 BL1 BL2} VDDG {BLB1 BL3} BLB2}
-    34 {PRE_N}
+    18 {VSS/below trim_n0 {trim_n1 trim_p0/below} {trim_n2 VSS/above trim_p1/below} {CAL trim_p0/above trim_p2/below} {trim_n3 trim_p3/below trim_p1/above} trim_p3/above trim_p2/above trim_foot}
+    19 {{VDD trim_n3} {OFFSET_TRIM2 OFFSET_TRIM0 OFFSET_TRIM1} OFFSET_TRIM3 trim_n2 trim_n1 trim_n0 trim_go {trim_p3/above trim_p2/above trim_p0/above trim_p1/above} VDDG/above}
+    20 {VDD trim_go trim_n0 trim_n1 trim_n2 trim_wait/below trim_wait/above trim_n3 VDDG/above}
+    21 {trim_go VSS {trim_wait OFFSET_TRIM0} OFFSET_TRIM2 {OFFSET_TRIM3 OFFSET_TRIM1} CSA_EN csa_en_n}
+    22 {trim_wait src_d_so VBN {src_d_sob CSA_EN} VSS}
+    23 {so {src_d_sob VBN} csa_return VSS src_d_so sob}
+    24 {CSA_EN csa_en_n VDD sob so VDDG}
+    25 {VDD so sob iob io}
+    26 {VDD sob io so VDDG iob csa_return}
+    27 {VDD CSA_EN load_n2 io VDDG iob}
+    28 {csa_en_n {load_n1/below load_gate0_s1} load_n0 {load_n2 load_gate1_s1} load_gate2_s1 VSS load_n1/above}
+    29 {VDD {CSA_EN load_n1} {LOAD_TRIM0 LOAD_TRIM1 LOAD_TRIM2} {load_n2 cal_io csa_en_n} di_n VDDG {iob load_n0} cal_n cal_iob io}
+    30 {{CAL LOAD_TRIM2} LOAD_TRIM0 LOAD_TRIM1 CSA_EN cal_io DI cal_iob {cal_n write_io} {di_n write_iob} csa_en_n VSS io iob}
+    31 {{VSS di_n} {WR_EN CAL} {DI BL0 BLB0} {CSA_EN BL1 BL2} io iob {BLB1 BL3} BLB2 BLB3}
+    32 {VDD {SEL0 SEL1 SEL2 SEL3} {BL0 iob} io {BLB0 BL1 BL2 BLB3} {BLB1 BL3} BLB2}
+    33 {VDD {SEL_N0 SEL_N1 SEL_N2 SEL_N3} {BL0 iob} {BLB0 BL2} {BL1 io} BLB1 BLB2 BL3 BLB3 VDDG}
+    34 {VDD PRE_N {BLB3 BL0 BLB0 BL1 BL2} VDDG {BLB1 BL3} BLB2}
+    35 {PRE_N}
 }
 
 # RISER PINS

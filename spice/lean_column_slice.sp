@@ -177,14 +177,40 @@ Cwire_tail tail VSS 7f $ wire estimate, the common source of the 16 input units
 * the corner, the step and the offset of a shifted source move by the same 2 to 4 %. Units of the
 * source's own device type followed the source current instead and lost 14 % at ss, 1.4 V, 0 C.
 * All units are alike (separate instances), since narrow and wide devices differ at the corners.
-Xtrim_inv0 OFFSET_TRIM0 trim_n0 VDDG VDD VSS lean_column_slice_inv
-Xtrim_buf0 trim_n0 trim_p0 VDDG VDD VSS lean_column_slice_inv
-Xtrim_inv1 OFFSET_TRIM1 trim_n1 VDDG VDD VSS lean_column_slice_inv
-Xtrim_buf1 trim_n1 trim_p1 VDDG VDD VSS lean_column_slice_inv
-Xtrim_inv2 OFFSET_TRIM2 trim_n2 VDDG VDD VSS lean_column_slice_inv
-Xtrim_buf2 trim_n2 trim_p2 VDDG VDD VSS lean_column_slice_inv
-Xtrim_inv3 OFFSET_TRIM3 trim_n3 VDDG VDD VSS lean_column_slice_inv
-Xtrim_buf3 trim_n3 trim_p3 VDDG VDD VSS lean_column_slice_inv
+* The drains of the units rest at ground while the CSA is off, and each unit takes its channel and
+* drain charge from so or sob as CSA_EN rises. Taken by code, that charge gave the read up to twice
+* the static step at SAE, while CAL sees the static step. Both steering switches of every bit
+* therefore stay closed until trim_go rises, after the drains have charged, and the charge splits
+* evenly. The drivers pull low through one footer that trim_go opens, and PMOS hold their outputs high
+* before that.
+Xtrim_inv0_p trim_n0 OFFSET_TRIM0 VDDG VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xtrim_inv0_n trim_n0 OFFSET_TRIM0 trim_foot VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xtrim_buf0_p trim_p0 trim_n0 VDDG VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xtrim_buf0_n trim_p0 trim_n0 trim_foot VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xtrim_hold_n0 trim_n0 trim_go VDDG VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the SO switch closed
+Xtrim_hold_p0 trim_p0 trim_go VDDG VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the SOB switch closed
+Xtrim_inv1_p trim_n1 OFFSET_TRIM1 VDDG VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xtrim_inv1_n trim_n1 OFFSET_TRIM1 trim_foot VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xtrim_buf1_p trim_p1 trim_n1 VDDG VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xtrim_buf1_n trim_p1 trim_n1 trim_foot VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xtrim_hold_n1 trim_n1 trim_go VDDG VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the SO switch closed
+Xtrim_hold_p1 trim_p1 trim_go VDDG VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the SOB switch closed
+Xtrim_inv2_p trim_n2 OFFSET_TRIM2 VDDG VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xtrim_inv2_n trim_n2 OFFSET_TRIM2 trim_foot VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xtrim_buf2_p trim_p2 trim_n2 VDDG VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xtrim_buf2_n trim_p2 trim_n2 trim_foot VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xtrim_hold_n2 trim_n2 trim_go VDDG VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the SO switch closed
+Xtrim_hold_p2 trim_p2 trim_go VDDG VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the SOB switch closed
+Xtrim_inv3_p trim_n3 OFFSET_TRIM3 VDDG VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xtrim_inv3_n trim_n3 OFFSET_TRIM3 trim_foot VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xtrim_buf3_p trim_p3 trim_n3 VDDG VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xtrim_buf3_n trim_p3 trim_n3 trim_foot VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xtrim_hold_n3 trim_n3 trim_go VDDG VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the SO switch closed
+Xtrim_hold_p3 trim_p3 trim_go VDDG VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the SOB switch closed
+Xtrim_foot trim_foot trim_go VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ four drivers pull low at once
+Xtrim_wait_p trim_wait CSA_EN VDDG VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ the hold returns at once when the CSA stops
+Xtrim_wait_n trim_wait CSA_EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, ends the hold 0.25 ns after CSA_EN at tt, 1.8 V and 0.44 ns at ss, 1.4 V, 0 C
+Xtrim_go trim_wait trim_go VDDG VDD VSS lean_column_slice_inv
 Xtrim_src0_0 trim_d0 VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit 0 of bit 0, all units alike so the binary weights hold
 Xtrim_en0 trim_e0 CSA_EN trim_d0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drain switch of bit 0
 Xtrim_sw_sob0 sob trim_p0 trim_e0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steers the bit to SOB when it is 1
