@@ -31,10 +31,10 @@ Xno OUT SENSE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps
 * REFERENCE
 * The main cell alone sets VBN in operation. During a boost window after power-up or power-down
 * exit, twelve copies of the cell (on VDDC) also drive VBN through the transmission gate, so that
-* the decoupled VBN settles in well under 100 ns. The copies' header then fades over about a
-* microsecond. Their output devices have their gates on VBN, and switched off at once they would
-* enter triode together and pull VBN down by about 3%. Faded, their gate charge is absorbed by
-* the main cell.
+* the decoupled VBN settles in well under 100 ns. The copies' header then fades, and the copies
+* are off within about a microsecond of the window. Their output devices have their gates on VBN,
+* and switched off at once they would enter triode together and pull VBN down by about 3%. Faded,
+* their gate charge is absorbed by the main cell.
 .subckt lean_column_ctrl_bias VBN PDI VDDG VDD VSS
 * main cell
 Xphm VDDM VSS VDDG VDD sky130_fd_pr__pfet_01v8 w=10 l=0.22 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ same drop as the copy header, at 1/12 of its current
@@ -73,7 +73,7 @@ Xpfade FADEM VBP VDDG VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1.4 ad=0.1218 as=0.12
 Xpfadeen FADE KN FADEM VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ enable on the drain side, so VBP is not kicked
 Xnfade FADE SA VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ header on in the window
 Xnfadeclr FADE PDI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ header on again at power-down exit
-Xcfade VSS FADE VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 0.85 pF, fade in 0.7 to 1.8 us
+Xcfade VSS FADE VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 0.34 pF, copies off 0.9 to 1.3 us after the supply ramp, VBN dip under 1.3 %
 
 * VBN precharge
 Xpgv GV SAN VDDG VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, so ngv wins below the target
@@ -244,6 +244,7 @@ xibd0 D0 d0_b VDDG VDD VSS lean_column_ctrl_buf
 xibd1 D1 d1_b VDDG VDD VSS lean_column_ctrl_buf
 xibd2 D2 d2_b VDDG VDD VSS lean_column_ctrl_buf
 xibd3 D3 d3_b VDDG VDD VSS lean_column_ctrl_buf
+xibcal CAL cal_pin_b VDDG VDD VSS lean_column_ctrl_buf
 
 * input latches, held shut until the wordline is down
 * The CLK pin drives the NOR directly, so the latches shut two gate delays after the edge.
@@ -261,6 +262,7 @@ xld0 d0_b di0_i di0_n lopen lopen_n VDDG VDD VSS lean_column_ctrl_latch
 xld1 d1_b di1_i di1_n lopen lopen_n VDDG VDD VSS lean_column_ctrl_latch
 xld2 d2_b di2_i di2_n lopen lopen_n VDDG VDD VSS lean_column_ctrl_latch
 xld3 d3_b di3_i di3_n lopen lopen_n VDDG VDD VSS lean_column_ctrl_latch
+xlcal cal_pin_b cal_l cal_ln lopen lopen_n VDDG VDD VSS lean_column_ctrl_latch
 
 * latched outputs
 xra0 ra0_n RA0 VDDG VDD VSS lean_column_ctrl_inv wn=0.84 wp=1.68
@@ -273,7 +275,9 @@ xdi2 di2_n DI2 VDDG VDD VSS lean_column_ctrl_inv
 xdi3 di3_n DI3 VDDG VDD VSS lean_column_ctrl_inv
 
 * mode
-xcal1 CAL cal_bn VDDG VDD VSS lean_column_ctrl_inv
+* CAL is latched with the other pins, so a CAL edge launched after a clock edge acts from the next
+* cycle on and never turns the cycle in progress into a calibration.
+xcal1 cal_l cal_bn VDDG VDD VSS lean_column_ctrl_inv
 xcal2 cal_bn cal_b VDDG VDD VSS lean_column_ctrl_inv wn=0.84 wp=1.68
 xcal3 cal_bn CALS VDDG VDD VSS lean_column_ctrl_inv wn=0.84 wp=1.68
 
@@ -290,6 +294,7 @@ xend wend_n late_n cycle_end VDDG VDD VSS lean_column_ctrl_nand2
 xdn1 DONE0 DONE1 done01_n VDDG VDD VSS lean_column_ctrl_nand2
 xdn2 DONE2 DONE3 done23_n VDDG VDD VSS lean_column_ctrl_nand2
 xdn3 done01_n done23_n all_done VDDG VDD VSS lean_column_ctrl_nor2
+xdn4 all_done all_done_n VDDG VDD VSS lean_column_ctrl_inv wn=0.84 wp=1.68 $ drives the ends of WL_EN and CSA_EN
 
 * backstop
 * A read or CAL cycle that is still busy a fixed delay after CLK falls is ended there, whatever SAE
@@ -326,11 +331,21 @@ xbg1 busy busyg_n VDDG VDD VSS lean_column_ctrl_inv wn=0.84 wp=1.68
 xbg2 busyg_n busyg VDDG VDD VSS lean_column_ctrl_inv wn=1.68 wp=3.36
 
 * ENABLES
-xpre busyg_n PRE_N VDDG VDD VSS lean_column_ctrl_inv wn=3.36 wp=6.72
-xwl1 busyg cal_bn wl_en_n VDDG VDD VSS lean_column_ctrl_nand2
+* The wordline and the CSA end as soon as every slice has decided, without waiting for the cycle
+* state to reset.
+xwl1 busyg cal_bn all_done_n wl_en_n VDDG VDD VSS lean_column_ctrl_nand3 wn=1.68 $ a little stronger than a NAND2, WL_EN rise on the access path
 xwl2 wl_en_n WL_EN VDDG VDD VSS lean_column_ctrl_inv wn=0.84 wp=1.68
 xcs1 we_l cal_bn rdcal VDDG VDD VSS lean_column_ctrl_nand2
-xcs2 busyg rdcal csa_en_n VDDG VDD VSS lean_column_ctrl_nand2
+xcs2 busyg rdcal all_done_n csa_en_n VDDG VDD VSS lean_column_ctrl_nand3 wn=1.68 $ as xwl1
+
+* precharge after the wordline
+* Precharge returns only once the replica wordline, which falls with the selected row, is low.
+* A precharge device that pulls a half-selected column's discharged bitline up through a still
+* open access device can flip the cell at fs.
+xwlr1 WLR wlr_n VDDG VDD VSS lean_column_ctrl_inv wn=1 wp=0.42 $ low switch point, wlr_n rises only once WLR is well down
+xwlr2 wlr_n wlr_high VDDG VDD VSS lean_column_ctrl_inv
+xwlr3 wlr_high wlr_low VDDG VDD VSS lean_column_ctrl_inv wn=0.84 wp=1.68 $ drives the precharge gate
+xpre busyg_n wlr_low PRE_N VDDG VDD VSS lean_column_ctrl_nand2 wn=6.72 wp=6.72 $ two in series as strong as the single inverter before
 xcs3 csa_en_n CSA_EN VDDG VDD VSS lean_column_ctrl_inv wn=1.68 wp=3.36
 xwr1 busyg we_l cal_bn wr_en_n VDDG VDD VSS lean_column_ctrl_nand3
 xwr2 wr_en_n WR_EN VDDG VDD VSS lean_column_ctrl_inv wn=1.68 wp=3.36
