@@ -345,7 +345,7 @@ xcs2 busyg rdcal all_done_n csa_en_n VDDG VDD VSS lean_column_ctrl_nand3 wn=1.68
 xwlr1 WLR wlr_n VDDG VDD VSS lean_column_ctrl_inv wn=1 wp=0.42 $ low switch point, wlr_n rises only once WLR is well down
 xwlr2 wlr_n wlr_high VDDG VDD VSS lean_column_ctrl_inv
 xwlr3 wlr_high wlr_low VDDG VDD VSS lean_column_ctrl_inv wn=0.84 wp=1.68 $ drives the precharge gate
-xpre busyg_n wlr_low PRE_N VDDG VDD VSS lean_column_ctrl_nand2 wn=6.72 wp=6.72 $ two in series as strong as the single inverter before
+xpre busyg_n wlr_low PRE_N VDDG VDD VSS lean_column_ctrl_nand2 wn=3.36 wp=6.72 $ loads busyg_n as the inverter before, so the strobe is not slowed; the return of precharge is not timed
 xcs3 csa_en_n CSA_EN VDDG VDD VSS lean_column_ctrl_inv wn=1.68 wp=3.36
 xwr1 busyg we_l cal_bn wr_en_n VDDG VDD VSS lean_column_ctrl_nand3
 xwr2 wr_en_n WR_EN VDDG VDD VSS lean_column_ctrl_inv wn=1.68 wp=3.36

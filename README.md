@@ -121,13 +121,15 @@ One bench at one corner while designing: `make sim BENCH=access CORNER=ss`.
 | D[3:0] | input | write data |
 | Q[3:0] | output | read data, held until the next read or CAL decision, through power-down too |
 | PD | input | power-down: the array and Q hold their data, CLK is ignored; the first edge may come 100 ns after PD falls |
-| CAL | input | calibration, static: wordlines off, IO lines joined through about 20 kohm, one latch decision per cycle at the falling CLK |
+| CAL | input | calibration, sampled with A, WE, D and CE: wordlines off, IO lines joined through about 20 kohm, one latch decision per cycle at the falling CLK |
 | LOAD_TRIM[2:0] | input | CSA load code, shared by the four slices, static |
 | OFFSET_TRIMb[3:0] | input | latch offset code of slice b, static; 8 adds no trim and a higher code favours Q = 1 |
 
-A, WE, D and CE pass transparent-low input latches, so decoding starts at the address edge. Setup and
-hold are 0.5 ns each around the rising CLK. The latches stay shut until the wordline of the cycle is
-down, so the next cycle's inputs may arrive while CLK is still high.
+A, WE, D, CE and CAL pass transparent-low input latches, so decoding starts at the address edge.
+Setup and hold are 0.5 ns each around the rising CLK for all of them, CAL included, so logic that
+launches CAL from a clock edge changes the mode of the next cycle and never of the cycle in
+progress. The latches stay shut until the wordline of the cycle is down, so the next cycle's inputs
+may arrive while CLK is still high.
 
 ## Tools
 
