@@ -206,6 +206,47 @@ def backstop_initial():
     return cells_from_words({a: checkerboard_word(a) for a in range(WORDS)})
 
 
+# PRECHARGE AFTER THE WORDLINE
+
+def overlap_schedule():
+    """Words 30 (0xF) and 31 (0x0) of row 7 read, word 30 written with its complement, both read again.
+
+    Every cycle ends with one bitline of each half-selected column pulled down by its cell, and the
+    write also with one bitline of the written column driven low, while the wordline falls.
+    """
+    first, second = 30, 31
+    return [Cycle("read", first), Cycle("read", second),
+            Cycle("write", first, 0xF ^ checkerboard_word(first)),
+            Cycle("read", first), Cycle("read", second)]
+
+
+def overlap_initial():
+    return cells_from_words({a: checkerboard_word(a) for a in range(WORDS)})
+
+
+# CAL THROUGH THE INPUT LATCHES
+
+CAL_CYCLES = 3
+
+
+def cal_entry_schedule():
+    """CAL raised and dropped on the hold side of the edges around a read and around a write.
+
+    The words lie in different rows and columns and none has four equal bits, so a read that becomes
+    a CAL decision shows in Q. The written word gets the complement of its pattern word, so a lost
+    write shows in all four bits of the last read.
+    """
+    calibration = [Cycle("cal")] * CAL_CYCLES
+    written = 23
+    return ([Cycle("read", 9)] + calibration
+            + [Cycle("read", 46), Cycle("write", written, 0xF ^ address_coded_word(written))]
+            + calibration + [Cycle("read", written)])
+
+
+def cal_entry_initial():
+    return cells_from_words({a: address_coded_word(a) for a in range(WORDS)})
+
+
 # START-UP CLOCK
 
 # The startup bench clocks the control block at the datasheet cycle from 200 ns after its supply

@@ -8,12 +8,15 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from . import patterns as pat
 from . import waves
 
 SAMPLE_BEFORE_EDGE_NS = 1.0      # Q is sampled this long before the next rising edge
 INITIAL_CHECK_NS = pat.FIRST_EDGE_NS - 1.0
 PD_SETTLE_NS = 10.0              # from PD rising to the start of the wordline watch
+WORDLINE_ON_V = 0.3              # below the access device's threshold at every corner
 
 
 class ReadbackError(RuntimeError):
@@ -232,6 +235,74 @@ def backstop(folder):
     return figures
 
 
+def wordline_window(time, wordline, edge):
+    """(start, stop) in s where the wordline of the cycle at edge (ns) is above WORDLINE_ON_V."""
+    start, next_edge = edge * 1e-9, (edge + pat.PERIOD_NS) * 1e-9
+    rise = waves.crossing(time, wordline, WORDLINE_ON_V, start, next_edge, "rise")
+    if rise is None:
+        raise ReadbackError(f"no wordline in the cycle at {edge:g} ns")
+    fall = waves.crossing(time, wordline, WORDLINE_ON_V, rise, next_edge, "fall")
+    if fall is None:
+        raise ReadbackError(f"the wordline of the cycle at {edge:g} ns is still up at the next edge")
+    return rise, fall
+
+
+def largest_rise(time, values, start, stop):
+    """Largest v(t) less the lowest value before t, over [start, stop] in s."""
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    sampled = np.interp(grid, time, values)
+    return float(np.max(sampled - np.minimum.accumulate(sampled)))
+
+
+def bitline_rises_mv(data, schedule):
+    """Worst bitline rise in mV while the wordline is on, for each kind of column.
+
+    The half-selected columns count in reads and in writes, the written column in writes.
+    """
+    time = waves.vector(data, "time")
+    worst = {"read": None, "write_halfselected": None, "write_column": None}
+    for index, cycle in enumerate(schedule):
+        if cycle.kind not in ("read", "write"):
+            continue
+        row, selected = pat.row_of(cycle.address), pat.column_of(cycle.address)
+        start, stop = wordline_window(time, waves.vector(data, f"wl{row}"), pat.edge_ns(index))
+        half = [bit * pat.COLUMNS + column for bit in range(pat.BITS) for column in range(pat.COLUMNS)
+                if column != selected]
+        groups = {"read": half} if cycle.kind == "read" else {
+            "write_halfselected": half, "write_column": [bit * pat.COLUMNS + selected for bit in range(pat.BITS)]}
+        for kind, columns in groups.items():
+            for column in columns:
+                for name in (f"bl{column}", f"blb{column}"):
+                    rise = largest_rise(time, waves.vector(data, name), start, stop) * 1e3
+                    worst[kind] = rise if worst[kind] is None else max(worst[kind], rise)
+    missing = [kind for kind, value in worst.items() if value is None]
+    if missing:
+        raise ReadbackError(f"no cycle for {', '.join(missing)}")
+    return {f"{kind}_rise_mv": value for kind, value in worst.items()}
+
+
+def overlap(folder):
+    """Bitline rise through an open access device at the end of each cycle, and the reads."""
+    schedule = pat.overlap_schedule()
+    data = waves.load(Path(folder) / "overlap.txt")
+    rises = bitline_rises_mv(data, schedule)
+    figures = {"bitline_rise_mv": max(rises.values()), **rises}
+    expected = pat.expected_reads(schedule, pat.words_from_cells(pat.overlap_initial()))
+    figures["bits_right"] = bits_right(expected, q_words(data, schedule))
+    figures["sae_latest_ns"] = latest_sense_ns(data, pat.read_edges(schedule))
+    return figures
+
+
+def cal_entry(folder):
+    """Reads and a write next to CAL cycles, with CAL launched on the hold side of the edges."""
+    schedule = pat.cal_entry_schedule()
+    data = waves.load(Path(folder) / "cal_entry.txt")
+    expected = pat.expected_reads(schedule, pat.words_from_cells(pat.cal_entry_initial()))
+    return {"bits_right": bits_right(expected, q_words(data, schedule)),
+            "sae_latest_ns": latest_sense_ns(data, pat.read_edges(schedule))}
+
+
 def run(bench, folder):
     folder = Path(folder)
     figures = {}
@@ -239,6 +310,10 @@ def run(bench, folder):
         return powerdown(folder)
     if bench == "backstop":
         return backstop(folder)
+    if bench == "overlap":
+        return overlap(folder)
+    if bench == "cal_entry":
+        return cal_entry(folder)
     if bench == "checkerboard":
         schedule = pat.checkerboard_schedule()
         words = {a: pat.checkerboard_word(a) for a in range(pat.WORDS)}

@@ -190,6 +190,21 @@ def backstop():
             + initial_cells(pat.backstop_initial()))
 
 
+def short_bench(name, schedule, cells):
+    """Every pin launched 0.5 ns after the previous edge, cells set by .ic."""
+    waves = {"CLK": clock_wave(len(schedule))}
+    waves.update(input_waves(schedule, "hold"))
+    return header(name) + sources(waves) + step_grid(pat.read_edges(schedule)) + initial_cells(cells)
+
+
+def overlap():
+    return short_bench("overlap", pat.overlap_schedule(), pat.overlap_initial())
+
+
+def cal_entry():
+    return short_bench("cal_entry", pat.cal_entry_schedule(), pat.cal_entry_initial())
+
+
 def startup_clock():
     wave = Waveform()
     for edge in pat.startup_clock_edges():
@@ -309,7 +324,8 @@ def metered_top(text=None):
 
 
 BENCHES = {"checkerboard": checkerboard, "energy": energy, "access": access, "powerdown": powerdown,
-           "backstop": backstop, "startup_clock": startup_clock, "trims": trims, "metered_top": metered_top}
+           "backstop": backstop, "overlap": overlap, "cal_entry": cal_entry, "startup_clock": startup_clock,
+           "trims": trims, "metered_top": metered_top}
 
 
 def write_all(folder):

@@ -388,3 +388,224 @@ def test_backstop_missing_vector(tmp_path):
     backstop_run(tmp_path, drop=("csa_en",))
     with pytest.raises(waves.WaveError):
         readback.run("backstop", tmp_path)
+
+
+# PRECHARGE AFTER THE WORDLINE
+
+WORDLINE_RISE_NS, WORDLINE_FALL_NS = 1.0, 4.0     # 0 to 100 % in 0.2 ns, from each edge
+DIP_V = 0.4
+
+
+def bitline_points(events):
+    """Bitline at VDD that falls DIP_V after each listed edge and rises by rise_mv at rise_ns."""
+    points = [(0.0, VDD)]
+    for edge, rise_mv, rise_ns in sorted(events):
+        low = VDD - DIP_V
+        points += [(edge + 1.5, VDD), (edge + 2.5, low), (edge + rise_ns, low),
+                   (edge + rise_ns + 0.1, low + rise_mv / 1000), (edge + 6.0, low + rise_mv / 1000), (edge + 7.0, VDD)]
+    return points
+
+
+def overlap_run(folder, rises=(), words=None, wordline_cycles=None, wordline_stuck=None, drop=()):
+    """Synthetic overlap bench; rises lists (cycle, bitline, rise mV, ns after the edge)."""
+    schedule = pat.overlap_schedule()
+    expected = pat.expected_reads(schedule, pat.words_from_cells(pat.overlap_initial()))
+    words = expected | (words or {})
+    end = pat.edge_ns(len(schedule))
+    time = np.arange(0, end + 0.01, 0.02) * 1e-9
+    ns = time * 1e9
+    q = np.zeros((4, time.size))
+    for index, word in words.items():
+        for bit in range(4):
+            q[bit, ns >= pat.edge_ns(index) + 5] = VDD * ((word >> bit) & 1)
+    sae = sense_pulses(time, [pat.edge_ns(i) for i in expected], 2.0)
+    cycles = range(len(schedule)) if wordline_cycles is None else wordline_cycles
+    wordline = np.zeros(time.size)
+    for index in cycles:
+        edge = pat.edge_ns(index)
+        fall = edge + (pat.PERIOD_NS + 1.0 if index == wordline_stuck else WORDLINE_FALL_NS)
+        wordline = np.maximum(wordline, np.interp(ns, [edge + WORDLINE_RISE_NS, edge + WORDLINE_RISE_NS + 0.2, fall,
+                                                       fall + 0.2], [0, VDD, VDD, 0], left=0, right=0))
+    columns = {"time": time, "v(vdd)": np.full(time.size, VDD), **{f"v(q{b})": q[b] for b in range(4)},
+               "sae": sae, "wl7": wordline}
+    for side in ("bl", "blb"):
+        for column in range(pat.PHYSICAL_COLUMNS):
+            name = f"{side}{column}"
+            events = [(pat.edge_ns(index), rise, at) for index, bitline, rise, at in rises if bitline == name]
+            columns[name] = np.interp(ns, *zip(*bitline_points(events)))
+    names = [name for name in columns if name not in drop]
+    np.savetxt(folder / "overlap.txt", np.array([columns[n] for n in names]).T, header=" ".join(names), comments=" ")
+
+
+def test_overlap_schedule_on_row_7():
+    schedule = pat.overlap_schedule()
+    assert {pat.row_of(cycle.address) for cycle in schedule} == {7}
+    assert [cycle.kind for cycle in schedule] == ["read", "read", "write", "read", "read"]
+    assert pat.expected_reads(schedule, pat.words_from_cells(pat.overlap_initial())) == {0: 0xF, 1: 0x0, 3: 0x0, 4: 0x0}
+
+
+def test_overlap_known_rise(tmp_path):
+    # word 30 sits in column 2, so column 3 is half-selected
+    overlap_run(tmp_path, rises=[(0, "bl3", 150.0, 3.5)])
+    figures = readback.run("overlap", tmp_path)
+    assert figures["read_rise_mv"] == pytest.approx(150.0, abs=1.0)
+    assert figures["bitline_rise_mv"] == pytest.approx(150.0, abs=1.0)
+    assert figures["write_halfselected_rise_mv"] == pytest.approx(0.0, abs=1.0)
+    assert figures["write_column_rise_mv"] == pytest.approx(0.0, abs=1.0)
+    assert figures["bits_right"] == 16
+    assert figures["sae_latest_ns"] == pytest.approx(2.0, abs=0.05)
+
+
+def test_overlap_rise_while_the_wordline_falls(tmp_path):
+    # done by 4.12 ns, with the wordline still at 0.72 V
+    overlap_run(tmp_path, rises=[(1, "blb0", 250.0, 4.02)])
+    assert readback.run("overlap", tmp_path)["read_rise_mv"] == pytest.approx(250.0, abs=1.0)
+
+
+def test_overlap_rise_after_the_wordline_does_not_count(tmp_path):
+    overlap_run(tmp_path, rises=[(0, "bl3", 400.0, 4.3), (2, "blb6", 300.0, 5.0)])
+    figures = readback.run("overlap", tmp_path)
+    assert figures["bitline_rise_mv"] == pytest.approx(0.0, abs=1.0)
+
+
+def test_overlap_selected_column_of_a_read_does_not_count(tmp_path):
+    overlap_run(tmp_path, rises=[(0, "bl2", 300.0, 3.5), (1, "blb15", 300.0, 3.5)])
+    assert readback.run("overlap", tmp_path)["bitline_rise_mv"] == pytest.approx(0.0, abs=1.0)
+
+
+@pytest.mark.parametrize("first, second", [(120.0, 60.0), (60.0, 120.0)])
+def test_overlap_worst_of_two_read_bitlines(tmp_path, first, second):
+    overlap_run(tmp_path, rises=[(3, "bl3", first, 3.5), (4, "blb14", second, 3.0)])
+    figures = readback.run("overlap", tmp_path)
+    assert figures["read_rise_mv"] == pytest.approx(120.0, abs=1.0)
+    assert figures["bitline_rise_mv"] == pytest.approx(120.0, abs=1.0)
+
+
+@pytest.mark.parametrize("column, half", [(200.0, 80.0), (80.0, 200.0)])
+def test_overlap_write_columns_kept_apart(tmp_path, column, half):
+    # the write of word 30: column 2 is written, column 1 half-selected
+    overlap_run(tmp_path, rises=[(2, "bl10", column, 3.5), (2, "blb5", half, 3.5)])
+    figures = readback.run("overlap", tmp_path)
+    assert figures["write_column_rise_mv"] == pytest.approx(column, abs=1.0)
+    assert figures["write_halfselected_rise_mv"] == pytest.approx(half, abs=1.0)
+    assert figures["read_rise_mv"] == pytest.approx(0.0, abs=1.0)
+    assert figures["bitline_rise_mv"] == pytest.approx(200.0, abs=1.0)
+
+
+def test_overlap_flipped_cell_read(tmp_path):
+    overlap_run(tmp_path, words={4: 0xF})
+    assert readback.run("overlap", tmp_path)["bits_right"] == 12
+
+
+def test_overlap_cycle_without_wordline_fails(tmp_path):
+    overlap_run(tmp_path, wordline_cycles=[0, 1, 2, 4])
+    with pytest.raises(readback.ReadbackError, match="no wordline"):
+        readback.run("overlap", tmp_path)
+
+
+def test_overlap_wordline_up_at_the_next_edge_fails(tmp_path):
+    overlap_run(tmp_path, wordline_stuck=2)
+    with pytest.raises(readback.ReadbackError, match="still up"):
+        readback.run("overlap", tmp_path)
+
+
+@pytest.mark.parametrize("name", ["blb9", "wl7", "sae"])
+def test_overlap_missing_vector_fails(tmp_path, name):
+    overlap_run(tmp_path, drop=(name,))
+    with pytest.raises(waves.WaveError):
+        readback.run("overlap", tmp_path)
+
+
+def test_overlap_garbled_file_fails(tmp_path):
+    (tmp_path / "overlap.txt").write_text((CASES / "garbled_wrdata.txt").read_text())
+    assert readback.main(["readback", "overlap", str(tmp_path)]) != 0
+
+
+def test_overlap_missing_file_fails(tmp_path):
+    assert readback.main(["readback", "overlap", str(tmp_path)]) != 0
+
+
+# CAL THROUGH THE INPUT LATCHES
+
+CAL_WORD = 0xF                   # what the synthetic CAL decisions leave in Q
+
+
+def cal_entry_run(folder, words=None, sae_ns=2.0, sae_skipped=(), drop=()):
+    """Synthetic CAL entry bench: each read sets Q mid-cycle, each CAL decision 1 ns after CLK falls."""
+    schedule = pat.cal_entry_schedule()
+    expected = pat.expected_reads(schedule, pat.words_from_cells(pat.cal_entry_initial()))
+    words = expected | (words or {})
+    end = pat.edge_ns(len(schedule))
+    time = np.arange(0, end + 0.01, 0.05) * 1e-9
+    ns = time * 1e9
+    q = np.zeros((4, time.size))
+    for index, cycle in enumerate(schedule):
+        if cycle.kind == "read":
+            word, start = words[index], pat.edge_ns(index) + 5
+        elif cycle.kind == "cal":
+            word, start = CAL_WORD, pat.edge_ns(index) + pat.HIGH_NS + 1
+        else:
+            continue
+        for bit in range(4):
+            q[bit, ns >= start] = VDD * ((word >> bit) & 1)
+    sae = sense_pulses(time, [pat.edge_ns(i) for i in expected if i not in sae_skipped], sae_ns)
+    columns = {"time": time, "v(vdd)": np.full(time.size, VDD), **{f"v(q{b})": q[b] for b in range(4)},
+               "sae": sae}
+    names = [name for name in columns if name not in drop]
+    np.savetxt(folder / "cal_entry.txt", np.array([columns[n] for n in names]).T, header=" ".join(names), comments=" ")
+
+
+def test_cal_entry_schedule():
+    schedule = pat.cal_entry_schedule()
+    kinds = [cycle.kind for cycle in schedule]
+    assert kinds.count("cal") == 2 * pat.CAL_CYCLES
+    assert kinds[0] == "read" and kinds[-1] == "read"
+    expected = pat.expected_reads(schedule, pat.words_from_cells(pat.cal_entry_initial()))
+    assert all(word not in (0x0, 0xF) for word in expected.values())
+    addresses = [schedule[i].address for i in expected]
+    assert len({pat.row_of(a) for a in addresses}) == len({pat.column_of(a) for a in addresses}) == 3
+    written = next(cycle for cycle in schedule if cycle.kind == "write")
+    assert written.data ^ pat.address_coded_word(written.address) == 0xF
+
+
+def test_cal_entry_right(tmp_path):
+    cal_entry_run(tmp_path)
+    figures = readback.run("cal_entry", tmp_path)
+    assert figures["bits_right"] == 12
+    assert figures["sae_latest_ns"] == pytest.approx(2.0, abs=0.06)
+
+
+def test_cal_entry_lost_write(tmp_path):
+    schedule = pat.cal_entry_schedule()
+    last = len(schedule) - 1
+    cal_entry_run(tmp_path, words={last: pat.address_coded_word(schedule[last].address)})
+    assert readback.run("cal_entry", tmp_path)["bits_right"] == 8
+
+
+def test_cal_entry_read_left_at_the_cal_decision(tmp_path):
+    cal_entry_run(tmp_path, words={0: CAL_WORD})
+    assert readback.run("cal_entry", tmp_path)["bits_right"] == 10
+
+
+def test_cal_entry_read_without_sae_fails(tmp_path):
+    cal_entry_run(tmp_path, sae_skipped=(4,))
+    with pytest.raises(readback.ReadbackError, match="never rises"):
+        readback.run("cal_entry", tmp_path)
+
+
+def test_cal_entry_sense_outside_the_grid_fails(tmp_path):
+    cal_entry_run(tmp_path, sae_ns=3.5)
+    with pytest.raises(readback.ReadbackError, match="time-step grid"):
+        readback.run("cal_entry", tmp_path)
+
+
+@pytest.mark.parametrize("name", ["v(q2)", "sae", "v(vdd)"])
+def test_cal_entry_missing_vector_fails(tmp_path, name):
+    cal_entry_run(tmp_path, drop=(name,))
+    with pytest.raises(waves.WaveError):
+        readback.run("cal_entry", tmp_path)
+
+
+def test_cal_entry_garbled_file_fails(tmp_path):
+    (tmp_path / "cal_entry.txt").write_text((CASES / "garbled_wrdata.txt").read_text())
+    assert readback.main(["readback", "cal_entry", str(tmp_path)]) != 0
