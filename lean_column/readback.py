@@ -255,8 +255,20 @@ def largest_rise(time, values, start, stop):
     return float(np.max(sampled - np.minimum.accumulate(sampled)))
 
 
+def discharged_bitline(time, data, column, start, stop):
+    """Name of the bitline of a column that its cell or the write driver pulls down in [start, stop].
+
+    Only that side can flip the cell when precharge pulls it up through the access device. The other
+    side sits next to the cell's high node, and its own recovery and the coupling of the column
+    select do it no harm.
+    """
+    inside = (time > start) & (time < stop)
+    lowest = {name: float(np.min(waves.vector(data, name)[inside])) for name in (f"bl{column}", f"blb{column}")}
+    return min(lowest, key=lowest.get)
+
+
 def bitline_rises_mv(data, schedule):
-    """Worst bitline rise in mV while the wordline is on, for each kind of column.
+    """Worst rise in mV of a discharged bitline while the wordline is on, for each kind of column.
 
     The half-selected columns count in reads and in writes, the written column in writes.
     """
@@ -273,9 +285,9 @@ def bitline_rises_mv(data, schedule):
             "write_halfselected": half, "write_column": [bit * pat.COLUMNS + selected for bit in range(pat.BITS)]}
         for kind, columns in groups.items():
             for column in columns:
-                for name in (f"bl{column}", f"blb{column}"):
-                    rise = largest_rise(time, waves.vector(data, name), start, stop) * 1e3
-                    worst[kind] = rise if worst[kind] is None else max(worst[kind], rise)
+                name = discharged_bitline(time, data, column, start, stop)
+                rise = largest_rise(time, waves.vector(data, name), start, stop) * 1e3
+                worst[kind] = rise if worst[kind] is None else max(worst[kind], rise)
     missing = [kind for kind, value in worst.items() if value is None]
     if missing:
         raise ReadbackError(f"no cycle for {', '.join(missing)}")

@@ -397,17 +397,17 @@ DIP_V = 0.4
 
 
 def bitline_points(events):
-    """Bitline at VDD that falls DIP_V after each listed edge and rises by rise_mv at rise_ns."""
+    """Bitline at VDD that falls by its dip after each listed edge and rises by rise_mv at rise_ns."""
     points = [(0.0, VDD)]
-    for edge, rise_mv, rise_ns in sorted(events):
-        low = VDD - DIP_V
+    for edge, rise_mv, rise_ns, dip in sorted(events):
+        low = VDD - dip
         points += [(edge + 1.5, VDD), (edge + 2.5, low), (edge + rise_ns, low),
                    (edge + rise_ns + 0.1, low + rise_mv / 1000), (edge + 6.0, low + rise_mv / 1000), (edge + 7.0, VDD)]
     return points
 
 
 def overlap_run(folder, rises=(), words=None, wordline_cycles=None, wordline_stuck=None, drop=()):
-    """Synthetic overlap bench; rises lists (cycle, bitline, rise mV, ns after the edge)."""
+    """Synthetic overlap bench; rises lists (cycle, bitline, rise mV, ns after the edge[, dip V])."""
     schedule = pat.overlap_schedule()
     expected = pat.expected_reads(schedule, pat.words_from_cells(pat.overlap_initial()))
     words = expected | (words or {})
@@ -431,7 +431,8 @@ def overlap_run(folder, rises=(), words=None, wordline_cycles=None, wordline_stu
     for side in ("bl", "blb"):
         for column in range(pat.PHYSICAL_COLUMNS):
             name = f"{side}{column}"
-            events = [(pat.edge_ns(index), rise, at) for index, bitline, rise, at in rises if bitline == name]
+            events = [(pat.edge_ns(index), rise, at, *(dip or [DIP_V])) for index, bitline, rise, at, *dip in rises
+                      if bitline == name]
             columns[name] = np.interp(ns, *zip(*bitline_points(events)))
     names = [name for name in columns if name not in drop]
     np.savetxt(folder / "overlap.txt", np.array([columns[n] for n in names]).T, header=" ".join(names), comments=" ")
@@ -490,6 +491,15 @@ def test_overlap_write_columns_kept_apart(tmp_path, column, half):
     assert figures["write_halfselected_rise_mv"] == pytest.approx(half, abs=1.0)
     assert figures["read_rise_mv"] == pytest.approx(0.0, abs=1.0)
     assert figures["bitline_rise_mv"] == pytest.approx(200.0, abs=1.0)
+
+
+@pytest.mark.parametrize("low, high", [("bl10", "blb10"), ("blb10", "bl10")])
+def test_overlap_high_side_of_the_written_column_does_not_count(tmp_path, low, high):
+    # The driven side falls to ground and rises 20 mV; the high side dips 0.3 V and recovers 150 mV.
+    overlap_run(tmp_path, rises=[(2, low, 20.0, 3.5, VDD), (2, high, 150.0, 3.0, 0.3)])
+    figures = readback.run("overlap", tmp_path)
+    assert figures["write_column_rise_mv"] == pytest.approx(20.0, abs=1.0)
+    assert figures["bitline_rise_mv"] == pytest.approx(20.0, abs=1.0)
 
 
 def test_overlap_flipped_cell_read(tmp_path):
