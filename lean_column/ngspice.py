@@ -11,6 +11,7 @@ import re
 import select
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 VALUE = re.compile(r"^\s*([A-Za-z_][\w.\[\]@()#:,-]*)\s*=\s*(\S+)", re.M)
@@ -132,6 +133,7 @@ class Session:
         if self.process.poll() is not None:
             raise SimulationError(f"ngspice ended with {self.process.returncode}")
         # The prompt repeats the command line, so the marker is built from a variable.
+        start = time.monotonic()
         self.process.stdin.write(text + "\necho @@{$mark}@@\n")
         self.process.stdin.flush()
         tag = f"@@{self.MARK}@@".encode()
@@ -150,6 +152,7 @@ class Session:
         out, _, self.buffer = self.buffer.partition(tag)
         text_out = out.decode(errors="replace").replace("\r", "")
         self.log.write(text_out)
+        self.log.write(f"\n* block wall time {time.monotonic() - start:.3f} s\n")
         self.log.flush()
         check(text_out, str(self.path))
         return text_out

@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import pytest
@@ -84,6 +85,16 @@ def test_session_keeps_its_circuit(tmp_path):
         second = ngspice.parse(session.command("alter v1 dc=4\nop\nprint v(b)"), ["v(b)"])
     assert first["v(b)"] == pytest.approx(1.5)
     assert second["v(b)"] == pytest.approx(3.0)
+
+
+def test_session_log_times_every_block(tmp_path):
+    deck = DIVIDER.split(".control")[0] + ".end\n"
+    with ngspice.Session(deck, tmp_path / "session.sp", timeout=60) as session:
+        session.command("op\nprint v(b)")
+        session.command("alter v1 dc=4\nop\nprint v(b)")
+    times = re.findall(r"^\* block wall time (\S+) s$", (tmp_path / "session.log").read_text(), re.M)
+    assert len(times) == 3          # the marker variable, then both blocks
+    assert all(0 <= float(t) < 60 for t in times)
 
 
 def test_session_raises_on_an_error(tmp_path):
