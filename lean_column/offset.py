@@ -18,6 +18,10 @@ STRIDE = 8e-6             # walk from zero injection towards the flip, A
 LIMIT = 80e-6             # largest injection tried, A
 STEPS = 5                 # halvings of the last stride, 0.25 uA or about 0.3 mV at the latch input
 RANGE_STEPS = 3           # 1 uA, enough for the end of the trim range
+# From code 8 to the end of the range, the latch-input level at the flip moved by 3.6 to 7.4 % of
+# the change in offset (3 samples at each of tt, ss and sf). It only places the first probes of a
+# guided search.
+TRIP_DRIFT = 0.055
 TITLE = "* lean-column slice offset sample"
 
 
@@ -37,6 +41,7 @@ class OffsetBench:
         self.load_code = load_code
         self.current_temp = temp
         self.sae = {}             # SAE time by mode, supply and temperature, from the first run
+        self.flips = []           # (zero, lo, hi) of every read search at the corner
 
     def set_temp(self, temp):
         if temp != self.current_temp:
@@ -57,11 +62,15 @@ class OffsetBench:
         return sb.decision(values, state.supply), level
 
     def offset(self, code, steps=STEPS):
-        """Offset in the read configuration at the corner's own supply and temperature."""
+        """Offset in the read configuration at the corner's own supply and temperature.
+
+        The searches after the first start where the earlier ones place the flip."""
         self.set_temp(self.temp)
         state = sb.State(self.supply, mode="read", code=code, load_code=self.load_code)
+        guide = search.guide_from(self.flips, TRIP_DRIFT)
         zero, lo, hi = search.walk_and_bisect(lambda current: self.read(state.with_(inject=current)),
-                                              STRIDE, LIMIT, steps)
+                                              STRIDE, LIMIT, steps, guide)
+        self.flips.append((zero, lo, hi))
         return Offset(code, (search.flip_level(lo, hi) - zero.level) * 1e3)
 
     def cal_decision(self, code):

@@ -86,6 +86,139 @@ def test_flip_search_rejects_a_garbled_decision():
         search.walk_and_bisect(lambda current: (0.5, 0.0), STRIDE, LIMIT, STEPS)
 
 
+# GUIDED FLIP SEARCH
+
+def offset_latch(trip_level, zero_level, transresistance=1.4e3, calls=None):
+    """Latch that decides 1 once its input level, zero_level at no input, passes trip_level."""
+    def decide(current):
+        if calls is not None:
+            calls.append(current)
+        level = zero_level + transresistance * current
+        return (1 if level > trip_level else 0), level
+    return decide
+
+
+def guide_for(trip_level, drift=0.0):
+    return search.Guide(trip_level, 1.4e3, drift)
+
+
+@pytest.mark.parametrize("zero_level", [-12.3e-3, -3.1e-3, -0.2e-3, 0.4e-3, 5.3e-3, 30.7e-3])
+@pytest.mark.parametrize("guess_error", [0.0, 0.4e-3, -1.1e-3, 6.0e-3])
+def test_guided_search_ends_in_the_same_cell(zero_level, guess_error):
+    trip_level = 1.3e-3
+    plain = search.walk_and_bisect(offset_latch(trip_level, zero_level), STRIDE, LIMIT, STEPS)
+    guided = search.walk_and_bisect(offset_latch(trip_level, zero_level), STRIDE, LIMIT, STEPS,
+                                    guide_for(trip_level + guess_error))
+    assert [p.value for p in guided] == pytest.approx([p.value for p in plain], abs=1e-12)
+    assert guided[2].value - guided[1].value == pytest.approx(RESOLUTION)
+    assert guided[1].decision == 0 and guided[2].decision == 1
+
+
+@pytest.mark.parametrize("zero_level", [-20.0e-3, 20.0e-3])
+def test_guide_on_the_flip_needs_two_probes_after_zero(zero_level):
+    calls = []
+    zero, lo, hi = search.walk_and_bisect(offset_latch(1.0e-3, zero_level, calls=calls), STRIDE, LIMIT,
+                                          STEPS, guide_for(1.0e-3))
+    assert len(calls) == 3
+    assert lo.value < (1.0e-3 - zero_level) / 1.4e3 < hi.value
+
+
+def test_guide_that_misses_falls_back_to_the_walk():
+    plain, calls = [], []
+    search.walk_and_bisect(offset_latch(1.0e-3, -84.0e-3, calls=plain), STRIDE, LIMIT, STEPS)
+    decide = offset_latch(1.0e-3, -84.0e-3, calls=calls)          # flip at 60.7 uA
+    zero, lo, hi = search.walk_and_bisect(decide, STRIDE, LIMIT, STEPS, guide_for(-70.0e-3))
+    assert lo.value < 60.7e-6 < hi.value and hi.value - lo.value == pytest.approx(RESOLUTION)
+    walk = calls[1 + search.GUIDED_PROBES:-STEPS]
+    assert walk and all(b - a == pytest.approx(STRIDE) for a, b in zip(calls[search.GUIDED_PROBES:], walk))
+    assert len(calls) <= len(plain) + search.GUIDED_PROBES
+
+
+def test_guided_search_needs_a_flip():
+    calls = []
+    with pytest.raises(search.SearchError, match="no flip"):
+        search.walk_and_bisect(offset_latch(1.0e-3, -200e-3, calls=calls), STRIDE, LIMIT, STEPS,
+                               guide_for(1.0e-3))
+    assert max(calls) == pytest.approx(LIMIT) and len(calls) < 20
+
+
+def test_guided_search_stops_where_the_latch_cannot_decide():
+    def decide(current):
+        if abs(current - 3.1e-6) < 0.2e-6:
+            return None, 42.0
+        return (1 if current > 3.1e-6 else 0), 1.4e3 * current
+    zero, lo, hi = search.walk_and_bisect(decide, STRIDE, LIMIT, STEPS, guide_for(1.4e3 * 3.1e-6))
+    assert lo is hi and lo.level == 42.0
+
+
+def test_guided_search_rejects_a_garbled_decision():
+    def decide(current):
+        return (0.5 if current else 0), 1.4e3 * current
+    with pytest.raises(search.SearchError):
+        search.walk_and_bisect(decide, STRIDE, LIMIT, STEPS, guide_for(2.0e-3))
+
+
+def test_guided_search_rejects_a_dead_latch():
+    with pytest.raises(search.SearchError, match="no decision"):
+        search.walk_and_bisect(lambda current: (None, 0.0), STRIDE, LIMIT, STEPS, guide_for(2.0e-3))
+
+
+def test_guide_follows_the_drift_of_the_level_at_the_flip():
+    # 2 mV at the flip with no offset, rising by 5 % of the offset
+    guide = search.Guide(2.0e-3, 1.4e3, 0.05)
+    trip = guide.trip_from(-20.0e-3)
+    assert trip == pytest.approx((2.0e-3 + 0.05 * 20.0e-3) / 0.95)
+    assert trip - 0.05 * (trip + 20.0e-3) == pytest.approx(2.0e-3)
+    assert search.Guide(2.0e-3, 1.4e3).trip_from(-20.0e-3) == 2.0e-3
+
+
+def test_guide_from_earlier_searches():
+    near = (search.Point(0.0, 0, -1.0e-3), search.Point(1.0e-6, 0, 0.5e-3), search.Point(1.25e-6, 1, 0.7e-3))
+    far = (search.Point(0.0, 1, 20.0e-3), search.Point(-30.0e-6, 0, 0.8e-3), search.Point(-29.0e-6, 1, 1.4e-3))
+    guide = search.guide_from([near, far], drift=0.05)
+    flips = [(0.6e-3, 1.6e-3), (1.1e-3, -18.9e-3)]                 # (level at the flip, offset)
+    assert guide.trip == pytest.approx(sum(level - 0.05 * offset for level, offset in flips) / 2)
+    assert guide.slope == pytest.approx(18.9e-3 / 29.5e-6)            # chord of the farther flip
+    assert guide.drift == 0.05
+    assert search.guide_from([]) is None
+    undecided = search.Point(0.0, None, 0.3e-3)
+    assert search.guide_from([(undecided, undecided, undecided)]) is None
+
+
+def test_predict_interpolates_then_extends():
+    guide = search.Guide(1.0e-3, 1.0e3)
+    zero = search.Point(0.0, 0, -2.0e-3)
+    assert search.predict([zero], guide) == pytest.approx(3.0e-6)
+    points = [zero, search.Point(4.0e-6, 0, 0.0), search.Point(8.0e-6, 1, 2.0e-3)]
+    assert search.predict(points, guide) == pytest.approx(6.0e-6)
+    points = [zero, search.Point(2.0e-6, 0, -1.5e-3)]
+    assert search.predict(points, guide) == pytest.approx(12.0e-6)
+
+
+def test_offset_bench_guides_the_searches_after_the_first():
+    def model(state):
+        """Linear CSA and trim; the level at the flip drifts with the offset as the bench expects."""
+        zero_level = 3.7e-3 * (state.code - 8) - 4.4e-3
+        trip = (0.8e-3 - ofs.TRIP_DRIFT * zero_level) / (1 - ofs.TRIP_DRIFT)
+        level = zero_level + 1.4e3 * state.inject
+        return (1 if level > trip else 0), level
+    reads = {"plain": [], "guided": []}
+    benches = {}
+    for name in reads:
+        benches[name] = ofs.OffsetBench(None, 1.4, 0.0)
+        benches[name].read = lambda state, name=name: reads[name].append(state) or model(state)
+    plain, guided = [], []
+    for code, steps in ((8, ofs.STEPS), (9, ofs.STEPS), (15, ofs.RANGE_STEPS)):
+        benches["plain"].flips.clear()
+        plain.append(benches["plain"].offset(code, steps))
+        guided.append(benches["guided"].offset(code, steps))
+    assert [o.mv for o in guided] == pytest.approx([o.mv for o in plain], abs=1e-9)
+    assert len(benches["guided"].flips) == 3
+    for code in (9, 15):
+        assert sum(s.code == code for s in reads["guided"]) == 3
+        assert sum(s.code == code for s in reads["plain"]) >= 6
+
+
 # SAR SEARCH
 
 @pytest.mark.parametrize("steps, code", [
