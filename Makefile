@@ -1,9 +1,12 @@
 # lean-column: build, tests and sign-off
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+MACRO_CONFIG := signoff/lean_column.toml
+BESIDE_CONFIGS := $(filter-out $(MACRO_CONFIG),$(CONFIGS))
 CORNER ?= tt
-# A whole-macro ngspice run holds about 2.9 GB, so sign-off runs at most one job per 3.6 GB of memory.
-JOBS ?= $(shell awk -v cores=$$(nproc) '/MemTotal/ { jobs = int($$2 / 3600000); print (jobs < cores ? jobs : cores) }' /proc/meminfo)
+# A whole-macro ngspice run peaks at 2.75 GB, so the macro's sign-off runs one job per 3.2 GB of
+# memory and leaves one core free. The drawn slice's configuration runs beside it on that core.
+JOBS ?= $(shell awk -v cores=$$(nproc) '/MemTotal/ { jobs = int($$2 / 3200000); free = cores > 1 ? cores - 1 : 1; print (jobs < free ? jobs : free) }' /proc/meminfo)
 
 .PHONY: all stimulus check-generated pytest signoff test checkerboard sim offset-sweep clean
 
@@ -22,8 +25,16 @@ check-generated:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# The small configurations log to build/ and are printed once the macro's sign-off is done.
 signoff:
-	@status=0; for config in $(CONFIGS); do signoff run -j $(JOBS) $$config || status=1; done; exit $$status
+	@mkdir -p build; status=0; pids=""; \
+	for config in $(BESIDE_CONFIGS); do \
+	  signoff run -j 1 $$config > build/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	signoff run -j $(JOBS) $(MACRO_CONFIG) || status=1; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(BESIDE_CONFIGS); do cat build/$$(basename $$config .toml).log; done; \
+	exit $$status
 
 test: check-generated pytest signoff
 
