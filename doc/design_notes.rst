@@ -805,7 +805,8 @@ the array, which did not change.
 
 Changes 1 and 2 were later taken out again together with the resized slice, because the tree that
 held them all lost checkerboard bits at tt and fs (see the next section). They were not run alone
-on the checkerboard, so which change caused it is not known.
+on the checkerboard, so which change caused it is not known. Both are back since the cause was
+found (Precharge after the wordline, The stage-2 gains back).
 
 Drawn slice in the macro
 ------------------------
@@ -1066,3 +1067,252 @@ trim tracking 5.03 mV (ss) and 2.48 mV (sf); sae_skew 92.8 % (ss, 0 C), 90.4 % (
   so the slice went back to its netlist without the hold, which the stage-2 CI had passed, and to
   the layout with the units under their switches. The column-3 read after column 2 must be
   traced at fs (SEL, IO and the latch of each slice) before the hold returns. The CI took 5731 s.
+  The cause was the return of precharge before the wordline fell, and the hold is back with the
+  fix (Precharge after the wordline).
+
+Precharge after the wordline
+----------------------------
+
+The column-3 reads that failed in the clean-clone runs of stage 2 came from the end of the cycle
+before them. PRE_N followed the cycle state directly, while the wordline fell through WL_EN, the
+row decoder and its driver about 0.35 ns later. In that time the precharge device of every
+half-selected column pulled its discharged bitline up through the still open access device of its
+cell, and at fs, where the PMOS is strong and the NMOS weak, it lifted the cell's low node towards
+its trip point. On the landed stage-2 tree at fs, at the end of the read of word 30 (row 7, column
+2), BL3 rose to 1.50 V with WL7 still at 1.48 V and cell (7, 3) kept its state with little margin.
+The trim hold and the resized latch both moved the end of the read, and in the clean-clone run of
+the tree with the hold the same read flipped cell (7, 3) in all four bits. The read of word 31
+that follows then returned 0xF for 0x0, which is the 252 of 256 bits at fs. The tree with the
+resized latch and the energy changes lost words 31, 47 and 55 at tt and fs, each the column-3 word
+read right after the column-2 word of its row, which is the same pattern.
+
+- **Fix.** Precharge of the bitlines, IO and the replica bitline returns only once the replica
+  wordline WLR is low, in reads, writes and CAL cycles. WLR is driven by a row of its own from
+  WL_EN, with the load of a real row, so it falls with the selected wordline. PRE_N is now a NAND
+  of not-busy and wlr_low, and wlr_low comes through three inverters from WLR, the first with a
+  1 um NMOS against a 0.42 um PMOS for a low switch point. The NAND's pull-down is at half
+  strength, so its input loads busyg_n as the inverter before did; with the full-strength NAND,
+  access at ss, 0 C was 7.17 ns against 7.10 ns, because busyg and WL_EN rose later.
+- **overlap bench.** A short macro deck of our own reads words 30 and 31, writes the complement
+  into word 30 and reads both again, from a checkerboard set by .ic, with every pin launched
+  0.5 ns after the previous edge. For each cycle it takes the time in which the wordline is above
+  0.3 V, below the access device's threshold at every corner, and finds how far the discharged
+  bitline of each half-selected column (and of the written column in the write) rises above its
+  lowest value before. The row precharge_after_wordline holds this to 100 mV at fs and ff. A rise
+  through a conducting access device lifts the cell's low node by about 0.4 of it (cell ratio
+  1.5), so 100 mV keeps the lift near 40 mV.
+- **First read-out.** It counted both bitlines of the written column, and at ff it gave 105.7 mV
+  on BLB2, the side of the written column that the write does not pull down. That bitline dips to
+  1.70 V as the wordline rises on the old value, is pulled back to 1.78 V by the flipped cell and
+  takes a kick of about 30 mV as WR_EN and the column select fall, all next to the cell's high
+  node. The read-out now takes the lower bitline of each pair, and the driven side (BL2) rose
+  8.6 mV. In a read, the selected column's bitlines rise by about 0.2 V while the wordline falls
+  through 0.5 V, as the CSA turns off and its diodes lift IO. That column is held near 1 V by the
+  CSA through the whole read and is not counted.
+
+Timing at ff from a run of the overlap deck that also saved the control nets (ns):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cycle
+     - busy falls
+     - WR_EN falls
+     - SEL2 falls
+     - WL7 at 0.3 V
+     - WLR at 0.3 V
+     - PRE_N at half supply
+   * - write of word 30
+     - 150.341
+     - 150.620
+     - 150.739
+     - 150.869
+     - 150.898
+     - 151.069
+   * - read of word 30
+     - 102.256
+     -
+     - 102.655
+     - 102.496
+     - 102.520
+     - 102.694
+
+Results of ``signoff sim`` of the overlap bench (largest rise of a discharged bitline while the
+wordline is above 0.3 V, mV):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tree
+     - Corner
+     - Reads, half-selected
+     - Write, half-selected
+     - Write, written column
+     - Reads right
+   * - tree with the trim hold (17ccd5d)
+     - fs
+     - 1736
+     - 1753
+     - 1724
+     - 16 of 16
+   * - tree with the resized latch and the energy changes (2e2a4fa)
+     - tt
+     - 820
+     - 1531
+     - 1497
+     - 16 of 16
+   * - this tree
+     - fs
+     - 11.6
+     - 13.7
+     - 7.9
+     - 16 of 16
+   * - this tree
+     - ff
+     - 7.3
+     - 10.6
+     - 8.8
+     - 16 of 16
+
+On both earlier trees the row fails by more than a volt. In this short deck the reads of word 31
+were right on both, so the flips of the checkerboard runs were not reproduced, although the
+bitline rose to 1.3 V and more with the wordline fully on. The checkerboard of the resized tree
+was not rerun with the fix, so for that tree the cause rests on the overlap run and on the failing
+words. On the landed stage-2 tree at fs the overlap bench, with the first read-out, gave the same
+1753 mV (1749 mV in the reads), with the reads right, as its clean-clone checkerboard had been.
+
+CAL through the input latches
+-----------------------------
+
+CAL was taken from its pin with no latch, while A, WE, D and CE pass the transparent-low input
+latches. The trim logic launches CAL just after a clock edge, as any synchronous logic launches
+its outputs, so on the landed tree the change reached the cycle in progress. CAL now passes an
+input latch of its own with a buffer in front, as the other pins do, and has their 0.5 ns setup
+and hold.
+
+The cal_entry bench, a short macro deck of our own, launches every pin, CAL included, 0.5 ns
+after the previous rising edge. From the address-coded pattern set by .ic it reads word 9, runs
+CAL cycles, reads word 46, writes 0xD into word 23, runs CAL cycles and reads word 23. The row
+cal_entry_reads needs all 12 bits right at ss and sf.
+
+- On the landed stage-2 tree at ss the read of word 9 became a CAL decision (SAE 10.68 ns after
+  the edge, Q = 0xF for 0x9), the last CAL cycle before each read became a read of word 0 (SAE
+  5.4 ns after the edge), the write of word 23 became a CAL cycle and was lost, and the last read
+  returned the old 0x2. The read-out stopped with no figure, because SAE did not rise in the read
+  at 100 ns, which fails the row.
+- On this tree: 12 of 12 bits at ss and 12 of 12 at sf, with the latest SAE 5.33 and
+  3.50 ns after the edge.
+
+The stage-2 gains back
+----------------------
+
+Three changes that stage 2 had taken out because of the column-3 reads are back with the fix
+above.
+
+- **Wordline and CSA end at the last DONE.** WL_EN and CSA_EN take all_done_n as a third input,
+  so the wordline and the CSA turn off as soon as every slice has decided, and the cycle state
+  resets after them. On the earlier tree this took the read energy from 12.70 to 11.42 pJ at tt.
+- **Faster fade of the boost copies.** The fade capacitor is 0.34 pF instead of 0.85 pF, so the
+  copies of the reference are off about a microsecond after the boost window. On the earlier tree
+  this gave 10.95 pJ with the change before.
+- **Hold of the trim steering switches.** Both switches of every trim bit stay closed until a
+  delayed copy of CSA_EN, so the drain charge of the units splits evenly between so and sob, in
+  the slice schematic and in its layout (layout/lean_column_slice.tcl, as drawn before).
+
+Figures of this tree on the schematic, from ``signoff sim``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Corner
+     - This tree
+     - Landed stage 2
+   * - checkerboard (bits)
+     - tt, ss, ff, fs, sf
+     - 256, 256, 256, 256, 256
+     - 256 at every corner
+   * - energy (pJ a read word, bits of the address-coded pattern)
+     - tt
+     - 11.32, 256
+     - 12.70, 256
+   * - access (ns)
+     - ss, 0 and 85 C
+     - 7.091, 6.571
+     - 7.10, 6.58
+   * - address to wordline, wordline to SAE, SAE to DONE, DONE to Q (ns)
+     - ss, 0 C
+     - 2.325, 3.492, 0.987, 0.288
+     - 2.34, 3.49, 0.98, 0.29
+   * - latch input at SAE (mV)
+     - ss, 0 C
+     - 25.6
+     - 25.7
+   * - current source at SAE after a write, after idle cycles (%)
+     - ss, 0 and 85 C
+     - 0.82 and 0.78, 0.37 and 1.01
+     - 0.98, 0.79
+   * - startup settle_ns
+     - tt, ss, ff, fs, sf
+     - 30.31, 78.27, 17.85, 30.94, 60.63
+     - up to 78.1 (ss)
+   * - sae_skew kept (%), wrong reads
+     - ss at 0 and 85 C, sf
+     - 92.8, 90.4, 95.0, none
+     - 92.9, 90.1, 95.2, none
+   * - trim_track residual (mV)
+     - ss, sf
+     - 5.03, 2.48
+     - 5.01, 2.92
+   * - backstop wordline, CSA_EN (mV), bits
+     - ss
+     - 3.32, 0.50, 16
+     - 5.25 (worst of ss and ff), 1.13, 16
+   * - backstop wordline, CSA_EN (mV), bits
+     - ff
+     - 9.09, 1.32, 16
+     - as above
+   * - powerdown current (uA), bits held, highest wordline (mV)
+     - ff
+     - 0.080, 256, 12.7
+     - 0.083, 256, 14.2
+
+The read energy is 11.32 pJ a word against 6 pJ and stays open. The two control-block changes gave
+10.95 pJ on the earlier tree and the hold about 0.3 pJ more in an earlier run, and the last
+0.07 pJ was not split further. The offset rows on the 100 samples of the sign-off are in the CI figures below.
+
+
+CI time
+-------
+
+The clean-clone run of the tree with the trim hold took 5731 s for make test, and the landing
+before it 5992 s, against the 80 minutes that the sign-off must keep before the model, the logic
+flow and two more faults are added. The sign-off is bound by core time: about 460 core-minutes on
+six job slots, of which the five checkerboards take about 160 and the 100 offset samples about
+157. Nothing that a decision needs changed (patterns, sample counts, corners, the CAL majority,
+time steps, the resolution of every search).
+
+- **Seven jobs.** A whole-macro run peaks at 2.74 GB (the largest resident size seen in the runs
+  of this work, checkerboard, energy, powerdown and access alike), not 2.9 GB. The Makefile now
+  gives the macro's sign-off one job per 3.2 GB and keeps one core free, which is seven jobs on
+  this machine and 19.2 GB at most for seven macro runs.
+- **The slice beside the macro.** The drawn slice's configuration (layout, DRC, LVS, extraction,
+  rin_every_code at every corner and code, the layout fault) took 7.4 minutes with one job. It
+  now runs on the free core while the macro's sign-off runs, and its log is printed after.
+- **Guided offset searches.** Every offset sample runs three flip searches (code 8, the found
+  code and the end of the range). The second and third now place their first probes where the
+  latch-input level of the earlier searches puts the flip, and then walk and bisect as before.
+  Every probe lies on the grid of the last halving, so each search ends in the same bracket of
+  0.25 uA (1 uA at the end of the range). In 15 samples at the five corners the printed figures
+  were the same to every digit, with 19 to 27 transients a sample instead of 25 to 32, and about
+  22 % less time. trim_track at ss went from 120 to 92 transients (404 to 310 s) with the same
+  residuals.
+- **Decoder bench.** Its checkerboard is set by .ic on one storage node a cell, and the cell's
+  own inverter sets the other. Each .ic entry slows every iteration of the initial solution, and
+  a run at tt fell from 176 to 160 s with the same figures.
+- **Left alone.** The startup bench's idle stretches take 24 % of its time points at about two
+  iterations a point. Shortening each event from 4 to 3 us saved 3 to 5 % of its analysis time
+  and moved vbn_pd_v by 6 %, so the bench is unchanged. The CAL cycles of an offset sample (8 of
+  4 to 4.8 s each) are set by the SAR and the majority vote.
+
+{{CI_TABLE}}

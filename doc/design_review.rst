@@ -5,7 +5,7 @@ The plan of lean-column was read by reviewers who had only the specification and
 looking for one kind of failure. Every finding below came with a concrete failing case. The plan was
 fixed before any circuit was drawn, and no limit of the specification was eased. A second reading
 added cases C1 to C4, and the first circuit work added R13. The review of the landed stage 1
-added R14 to R20.
+added R14 to R20, and the review of stage 2 in progress R21 to R28.
 
 The last column names the testbench, test or run that covers each row. A stage number means the
 covering run does not exist yet, and the item is listed in signoff/pending.
@@ -207,3 +207,75 @@ covering run does not exist yet, and the item is listed in signoff/pending.
      - The project's benches follow the order of the locked rows, the startup bench parks its
        clock while nothing moves, and the offset fixture ends each read a fixed time after SAE.
      - wall times of each bench in the CI log, recorded in the design notes.
+   * - R21
+     - Precharge came straight from the cycle state and returned about 0.35 ns before the wordline
+       fell. At fs the precharge device pulled the discharged bitline of every half-selected
+       column up through the still open access device: at the end of the read of word 30, BL3
+       rose to 1.50 V with WL7 at 1.48 V, and on the tree with the trim hold cell (7, 3) flipped in
+       all four bits, so the read of word 31 returned 0xF for 0x0.
+     - high
+     - Break before make. PRE_N, which drives the bitline, IO and replica-bitline precharge,
+       returns only once the replica wordline WLR, which falls with the selected row, is below
+       the switch point of a low-threshold inverter, in reads, writes and CAL cycles.
+     - overlap bench at fs and ff (row precharge_after_wordline), which fails on the tree with the
+       trim hold; checkerboard at every corner.
+   * - R22
+     - CAL came from its pin with no latch. Launched 0.5 ns after a clock edge, as synchronous
+       logic launches it, it turned the read in progress into a CAL decision and a write into a
+       CAL cycle, so the write was lost.
+     - high
+     - CAL passes the transparent-low input latches with A, WE, D and CE, with their setup and
+       hold.
+     - cal_entry bench at ss and sf (row cal_entry_reads), which fails on the landed stage-2 tree.
+   * - R23
+     - The drawn slice put the CSA about 130 um from the latch. so and sob carried 71 and 67 fF of
+       wire against a 7 fF estimate, access was 8.89 ns extracted, and cal_res sat 140 um from its
+       CAL switches.
+     - high
+     - A compact sense core in consecutive rows next to the latch inputs, the long VBN devices on
+       the IO side and cal_res beside its switches.
+     - Not yet run: the redrawn slice's extracted wiring and access with the slice extracted
+       (listed in signoff/pending).
+   * - R24
+     - Every gate of the latch logic was split into a PMOS row and an NMOS row, so the decision and
+       DONE nets carried 11 to 14 fF, and SAE to DONE was 2.43 ns extracted against 0.98 ns.
+     - high
+     - Gates drawn as PMOS over NMOS with a shared poly gate next to the latch pair, or the kit's
+       standard cells.
+     - Not yet run: SAE to DONE in the access bench with the slice extracted (listed in
+       signoff/pending).
+   * - R25
+     - so and sob, and x and y, were not routed as mirrored pairs (so beside VDD, sob beside VDDG,
+       so to x 1.52 fF against 0.19 fF from sob). Extracted, sae_skew kept 79 to 82 % and the slice
+       favoured Q = 1 at code 8.
+     - medium
+     - so/sob, x/y and io/iob as mirrored pairs between ground shields.
+     - Not yet run: sae_skew and the offset rows on the extracted slice (listed in
+       signoff/pending).
+   * - R26
+     - VBN ran between switching drains, and the cancelling devices were sized on the schematic.
+       Extracted, the source current at SAE was 2.45 % off after a write at 0 C and 6.04 % at 85 C.
+     - medium
+     - VBN shielded by ground in every channel, decoupled locally, and the cancelling devices
+       sized on the extracted netlist.
+     - Not yet run: access_source_after_write and access_source_after_idle with the slice
+       extracted (listed in signoff/pending).
+   * - R27
+     - The trim units filled four rows and each bit's switched drain ran through all of them (63 fF
+       of drain wire). The code-dependent drain charge made the read see about twice the static
+       trim step, and the codes found in CAL left 11 to 28 mV.
+     - high
+     - The hold of both steering switches of every bit is back in the slice and its layout. The
+       units go into at most two mirrored rows with each bit's drains strapped in a row.
+     - Hold: offset and trim_track benches on the schematic. Rows of units: not yet run, the
+       offset rows with the slice extracted (listed in signoff/pending).
+   * - R28
+     - The last landing's CI took 5,992 s against 90 minutes, before the model, the logic flow and
+       two more faults are added.
+     - medium
+     - Seven macro jobs, from the measured 2.74 GB peak of a macro run, with the drawn slice's
+       configuration on the core left over, offset searches guided by the earlier searches of
+       the same sample on the grid of the last halving, and the decoder's cells set by .ic on
+       one node. No pattern, sample count, time step or resolution changed.
+     - wall times of each bench in the CI log, recorded in the design notes.
+
