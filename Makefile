@@ -4,9 +4,10 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MACRO_CONFIG := signoff/lean_column.toml
 BESIDE_CONFIGS := $(filter-out $(MACRO_CONFIG),$(CONFIGS))
 CORNER ?= tt
-# A whole-macro ngspice run peaks at 2.75 GB, so the macro's sign-off runs one job per 3.2 GB of
-# memory and leaves one core free. The drawn slice's configuration runs beside it on that core.
-JOBS ?= $(shell awk -v cores=$$(nproc) '/MemTotal/ { jobs = int($$2 / 3200000); free = cores > 1 ? cores - 1 : 1; print (jobs < free ? jobs : free) }' /proc/meminfo)
+# A whole-macro ngspice run peaks at 2.75 GB, but seven of them at once ran 25 % slower each than
+# six, because they share the memory bandwidth. The macro's sign-off therefore runs one job per
+# 3.6 GB of memory and leaves two cores, one of them for the drawn slice's configuration.
+JOBS ?= $(shell awk -v cores=$$(nproc) '/MemTotal/ { jobs = int($$2 / 3600000); free = cores > 2 ? cores - 2 : 1; print (jobs < free ? jobs : free) }' /proc/meminfo)
 
 .PHONY: all stimulus check-generated pytest signoff test checkerboard sim offset-sweep clean
 

@@ -1292,13 +1292,19 @@ six job slots, of which the five checkerboards take about 160 and the 100 offset
 157. Nothing that a decision needs changed (patterns, sample counts, corners, the CAL majority,
 time steps, the resolution of every search).
 
-- **Seven jobs.** A whole-macro run peaks at 2.74 GB (the largest resident size seen in the runs
-  of this work, checkerboard, energy, powerdown and access alike), not 2.9 GB. The Makefile now
-  gives the macro's sign-off one job per 3.2 GB and keeps one core free, which is seven jobs on
-  this machine and 19.2 GB at most for seven macro runs.
-- **The slice beside the macro.** The drawn slice's configuration (layout, DRC, LVS, extraction,
+- **Seven jobs, taken back.** A whole-macro run peaks at 2.74 GB (the largest resident size seen
+  in the checkerboard, energy, powerdown and access runs of this work), so seven fit in memory.
+  The clean-clone run with seven macro jobs and the slice's configuration beside them took
+  4811 s for make test, 80.2 minutes. Every macro run took about 25 % longer than with six jobs
+  in the stage-2 run (checkerboards 36.6 to 41.5 minutes of analysis against 30.0 to 32.9, the
+  startup bench 6.7 to 8.4 minutes against 5.1 to 6.0), because the runs share the memory
+  bandwidth: three quarters of a macro run's time goes into loading its devices, and each device
+  carries its own copy of the kit's binned models. The 518 core-minutes of that run kept the seven
+  slots 98 % busy, so the time was lost in the runs and not in the order. The macro's sign-off is
+  back at six jobs, with two cores left, one for the slice's configuration.
+- **The slice beside the macro.** The drawn slice's configuration (DRC, LVS, extraction,
   rin_every_code at every corner and code, the layout fault) took 7.4 minutes with one job. It
-  now runs on the free core while the macro's sign-off runs, and its log is printed after.
+  now runs on a core of its own while the macro's sign-off runs, and its log is printed after.
 - **Guided offset searches.** Every offset sample runs three flip searches (code 8, the found
   code and the end of the range). The second and third now place their first probes where the
   latch-input level of the earlier searches puts the flip, and then walk and bisect as before.
@@ -1314,5 +1320,10 @@ time steps, the resolution of every search).
   iterations a point. Shortening each event from 4 to 3 us saved 3 to 5 % of its analysis time
   and moved vbn_pd_v by 6 %, so the bench is unchanged. The CAL cycles of an offset sample (8 of
   4 to 4.8 s each) are set by the SAR and the majority vote.
+
+The offset rows of this tree, with the hold, from the 100 samples of the clean-clone CI run:
+trimmed offset 3.91 mV worst (ss, sample 15), untrimmed up to 17.9 mV, and a trim range of 9.6 mV
+or more beyond each sample's untrimmed offset (fs, sample 8). The stage-2 landing gave 3.72, 18.4
+and 8.9 mV.
 
 {{CI_TABLE}}

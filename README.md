@@ -23,56 +23,57 @@ replica column, so the strobe follows the array over process, supply and tempera
 
 Figures on the schematic of every block, with junction areas, the estimated wire loads of
 spice/lean_column.sp and the production load code of each corner, from the clean-clone CI run of
-stage 2 unless the Run column names another run. The macro's configuration simulates the slice
-schematic. The drawn slice passes DRC, LVS and its Rin row extracted in its own configuration
-(below). With the slice extracted in the macro, access is missed (last table), so it is not yet
-the slice that the macro benches use.
+this tree. The macro's configuration simulates the slice schematic. The drawn slice passes DRC,
+LVS and its Rin row extracted in its own configuration (below). With the slice extracted in the
+macro, access is missed (last table), so it is not yet the slice that the macro benches use.
 
-| Row | Limit | Figure | Where | Run | Status |
-|---|---|---|---|---|---|
-| checkerboard_typical | 256 bits | 256 | tt, 1.8 V, 27 C | CI of stage 2 | met |
-| checkerboard | 256 bits | 256 at every corner | every corner | CI of stage 2 | met |
-| access | 8 ns or less | 7.10 ns (6.58 ns at 85 C) | ss, 1.4 V, 0 C | access bench as a command | met on the schematic |
-| access_stretch | 6 ns or less | 7.10 ns | ss, 1.4 V, 0 C | access bench as a command | missed (stretch) |
-| offset_trimmed | 6 mV or less | 3.72 mV (ss, sample 15) | 20 samples a corner | CI of stage 2 | met |
-| offset_trimmed_stretch | 3 mV or less | 3.72 mV | 20 samples a corner | CI of stage 2 | missed (stretch) |
-| offset_untrimmed | printed | up to 18.4 mV | 20 samples a corner | CI of stage 2 | printed |
-| offset_trim_range | 0 mV or more | 8.9 mV (ss, sample 9) | 20 samples a corner | CI of stage 2 | met |
-| rin_every_code | positive | 268 to 1382 ohm | every corner and load code | CI of stage 2 | met |
-| rin_selected | 1 kohm or less | 0.556 to 0.578 kohm | every corner | CI of stage 2 | met |
-| read_energy | 6 pJ or less | 12.70 pJ | tt, 1.8 V, 27 C | CI of stage 2 | missed, open |
-| powerdown_current | 5 uA or less | 0.083 uA | ff, 1.95 V, 85 C | CI of stage 2 | met |
-| powerdown_retention | 256 bits | 256 | ff, 1.95 V, 85 C | CI of stage 2 | met |
-| bias_startup | 100 ns or less | 78.1 ns (18.4 to 78.1 ns) | ss, worst of every corner | CI of stage 2 | met |
-| model_access, trim_bench, trim_reset, trim_route, trim_slack_slow, trim_slack_fast | | not built yet | | | open |
+| Row | Limit | Figure | Where | Status |
+|---|---|---|---|---|
+| checkerboard_typical | 256 bits | 256 | tt, 1.8 V, 27 C | met |
+| checkerboard | 256 bits | 256 at every corner | every corner | met |
+| access | 8 ns or less | 7.09 ns (6.57 ns at 85 C) | ss, 1.4 V, 0 C | met on the schematic |
+| access_stretch | 6 ns or less | 7.09 ns | ss, 1.4 V, 0 C | missed (stretch) |
+| offset_trimmed | 6 mV or less | 3.91 mV (ss, sample 15) | 20 samples a corner | met |
+| offset_trimmed_stretch | 3 mV or less | 3.91 mV | 20 samples a corner | missed (stretch) |
+| offset_untrimmed | printed | up to 17.9 mV | 20 samples a corner | printed |
+| offset_trim_range | 0 mV or more | 9.6 mV (fs, sample 8) | 20 samples a corner | met |
+| rin_every_code | positive | 268 to 1382 ohm | every corner and load code | met |
+| rin_selected | 1 kohm or less | 0.556 to 0.578 kohm | every corner | met |
+| read_energy | 6 pJ or less | 11.32 pJ | tt, 1.8 V, 27 C | missed, open |
+| powerdown_current | 5 uA or less | 0.080 uA | ff, 1.95 V, 85 C | met |
+| powerdown_retention | 256 bits | 256 | ff, 1.95 V, 85 C | met |
+| bias_startup | 100 ns or less | 78.3 ns (17.9 to 78.3 ns) | ss, worst of every corner | met |
+| model_access, trim_bench, trim_reset, trim_route, trim_slack_slow, trim_slack_fast | | not built yet | | open |
 
-Rows of the project's own configuration:
+Rows of the project's own configuration, from the same run:
 
-| Row | Limit | Figure | Where | Run | Status |
-|---|---|---|---|---|---|
-| offset_trim_tracking | 6 mV or less | 5.01 mV (ss), 2.92 mV (sf) | ss, sf | CI of stage 2 | met |
-| sae_skew_kept, sae_skew_kept_sf | 90 % or more | 92.9 % (ss, 0 C), 90.1 % (ss, 85 C), 95.2 % (sf) | ss, sf | sae_skew bench | met |
-| sae_skew_reads, sae_skew_reads_sf | 0 reads | 0 | ss, sf | sae_skew bench | met |
-| energy_bits | 256 bits | 256 | tt | CI of stage 2 | met |
-| powerdown_wordline | 50 mV or less | 14.2 mV | ff | CI of stage 2 | met |
-| powerdown_q_held | 4 bits | 4 | ff | CI of stage 2 | met |
-| access_stale_write | 100 mV or less | 4.68 mV | ss, 0 and 85 C | access bench as a command | met |
-| access_source_after_write | 2 % or less | 0.98 % | ss, 0 and 85 C | access bench as a command | met |
-| access_source_after_idle | 2 % or less | 0.79 % | ss, 0 and 85 C | access bench as a command | met |
-| backstop_wordline, backstop_csa | 50 mV or less | 5.25 mV, 1.13 mV | ss, ff | CI of stage 2 | met |
-| backstop_bits | 16 bits | 16 | ss, ff | CI of stage 2 | met |
-| decoder_onehot | 0 lines | 0 | ss, ff | CI of stage 2 | met |
-| decoder_powerdown_wordline | 50 mV or less | 0.02 mV | ff | CI of stage 2 | met |
+| Row | Limit | Figure | Where | Status |
+|---|---|---|---|---|
+| offset_trim_tracking | 6 mV or less | 5.03 mV (ss), 2.48 mV (sf) | ss, sf | met |
+| sae_skew_kept, sae_skew_kept_sf | 90 % or more | 92.8 % (ss, 0 C), 90.4 % (ss, 85 C), 95.0 % (sf) | ss, sf | met |
+| sae_skew_reads, sae_skew_reads_sf | 0 reads | 0 | ss, sf | met |
+| energy_bits | 256 bits | 256 | tt | met |
+| powerdown_wordline | 50 mV or less | 12.7 mV | ff | met |
+| powerdown_q_held | 4 bits | 4 | ff | met |
+| access_stale_write | 100 mV or less | 4.74 mV | ss, 0 and 85 C | met |
+| access_source_after_write | 2 % or less | 0.82 % | ss, 0 and 85 C | met |
+| access_source_after_idle | 2 % or less | 1.01 % | ss, 0 and 85 C | met |
+| backstop_wordline, backstop_csa | 50 mV or less | 9.09 mV, 1.32 mV | ss, ff | met |
+| backstop_bits | 16 bits | 16 | ss, ff | met |
+| precharge_after_wordline | 100 mV or less | 13.7 mV (fs), 10.6 mV (ff) | fs, ff | met |
+| cal_entry_reads | 12 bits | 12 | ss, sf | met |
+| decoder_onehot | 0 lines | 0 | ss, ff | met |
+| decoder_powerdown_wordline | 50 mV or less | 0.02 mV | ff | met |
 
 The drawn slice, in its own configuration signoff/lean_column_slice.toml, with the trim units under
-their drain switches (`signoff run` of that configuration outside CI):
+their drain switches and the hold of their steering switches, from the same CI run:
 
 | Row or check | Limit | Figure | Source |
 |---|---|---|---|
 | DRC, KLayout deck and Magic full rules | 0 errors | 0 | layout |
-| LVS | match | 217 devices and 36 ports match | layout |
+| LVS | match | 230 devices and 36 ports match | layout |
 | rin_every_code | positive | 268 to 1399 ohm | extracted slice |
-| size | 4 columns of 3.0 um | 12.0 x 244.7 um | layout |
+| size | 4 columns of 3.0 um | 12.0 x 252.4 um | layout |
 
 The macro with the drawn slice extracted in all four slices, from the access bench run on a copy
 of the macro's configuration with the slice's layout key:
@@ -84,10 +85,10 @@ of the macro's configuration with the slice's layout key:
 | latch input at SAE, ss, 0 C | | 22.5 mV | 25.7 mV |
 | current-source error at SAE after a write, ss, 0 / 85 C | 2 % or less | 2.45 / 6.04 % | 0.98 / 0.83 % |
 
-These figures are from the slice as drawn before the trim units moved. The design notes (Drawn
-slice in the macro) give the cause, the resized latch that met access extracted, and why it was
-taken out again. The offset trim of the drawn slice also needs a repair first (design notes,
-Offset trim on the drawn slice).
+These figures are from the slice as drawn before the trim units moved and before the hold. The
+design notes (Drawn slice in the macro) give the cause, the resized latch that met access
+extracted, and why it was taken out again. The sense core is to be redrawn compact before the
+drawn slice goes into the macro (signoff/pending).
 
 ![Drawn slice, from the GDS of layout/lean_column_slice.tcl](doc/slice_layout.png)
 
