@@ -201,8 +201,8 @@ def backstop_plan():
     return BackstopPlan(schedule, stuck, hold, (row_of(stuck_word), row_of(other_word)))
 
 
-def backstop_initial():
-    """Checkerboard in every cell, so the run starts from clean rails."""
+def checkerboard_cells():
+    """Checkerboard in every cell, so that a short run starts from clean rails."""
     return cells_from_words({a: checkerboard_word(a) for a in range(WORDS)})
 
 
@@ -218,10 +218,6 @@ def overlap_schedule():
     return [Cycle("read", first), Cycle("read", second),
             Cycle("write", first, 0xF ^ checkerboard_word(first)),
             Cycle("read", first), Cycle("read", second)]
-
-
-def overlap_initial():
-    return cells_from_words({a: checkerboard_word(a) for a in range(WORDS)})
 
 
 # CAL THROUGH THE INPUT LATCHES

@@ -228,7 +228,7 @@ def backstop(folder):
         raise ReadbackError("the stuck wordline did not fall within the next cycle")
     figures["end_after_clk_fall_ns"] = fall * 1e9 - start - pat.HIGH_NS
 
-    expected = {i: word for i, word in pat.expected_reads(schedule, pat.words_from_cells(pat.backstop_initial())).items()
+    expected = {i: word for i, word in pat.expected_reads(schedule, pat.words_from_cells(pat.checkerboard_cells())).items()
                 if i != plan.stuck}
     figures["bits_right"] = bits_right(expected, q_words(data, schedule))
     figures["sae_latest_ns"] = latest_sense_ns(data, [pat.edge_ns(i) for i in expected])
@@ -300,7 +300,7 @@ def overlap(folder):
     data = waves.load(Path(folder) / "overlap.txt")
     rises = bitline_rises_mv(data, schedule)
     figures = {"bitline_rise_mv": max(rises.values()), **rises}
-    expected = pat.expected_reads(schedule, pat.words_from_cells(pat.overlap_initial()))
+    expected = pat.expected_reads(schedule, pat.words_from_cells(pat.checkerboard_cells()))
     figures["bits_right"] = bits_right(expected, q_words(data, schedule))
     figures["sae_latest_ns"] = latest_sense_ns(data, pat.read_edges(schedule))
     return figures

@@ -187,7 +187,7 @@ def backstop():
     lines = sources(waves) + [f"vhold hold_source 0 {hold.spice()}",
                               f"rhold hold_source hold_gate {pat.SOURCE_OHM:g}"]
     return (header("backstop") + lines + step_grid(pat.read_edges(schedule))
-            + initial_cells(pat.backstop_initial()))
+            + initial_cells(pat.checkerboard_cells()))
 
 
 def short_bench(name, schedule, cells):
@@ -198,7 +198,7 @@ def short_bench(name, schedule, cells):
 
 
 def overlap():
-    return short_bench("overlap", pat.overlap_schedule(), pat.overlap_initial())
+    return short_bench("overlap", pat.overlap_schedule(), pat.checkerboard_cells())
 
 
 def cal_entry():

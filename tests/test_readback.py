@@ -330,7 +330,7 @@ def backstop_run(folder, end_after_fall_ns=3.0, stuck_sae=False, wrong_word=None
     time = np.linspace(0, end, int(end / 0.05e-9) + 1)
     ns = time * 1e9
     stuck = pat.edge_ns(plan.stuck)
-    expected = pat.expected_reads(schedule, pat.words_from_cells(pat.backstop_initial()))
+    expected = pat.expected_reads(schedule, pat.words_from_cells(pat.checkerboard_cells()))
     q = np.zeros((4, time.size))
     for index, word in expected.items():
         if index == plan.stuck:
@@ -409,7 +409,7 @@ def bitline_points(events):
 def overlap_run(folder, rises=(), words=None, wordline_cycles=None, wordline_stuck=None, drop=()):
     """Synthetic overlap bench; rises lists (cycle, bitline, rise mV, ns after the edge[, dip V])."""
     schedule = pat.overlap_schedule()
-    expected = pat.expected_reads(schedule, pat.words_from_cells(pat.overlap_initial()))
+    expected = pat.expected_reads(schedule, pat.words_from_cells(pat.checkerboard_cells()))
     words = expected | (words or {})
     end = pat.edge_ns(len(schedule))
     time = np.arange(0, end + 0.01, 0.02) * 1e-9
@@ -442,7 +442,7 @@ def test_overlap_schedule_on_row_7():
     schedule = pat.overlap_schedule()
     assert {pat.row_of(cycle.address) for cycle in schedule} == {7}
     assert [cycle.kind for cycle in schedule] == ["read", "read", "write", "read", "read"]
-    assert pat.expected_reads(schedule, pat.words_from_cells(pat.overlap_initial())) == {0: 0xF, 1: 0x0, 3: 0x0, 4: 0x0}
+    assert pat.expected_reads(schedule, pat.words_from_cells(pat.checkerboard_cells())) == {0: 0xF, 1: 0x0, 3: 0x0, 4: 0x0}
 
 
 def test_overlap_known_rise(tmp_path):
