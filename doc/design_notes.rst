@@ -1217,7 +1217,11 @@ above.
   this gave 10.95 pJ with the change before.
 - **Hold of the trim steering switches.** Both switches of every trim bit stay closed until a
   delayed copy of CSA_EN, so the drain charge of the units splits evenly between so and sob, in
-  the slice schematic and in its layout (layout/lean_column_slice.tcl, as drawn before).
+  the slice schematic and in its layout (layout/lean_column_slice.tcl, as drawn before). Its
+  layout passes DRC, LVS and rin_every_code in the slice's configuration. The offset benches were
+  not run on this drawn slice extracted; the extracted hold was last run on the resized latch
+  (Offset trim on the drawn slice), and the extracted offset runs come with the redrawn sense
+  core.
 
 Figures of this tree on the schematic, from ``signoff sim``:
 
