@@ -4,10 +4,10 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MACRO_CONFIG := signoff/lean_column.toml
 BESIDE_CONFIGS := $(filter-out $(MACRO_CONFIG),$(CONFIGS))
 CORNER ?= tt
-# A whole-macro ngspice run peaks at 2.75 GB, but seven of them at once ran 25 % slower each than
-# six, because they share the memory bandwidth. The macro's sign-off therefore runs one job per
-# 3.6 GB of memory and leaves two cores, one of them for the drawn slice's configuration.
-JOBS ?= $(shell awk -v cores=$$(nproc) '/MemTotal/ { jobs = int($$2 / 3600000); free = cores > 2 ? cores - 2 : 1; print (jobs < free ? jobs : free) }' /proc/meminfo)
+# A whole-macro ngspice run peaks at 2.75 GB, so the macro's sign-off runs one job per 3.2 GB of
+# memory and leaves one core for the drawn slice's configuration. Seven macro runs share the memory
+# bandwidth and each took 8 % longer than with six, which still finishes the sign-off sooner.
+JOBS ?= $(shell awk -v cores=$$(nproc) '/MemTotal/ { jobs = int($$2 / 3200000); free = cores > 1 ? cores - 1 : 1; print (jobs < free ? jobs : free) }' /proc/meminfo)
 
 .PHONY: all stimulus check-generated pytest signoff test checkerboard sim offset-sweep clean
 
@@ -37,7 +37,12 @@ signoff:
 	for config in $(BESIDE_CONFIGS); do cat build/$$(basename $$config .toml).log; done; \
 	exit $$status
 
-test: check-generated pytest signoff
+# The Python tests run beside the sign-off and are printed after it.
+test: check-generated
+	@mkdir -p build; status=0; \
+	$(PYTHON) -m pytest -q tests > build/pytest.log 2>&1 & tests=$$!; \
+	$(MAKE) --no-print-directory signoff || status=1; \
+	wait $$tests || status=1; cat build/pytest.log; exit $$status
 
 # MAIN JOB: the checkerboard at typical
 checkerboard:

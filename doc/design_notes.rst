@@ -1296,16 +1296,14 @@ six job slots, of which the five checkerboards take about 160 and the 100 offset
 157. Nothing that a decision needs changed (patterns, sample counts, corners, the CAL majority,
 time steps, the resolution of every search).
 
-- **Seven jobs, taken back.** A whole-macro run peaks at 2.74 GB (the largest resident size seen
-  in the checkerboard, energy, powerdown and access runs of this work), so seven fit in memory.
-  The clean-clone run with seven macro jobs and the slice's configuration beside them took
-  4811 s for make test, 80.2 minutes. Every macro run took about 25 % longer than with six jobs
-  in the stage-2 run (checkerboards 36.6 to 41.5 minutes of analysis against 30.0 to 32.9, the
-  startup bench 6.7 to 8.4 minutes against 5.1 to 6.0), because the runs share the memory
-  bandwidth: three quarters of a macro run's time goes into loading its devices, and each device
-  carries its own copy of the kit's binned models. The 518 core-minutes of that run kept the seven
-  slots 98 % busy, so the time was lost in the runs and not in the order. The macro's sign-off is
-  back at six jobs, with two cores left, one for the slice's configuration.
+- **Seven jobs.** A whole-macro run peaks at 2.74 GB (the largest resident size seen in the
+  checkerboard, energy, powerdown and access runs of this work), so seven fit in memory. The runs
+  share the memory bandwidth: three quarters of a macro run's time goes into loading its devices,
+  and each device carries its own copy of the kit's binned models. In the clean-clone runs of this
+  tree the checkerboards took 36.6 to 41.5 minutes of analysis with seven macro jobs and 33.3 to
+  39.5 with six, 8 % less, and the energy run 41.4 against 38.2. Seven runs at 92 % of the speed
+  still do more than six, so the Makefile gives the macro's sign-off one job per 3.2 GB and keeps
+  one core free. The run with seven jobs kept its seven slots 98 % busy (518 core-minutes).
 - **The slice beside the macro.** The drawn slice's configuration (DRC, LVS, extraction,
   rin_every_code at every corner and code, the layout fault) took 7.4 minutes with one job. It
   now runs on a core of its own while the macro's sign-off runs, and its log is printed after.
@@ -1320,10 +1318,20 @@ time steps, the resolution of every search).
 - **Decoder bench.** Its checkerboard is set by .ic on one storage node a cell, and the cell's
   own inverter sets the other. Each .ic entry slows every iteration of the initial solution, and
   a run at tt fell from 176 to 160 s with the same figures.
+- **Python tests beside the sign-off.** make test runs pytest beside the sign-off and prints its
+  result after it, which takes its two minutes off the serial path.
 - **Left alone.** The startup bench's idle stretches take 24 % of its time points at about two
   iterations a point. Shortening each event from 4 to 3 us saved 3 to 5 % of its analysis time
-  and moved vbn_pd_v by 6 %, so the bench is unchanged. The CAL cycles of an offset sample (8 of
-  4 to 4.8 s each) are set by the SAR and the majority vote.
+  and moved vbn_pd_v by 6 %, so the events keep their length. A clock parked through power-down,
+  with its first edge 100 ns after PD falls, took 10 % of the time points off (19,626 against
+  21,674 at tt) but moved settle_pd_ns by up to 9 ns (19.5 to 28.7 ns at fs, 78.3 to 79.7 ns at
+  ss), so the clock windows are unchanged too. The CAL cycles of an offset sample (8 of 4 to
+  4.8 s each) are set by the SAR and the majority vote.
+- **Device bypass, tried and not used.** ngspice's bypass of devices whose terminals have not
+  moved made the backstop bench at ff 38 % faster in analysis time (170 against 274 s) with the
+  stuck read's end 38 ps later, but the powerdown bench at ff gave 0.097 uA against 0.080 uA for
+  the same run without it and only 10 % less time, so the leakage figures would no longer be the
+  simulator's full answer. The decks keep full device evaluation.
 
 The offset rows of this tree, with the hold, from the 100 samples of the clean-clone CI run:
 trimmed offset 3.91 mV worst (ss, sample 15), untrimmed up to 17.9 mV, and a trim range of 9.6 mV

@@ -273,10 +273,9 @@ covering run does not exist yet, and the item is listed in signoff/pending.
      - The last landing's CI took 5,992 s against 90 minutes, before the model, the logic flow and
        two more faults are added.
      - medium
-     - The drawn slice's configuration runs beside the macro's on a core of its own, the offset
-       searches are guided by the earlier searches of the same sample on the grid of the last
-       halving, and the decoder's cells are set by .ic on one node. Seven macro jobs were tried
-       and ran 25 % slower each (memory bandwidth), so six stay. No pattern, sample count, time
-       step or resolution changed.
+     - Seven macro jobs, from the measured 2.74 GB peak of a macro run, with the drawn slice's
+       configuration and the Python tests beside the macro's sign-off, offset searches guided by
+       the earlier searches of the same sample on the grid of the last halving, the decoder's
+       cells set by .ic on one node. No pattern, sample count, time step or resolution changed.
      - wall times of each bench in the CI log, recorded in the design notes.
 
