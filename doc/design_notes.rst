@@ -1078,10 +1078,11 @@ before them. PRE_N followed the cycle state directly, while the wordline fell th
 row decoder and its driver about 0.35 ns later. In that time the precharge device of every
 half-selected column pulled its discharged bitline up through the still open access device of its
 cell, and at fs, where the PMOS is strong and the NMOS weak, it lifted the cell's low node towards
-its trip point. On the landed stage-2 tree at fs, at the end of the read of word 30 (row 7, column
-2), BL3 rose to 1.50 V with WL7 still at 1.48 V and cell (7, 3) kept its state with little margin.
-The trim hold and the resized latch both moved the end of the read, and in the clean-clone run of
-the tree with the hold the same read flipped cell (7, 3) in all four bits. The read of word 31
+its trip point. The review of stage 2 found, on the landed stage-2 tree at fs, that at the end of
+the read of word 30 (row 7, column 2) BL3 rose to 1.50 V with WL7 still at 1.48 V, and that cell
+(7, 3) kept its state with its high-side bitline down to 1.70 V. The trim hold and the resized
+latch changed the end of the read, and in the clean-clone run of the tree with the hold the same
+read flipped cell (7, 3) in all four bits. The read of word 31
 that follows then returned 0xF for 0x0, which is the 252 of 256 bits at fs. The tree with the
 resized latch and the energy changes lost words 31, 47 and 55 at tt and fs, each the column-3 word
 read right after the column-2 word of its row, which is the same pattern.
