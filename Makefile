@@ -81,7 +81,7 @@ check-layout-netlist:
 
 # the picture in doc/, from the GDS; KLayout's Python module is needed
 layout-image: layout
-	$(PYTHON_EXE) layout/slice_image.py build/layout/lean_column_slice.gds doc/slice_layout.png
+	$(PYTHON_EXE) layout/slice_image.py build/layout/lean_column_slice.gds build/layout/magic.log doc/slice_layout.png
 
 signoff: layout
 test: check-layout-netlist

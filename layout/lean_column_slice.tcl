@@ -17,13 +17,12 @@ set cancel_w 4.25;      set cancel_l 1.0;   set cancel_fingers 2
 set return_w 1.0;       set return_up_w 1.0
 set base_load_w 2.0;    set load_unit_w 0.84
 set eq_so_w 0.42
-set diff_res_l 12;      set cal_res_l 15
+set diff_res_l 5.5;      set cal_res_l 15
 
 # OFFSET TRIM SIZES
 set trim_bits 4
 set trim_unit_w 0.42;   set trim_unit_l 8.0 ;# current-source units, drawn upright
 set trim_switch_w 0.42
-set trim_units_per_row 5                    ;# between the dummies of a row
 
 # LATCH SIZES
 set input_w 1.0;        set input_units 8   ;# a side
@@ -48,12 +47,12 @@ set ports [lrange $header 2 end]
 
 # DEVICE LIST HELPERS
 # A device is {name model w l d g s}: model n, nlvt or p, or r for a res_high_po (d at the bottom
-# head, g at the top). Rows of kind v hold NMOS drawn upright. Rows are listed from the top of
-# the slice down.
+# head, g at the top). Rows of kind v hold NMOS drawn upright, rows of kind u the upright trim units
+# with their gates joined by poly. Rows are listed from the top of the slice down.
 set rows {}
-proc row {kind devices} {
-    global rows
-    lappend rows [list $kind [expr {$kind ne "r"}] $devices]
+proc row {kind devices {tap 1}} {
+    global rows group
+    lappend rows [list $kind [expr {$tap && $kind ni {r h}}] $devices $group]
 }
 proc fet {name model w l d g s} {
     return [list $name $model $w $l $d $g $s]
@@ -74,6 +73,7 @@ proc inverter {name a y supply} {
 }
 
 # BITLINE PRECHARGE AND EQUALIZE
+set group precharge
 set devices {}
 for {set k 0} {$k < 4} {incr k} {
     lappend devices [fet pre_bl$k p 0.84 0.15 BL$k PRE_N VDDG] [fet pre_blb$k p 0.84 0.15 BLB$k PRE_N VDDG]
@@ -88,6 +88,7 @@ lappend devices [fet pre_io p 1.5 0.15 io PRE_N VDDG] [fet eq_io p 0.84 0.15 io 
 row p $devices
 
 # COLUMN MUX
+set group mux
 set devices {}
 for {set k 0} {$k < 4} {incr k} {
     lappend devices [fet mux_p_bl$k p 1.0 0.15 BL$k SEL_N$k io] [fet mux_p_blb$k p 1.0 0.15 BLB$k SEL_N$k iob]
@@ -101,6 +102,8 @@ for {set k 0} {$k < 4} {incr k} {
 row n $devices
 
 # WRITE DRIVER, CAL SWITCH AND ENABLES
+# cal_res sits in the row under the load-code gates, one row from its CAL switches.
+set group write
 row n [concat \
     [list [fet write_io_en n 2.0 0.15 io WR_EN write_io] [fet write_io_data n 2.0 0.15 write_io di_n VSS] \
         [fet write_iob_data n 2.0 0.15 write_iob DI VSS] [fet write_iob_en n 2.0 0.15 iob WR_EN write_iob] \
@@ -121,9 +124,12 @@ for {set b 0} {$b < 3} {incr b} {
         [fet load_gate${b}_n_b n 0.84 0.15 load_gate${b}_s1 LOAD_TRIM$b VSS]
 }
 row n $devices
+set group cal_res
+row r [list [fet cal_res r 0.35 $cal_res_l cal_io cal_iob VSS]]
 
 # CSA LOADS
 # Each code finger of io sits beside its iob twin.
+set group loads
 set devices [list [fet load_io p $base_load_w 0.15 io csa_en_n VDDG] [fet load_iob p $base_load_w 0.15 iob csa_en_n VDDG]]
 foreach {b i} {0 0 1 0 1 1} {
     lappend devices [fet load_io_${b}_$i p $load_unit_w 0.15 io load_n$b VDDG] \
@@ -135,11 +141,12 @@ for {set i 0} {$i < 4} {incr i} {
     lappend devices [fet load_io_2_$i p $load_unit_w 0.15 io load_n2 VDDG] \
         [fet load_iob_2_$i p $load_unit_w 0.15 iob load_n2 VDDG]
 }
-lappend devices [fet return_up p $return_up_w 0.15 csa_return CSA_EN VDDG] [fet eq_so_p p $eq_so_w 0.15 so CSA_EN sob]
 row p $devices
 
-# CSA PAIRS
-# Fingers run ABBA across the row, so both sides share one centroid, with a dummy at each end.
+# LONG VBN DEVICES
+# The CSA sources, their cancelling devices and the trim units carry VBN on the IO side, where the
+# wire of their switched drains costs little, away from so and sob. The hold delay shares the
+# cancellation row.
 proc centroid {a b count} {
     set out {}
     for {set i 0} {$i < $count} {incr i} {
@@ -147,26 +154,21 @@ proc centroid {a b count} {
     }
     return $out
 }
-proc pair_row {kind w l a b count} {
+proc pair_row {kind w l a b count {extra {}}} {
     row $kind [concat [list [dummy [lindex $a 0 0]_dummy_left $kind $w $l]] \
-        [centroid $a $b $count] [list [dummy [lindex $a 0 0]_dummy_right $kind $w $l]]]
+        [centroid $a $b $count] [list [dummy [lindex $a 0 0]_dummy_right $kind $w $l]] $extra]
 }
-pair_row p $cross_w $cross_l [fingers cross_so p $cross_w $cross_l so sob io $cross_fingers] \
-    [fingers cross_sob p $cross_w $cross_l sob so iob $cross_fingers] $cross_fingers
-pair_row p $up_w $up_l [fingers up_so p $up_w $up_l so so VDDG $up_fingers] \
-    [fingers up_sob p $up_w $up_l sob sob VDDG $up_fingers] $up_fingers
-row n [list [fet source_sw_so n $source_switch_w 0.15 so CSA_EN src_d_so] [fet source_sw_sob n $source_switch_w 0.15 sob CSA_EN src_d_sob] \
-    [fet diode_so n $diode_w $diode_l so so csa_return] [fet diode_sob n $diode_w $diode_l sob sob csa_return] \
-    [fet csa_return n $return_w 0.15 csa_return CSA_EN VSS] [fet eq_so_n n $eq_so_w 0.15 so csa_en_n sob]]
+set group cancel
+row n [concat [centroid [fingers cancel_so n $cancel_w $cancel_l csa_en_n VBN csa_en_n $cancel_fingers] \
+    [fingers cancel_sob n $cancel_w $cancel_l csa_en_n VBN csa_en_n $cancel_fingers] $cancel_fingers]]
+set group sources
 pair_row n $source_w $source_l [fingers source_so n $source_w $source_l src_d_so VBN VSS $source_fingers] \
     [fingers source_sob n $source_w $source_l src_d_sob VBN VSS $source_fingers] $source_fingers
-row n [concat [centroid [fingers cancel_so n $cancel_w $cancel_l csa_en_n VBN csa_en_n $cancel_fingers] \
-    [fingers cancel_sob n $cancel_w $cancel_l csa_en_n VBN csa_en_n $cancel_fingers] $cancel_fingers] \
-    [list [fet trim_wait_n n 0.42 1.5 trim_wait CSA_EN VSS] [fet trim_go_n n 0.42 0.15 trim_go trim_wait VSS]]]
 
-# OFFSET TRIM DRIVERS AND SWITCHES
-# The drivers sit right above the steering switches, so that their outputs meet the switch gates
-# in one channel. The drain switches sit under them. The hold delay shares the cancellation row.
+# OFFSET TRIM DRIVERS
+# The drivers sit on the IO side of the units: their outputs move when the hold ends during a read,
+# so they stay out of the sense core and reach the steering switches past the two unit rows.
+set group drivers
 set upper {}
 set lower {}
 set ndevices [list [fet trim_foot n 1.68 0.15 trim_foot trim_go VSS]]
@@ -180,76 +182,104 @@ lappend lower [fet trim_go_p p 0.84 0.15 trim_go trim_wait VDDG]
 row p $upper
 row p $lower
 row n $ndevices
+row n [list [fet trim_wait_n n 0.42 1.5 trim_wait CSA_EN VSS] [fet trim_go_n n 0.42 0.15 trim_go trim_wait VSS]]
+
+# OFFSET TRIM UNITS
+# Two rows of nine biased units, drawn upright with their gates joined by poly between them, so the
+# pitch is a diffusion space. The last unit of each row carries the gate contact, and a dummy off to
+# ground ends each row. The second row is the point mirror of the first (ruler order 3 2 3 1 3 2 3
+# 0, then the CAL unit opposite its dummy and bit 0 opposite the fixed unit), so every bit shares
+# one centroid. Each row's drains are strapped in the channel under it, and the drain switches
+# follow in the next row.
+proc trim_unit {name drain gate} {
+    global trim_unit_w trim_unit_l
+    return [fet $name nlvt $trim_unit_w $trim_unit_l $drain $gate VSS]
+}
+set group units
+set next [lrepeat $trim_bits 0]
+proc unit_of {key} {
+    global next trim_bits
+    switch $key {
+        F { return [trim_unit trim_fixed trim_df VBN] }
+        H { return [trim_unit trim_half trim_dh VBN] }
+        D { return [trim_unit trim_half_dummy trim_dhd VBN] }
+    }
+    set k [lindex $next $key]
+    lset next $key [expr {$k + 1}]
+    return [trim_unit trim_src${key}_$k trim_d$key VBN]
+}
+set first {3 2 3 1 3 2 3 0 H}
+set second {}
+foreach key [lreverse $first] { lappend second [dict get {H D 0 F 3 3 2 2 1 1} $key] }
+set units {}
+foreach key $first { lappend units [unit_of $key] }
+row u [concat [list [dummy trim_row0_left n $trim_unit_w $trim_unit_l]] $units \
+    [list [trim_unit trim_fixed_dummy trim_dfd VSS]]]
+set units {}
+foreach key $second { lappend units [unit_of $key] }
+row u [concat [list [dummy trim_row1_left n $trim_unit_w $trim_unit_l]] $units \
+    [list [dummy trim_row1_right n $trim_unit_w $trim_unit_l]]]
+set group enables
+set devices {}
+for {set b 0} {$b < $trim_bits} {incr b} {
+    lappend devices [fet trim_en$b n $trim_switch_w 0.15 trim_e$b CSA_EN trim_d$b]
+}
+lappend devices [fet trim_en_half n $trim_switch_w 0.15 trim_eh CSA_EN trim_dh] [fet trim_en_half_dummy n $trim_switch_w 0.15 trim_ehd CSA_EN trim_dhd]
+row n $devices
+
+# SENSE CORE
+# Every device on so and sob sits in the next seven rows, down to the latch inputs, each so device
+# beside its sob twin: the steering switches, the source switches and NMOS diodes with the fixed
+# unit's switch, the difference resistor folded in two, the cross pair, the PMOS loads and the
+# latch input units.
+set group steering
 set devices {}
 for {set b 0} {$b < $trim_bits} {incr b} {
     lappend devices [fet trim_sw_sob$b n $trim_switch_w 0.15 sob trim_p$b trim_e$b] \
         [fet trim_sw_so$b n $trim_switch_w 0.15 so trim_n$b trim_e$b]
 }
 lappend devices [fet trim_sw_half n $trim_switch_w 0.15 so CAL trim_eh] [fet trim_sw_half_dummy n $trim_switch_w 0.15 sob VSS trim_ehd]
-row n $devices
-set devices {}
-for {set b 0} {$b < $trim_bits} {incr b} {
-    lappend devices [fet trim_en$b n $trim_switch_w 0.15 trim_e$b CSA_EN trim_d$b]
-}
-lappend devices [fet trim_en_fixed n $trim_switch_w 0.15 so CSA_EN trim_df] [fet trim_en_fixed_dummy n $trim_switch_w 0.15 sob VSS trim_dfd] \
-    [fet trim_en_half n $trim_switch_w 0.15 trim_eh CSA_EN trim_dh] [fet trim_en_half_dummy n $trim_switch_w 0.15 trim_ehd CSA_EN trim_dhd]
-row n $devices
-
-# OFFSET TRIM UNITS
-# The units run in ruler order (3 2 3 1 3 2 3 0 3 2 3 1 3 2 3), which reads the same both ways, so
-# every bit is point-symmetric about the centre of the block. The fixed and CAL units sit at the
-# point mirror of their dummies, and each row ends in dummies. The units sit right under their
-# drain switches. Their drains rest at ground while the CSA is off and take charge from so or sob
-# when CSA_EN rises, so a long drain wire gives an offset that depends on the code.
-proc trim_unit {name drain gate} {
-    global trim_unit_w trim_unit_l
-    return [fet $name nlvt $trim_unit_w $trim_unit_l VSS $gate $drain]
-}
-set ruler {}
-set next [lrepeat $trim_bits 0]
-for {set i 1} {$i < (1 << $trim_bits)} {incr i} {
-    set b [expr {$trim_bits - 1}]
-    while {!($i & (1 << ($trim_bits - 1 - $b)))} { incr b -1 }
-    set k [lindex $next $b]
-    lset next $b [expr {$k + 1}]
-    lappend ruler [trim_unit trim_src${b}_$k trim_d$b VBN]
-}
-set count [expr {[llength $ruler] + 4}]
-set fillers {}
-for {set i 0} {($count + $i) % $trim_units_per_row} {incr i} {
-    lappend fillers [dummy trim_fill$i n $trim_unit_w $trim_unit_l]
-}
-set middle [expr {[llength $ruler] / 2}]
-set units [concat [list [trim_unit trim_fixed trim_df VBN] [trim_unit trim_half trim_dh VBN]] \
-    [lrange $ruler 0 $middle] $fillers [lrange $ruler $middle+1 end] \
-    [list [trim_unit trim_half_dummy trim_dhd VBN] [trim_unit trim_fixed_dummy trim_dfd VSS]]]
-for {set i 0} {$i < [llength $units]} {incr i $trim_units_per_row} {
-    row v [concat [list [dummy trim_row${i}_left n $trim_unit_w $trim_unit_l]] \
-        [lrange $units $i [expr {$i + $trim_units_per_row - 1}]] [list [dummy trim_row${i}_right n $trim_unit_w $trim_unit_l]]]
-}
-
-# RESISTORS
-row r [list [fet cal_res r 0.35 $cal_res_l cal_io cal_iob VSS] [fet diff_res r 0.35 $diff_res_l so sob VSS]]
+row n $devices 0
+set group diodes
+row n [list [fet diode_so n $diode_w $diode_l so so csa_return] [fet source_sw_so n $source_switch_w 0.15 so CSA_EN src_d_so] \
+    [fet trim_en_fixed n $trim_switch_w 0.15 so CSA_EN trim_df] [fet eq_so_n n $eq_so_w 0.15 so csa_en_n sob] \
+    [fet csa_return n $return_w 0.15 csa_return CSA_EN VSS] [fet trim_en_fixed_dummy n $trim_switch_w 0.15 sob VSS trim_dfd] \
+    [fet source_sw_sob n $source_switch_w 0.15 sob CSA_EN src_d_sob] [fet diode_sob n $diode_w $diode_l sob sob csa_return]]
+set group diff_res
+row h [list [fet diff_res_so r 0.35 $diff_res_l so diff_mid VSS] [fet diff_res_sob r 0.35 $diff_res_l sob diff_mid VSS]]
+set group cross
+pair_row p $cross_w $cross_l [fingers cross_so p $cross_w $cross_l so sob io $cross_fingers] \
+    [fingers cross_sob p $cross_w $cross_l sob so iob $cross_fingers] $cross_fingers
+set group up
+pair_row p $up_w $up_l [fingers up_so p $up_w $up_l so so VDDG $up_fingers] \
+    [fingers up_sob p $up_w $up_l sob sob VDDG $up_fingers] $up_fingers
 
 # LATCH
 # The input units run ABBA over two rows, with a dummy at each end.
-row p [concat [fingers tail p $tail_w 0.15 tail tail_n VDDG $tail_fingers] \
-    [list [fet sae_p p $sae_p_w 0.15 sae_n SAE VDDG] \
-        [fet latch_px p $latch_p_w 0.15 x y tail_l] [fet latch_py p $latch_p_w 0.15 y x tail_l]]]
+set group inputs
 set inputs_x [fingers in_x p $input_w 0.15 x so tail $input_units]
 set inputs_y [fingers in_y p $input_w 0.15 y sob tail $input_units]
 set half [expr {$input_units / 2}]
-pair_row p $input_w 0.15 [lrange $inputs_x 0 $half-1] [lrange $inputs_y 0 $half-1] $half
-pair_row p $input_w 0.15 [lrange $inputs_y $half end] [lrange $inputs_x $half end] $half
+pair_row p $input_w 0.15 [lrange $inputs_x 0 $half-1] [lrange $inputs_y 0 $half-1] $half \
+    [list [fet eq_so_p p $eq_so_w 0.15 so CSA_EN sob]]
+pair_row p $input_w 0.15 [lrange $inputs_y $half end] [lrange $inputs_x $half end] $half \
+    [list [fet return_up p $return_up_w 0.15 csa_return CSA_EN VDDG]]
+set group tail
+row p [concat [fingers tail p $tail_w 0.15 tail tail_n VDDG $tail_fingers] \
+    [list [fet sae_p p $sae_p_w 0.15 sae_n SAE VDDG] \
+        [fet latch_px p $latch_p_w 0.15 x y tail_l] [fet latch_py p $latch_p_w 0.15 y x tail_l]]]
 lassign [inverter done_inv DONE done_n VDDG] done_inv_p done_inv_n
-row p [list [fet tail_gate_pa p $tail_gate_p_w 0.15 tail_n SAE VDDG] [fet tail_gate_pb p $tail_gate_p_w 0.15 tail_n done_n VDDG] $done_inv_p \
-    [fet tail_latch p $tail_latch_w 0.15 tail_k sae_n VDDG] [fet tail_keep p $tail_latch_w 0.15 tail_l done_n tail_k]]
+set group latch
 row n [list [fet sae_n n $sae_n_w 0.15 sae_n SAE VSS] [fet latch_nx n $latch_n_w 0.15 x y VSS] \
     [fet latch_ny n $latch_n_w 0.15 y x VSS] [fet reset_x n $reset_w 0.15 x sae_n VSS] \
     [fet reset_y n $reset_w 0.15 y sae_n VSS] [fet tail_gate_a n $tail_gate_n_w 0.15 tail_n SAE tail_s] \
     [fet tail_gate_b n $tail_gate_n_w 0.15 tail_s done_n VSS] $done_inv_n]
+set group gate
+row p [list [fet tail_gate_pa p $tail_gate_p_w 0.15 tail_n SAE VDDG] [fet tail_gate_pb p $tail_gate_p_w 0.15 tail_n done_n VDDG] $done_inv_p \
+    [fet tail_latch p $tail_latch_w 0.15 tail_k sae_n VDDG] [fet tail_keep p $tail_latch_w 0.15 tail_l done_n tail_k]]
 
 # DECISION DETECT
+set group detect
 set pdevices {}
 set ndevices {}
 foreach side {x y} {
@@ -262,6 +292,7 @@ row p $pdevices
 row n $ndevices
 
 # OUTPUT HOLD LATCH AND DONE
+set group done
 row p [list [fet pdi_p p 0.42 0.22 pdi_n PDI VDD] [fet set_p_high_y p 0.42 0.15 set_n high_y VDD] \
     [fet set_p_low_x p 0.42 0.15 set_n low_x VDD] [fet set_p_pdi_n p 0.42 0.15 set_n pdi_n VDD] \
     [fet reset_p_high_x p 0.42 0.15 reset_n high_x VDD] [fet reset_p_low_y p 0.42 0.15 reset_n low_y VDD] \
@@ -272,12 +303,24 @@ row n [list [fet pdi_n n 0.42 0.15 pdi_n PDI VSS] [fet set_n_high_y n 1.26 0.15 
     [fet reset_n_high_x n 1.26 0.15 reset_n high_x reset_s1] [fet reset_n_low_y n 1.26 0.15 reset_s1 low_y reset_s2] \
     [fet reset_n_pdi n 1.26 0.15 reset_s2 pdi_n VSS] [fet done_n_a n 0.84 0.15 DONE set_n done_s1] \
     [fet done_n_b n 0.84 0.15 done_s1 reset_n VSS]]
+set group hold
 row p [list [fet hold_p_set p 1.26 0.22 hold set_n VDD] [fet hold_p_fb p 0.42 0.22 hold hold_n VDD] \
     [fet hold_p_reset p 1.26 0.22 hold_n reset_n VDD] [fet hold_p_fbn p 0.42 0.22 hold_n hold VDD] \
     [fet q_p p 2.0 0.22 Q hold_n VDD]]
 row n [list [fet hold_n_set n 1.26 0.15 hold set_n hold_s] [fet hold_n_fb n 1.26 0.15 hold_s hold_n VSS] \
     [fet hold_n_reset n 1.26 0.15 hold_n reset_n hold_ns] [fet hold_n_fbn n 1.26 0.15 hold_ns hold VSS] \
     [fet q_n n 1.0 0.15 Q hold_n VSS]]
+
+# FLOORPLAN
+# The groups from the array down, as the architecture's Slice floorplan orders them.
+set floorplan {precharge mux write cal_res loads cancel sources drivers units enables steering diodes diff_res
+    cross up inputs tail latch gate detect done hold}
+set ordered {}
+foreach name $floorplan {
+    foreach spec $rows { if {[lindex $spec 3] eq $name} { lappend ordered $spec } }
+}
+if {[llength $ordered] != [llength $rows]} { error "a row belongs to no group of the floorplan" }
+set rows $ordered
 
 # GEOMETRY
 # Coordinates below are integer nanometres on the 5 nm grid. Every device is one finger from the
@@ -309,7 +352,56 @@ foreach spec $rows {
     set bottom [expr {$kind eq "p" ? -310 : ($kind eq "r" ? -200 : -130)}]
     set top 0
     set devs {}
+    set paints {}
     if {$tap} { lappend sd_pins [list [expr {$kind eq "p" ? "VDD" : "VSS"}] 410 150] }
+    if {$kind eq "h"} {
+        # Two resistors drawn lengthwise, one over the other: the upper one's outer head (so) straps
+        # down past the lower one, which sits 0.6 um to the right, and a met1 strap joins the two
+        # inner heads (diff_mid) inside the row.
+        lassign $devices upper lower
+        set l [nm [lindex $upper 3]]
+        if {$l + 5160 > $width - 1000} { error "resistor [lindex $upper 0] is longer than the slice" }
+        set xa 200
+        set xb 800
+        lappend devs [list [lindex $lower 0] r 350 $l $xb 460] [list [lindex $upper 0] r 350 $l $xa 2630]
+        lappend sd_pins [list [lindex $upper 4] [expr {$xa + 160}] 2930] [list [lindex $lower 4] [expr {$xb + 160}] 760]
+        lappend paints [list metal1 [expr {$xb + $l + 2025}] 510 [expr {$xb + $l + 2285}] 2930]
+        set bottom 0
+        set top 3440
+        set x [expr {$xb + $l + 4360}]
+        set devices {}
+    }
+    if {$kind eq "u"} {
+        # Units on VBN lie one diffusion space apart, 0.69 um, and poly fills the space between
+        # their gates; the last of them carries the gate contact on its right. The dummies at the
+        # ends have their own gate contact on the right and sit 1.2 um from their neighbour.
+        set biased [lsearch -all -index 5 $devices VBN]
+        set last [lindex $biased end]
+        set joined 0
+        for {set i 0} {$i < [llength $devices]} {incr i} {
+            lassign [lindex $devices $i] name model w l d g s
+            set w [nm $w]
+            set l [nm $l]
+            if {$i > 0} { incr x [expr {$joined ? 690 : 1200}] }
+            set joined [expr {$i in $biased && $i != $last}]
+            if {$joined} {
+                set shorter [expr {min($l, [nm [lindex $devices [expr {$i + 1}] 3]])}]
+                lappend paints [list poly [expr {$x + 130 + $w}] 290 [expr {$x + 820}] [expr {$shorter + 290}]]
+            }
+            lappend sd_pins [list $d [expr {$x + 130 + $w / 2}] 150]
+            lappend gate_pins [list $s [expr {$x + 130 + $w / 2}] [expr {$l + 400}]]
+            if {!$joined} { lappend gate_pins [list $g [expr {$x + $w + 405}] [expr {max(400, $l)}]] }
+            set top [expr {max($top, $l + 705)}]
+            lappend devs [list $name $model $w $l $x [expr {!$joined}]]
+            if {$i == [lindex $biased 0]} { set group_left $x }
+            if {$i == $last} { set group_right $x }
+        }
+        if {$x + 1010 > $width - 100} { error "row of [lindex $devices 0 0] is wider than the slice" }
+        lappend paints [list nsdm [expr {$group_left + 5}] -125 [expr {$group_right + 675}] [expr {$l + 705}]] \
+            [list lvtn [expr {$group_left - 50}] 110 [expr {$group_right + 730}] [expr {$l + 470}]]
+        set x [expr {$x + 1320}]
+        set devices {}
+    }
     foreach device $devices {
         lassign $device name model w l d g s
         set w [nm $w]
@@ -341,72 +433,98 @@ foreach spec $rows {
         lappend devs [list $name $model $w $l $x]
         incr x [expr {$l + 850}]
     }
-    lappend placed [list $kind $tap $devs $gate_pins $sd_pins $bottom $top $x]
+    lappend placed [list $kind $tap $devs $gate_pins $sd_pins $bottom $top $x $paints [lindex $spec 3]]
 }
 set row_count [llength $placed]
 
 # RISERS
-# The riser order, trunk positions and track orders below were first taken from a greedy channel
-# assignment run outside this project on an earlier placement, and have been edited in the script since.
-# Nets that join only neighbouring channels climb on met1 past the right end of the rows between
-# them, in this order from the left, so the trunks are left to the long nets.
-set risers {Q PDI trim_e0 trim_e1 trim_e2 trim_e3 trim_eh trim_ehd load_n0 DI PRE_N hold low_x
-    high_x low_y high_n_x high_n_y done_n tail tail_l trim_go trim_n0 trim_n1 trim_n2 trim_n3 load_n2}
+# The riser order, trunk positions and track orders below were taken from a greedy channel
+# assignment with doglegs, run once outside this project on this placement; it is not part of
+# the project. Nets that join only neighbouring channels climb on met1 past the right end of the
+# rows between them, in this order from the left, so the trunks are left to the long nets.
+set risers {
+    DI PDI PRE_N Q sae_n trim_dhd trim_e0 trim_e1 trim_e2 trim_e3
+}
 
 # TRUNKS
-# Net, position on the trunk grid (0.4 um from the left edge, then every 0.64 um) and layer.
-# Bitline trunks lie under their own columns. Two trunks lie between so and sob, and between x
-# and y, to cut their coupling. The drains of the trim units and of the CSA sources take met4 to
-# leave met3 to the nets that pass them.
+# {net position layer}, or {net position layer low high} for a segment from channel low to
+# channel high; the grid starts 0.4 um from the left edge and steps 0.64 um. Bitline trunks lie
+# under their own columns. so and sob, x and y, and io and iob sit at mirrored positions about the
+# middle of the row (7 and 10, 5 and 12, 2 and 15), and the positions between and beside so and
+# sob stay empty over the sense core, so both see the same neighbours at the same distance.
 set trunks {
-    cal_io         0 metal3
-    VSS            1 metal3
-    SAE            2 metal3
-    iob            2 metal3
-    pdi_n          2 metal3
-    src_d_so       2 metal4
-    trim_d0        2 metal4
-    trim_p0        2 metal3
-    cal_iob        3 metal3
-    set_n          3 metal3
-    tail_n         3 metal3
-    LOAD_TRIM0     4 metal3
-    OFFSET_TRIM0   4 metal3
-    high_y         4 metal3
-    hold_n         4 metal3
-    src_d_sob      4 metal4
-    trim_d1        4 metal4
-    cal_n          5 metal3
-    trim_p1        5 metal3
-    trim_wait      5 metal3
-    x              5 metal3
-    VBN            6 metal3
-    io             6 metal3
-    LOAD_TRIM1     7 metal3
-    OFFSET_TRIM1   7 metal3
-    reset_n        7 metal3
-    trim_d2        7 metal4
-    csa_en_n       8 metal3
-    trim_d3        8 metal4
-    trim_p2        8 metal3
-    y              8 metal3
-    CAL            9 metal3
-    sae_n          9 metal3
-    LOAD_TRIM2    10 metal3
-    csa_return    10 metal3
-    trim_dfd      10 metal4
-    trim_p3       10 metal3
-    CSA_EN        11 metal3
-    DONE          11 metal3
-    trim_dhd      11 metal4
-    VDD           12 metal3
-    load_n1       13 metal3
-    so            13 metal3
-    OFFSET_TRIM2  14 metal3
-    VDDG          15 metal3
-    di_n          16 metal3
-    sob           16 metal3
-    OFFSET_TRIM3  17 metal3
+    {pdi_n 0 metal3}
+    {di_n 0 metal3 29 30}
+    {csa_return 0 metal4}
+    {trim_p0 0 metal4}
+    {trim_d2 1 metal3}
+    {di_n 1 metal3 30 31}
+    {VDD 1 metal4}
+    {low_x 2 metal3}
+    {CSA_EN 2 metal3 15 20}
+    {OFFSET_TRIM0 2 metal3}
+    {tail_n 2 metal4}
+    {io 2 metal4}
+    {tail 3 metal3}
+    {LOAD_TRIM0 3 metal3}
+    {VSS 3 metal4 0 15}
+    {trim_n0 3 metal4}
+    {hold 4 metal3}
+    {trim_eh 4 metal3}
+    {OFFSET_TRIM1 4 metal3}
+    {trim_df 4 metal4}
+    {cal_io 4 metal4}
+    {hold_n 5 metal3}
+    {x 5 metal3}
+    {trim_n1 5 metal3}
+    {cal_n 5 metal3}
+    {src_d_so 5 metal4}
+    {VSS 6 metal4 15 31}
+    {high_x 7 metal3}
+    {done_n 7 metal3}
+    {so 7 metal3}
+    {trim_d0 7 metal3}
+    {CSA_EN 7 metal4 20 31}
+    {low_y 8 metal3}
+    {SAE 8 metal3}
+    {trim_d3 8 metal3}
+    {cal_iob 8 metal3}
+    {trim_wait 8 metal4}
+    {high_n_y 9 metal3}
+    {trim_dh 9 metal3}
+    {OFFSET_TRIM2 9 metal3}
+    {DONE 9 metal4}
+    {csa_en_n 9 metal4}
+    {high_y 10 metal3}
+    {tail_l 10 metal3}
+    {sob 10 metal3}
+    {trim_d1 10 metal3 16 17}
+    {trim_p3 10 metal3 20 21}
+    {load_n1 10 metal3}
+    {VBN 10 metal4}
+    {trim_d1 11 metal3 17 18}
+    {OFFSET_TRIM3 11 metal3}
+    {load_n0 11 metal3}
+    {CAL 11 metal4}
+    {y 12 metal3}
+    {trim_p1 12 metal3}
+    {reset_n 12 metal4}
+    {src_d_sob 12 metal4}
+    {load_n2 12 metal4}
+    {LOAD_TRIM2 13 metal3}
+    {trim_n3 13 metal4}
+    {high_n_x 14 metal3}
+    {trim_ehd 14 metal3}
+    {LOAD_TRIM1 14 metal3}
+    {trim_dfd 14 metal4}
+    {trim_go 14 metal4}
+    {trim_n2 15 metal3}
+    {set_n 15 metal4}
+    {iob 15 metal4}
+    {trim_p3 16 metal3 16 20}
+    {VDDG 16 metal4}
+    {CSA_EN 17 metal4 10 15}
+    {trim_p2 17 metal4}
 }
 
 # TRACKS
@@ -416,41 +534,41 @@ set trunks {
 # Where that order would loop, a net is split: net/below takes the gates of the row under the
 # channel, net/above the sources and drains of the row over it, and its trunk joins the two.
 set tracks {
-    0  {hold_n hold_ns VSS {Q hold_s} hold}
-    1  {{set_n reset_n} hold_n/below Q VDD hold hold_n/above}
-    2  {{hold_n DONE} {reset_n done_s1 set_n} {hold set_s1 pdi_n} {set_s2 reset_s1} reset_s2 VSS}
-    3  {PDI {high_y high_x} low_x low_y pdi_n VDD set_n reset_n DONE VDDG}
-    4  {PDI pdi_n set_n {high_y/below reset_n} high_n_x low_x high_n_y high_x low_y VSS high_y/above}
-    5  {VDD {x y} low_x low_y high_n_x high_x high_n_y VDDG high_y}
-    6  {{high_n_x done_n} {high_n_y y} tail_n {tail_s x} VSS sae_n}
-    7  {VDD {SAE DONE} y {x sae_n tail_n} VDDG done_n tail_k tail_l}
-    8  {{SAE done_n} DONE sae_n tail_l VDD y tail x}
-    9  {VDD sob so x tail y tail_l}
-    10 {VDD so sob tail VDDG x y {sae_n tail_l}}
-    11 {{cal_io SAE} {tail_n sae_n} x so y}
-    12 {{cal_iob sob} VSS}
-    13 {{trim_d3 trim_dhd} VBN {trim_d2 trim_dfd} VSS}
-    14 {trim_d1 trim_d3 VBN trim_d2 VSS}
-    15 {trim_d0 {trim_d1 trim_d3} VBN trim_d2 VSS}
-    16 {VSS {trim_d0 VBN} trim_d3 {trim_df trim_eh} {trim_d1 trim_dh trim_ehd} {trim_d2 trim_dhd} trim_dfd trim_e0 trim_e1 trim_e2 trim_e3 so sob}
-    17 {VSS CSA_EN trim_e0 trim_e1 trim_e2 trim_e3 sob so trim_eh trim_ehd}
-    18 {VSS/below trim_n0 {trim_n1 trim_p0/below} {trim_n2 VSS/above trim_p1/below} {CAL trim_p0/above trim_p2/below} {trim_n3 trim_p3/below trim_p1/above} trim_p3/above trim_p2/above trim_foot}
-    19 {{VDD trim_n3} {OFFSET_TRIM2 OFFSET_TRIM0 OFFSET_TRIM1} OFFSET_TRIM3 trim_n2 trim_n1 trim_n0 trim_go {trim_p3/above trim_p2/above trim_p0/above trim_p1/above} VDDG/above}
-    20 {VDD trim_go trim_n0 trim_n1 trim_n2 trim_wait/below trim_wait/above trim_n3 VDDG/above}
-    21 {trim_go VSS {trim_wait OFFSET_TRIM0} OFFSET_TRIM2 {OFFSET_TRIM3 OFFSET_TRIM1} CSA_EN csa_en_n}
-    22 {trim_wait src_d_so VBN {src_d_sob CSA_EN} VSS}
-    23 {so {src_d_sob VBN} csa_return VSS src_d_so sob}
-    24 {CSA_EN csa_en_n VDD sob so VDDG}
-    25 {VDD so sob iob io}
-    26 {VDD sob io so VDDG iob csa_return}
-    27 {VDD CSA_EN load_n2 io VDDG iob}
-    28 {csa_en_n {load_n1/below load_gate0_s1} load_n0 {load_n2 load_gate1_s1} load_gate2_s1 VSS load_n1/above}
-    29 {VDD {CSA_EN load_n1} {LOAD_TRIM0 LOAD_TRIM1 LOAD_TRIM2} {load_n2 cal_io csa_en_n} di_n VDDG {iob load_n0} cal_n cal_iob io}
-    30 {{CAL LOAD_TRIM2} LOAD_TRIM0 LOAD_TRIM1 CSA_EN cal_io DI cal_iob {cal_n write_io} {di_n write_iob} csa_en_n VSS io iob}
-    31 {{VSS di_n} {WR_EN CAL} {DI BL0 BLB0} {CSA_EN BL1 BL2} io iob {BLB1 BL3} BLB2 BLB3}
-    32 {VDD {SEL0 SEL1 SEL2 SEL3} {BL0 iob} io {BLB0 BL1 BL2 BLB3} {BLB1 BL3} BLB2}
-    33 {VDD {SEL_N0 SEL_N1 SEL_N2 SEL_N3} {BL0 iob} {BLB0 BL2} {BL1 io} BLB1 BLB2 BL3 BLB3 VDDG}
-    34 {VDD PRE_N {BLB3 BL0 BLB0 BL1 BL2} VDDG {BLB1 BL3} BLB2}
+    0  {VSS {hold Q} {hold_s hold_n} hold_ns}
+    1  {set_n hold/below reset_n hold_n {hold/above Q} VDD}
+    2  {{hold_n reset_s2 done_s1} set_n {pdi_n hold reset_s1} VSS reset_n {set_s1 DONE} set_s2}
+    3  {PDI pdi_n {low_x high_x} high_y set_n low_y VDD reset_n DONE VDDG}
+    4  {{pdi_n reset_n} PDI high_n_x {high_y/below set_n} {low_x high_n_y} high_x low_y VSS high_y/above}
+    5  {{VDD y} {x low_y} high_n_x {low_x high_x} high_n_y VDDG high_y}
+    6  {{VDD high_n_x} {x y} {tail_n done_n high_n_y} VDDG tail_k tail_l}
+    7  {{SAE tail_s} sae_n tail_n done_n x DONE VSS y}
+    8  {{VDD done_n} SAE x sae_n DONE y {tail tail_l} VDDG}
+    9  {csa_return {tail_n VDDG} VDD SAE y x tail}
+    10 {{VDD CSA_EN} sob x so tail y}
+    11 {{so CSA_EN} VDD sob VDDG}
+    12 {VDD so io sob iob}
+    13 {so VDD sob}
+    14 {csa_return {VSS trim_dfd} {so src_d_sob} {trim_df sob} src_d_so}
+    15 {CSA_EN sob {VSS trim_ehd} trim_e1 trim_eh {csa_en_n trim_e3} so trim_e0 trim_e2}
+    16 {{trim_p0 trim_n0 trim_eh trim_ehd} VSS trim_e0 {trim_d0 trim_n2} trim_e1 trim_p1 {trim_d1 CAL} trim_e2 {trim_n1 trim_p2} {trim_d2 trim_e3} {trim_d3 trim_p3} {trim_dh trim_n3} trim_dhd}
+    17 {CSA_EN VSS trim_dhd trim_d2 {trim_df trim_d3} trim_d1}
+    18 {VSS {trim_d2 VBN trim_dfd} trim_d3 trim_d1 trim_d0 trim_dh}
+    19 {VSS {trim_wait VBN} trim_go}
+    20 {{trim_p0 trim_p1} {VSS trim_n2} {CSA_EN trim_p3} {trim_n0 trim_n1 trim_p2} {trim_wait trim_n3} trim_foot}
+    21 {{VDD OFFSET_TRIM0 OFFSET_TRIM1 OFFSET_TRIM2 trim_n2} {trim_n0 OFFSET_TRIM3} {trim_p1 trim_n3} trim_go {trim_p0 trim_n1 trim_p3} VDDG trim_p2}
+    22 {{VDD trim_go} {trim_n0 trim_n1 trim_n2} trim_wait trim_n3 VDDG}
+    23 {{OFFSET_TRIM0 trim_go} VSS {OFFSET_TRIM1 src_d_sob} src_d_so CSA_EN {OFFSET_TRIM2 OFFSET_TRIM3}}
+    24 {VSS csa_en_n VBN}
+    25 {{VDD VBN} io VDDG iob}
+    26 {VDD load_n2 io VDDG iob}
+    27 {{cal_io load_n1} csa_en_n load_n0}
+    28 {VSS cal_iob load_n0 {load_gate0_s1 load_n1} {load_gate1_s1 load_n2} load_gate2_s1}
+    29 {{VDD LOAD_TRIM0 LOAD_TRIM1} {CSA_EN LOAD_TRIM2} {di_n io iob} VDDG {cal_n cal_iob load_n1} {cal_io csa_en_n load_n2} load_n0}
+    30 {{CAL LOAD_TRIM2} {LOAD_TRIM0 LOAD_TRIM1} cal_io CSA_EN {di_n csa_en_n} DI io {write_io cal_n} VSS {write_iob cal_iob} iob}
+    31 {{VSS CSA_EN} {di_n DI} {WR_EN BL2} {BL0 BLB0 BL1 CAL} io iob {BLB1 BL3} BLB2 BLB3}
+    32 {{VDD SEL1 SEL2 SEL3} {SEL0 BL1 BL2 BLB3} {BL0 BLB0 BLB1 BL3} io iob BLB2}
+    33 {{VDD SEL_N1 SEL_N2 SEL_N3} {SEL_N0 BL2} {BL0 io} {BLB0 BLB2} {BL1 BLB3} {BLB1 iob} BL3 VDDG}
+    34 {{VDD BLB3} PRE_N {BL0 BLB0 BL1 BL2} VDDG {BLB1 BL3} BLB2}
     35 {PRE_N}
 }
 
@@ -495,20 +613,31 @@ for {set c 0} {$c <= $row_count} {incr c} {
 }
 
 # TRUNK CHECK
+# A trunk entry is {net position layer} for a trunk over all the net's channels, or {net position
+# layer low high} for a segment between two of its channels; segments of one net meet on its met2
+# track in a shared channel.
 for {set k 0} {$k < 4} {incr k} {
     foreach {net offset} [list BL$k 0.6 BLB$k 2.4] {
         set position [expr {int(round(([nm [expr {$k * $column_pitch + $offset}]] - $trunk_first) / double($trunk_pitch)))}]
-        lappend trunks $net [expr {min($position, $trunk_count - 1)}] metal3
+        lappend trunks [list $net [expr {min($position, $trunk_count - 1)}] metal3]
     }
 }
 set used {}
-foreach {net position layer} $trunks {
-    set trunk_x($net) [expr {$trunk_first + $position * $trunk_pitch}]
-    set trunk_layer($net) $layer
-    set low [lindex $net_channels($net) 0]
-    set high [expr {[string match BL* $net] ? $row_count + 1 : [lindex $net_channels($net) end]}]
+set segment_count 0
+foreach entry $trunks {
+    lassign $entry net position layer low high
+    if {![info exists net_channels($net)]} { error "trunk of $net, which has no pins" }
+    if {$low eq ""} {
+        set low [lindex $net_channels($net) 0]
+        set high [expr {[string match BL* $net] ? $row_count + 1 : [lindex $net_channels($net) end]}]
+    }
+    set pads {}
+    foreach c $net_channels($net) { if {$c >= $low && $c <= $high} { lappend pads $c } }
+    if {[lindex $pads 0] != $low || ([lindex $pads end] != $high && ![string match BL* $net])} {
+        error "segment of $net at position $position does not end on its channels"
+    }
     foreach other $used {
-        lassign $other other_net other_position other_layer other_low other_high
+        lassign $other other_net other_position other_layer other_low other_high other_pads
         if {$other_position != $position} continue
         if {$other_layer eq $layer && $low <= $other_high && $other_low <= $high} {
             error "trunks of $net and $other_net overlap at position $position"
@@ -516,19 +645,49 @@ foreach {net position layer} $trunks {
         # a met4 trunk lands on a met3 pad in each of its channels
         if {$other_layer ne $layer} {
             set over [expr {$layer eq "metal3" ? $other_net : $net}]
+            set over_pads [expr {$layer eq "metal3" ? $other_pads : $pads}]
             set under [expr {$layer eq "metal3" ? $net : $other_net}]
             set under_low [expr {$layer eq "metal3" ? $low : $other_low}]
             set under_high [expr {$layer eq "metal3" ? $high : $other_high}]
-            foreach c $net_channels($over) {
+            foreach c $over_pads {
                 if {$c >= $under_low && $c <= $under_high} { error "via of $over lands on the trunk of $under in channel $c" }
             }
         }
     }
-    lappend used [list $net $position $layer $low $high]
+    lappend used [list $net $position $layer $low $high $pads]
+    set x [expr {$trunk_first + $position * $trunk_pitch}]
+    lappend segments($net) [list $x $layer $low $high $segment_count]
+    foreach c $pads { lappend trunk_points($net,$c) $x }
+    incr segment_count
+}
+proc points {net c} {
+    global trunk_points
+    return [expr {[info exists trunk_points($net,$c)] ? $trunk_points($net,$c) : {}}]
 }
 foreach net [array names net_channels] {
-    if {[llength $net_channels($net)] > 1 && $net ni $risers && ![info exists trunk_x($net)]} {
-        error "$net joins channels $net_channels($net) but has no trunk"
+    if {[llength $net_channels($net)] < 2 || $net in $risers} continue
+    if {![info exists segments($net)]} { error "$net joins channels $net_channels($net) but has no trunk" }
+    # every channel on a segment, and the segments joined through shared channels
+    set reached [lindex $segments($net) 0]
+    set joined [list [lindex $reached 4]]
+    set grew 1
+    while {$grew} {
+        set grew 0
+        foreach segment $segments($net) {
+            lassign $segment x layer low high id
+            if {$id in $joined} continue
+            foreach other $segments($net) {
+                lassign $other ox ol olow ohigh oid
+                if {$oid ni $joined} continue
+                set shared 0
+                foreach c $net_channels($net) { if {$c >= max($low, $olow) && $c <= min($high, $ohigh)} { set shared 1 } }
+                if {$shared} { lappend joined $id; set grew 1; break }
+            }
+        }
+    }
+    if {[llength $joined] != [llength $segments($net)]} { error "the trunk segments of $net do not meet" }
+    foreach c $net_channels($net) {
+        if {![llength [points $net $c]]} { error "channel $c of $net lies on none of its trunk segments" }
     }
 }
 
@@ -549,8 +708,8 @@ foreach {c order} $tracks {
                 lappend xs {*}[dict get $channel_sds($c) $net]
             }
             if {![llength $xs]} continue
-            if {$part ne "" && ![info exists trunk_x($net)]} { error "$net is split in channel $c and has no trunk" }
-            if {[info exists trunk_x($net)]} { lappend xs $trunk_x($net); set margin 190 } else { set margin 160 }
+            if {$part ne "" && ![llength [points $net $c]]} { error "$net is split in channel $c and has no trunk" }
+            if {[llength [points $net $c]]} { lappend xs {*}[points $net $c]; set margin 190 } else { set margin 160 }
             lassign [span $xs $margin] lo hi
             foreach other $spans {
                 lassign $other other_key other_t other_lo other_hi
@@ -591,8 +750,9 @@ for {set c 0} {$c <= $row_count} {incr c} {
 }
 set height $y
 for {set r 0} {$r < $row_count} {incr r} {
-    puts [format "row %2d %s y %8.3f  channel below %8.3f with %d tracks  %s" $r [lindex $placed $r 0] [expr {$row_y($r) / 1000.0}] \
-        [expr {$channel_bottom($r) / 1000.0}] $channel_tracks($r) [lindex $placed $r 2 0 0]]
+    puts [format "row %2d %s y %8.3f to %8.3f  channel below %8.3f with %2d tracks  %-10s %s" $r [lindex $placed $r 0] \
+        [expr {$row_y($r) / 1000.0}] [expr {($row_y($r) + [lindex $placed $r 6]) / 1000.0}] \
+        [expr {$channel_bottom($r) / 1000.0}] $channel_tracks($r) [lindex $placed $r 9] [lindex $placed $r 2 0 0]]
 }
 proc track_y {c t} {
     global channel_bottom track_pitch
@@ -611,12 +771,19 @@ for {set r 0} {$r < $row_count} {incr r} {
     foreach dev $devs {
         lassign $dev name model w l x
         set cell [dict get {n nfet_01v8 nlvt nfet_01v8_lvt p pfet_01v8 r res_high_po_0p35} $model]
-        if {$model eq "r"} {
+        if {$model eq "r" && $kind eq "h"} {
+            box [um $x] [um [expr {$yd + [lindex $dev 5]}]] [um $x] [um [expr {$yd + [lindex $dev 5]}]]
+            magic::gencell sky130::sky130_fd_pr__$cell $name l [expr {$l / 1000.0}] guard 0
+            select cell $name
+            rotate 90
+            select clear
+        } elseif {$model eq "r"} {
             box [um $x] [um $yd] [um $x] [um $yd]
             magic::gencell sky130::sky130_fd_pr__$cell $name l [expr {$l / 1000.0}] guard 0
-        } elseif {$kind eq "v"} {
+        } elseif {$kind in {v u}} {
+            set contact [expr {$kind eq "v" || [lindex $dev 5]}]
             box [um $x] [um $yd] [um $x] [um $yd]
-            magic::gencell sky130::sky130_fd_pr__$cell $name w [expr {$w / 1000.0}] l [expr {$l / 1000.0}] nf 1 guard 0 topc 1 botc 0
+            magic::gencell sky130::sky130_fd_pr__$cell $name w [expr {$w / 1000.0}] l [expr {$l / 1000.0}] nf 1 guard 0 topc $contact botc 0
             select cell $name
             rotate 90
             select clear
@@ -625,6 +792,10 @@ for {set r 0} {$r < $row_count} {incr r} {
             box [um [lindex $corner 0]] [um [lindex $corner 1]] [um [lindex $corner 0]] [um [lindex $corner 1]]
             magic::gencell sky130::sky130_fd_pr__$cell $name w [expr {$w / 1000.0}] l [expr {$l / 1000.0}] nf 1 guard 0 topc 1 botc 0
         }
+    }
+    foreach paint [lindex $placed $r 8] {
+        lassign $paint layer x0 y0 x1 y1
+        rect $layer $x0 [expr {$yd + $y0}] $x1 [expr {$yd + $y1}]
     }
     if {$tap} {
         set tap_layer [expr {$kind eq "p" ? "nsd" : "psd"}]
@@ -681,37 +852,41 @@ for {set c 0} {$c <= $row_count} {incr c} {
             }
             set previous $x
         }
-        if {[info exists trunk_x($net)]} {
-            lappend xs $trunk_x($net)
-            rect via2 [expr {$trunk_x($net) - 170}] [expr {$ty - 140}] [expr {$trunk_x($net) + 170}] [expr {$ty + 140}]
-            if {$trunk_layer($net) eq "metal4"} {
-                rect metal3 [expr {$trunk_x($net) - 170}] [expr {$ty - 360}] [expr {$trunk_x($net) + 170}] [expr {$ty + 360}]
-                rect via3 [expr {$trunk_x($net) - 160}] [expr {$ty - 160}] [expr {$trunk_x($net) + 160}] [expr {$ty + 160}]
+        foreach x [points $net $c] {
+            lappend xs $x
+            rect via2 [expr {$x - 170}] [expr {$ty - 140}] [expr {$x + 170}] [expr {$ty + 140}]
+            lappend trunk_ys($net,$x) $ty
+        }
+        foreach segment [expr {[info exists segments($net)] ? $segments($net) : {}}] {
+            lassign $segment x layer low high
+            if {$layer eq "metal4" && $c >= $low && $c <= $high} {
+                rect metal3 [expr {$x - 170}] [expr {$ty - 360}] [expr {$x + 170}] [expr {$ty + 360}]
+                rect via3 [expr {$x - 160}] [expr {$ty - 160}] [expr {$x + 160}] [expr {$ty + 160}]
             }
-            lappend trunk_ys($net) $ty
         }
         lassign [span $xs 160] lo hi
-        if {[info exists trunk_x($net)]} { set lo [expr {min($lo, $trunk_x($net) - 190)}]; set hi [expr {max($hi, $trunk_x($net) + 190)}] }
+        if {[llength [points $net $c]]} { lassign [span [points $net $c] 190] tlo thi; set lo [expr {min($lo, $tlo)}]; set hi [expr {max($hi, $thi)}] }
         rect metal2 $lo [expr {$ty - 140}] $hi [expr {$ty + 140}]
         set track_at($net) [list $lo $ty]
     }
 }
-foreach net [array names trunk_x] {
-    set x $trunk_x($net)
-    set low [tcl::mathfunc::min {*}$trunk_ys($net)]
-    set high [tcl::mathfunc::max {*}$trunk_ys($net)]
-    if {[string match BL* $net]} { set high [expr {$height - 190}] }
-    rect $trunk_layer($net) [expr {$x - 170}] [expr {$low - 190}] [expr {$x + 170}] [expr {$high + 190}]
-    set trunk_top($net) $high
+foreach net [array names segments] {
+    foreach segment $segments($net) {
+        lassign $segment x layer low high
+        set ys $trunk_ys($net,$x)
+        set low_y [tcl::mathfunc::min {*}$ys]
+        set high_y [tcl::mathfunc::max {*}$ys]
+        if {[string match BL* $net]} { set high_y [expr {$height - 190}] }
+        rect $layer [expr {$x - 170}] [expr {$low_y - 190}] [expr {$x + 170}] [expr {$high_y + 190}]
+        if {![info exists trunk_top($net)] || $high_y > [lindex $trunk_top($net) 1]} { set trunk_top($net) [list $x $high_y $layer] }
+    }
 }
 
 # ports
 set index 1
 foreach net $ports {
-    if {[info exists trunk_x($net)]} {
-        set x $trunk_x($net)
-        set y $trunk_top($net)
-        set layer $trunk_layer($net)
+    if {[info exists trunk_top($net)]} {
+        lassign $trunk_top($net) x y layer
     } elseif {[info exists track_at($net)]} {
         lassign $track_at($net) x y
         incr x 100

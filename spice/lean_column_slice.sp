@@ -113,7 +113,8 @@ Xcancel_so csa_en_n VBN csa_en_n VSS sky130_fd_pr__nfet_01v8 w=8.5 l=1 ad=2.465 
 Xcancel_sob csa_en_n VBN csa_en_n VSS sky130_fd_pr__nfet_01v8 w=8.5 l=1 ad=2.465 as=2.465 pd=17.58 ps=17.58 $ takes back the charge that the sources and trim units give VBN as they leave triode
 Xreturn_up csa_return CSA_EN VDDG VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lifts the NMOS diodes' return while the CSA is off
 Xcsa_return csa_return CSA_EN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ return of the NMOS diodes only
-Xdiff_res so sob VSS sky130_fd_pr__res_high_po w=0.35 l=12 $ about 13 kohm, raises the differential gL by a third for less CSA offset and faster settling, and has no pair to mismatch
+Xdiff_res_so so diff_mid VSS sky130_fd_pr__res_high_po w=0.35 l=5.5 $ half of about 12.6 kohm, which raises the differential gL by a third for less CSA offset and faster settling, and has no pair to mismatch
+Xdiff_res_sob sob diff_mid VSS sky130_fd_pr__res_high_po w=0.35 l=5.5 $ the other half, folded so both heads sit on the same row; two 5.5 um halves give the 12 um resistor's value
 
 * SENSE OUTPUT EQUALIZE
 Xeq_so_n so csa_en_n sob VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, clears the last read while the CSA is off
