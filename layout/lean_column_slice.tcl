@@ -264,57 +264,86 @@ pair_row p $input_w 0.15 [lrange $inputs_x 0 $half-1] [lrange $inputs_y 0 $half-
     [list [fet eq_so_p p $eq_so_w 0.15 so CSA_EN sob]]
 pair_row p $input_w 0.15 [lrange $inputs_y $half end] [lrange $inputs_x $half end] $half \
     [list [fet return_up p $return_up_w 0.15 csa_return CSA_EN VDDG]]
-set group tail
-row p [concat [fingers tail p $tail_w 0.15 tail tail_n VDDG $tail_fingers] \
-    [list [fet sae_p p $sae_p_w 0.15 sae_n SAE VDDG] \
-        [fet latch_px p $latch_p_w 0.15 x y tail_l] [fet latch_py p $latch_p_w 0.15 y x tail_l]]]
-lassign [inverter done_inv DONE done_n VDDG] done_inv_p done_inv_n
+# COMPLEMENTARY PAIRS
+# The latch's logic is drawn as PMOS over NMOS with one gate: each column holds a PMOS that carries
+# the gate contact and an NMOS under it, and a poly strap crosses the channel between the two rows
+# from one gate to the other. The PMOS sources and drains strap down and the NMOS ones up into that
+# channel, so an output joins its two devices there and needs no trunk. A device alone in its
+# column keeps its own gate contact.
+proc pair_rows {columns} {
+    set x 900
+    set prow {}
+    set nrow {}
+    foreach column $columns {
+        lassign $column p n
+        if {[llength $p] && [llength $n] && [lindex $p 5] ne [lindex $n 5]} {
+            error "[lindex $p 0] and [lindex $n 0] share a column but not a gate"
+        }
+        set l 0
+        set short 1e9
+        foreach device [list $p $n] {
+            if {[llength $device]} {
+                set l [expr {max($l, [lindex $device 3])}]
+                set short [expr {min($short, [lindex $device 3])}]
+            }
+        }
+        if {[llength $p]} { lappend prow [concat $p $x 0 0] }
+        if {[llength $n]} { lappend nrow [concat $n $x [expr {[llength $p] > 0}] $short] }
+        set x [expr {$x + int(round($l * 1000)) + 850}]
+    }
+    row cp $prow
+    row cn $nrow
+}
+proc pair {p n} { return [list $p $n] }
+
+# LATCH
 set group latch
-row n [list [fet sae_n n $sae_n_w 0.15 sae_n SAE VSS] [fet latch_nx n $latch_n_w 0.15 x y VSS] \
-    [fet latch_ny n $latch_n_w 0.15 y x VSS] [fet reset_x n $reset_w 0.15 x sae_n VSS] \
-    [fet reset_y n $reset_w 0.15 y sae_n VSS] [fet tail_gate_a n $tail_gate_n_w 0.15 tail_n SAE tail_s] \
-    [fet tail_gate_b n $tail_gate_n_w 0.15 tail_s done_n VSS] $done_inv_n]
+lassign [inverter done_inv DONE done_n VDDG] done_inv_p done_inv_n
+set columns {}
+foreach device [fingers tail p $tail_w 0.15 tail tail_n VDDG $tail_fingers] { lappend columns [pair $device {}] }
+lappend columns [pair [fet sae_p p $sae_p_w 0.15 sae_n SAE VDDG] [fet sae_n n $sae_n_w 0.15 sae_n SAE VSS]] \
+    [pair [fet latch_px p $latch_p_w 0.15 x y tail_l] [fet latch_nx n $latch_n_w 0.15 x y VSS]] \
+    [pair [fet latch_py p $latch_p_w 0.15 y x tail_l] [fet latch_ny n $latch_n_w 0.15 y x VSS]] \
+    [pair {} [fet reset_x n $reset_w 0.15 x sae_n VSS]] [pair {} [fet reset_y n $reset_w 0.15 y sae_n VSS]]
+pair_rows $columns
 set group gate
-row p [list [fet tail_gate_pa p $tail_gate_p_w 0.15 tail_n SAE VDDG] [fet tail_gate_pb p $tail_gate_p_w 0.15 tail_n done_n VDDG] $done_inv_p \
-    [fet tail_latch p $tail_latch_w 0.15 tail_k sae_n VDDG] [fet tail_keep p $tail_latch_w 0.15 tail_l done_n tail_k]]
+pair_rows [list [pair [fet tail_gate_pa p $tail_gate_p_w 0.15 tail_n SAE VDDG] [fet tail_gate_a n $tail_gate_n_w 0.15 tail_n SAE tail_s]] \
+    [pair [fet tail_gate_pb p $tail_gate_p_w 0.15 tail_n done_n VDDG] [fet tail_gate_b n $tail_gate_n_w 0.15 tail_s done_n VSS]] \
+    [pair $done_inv_p $done_inv_n] \
+    [pair [fet tail_latch p $tail_latch_w 0.15 tail_k sae_n VDDG] {}] [pair [fet tail_keep p $tail_latch_w 0.15 tail_l done_n tail_k] {}]]
 
 # DECISION DETECT
 set group detect
-set pdevices {}
-set ndevices {}
+set columns {}
 foreach side {x y} {
-    lappend pdevices [fet high_p_$side p 1.0 0.15 high_n_$side $side VDDG] [fet low_p_$side p 0.42 0.15 low_$side $side VDDG]
-    lappend ndevices [fet high_n_$side n 1.0 0.15 high_n_$side $side VSS] [fet low_n_$side n 1.0 0.15 low_$side $side VSS]
     lassign [inverter high_inv_$side high_n_$side high_$side VDDG] p n
-    lappend pdevices $p; lappend ndevices $n
+    lappend columns [pair [fet high_p_$side p 1.0 0.15 high_n_$side $side VDDG] [fet high_n_$side n 1.0 0.15 high_n_$side $side VSS]] \
+        [pair [fet low_p_$side p 0.42 0.15 low_$side $side VDDG] [fet low_n_$side n 1.0 0.15 low_$side $side VSS]] [pair $p $n]
 }
-row p $pdevices
-row n $ndevices
+pair_rows $columns
 
 # OUTPUT HOLD LATCH AND DONE
 set group done
-row p [list [fet pdi_p p 0.42 0.22 pdi_n PDI VDD] [fet set_p_high_y p 0.42 0.15 set_n high_y VDD] \
-    [fet set_p_low_x p 0.42 0.15 set_n low_x VDD] [fet set_p_pdi_n p 0.42 0.15 set_n pdi_n VDD] \
-    [fet reset_p_high_x p 0.42 0.15 reset_n high_x VDD] [fet reset_p_low_y p 0.42 0.15 reset_n low_y VDD] \
-    [fet reset_p_pdi_n p 0.42 0.15 reset_n pdi_n VDD] [fet done_p_a p 0.84 0.15 DONE set_n VDDG] \
-    [fet done_p_b p 0.84 0.15 DONE reset_n VDDG]]
-row n [list [fet pdi_n n 0.42 0.15 pdi_n PDI VSS] [fet set_n_high_y n 1.26 0.15 set_n high_y set_s1] \
-    [fet set_n_low_x n 1.26 0.15 set_s1 low_x set_s2] [fet set_n_pdi n 1.26 0.15 set_s2 pdi_n VSS] \
-    [fet reset_n_high_x n 1.26 0.15 reset_n high_x reset_s1] [fet reset_n_low_y n 1.26 0.15 reset_s1 low_y reset_s2] \
-    [fet reset_n_pdi n 1.26 0.15 reset_s2 pdi_n VSS] [fet done_n_a n 0.84 0.15 DONE set_n done_s1] \
-    [fet done_n_b n 0.84 0.15 done_s1 reset_n VSS]]
+pair_rows [list [pair [fet pdi_p p 0.42 0.22 pdi_n PDI VDD] [fet pdi_n n 0.42 0.15 pdi_n PDI VSS]] \
+    [pair [fet set_p_high_y p 0.42 0.15 set_n high_y VDD] [fet set_n_high_y n 1.26 0.15 set_n high_y set_s1]] \
+    [pair [fet set_p_low_x p 0.42 0.15 set_n low_x VDD] [fet set_n_low_x n 1.26 0.15 set_s1 low_x set_s2]] \
+    [pair [fet set_p_pdi_n p 0.42 0.15 set_n pdi_n VDD] [fet set_n_pdi n 1.26 0.15 set_s2 pdi_n VSS]] \
+    [pair [fet reset_p_high_x p 0.42 0.15 reset_n high_x VDD] [fet reset_n_high_x n 1.26 0.15 reset_n high_x reset_s1]] \
+    [pair [fet reset_p_low_y p 0.42 0.15 reset_n low_y VDD] [fet reset_n_low_y n 1.26 0.15 reset_s1 low_y reset_s2]] \
+    [pair [fet reset_p_pdi_n p 0.42 0.15 reset_n pdi_n VDD] [fet reset_n_pdi n 1.26 0.15 reset_s2 pdi_n VSS]] \
+    [pair [fet done_p_a p 0.84 0.15 DONE set_n VDDG] [fet done_n_a n 0.84 0.15 DONE set_n done_s1]] \
+    [pair [fet done_p_b p 0.84 0.15 DONE reset_n VDDG] [fet done_n_b n 0.84 0.15 done_s1 reset_n VSS]]]
 set group hold
-row p [list [fet hold_p_set p 1.26 0.22 hold set_n VDD] [fet hold_p_fb p 0.42 0.22 hold hold_n VDD] \
-    [fet hold_p_reset p 1.26 0.22 hold_n reset_n VDD] [fet hold_p_fbn p 0.42 0.22 hold_n hold VDD] \
-    [fet q_p p 2.0 0.22 Q hold_n VDD]]
-row n [list [fet hold_n_set n 1.26 0.15 hold set_n hold_s] [fet hold_n_fb n 1.26 0.15 hold_s hold_n VSS] \
-    [fet hold_n_reset n 1.26 0.15 hold_n reset_n hold_ns] [fet hold_n_fbn n 1.26 0.15 hold_ns hold VSS] \
-    [fet q_n n 1.0 0.15 Q hold_n VSS]]
+pair_rows [list [pair [fet hold_p_set p 1.26 0.22 hold set_n VDD] [fet hold_n_set n 1.26 0.15 hold set_n hold_s]] \
+    [pair [fet hold_p_fb p 0.42 0.22 hold hold_n VDD] [fet hold_n_fb n 1.26 0.15 hold_s hold_n VSS]] \
+    [pair [fet hold_p_reset p 1.26 0.22 hold_n reset_n VDD] [fet hold_n_reset n 1.26 0.15 hold_n reset_n hold_ns]] \
+    [pair [fet hold_p_fbn p 0.42 0.22 hold_n hold VDD] [fet hold_n_fbn n 1.26 0.15 hold_ns hold VSS]] \
+    [pair [fet q_p p 2.0 0.22 Q hold_n VDD] [fet q_n n 1.0 0.15 Q hold_n VSS]]]
 
 # FLOORPLAN
 # The groups from the array down, as the architecture's Slice floorplan orders them.
 set floorplan {precharge mux write cal_res loads cancel sources drivers units enables steering diodes diff_res
-    cross up inputs tail latch gate detect done hold}
+    cross up inputs latch gate detect done hold}
 set ordered {}
 foreach name $floorplan {
     foreach spec $rows { if {[lindex $spec 3] eq $name} { lappend ordered $spec } }
@@ -349,11 +378,14 @@ foreach spec $rows {
     set x [expr {$tap ? 900 : 200}]
     set gate_pins {}
     set sd_pins {}
-    set bottom [expr {$kind eq "p" ? -310 : ($kind eq "r" ? -200 : -130)}]
+    set bottom [expr {$kind in {p cp} ? -310 : ($kind eq "r" ? -200 : ($kind eq "cn" ? -460 : -130))}]
     set top 0
     set devs {}
     set paints {}
-    if {$tap} { lappend sd_pins [list [expr {$kind eq "p" ? "VDD" : "VSS"}] 410 150] }
+    if {$tap} {
+        set rail [list [expr {$kind in {p cp} ? "VDD" : "VSS"}] 410 150]
+        if {$kind eq "cn"} { lappend gate_pins $rail } else { lappend sd_pins $rail }
+    }
     if {$kind eq "h"} {
         # Two resistors drawn lengthwise, one over the other: the upper one's outer head (so) straps
         # down past the lower one, which sits 0.6 um to the right, and a met1 strap joins the two
@@ -426,11 +458,26 @@ foreach spec $rows {
             incr x [expr {$w + 900}]
             continue
         }
+        if {$kind in {cp cn}} { set x [lindex $device 7] }
         if {$x + $l + 580 > $width - 180} { error "row of $name is wider than the slice" }
-        lappend sd_pins [list $d [expr {$x + 145}] 150] [list $s [expr {$x + $l + 435}] 150]
-        lappend gate_pins [list $g [expr {$x + ($l + 580) / 2}] [expr {$w + 200}]]
+        set pins [list [list $d [expr {$x + 145}] 150] [list $s [expr {$x + $l + 435}] 150]]
+        set contact top
+        if {$kind eq "cn"} {
+            # sources and drains strap up to meet the PMOS row; a lone NMOS has its gate contact below
+            lappend gate_pins {*}$pins
+            if {[lindex $device 8]} {
+                set contact none
+                lappend paints [list polybar [expr {$x + 290}] $w [expr {$x + 290 + [nm [lindex $device 9]]}] -50]
+            } else {
+                set contact bottom
+                lappend sd_pins [list $g [expr {$x + ($l + 580) / 2}] -200]
+            }
+        } else {
+            lappend sd_pins {*}$pins
+            lappend gate_pins [list $g [expr {$x + ($l + 580) / 2}] [expr {$w + 200}]]
+        }
         set top [expr {max($top, $w + ($model eq "p" ? 500 : 460))}]
-        lappend devs [list $name $model $w $l $x]
+        lappend devs [list $name $model $w $l $x $contact]
         incr x [expr {$l + 850}]
     }
     lappend placed [list $kind $tap $devs $gate_pins $sd_pins $bottom $top $x $paints [lindex $spec 3]]
@@ -443,7 +490,8 @@ set row_count [llength $placed]
 # the project. Nets that join only neighbouring channels climb on met1 past the right end of the
 # rows between them, in this order from the left, so the trunks are left to the long nets.
 set risers {
-    DI PDI PRE_N Q sae_n trim_dhd trim_e0 trim_e1 trim_e2 trim_e3
+    DI PRE_N done_n high_n_x high_n_y high_x high_y hold hold_n low_x low_y pdi_n sae_n trim_dhd
+    trim_e0 trim_e1 trim_e2 trim_e3
 }
 
 # TRUNKS
@@ -453,78 +501,65 @@ set risers {
 # middle of the row (7 and 10, 5 and 12, 2 and 15), and the positions between and beside so and
 # sob stay empty over the sense core, so both see the same neighbours at the same distance.
 set trunks {
-    {pdi_n 0 metal3}
-    {di_n 0 metal3 29 30}
-    {csa_return 0 metal4}
+    {cal_n 0 metal3}
     {trim_p0 0 metal4}
-    {trim_d2 1 metal3}
-    {di_n 1 metal3 30 31}
+    {trim_n0 1 metal3 17 21}
     {VDD 1 metal4}
-    {low_x 2 metal3}
-    {CSA_EN 2 metal3 15 20}
+    {trim_d1 2 metal3}
     {OFFSET_TRIM0 2 metal3}
     {tail_n 2 metal4}
     {io 2 metal4}
     {tail 3 metal3}
-    {LOAD_TRIM0 3 metal3}
-    {VSS 3 metal4 0 15}
-    {trim_n0 3 metal4}
-    {hold 4 metal3}
-    {trim_eh 4 metal3}
-    {OFFSET_TRIM1 4 metal3}
-    {trim_df 4 metal4}
-    {cal_io 4 metal4}
-    {hold_n 5 metal3}
+    {cal_iob 3 metal3}
+    {trim_n1 3 metal4}
+    {di_n 4 metal3}
+    {trim_p1 4 metal4}
+    {set_n 5 metal3}
     {x 5 metal3}
-    {trim_n1 5 metal3}
-    {cal_n 5 metal3}
-    {src_d_so 5 metal4}
-    {VSS 6 metal4 15 31}
-    {high_x 7 metal3}
-    {done_n 7 metal3}
+    {trim_eh 5 metal3}
+    {OFFSET_TRIM1 5 metal3}
+    {load_n0 5 metal3}
+    {trim_df 5 metal4}
+    {VBN 5 metal4}
+    {trim_d2 6 metal3}
+    {trim_go 6 metal3}
+    {csa_en_n 6 metal4}
+    {SAE 7 metal3}
     {so 7 metal3}
-    {trim_d0 7 metal3}
-    {CSA_EN 7 metal4 20 31}
-    {low_y 8 metal3}
-    {SAE 8 metal3}
-    {trim_d3 8 metal3}
-    {cal_iob 8 metal3}
-    {trim_wait 8 metal4}
-    {high_n_y 9 metal3}
-    {trim_dh 9 metal3}
-    {OFFSET_TRIM2 9 metal3}
-    {DONE 9 metal4}
-    {csa_en_n 9 metal4}
-    {high_y 10 metal3}
-    {tail_l 10 metal3}
+    {LOAD_TRIM0 7 metal3}
+    {trim_p2 7 metal4}
+    {reset_n 8 metal3}
+    {tail_l 8 metal3}
+    {trim_d0 8 metal3}
+    {trim_wait 8 metal3}
+    {src_d_so 8 metal4}
+    {cal_io 8 metal4}
+    {VSS 9 metal4}
     {sob 10 metal3}
-    {trim_d1 10 metal3 16 17}
-    {trim_p3 10 metal3 20 21}
-    {load_n1 10 metal3}
-    {VBN 10 metal4}
-    {trim_d1 11 metal3 17 18}
-    {OFFSET_TRIM3 11 metal3}
-    {load_n0 11 metal3}
-    {CAL 11 metal4}
+    {LOAD_TRIM1 10 metal3}
+    {DONE 10 metal4}
+    {trim_n2 10 metal4}
+    {trim_dh 11 metal3}
+    {trim_n0 11 metal3 21 23}
+    {load_n1 11 metal3}
+    {CAL 11 metal3 31 32}
+    {src_d_sob 11 metal4}
     {y 12 metal3}
-    {trim_p1 12 metal3}
-    {reset_n 12 metal4}
-    {src_d_sob 12 metal4}
-    {load_n2 12 metal4}
+    {trim_ehd 12 metal3}
+    {trim_dfd 12 metal4}
+    {CSA_EN 12 metal4 21 32}
+    {OFFSET_TRIM2 13 metal3}
     {LOAD_TRIM2 13 metal3}
-    {trim_n3 13 metal4}
-    {high_n_x 14 metal3}
-    {trim_ehd 14 metal3}
-    {LOAD_TRIM1 14 metal3}
-    {trim_dfd 14 metal4}
-    {trim_go 14 metal4}
-    {trim_n2 15 metal3}
-    {set_n 15 metal4}
+    {CSA_EN 13 metal4 11 21}
+    {OFFSET_TRIM3 14 metal3}
+    {load_n2 14 metal3}
+    {csa_return 14 metal4}
+    {CAL 14 metal4 17 31}
+    {trim_p3 15 metal3}
     {iob 15 metal4}
-    {trim_p3 16 metal3 16 20}
+    {trim_d3 16 metal3}
     {VDDG 16 metal4}
-    {CSA_EN 17 metal4 10 15}
-    {trim_p2 17 metal4}
+    {trim_n3 17 metal4}
 }
 
 # TRACKS
@@ -534,42 +569,43 @@ set trunks {
 # Where that order would loop, a net is split: net/below takes the gates of the row under the
 # channel, net/above the sources and drains of the row over it, and its trunk joins the two.
 set tracks {
-    0  {VSS {hold Q} {hold_s hold_n} hold_ns}
-    1  {set_n hold/below reset_n hold_n {hold/above Q} VDD}
-    2  {{hold_n reset_s2 done_s1} set_n {pdi_n hold reset_s1} VSS reset_n {set_s1 DONE} set_s2}
-    3  {PDI pdi_n {low_x high_x} high_y set_n low_y VDD reset_n DONE VDDG}
-    4  {{pdi_n reset_n} PDI high_n_x {high_y/below set_n} {low_x high_n_y} high_x low_y VSS high_y/above}
-    5  {{VDD y} {x low_y} high_n_x {low_x high_x} high_n_y VDDG high_y}
-    6  {{VDD high_n_x} {x y} {tail_n done_n high_n_y} VDDG tail_k tail_l}
-    7  {{SAE tail_s} sae_n tail_n done_n x DONE VSS y}
-    8  {{VDD done_n} SAE x sae_n DONE y {tail tail_l} VDDG}
-    9  {csa_return {tail_n VDDG} VDD SAE y x tail}
-    10 {{VDD CSA_EN} sob x so tail y}
-    11 {{so CSA_EN} VDD sob VDDG}
-    12 {VDD so io sob iob}
-    13 {so VDD sob}
-    14 {csa_return {VSS trim_dfd} {so src_d_sob} {trim_df sob} src_d_so}
-    15 {CSA_EN sob {VSS trim_ehd} trim_e1 trim_eh {csa_en_n trim_e3} so trim_e0 trim_e2}
-    16 {{trim_p0 trim_n0 trim_eh trim_ehd} VSS trim_e0 {trim_d0 trim_n2} trim_e1 trim_p1 {trim_d1 CAL} trim_e2 {trim_n1 trim_p2} {trim_d2 trim_e3} {trim_d3 trim_p3} {trim_dh trim_n3} trim_dhd}
-    17 {CSA_EN VSS trim_dhd trim_d2 {trim_df trim_d3} trim_d1}
-    18 {VSS {trim_d2 VBN trim_dfd} trim_d3 trim_d1 trim_d0 trim_dh}
-    19 {VSS {trim_wait VBN} trim_go}
-    20 {{trim_p0 trim_p1} {VSS trim_n2} {CSA_EN trim_p3} {trim_n0 trim_n1 trim_p2} {trim_wait trim_n3} trim_foot}
-    21 {{VDD OFFSET_TRIM0 OFFSET_TRIM1 OFFSET_TRIM2 trim_n2} {trim_n0 OFFSET_TRIM3} {trim_p1 trim_n3} trim_go {trim_p0 trim_n1 trim_p3} VDDG trim_p2}
-    22 {{VDD trim_go} {trim_n0 trim_n1 trim_n2} trim_wait trim_n3 VDDG}
-    23 {{OFFSET_TRIM0 trim_go} VSS {OFFSET_TRIM1 src_d_sob} src_d_so CSA_EN {OFFSET_TRIM2 OFFSET_TRIM3}}
-    24 {VSS csa_en_n VBN}
-    25 {{VDD VBN} io VDDG iob}
-    26 {VDD load_n2 io VDDG iob}
-    27 {{cal_io load_n1} csa_en_n load_n0}
-    28 {VSS cal_iob load_n0 {load_gate0_s1 load_n1} {load_gate1_s1 load_n2} load_gate2_s1}
-    29 {{VDD LOAD_TRIM0 LOAD_TRIM1} {CSA_EN LOAD_TRIM2} {di_n io iob} VDDG {cal_n cal_iob load_n1} {cal_io csa_en_n load_n2} load_n0}
-    30 {{CAL LOAD_TRIM2} {LOAD_TRIM0 LOAD_TRIM1} cal_io CSA_EN {di_n csa_en_n} DI io {write_io cal_n} VSS {write_iob cal_iob} iob}
-    31 {{VSS CSA_EN} {di_n DI} {WR_EN BL2} {BL0 BLB0 BL1 CAL} io iob {BLB1 BL3} BLB2 BLB3}
-    32 {{VDD SEL1 SEL2 SEL3} {SEL0 BL1 BL2 BLB3} {BL0 BLB0 BLB1 BL3} io iob BLB2}
-    33 {{VDD SEL_N1 SEL_N2 SEL_N3} {SEL_N0 BL2} {BL0 io} {BLB0 BLB2} {BL1 BLB3} {BLB1 iob} BL3 VDDG}
-    34 {{VDD BLB3} PRE_N {BL0 BLB0 BL1 BL2} VDDG {BLB1 BL3} BLB2}
-    35 {PRE_N}
+    0  {}
+    1  {VSS {hold_s hold_ns Q} VDD hold hold_n}
+    2  {{set_n hold} hold_n reset_n}
+    3  {VSS pdi_n {set_s1 reset_s1 done_s1} {set_s2 reset_s2 VDDG} VDD {set_n reset_n} DONE}
+    4  {{PDI set_n} pdi_n high_y low_x high_x reset_n low_y}
+    5  {VSS {VDD low_x} VDDG high_x high_n_x low_y high_y high_n_y}
+    6  {{x y} high_n_x high_n_y}
+    7  {VSS {VDD done_n} {tail_s tail_k} {tail_n tail_l} VDDG}
+    8  {SAE done_n DONE sae_n}
+    9  {VSS {VDD x} {tail sae_n} VDDG tail_l y}
+    10 {{tail_n csa_return} VDD {SAE VDDG} y x tail}
+    11 {VDD CSA_EN sob x so tail y}
+    12 {so sob CSA_EN VDD VDDG}
+    13 {VDD so io sob iob}
+    14 {so VDD sob}
+    15 {{VSS trim_dfd} {so src_d_sob} csa_return src_d_so {trim_df sob}}
+    16 {CSA_EN sob trim_e1 trim_eh {csa_en_n VSS trim_ehd} so trim_e0 trim_e2 trim_e3}
+    17 {{trim_p0 trim_e1} VSS {trim_n0 trim_n1 trim_p2 trim_n2 trim_n3} trim_e0 {trim_d0 trim_p3} {trim_p1 trim_eh trim_ehd} {trim_d1 trim_e2} {trim_d2 trim_dh CAL} trim_e3 trim_d3 trim_dhd}
+    18 {CSA_EN VSS trim_d1 trim_dhd {trim_df trim_d2} trim_d3}
+    19 {VSS {trim_d1 trim_d0 trim_dfd} trim_d3 {trim_d2 trim_dh} VBN}
+    20 {VSS trim_wait trim_go VBN}
+    21 {{trim_p0 trim_p2 trim_n3} {VSS trim_p3} CSA_EN trim_n0 {trim_n1 trim_n2} trim_p1 trim_wait trim_foot}
+    22 {{VDD OFFSET_TRIM0 trim_n0 OFFSET_TRIM3} {trim_n1 OFFSET_TRIM2} {OFFSET_TRIM1 trim_p2 trim_n2 trim_n3} trim_go {trim_p0 trim_p1 trim_p3} VDDG}
+    23 {{VDD trim_go} trim_n0 {trim_n1 trim_n2} trim_wait trim_n3 VDDG}
+    24 {{OFFSET_TRIM0 trim_go} VSS {OFFSET_TRIM1 src_d_sob CSA_EN} src_d_so OFFSET_TRIM2 OFFSET_TRIM3}
+    25 {VSS csa_en_n VBN}
+    26 {{VDD VBN} io VDDG iob}
+    27 {VDD load_n2 io VDDG iob}
+    28 {cal_io {csa_en_n load_n1} load_n0}
+    29 {VSS {cal_iob load_n1} {load_n0 load_n2} {load_gate0_s1 load_gate1_s1 load_gate2_s1}}
+    30 {{VDD LOAD_TRIM0 LOAD_TRIM2 load_n2} {cal_n load_n0} CSA_EN {di_n csa_en_n load_n1} VDDG {io LOAD_TRIM1} cal_iob cal_io iob}
+    31 {CAL {LOAD_TRIM0 LOAD_TRIM2} CSA_EN {cal_n LOAD_TRIM1} VSS DI io {write_io di_n} cal_iob {write_iob cal_io} iob csa_en_n}
+    32 {{VSS CSA_EN} {WR_EN CAL} {BL0 di_n BLB1 BL3} {BLB0 DI} io iob {BL1 BL2 BLB3} BLB2}
+    33 {{VDD SEL1 SEL2 SEL3} {SEL0 BL1 BL2 BLB3} {BL0 BLB0 BLB1 BL3} io iob BLB2}
+    34 {{VDD SEL_N1 SEL_N2 SEL_N3} {SEL_N0 BL2} {BL0 io} {BLB0 BLB2} {BL1 BLB3} {BLB1 iob} BL3 VDDG}
+    35 {{VDD BLB3} PRE_N {BL0 BLB0 BL1 BL2} VDDG {BLB1 BL3} BLB2}
+    36 {PRE_N}
 }
 
 # RISER PINS
@@ -788,27 +824,34 @@ for {set r 0} {$r < $row_count} {incr r} {
             rotate 90
             select clear
         } else {
-            set corner [expr {$model eq "p" ? [list [expr {$x - 180}] [expr {$yd - 310}]] : [list $x [expr {$yd - 130}]]}]
+            set contact [expr {[llength $dev] > 5 ? [lindex $dev 5] : "top"}]
+            set corner [expr {$model eq "p" ? [list [expr {$x - 180}] [expr {$yd - 310}]] : [list $x [expr {$yd - ($contact eq "bottom" ? 440 : 130)}]]}]
             box [um [lindex $corner 0]] [um [lindex $corner 1]] [um [lindex $corner 0]] [um [lindex $corner 1]]
-            magic::gencell sky130::sky130_fd_pr__$cell $name w [expr {$w / 1000.0}] l [expr {$l / 1000.0}] nf 1 guard 0 topc 1 botc 0
+            magic::gencell sky130::sky130_fd_pr__$cell $name w [expr {$w / 1000.0}] l [expr {$l / 1000.0}] nf 1 guard 0 \
+                topc [expr {$contact eq "top"}] botc [expr {$contact eq "bottom"}]
         }
     }
     foreach paint [lindex $placed $r 8] {
         lassign $paint layer x0 y0 x1 y1
-        rect $layer $x0 [expr {$yd + $y0}] $x1 [expr {$yd + $y1}]
+        if {$layer eq "polybar"} {
+            # from the gate of this row's NMOS up to the gate of the PMOS in the row above
+            rect poly $x0 [expr {$yd + $y0}] $x1 [expr {$row_y([expr {$r + 1}]) + $y1}]
+        } else {
+            rect $layer $x0 [expr {$yd + $y0}] $x1 [expr {$yd + $y1}]
+        }
     }
     if {$tap} {
-        set tap_layer [expr {$kind eq "p" ? "nsd" : "psd"}]
-        set contact_layer [expr {$kind eq "p" ? "nsc" : "psc"}]
+        set tap_layer [expr {$kind in {p cp} ? "nsd" : "psd"}]
+        set contact_layer [expr {$kind in {p cp} ? "nsc" : "psc"}]
         rect $tap_layer 200 $yd 620 [expr {$yd + 420}]
         rect $contact_layer 325 [expr {$yd + 125}] 495 [expr {$yd + 295}]
         rect locali 285 [expr {$yd + 45}] 535 [expr {$yd + 375}]
         rect mcon 325 [expr {$yd + 125}] 495 [expr {$yd + 295}]
         rect metal1 265 [expr {$yd + 60}] 555 [expr {$yd + 360}]
     }
-    if {$kind eq "p"} {
+    if {$kind in {p cp}} {
         set well_top [expr {$yd + [lindex $placed $r 6]}]
-        if {$r + 1 < $row_count && [lindex $placed [expr {$r + 1}] 0] eq "p"} {
+        if {$r + 1 < $row_count && [lindex $placed [expr {$r + 1}] 0] in {p cp}} {
             set well_top [expr {$row_y([expr {$r + 1}]) - 310}]
         }
         rect nwell 0 [expr {$yd - 310}] $width $well_top
