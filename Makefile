@@ -83,7 +83,11 @@ check-layout-netlist:
 layout-image: layout
 	$(PYTHON_EXE) layout/slice_image.py build/layout/lean_column_slice.gds build/layout/magic.log doc/slice_layout.png
 
+# the extracted slice's wiring against the floorplan's targets, after its sign-off has run
+wiring:
+	$(PYTHON) -m lean_column.wiring build/signoff/lean_column_slice/netlists/lean_column_slice.spice
+
 signoff: layout
 test: check-layout-netlist
 
-.PHONY: layout layout-image check-layout-netlist
+.PHONY: layout layout-image check-layout-netlist wiring
