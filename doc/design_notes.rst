@@ -1339,4 +1339,99 @@ trimmed offset 3.91 mV worst (ss, sample 15), untrimmed up to 17.9 mV, and a tri
 or more beyond each sample's untrimmed offset (fs, sample 8). The stage-2 landing gave 3.72, 18.4
 and 8.9 mV.
 
-{{CI_TABLE}}
+The clean-clone CI of this tree (commit 6ab26da, seven macro jobs, the slice and pytest beside
+them) passed in 4712 s for make test: the macro's spec rows 4553 s and its fault 149 s, the
+slice's configuration 11 minutes on its own core, and pytest 4.6 minutes. During its first hour
+single-core layout work (Magic builds and the slice's DRC, LVS and extraction) ran beside it on
+the same machine, which the eighth core mostly absorbed; the checkerboards took 40.2 to 43.8
+minutes against 36.6 to 41.5 in the earlier run with seven jobs. Wall time of each bench, from
+the first to the last file of its run folders:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Minutes a run
+     - Core-minutes
+     - From - to (minutes into the sign-off)
+   * - checkerboard
+     - 5
+     - 40.2 - 43.8
+     - 209.5
+     - 0.0 - 43.8
+   * - energy
+     - 1
+     - 43.1
+     - 43.1
+     - 0.0 - 43.1
+   * - powerdown
+     - 1
+     - 31.6
+     - 31.6
+     - 0.0 - 31.6
+   * - access
+     - 2
+     - 14.0 - 15.0
+     - 29.0
+     - 31.6 - 54.2
+   * - offset
+     - 100
+     - 0.8 - 2.0
+     - 123.5
+     - 40.8 - 63.2
+   * - rin
+     - 40
+     - 0.1 - 0.3
+     - 7.1
+     - 61.4 - 63.5
+   * - rin_select
+     - 5
+     - under 0.1
+     - 0.2
+     - 63.4 - 63.5
+   * - startup
+     - 5
+     - 6.1 - 7.0
+     - 32.8
+     - 63.4 - 70.4
+   * - trim_track
+     - 2
+     - 4.2 - 4.6
+     - 8.8
+     - 63.5 - 68.1
+   * - sae_skew
+     - 3
+     - 0.7 - 1.1
+     - 2.7
+     - 67.7 - 69.4
+   * - backstop
+     - 2
+     - 4.9 - 5.0
+     - 9.9
+     - 69.2 - 74.4
+   * - overlap
+     - 2
+     - 3.9
+     - 7.7
+     - 69.5 - 73.5
+   * - cal_entry
+     - 2
+     - 4.8 - 5.2
+     - 10.0
+     - 70.2 - 75.4
+   * - decoder
+     - 2
+     - 2.6 - 2.9
+     - 5.4
+     - 70.4 - 75.9
+   * - predecoder fault
+     - 1
+     - 2.5
+     - 2.5
+     - after the spec rows
+   * - slice rin (own configuration)
+     - 40
+     - 0.2 - 0.8
+     - 19.9
+     - 0.0 - 10.1

@@ -206,7 +206,8 @@ covering run does not exist yet, and the item is listed in signoff/pending.
      - medium
      - The project's benches follow the order of the locked rows, the startup bench parks its
        clock while nothing moves, and the offset fixture ends each read a fixed time after SAE.
-     - wall times of each bench in the CI log, recorded in the design notes.
+     - the clean-clone CI of commit 6ab26da: make test 4712 s, with each bench's wall time in the
+       design notes (CI time).
    * - R21
      - Precharge came straight from the cycle state and returned about 0.35 ns before the wordline
        fell. At fs the precharge device pulled the discharged bitline of every half-selected
@@ -277,5 +278,6 @@ covering run does not exist yet, and the item is listed in signoff/pending.
        configuration and the Python tests beside the macro's sign-off, offset searches guided by
        the earlier searches of the same sample on the grid of the last halving, the decoder's
        cells set by .ic on one node. No pattern, sample count, time step or resolution changed.
-     - wall times of each bench in the CI log, recorded in the design notes.
+     - the clean-clone CI of commit 6ab26da: make test 4712 s, with each bench's wall time in the
+       design notes (CI time).
 
