@@ -1435,3 +1435,45 @@ the first to the last file of its run folders:
      - 0.2 - 0.8
      - 19.9
      - 0.0 - 10.1
+
+Sense core redrawn
+------------------
+
+layout/lean_column_slice.tcl now draws the slice in the order of the architecture's Slice
+floorplan, from the array down: bitline precharge, mux, write driver with the CAL switches and
+the load-code gates, cal_res, the CSA loads, the cancelling devices, the CSA sources, the trim
+drivers, the two rows of trim units, their drain switches, and then the sense core in consecutive
+rows: the steering switches, the NMOS diodes with the source switches, the fixed unit's switch
+and the NMOS equalizer, the difference resistor, the cross pair, the PMOS loads and the two rows
+of latch input units, followed by the latch, the tail gate, the decision detect, the set, reset
+and DONE gates and the hold latch. The script names each group of rows and puts them in the
+floorplan's order, and stops with an error where a row belongs to no group.
+
+- **Trim units.** The 18 biased units stand upright in two rows of nine, 0.69 um apart (one
+  diffusion space), with poly between their gates so that only the last unit of a row needs a
+  gate contact; the rows used to hold five units each between dummies at 1.32 um. A ground-gated
+  dummy ends each row (the fixed unit's dummy is one of them). The second row is the point mirror
+  of the first: 3 2 3 1 3 2 3 0 H over D F 3 2 3 1 3 2 3, with H the CAL unit, D its dummy and F
+  the fixed unit, so every bit shares one centroid. Each row's drains are strapped in the channel
+  under it.
+- **Difference resistor.** The 12 um resistor of one 16 um tall row is now two halves of 5.5 um
+  in series (12.61 kohm at tt against 12.62 kohm, from two heads more), drawn lengthwise one over
+  the other in a row 3.4 um tall; a met1 strap inside the row joins their inner heads, so the
+  middle node needs no track.
+- **Latch logic.** The latch, the tail gate, the decision detect, the set, reset and DONE gates
+  and the hold latch are drawn as PMOS over NMOS with one gate: the PMOS carries the gate
+  contact, a poly strap crosses the channel to the NMOS under it, and the PMOS sources and drains
+  strap down and the NMOS ones up into that channel, where each output joins both devices. The
+  two reset devices of the latch, alone in their column, have their gate contact below.
+- **Wiring tables.** The riser order, trunk positions and track orders were filled again from a
+  greedy channel assignment with doglegs (a net may use several trunk segments that meet on its
+  track in a shared channel), run once outside the project on this placement. so and sob, x and
+  y, and io and iob take mirrored trunk positions about the middle of the row (7 and 10, 5 and
+  12, 2 and 15 on the 0.64 um grid).
+
+The slice is 12.0 x 220.4 um (252.4 um before) in 36 rows, and LVS matches 232 devices. DRC
+(KLayout deck and Magic), LVS and rin_every_code pass in its own configuration, and the layout
+fault is still caught (LVS fails). The wiring below is from ``make wiring``
+(lean_column/wiring.py) on the netlist that signoff extracts from the slice, against the
+floorplan's targets:
+

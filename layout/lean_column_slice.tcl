@@ -501,65 +501,69 @@ set risers {
 # middle of the row (7 and 10, 5 and 12, 2 and 15), and the positions between and beside so and
 # sob stay empty over the sense core, so both see the same neighbours at the same distance.
 set trunks {
-    {cal_n 0 metal3}
     {trim_p0 0 metal4}
-    {trim_n0 1 metal3 17 21}
-    {VDD 1 metal4}
-    {trim_d1 2 metal3}
-    {OFFSET_TRIM0 2 metal3}
-    {tail_n 2 metal4}
+    {cal_io 0 metal4}
+    {trim_n1 1 metal3 17 21}
+    {VDDG 1 metal4}
+    {tail 2 metal3}
+    {trim_p1 2 metal3}
     {io 2 metal4}
-    {tail 3 metal3}
-    {cal_iob 3 metal3}
-    {trim_n1 3 metal4}
-    {di_n 4 metal3}
-    {trim_p1 4 metal4}
+    {LOAD_TRIM0 3 metal3}
+    {tail_n 3 metal4}
+    {CSA_EN 3 metal4 11 16}
+    {trim_n0 3 metal4}
+    {VSS 4 metal4}
     {set_n 5 metal3}
     {x 5 metal3}
-    {trim_eh 5 metal3}
-    {OFFSET_TRIM1 5 metal3}
-    {load_n0 5 metal3}
-    {trim_df 5 metal4}
-    {VBN 5 metal4}
-    {trim_d2 6 metal3}
-    {trim_go 6 metal3}
+    {trim_d3 5 metal3}
+    {trim_n1 5 metal3 21 23}
+    {cal_n 5 metal3}
+    {src_d_so 5 metal4}
+    {SAE 6 metal3}
+    {trim_d0 6 metal3}
+    {OFFSET_TRIM0 6 metal3}
     {csa_en_n 6 metal4}
-    {SAE 7 metal3}
     {so 7 metal3}
-    {LOAD_TRIM0 7 metal3}
-    {trim_p2 7 metal4}
-    {reset_n 8 metal3}
-    {tail_l 8 metal3}
-    {trim_d0 8 metal3}
-    {trim_wait 8 metal3}
-    {src_d_so 8 metal4}
-    {cal_io 8 metal4}
-    {VSS 9 metal4}
+    {trim_d2 7 metal3}
+    {load_n0 7 metal3}
+    {di_n 7 metal3 31 32}
+    {trim_wait 7 metal4}
+    {CSA_EN 8 metal3 21 24}
+    {load_n2 8 metal3}
+    {CAL 8 metal4 17 31}
+    {reset_n 9 metal3}
+    {load_n1 9 metal3}
+    {CAL 9 metal3 31 32}
+    {trim_n2 9 metal4}
+    {tail_l 10 metal3}
     {sob 10 metal3}
     {LOAD_TRIM1 10 metal3}
-    {DONE 10 metal4}
-    {trim_n2 10 metal4}
-    {trim_dh 11 metal3}
-    {trim_n0 11 metal3 21 23}
-    {load_n1 11 metal3}
-    {CAL 11 metal3 31 32}
-    {src_d_sob 11 metal4}
+    {trim_p2 10 metal4}
+    {DONE 11 metal4}
+    {trim_p3 11 metal4}
+    {CSA_EN 11 metal4 24 32}
     {y 12 metal3}
-    {trim_ehd 12 metal3}
-    {trim_dfd 12 metal4}
-    {CSA_EN 12 metal4 21 32}
-    {OFFSET_TRIM2 13 metal3}
+    {trim_n3 12 metal3}
+    {cal_iob 12 metal3}
+    {src_d_sob 12 metal4}
+    {OFFSET_TRIM3 13 metal3}
     {LOAD_TRIM2 13 metal3}
-    {CSA_EN 13 metal4 11 21}
-    {OFFSET_TRIM3 14 metal3}
-    {load_n2 14 metal3}
-    {csa_return 14 metal4}
-    {CAL 14 metal4 17 31}
-    {trim_p3 15 metal3}
+    {csa_return 13 metal4}
+    {CSA_EN 13 metal4 16 21}
+    {trim_ehd 14 metal3}
+    {OFFSET_TRIM1 14 metal3}
+    {di_n 14 metal3 30 31}
+    {trim_df 14 metal4}
+    {VBN 14 metal4}
+    {trim_eh 15 metal3}
+    {trim_d1 15 metal3 18 19}
+    {OFFSET_TRIM2 15 metal3}
     {iob 15 metal4}
-    {trim_d3 16 metal3}
-    {VDDG 16 metal4}
-    {trim_n3 17 metal4}
+    {trim_dh 16 metal3}
+    {VDD 16 metal4}
+    {trim_d1 17 metal3 17 18}
+    {trim_dfd 17 metal4}
+    {trim_go 17 metal4}
 }
 
 # TRACKS
@@ -572,39 +576,39 @@ set tracks {
     0  {}
     1  {VSS {hold_s hold_ns Q} VDD hold hold_n}
     2  {{set_n hold} hold_n reset_n}
-    3  {VSS pdi_n {set_s1 reset_s1 done_s1} {set_s2 reset_s2 VDDG} VDD {set_n reset_n} DONE}
+    3  {VSS pdi_n {set_s1 reset_s1 done_s1} VDDG {set_s2 reset_s2} VDD {set_n reset_n} DONE}
     4  {{PDI set_n} pdi_n high_y low_x high_x reset_n low_y}
-    5  {VSS {VDD low_x} VDDG high_x high_n_x low_y high_y high_n_y}
+    5  {VSS VDD VDDG low_x high_x high_n_x low_y high_y high_n_y}
     6  {{x y} high_n_x high_n_y}
-    7  {VSS {VDD done_n} {tail_s tail_k} {tail_n tail_l} VDDG}
+    7  {{VSS tail_k} VDD {tail_s done_n} VDDG {tail_n tail_l}}
     8  {SAE done_n DONE sae_n}
-    9  {VSS {VDD x} {tail sae_n} VDDG tail_l y}
-    10 {{tail_n csa_return} VDD {SAE VDDG} y x tail}
+    9  {VSS VDD {VDDG y} {tail sae_n} x tail_l}
+    10 {VDDG {tail_n csa_return} VDD SAE y x tail}
     11 {VDD CSA_EN sob x so tail y}
-    12 {so sob CSA_EN VDD VDDG}
+    12 {so CSA_EN VDD sob VDDG}
     13 {VDD so io sob iob}
     14 {so VDD sob}
-    15 {{VSS trim_dfd} {so src_d_sob} csa_return src_d_so {trim_df sob}}
-    16 {CSA_EN sob trim_e1 trim_eh {csa_en_n VSS trim_ehd} so trim_e0 trim_e2 trim_e3}
-    17 {{trim_p0 trim_e1} VSS {trim_n0 trim_n1 trim_p2 trim_n2 trim_n3} trim_e0 {trim_d0 trim_p3} {trim_p1 trim_eh trim_ehd} {trim_d1 trim_e2} {trim_d2 trim_dh CAL} trim_e3 trim_d3 trim_dhd}
-    18 {CSA_EN VSS trim_d1 trim_dhd {trim_df trim_d2} trim_d3}
-    19 {VSS {trim_d1 trim_d0 trim_dfd} trim_d3 {trim_d2 trim_dh} VBN}
-    20 {VSS trim_wait trim_go VBN}
-    21 {{trim_p0 trim_p2 trim_n3} {VSS trim_p3} CSA_EN trim_n0 {trim_n1 trim_n2} trim_p1 trim_wait trim_foot}
-    22 {{VDD OFFSET_TRIM0 trim_n0 OFFSET_TRIM3} {trim_n1 OFFSET_TRIM2} {OFFSET_TRIM1 trim_p2 trim_n2 trim_n3} trim_go {trim_p0 trim_p1 trim_p3} VDDG}
-    23 {{VDD trim_go} trim_n0 {trim_n1 trim_n2} trim_wait trim_n3 VDDG}
-    24 {{OFFSET_TRIM0 trim_go} VSS {OFFSET_TRIM1 src_d_sob CSA_EN} src_d_so OFFSET_TRIM2 OFFSET_TRIM3}
+    15 {{VSS trim_dfd} {so src_d_sob} csa_return {src_d_so trim_df} sob}
+    16 {CSA_EN sob trim_e1 {VSS trim_eh} {csa_en_n trim_e3} {so trim_ehd} trim_e0 trim_e2}
+    17 {{trim_p0 trim_n0 trim_e2} VSS {trim_n1 trim_p2 trim_n3} trim_e0 {trim_d0 trim_eh} {trim_p1 trim_d2 CAL} trim_e1 trim_d1 {trim_d3 trim_n2} trim_e3 trim_dh trim_ehd trim_p3 trim_dhd}
+    18 {CSA_EN VSS trim_dhd trim_df trim_d3 trim_d2 trim_d1}
+    19 {VSS {trim_d3 trim_dh} {trim_d2 VBN} {trim_d0 trim_dfd} trim_d1}
+    20 {VSS {trim_wait VBN} trim_go}
+    21 {{trim_p0 trim_n2 trim_p2 trim_n3} {VSS trim_wait trim_p3} trim_n1 trim_foot trim_p1 CSA_EN trim_n0}
+    22 {VDD {OFFSET_TRIM0 trim_n2 trim_n3} trim_go {trim_p0 trim_n1 OFFSET_TRIM2} {trim_n0 OFFSET_TRIM1} {trim_p1 trim_p2 OFFSET_TRIM3} VDDG trim_p3}
+    23 {VDD trim_go {trim_n0 trim_n1 trim_wait} {trim_n2 trim_n3} VDDG}
+    24 {{OFFSET_TRIM0 OFFSET_TRIM2} trim_go VSS OFFSET_TRIM1 src_d_so src_d_sob CSA_EN OFFSET_TRIM3}
     25 {VSS csa_en_n VBN}
-    26 {{VDD VBN} io VDDG iob}
-    27 {VDD load_n2 io VDDG iob}
-    28 {cal_io {csa_en_n load_n1} load_n0}
-    29 {VSS {cal_iob load_n1} {load_n0 load_n2} {load_gate0_s1 load_gate1_s1 load_gate2_s1}}
-    30 {{VDD LOAD_TRIM0 LOAD_TRIM2 load_n2} {cal_n load_n0} CSA_EN {di_n csa_en_n load_n1} VDDG {io LOAD_TRIM1} cal_iob cal_io iob}
-    31 {CAL {LOAD_TRIM0 LOAD_TRIM2} CSA_EN {cal_n LOAD_TRIM1} VSS DI io {write_io di_n} cal_iob {write_iob cal_io} iob csa_en_n}
-    32 {{VSS CSA_EN} {WR_EN CAL} {BL0 di_n BLB1 BL3} {BLB0 DI} io iob {BL1 BL2 BLB3} BLB2}
-    33 {{VDD SEL1 SEL2 SEL3} {SEL0 BL1 BL2 BLB3} {BL0 BLB0 BLB1 BL3} io iob BLB2}
-    34 {{VDD SEL_N1 SEL_N2 SEL_N3} {SEL_N0 BL2} {BL0 io} {BLB0 BLB2} {BL1 BLB3} {BLB1 iob} BL3 VDDG}
-    35 {{VDD BLB3} PRE_N {BL0 BLB0 BL1 BL2} VDDG {BLB1 BL3} BLB2}
+    26 {VDD VBN VDDG io iob}
+    27 {VDD load_n2 VDDG io iob}
+    28 {{cal_io load_n0} {csa_en_n load_n1}}
+    29 {VSS cal_iob {load_n0 load_gate2_s1} {load_gate0_s1 load_n1} {load_gate1_s1 load_n2}}
+    30 {VDD CSA_EN {cal_io csa_en_n load_n1} di_n {io LOAD_TRIM1} {LOAD_TRIM0 iob} {cal_n cal_iob} load_n2 LOAD_TRIM2 VDDG load_n0}
+    31 {{CAL LOAD_TRIM1} {LOAD_TRIM0 LOAD_TRIM2} cal_io csa_en_n CSA_EN DI {io cal_iob} {write_io cal_n} VSS write_iob iob di_n}
+    32 {{VSS CAL} {WR_EN BLB2} {BL0 di_n BL3} {BLB0 DI} io iob {BL1 BL2 CSA_EN} {BLB1 BLB3}}
+    33 {VDD {SEL0 SEL1 SEL2 SEL3} {BL0 BLB0 BL1 BL2 BLB3} io iob {BLB1 BL3} BLB2}
+    34 {VDD {SEL_N0 SEL_N1 SEL_N2 SEL_N3} {BL0 io} VDDG {BLB0 BL2} {BL1 BLB3} {BLB1 iob} BLB2 BL3}
+    35 {VDD PRE_N {BL0 BLB0 BL1 BL2 BLB3} VDDG {BLB1 BL3} BLB2}
     36 {PRE_N}
 }
 
