@@ -1471,9 +1471,164 @@ floorplan's order, and stops with an error where a row belongs to no group.
   y, and io and iob take mirrored trunk positions about the middle of the row (7 and 10, 5 and
   12, 2 and 15 on the 0.64 um grid).
 
-The slice is 12.0 x 220.4 um (252.4 um before) in 36 rows, and LVS matches 232 devices. DRC
-(KLayout deck and Magic), LVS and rin_every_code pass in its own configuration, and the layout
-fault is still caught (LVS fails). The wiring below is from ``make wiring``
+The slice is 12.0 x 225.0 um (2700 um2, against 252.4 um tall before) in 36 rows, and LVS
+matches 232 devices. DRC (KLayout deck and Magic), LVS and rin_every_code (268 to
+1399 ohm) pass in its own configuration, and the layout fault is still caught (LVS fails). The wiring below is from ``make wiring``
 (lean_column/wiring.py) on the netlist that signoff extracts from the slice, against the
 floorplan's targets:
 
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net (target)
+     - First drawn slice
+     - 1: compact rows, ground beside so and sob
+     - 2: positions beside so and sob empty
+     - 4: logic as PMOS over NMOS
+     - 5: trim lines kept off the trim drains
+   * - so, sob (30 fF, within 1 fF)
+     - 71.2, 66.9
+     - 46.9, 47.8
+     - 41.2, 42.3
+     - 41.9, 41.8
+     - 41.6, 41.4
+   * - x, y (12 fF)
+     - 22.9, 23.5
+     - 25.1, 24.0
+     - 21.6, 20.8
+     - 20.6, 18.3
+     - 22.3, 19.2
+   * - decision and DONE nets, tail_n (6 fF)
+     - 11 to 14
+     - 5.6 to 13.0
+     - 6.0 to 12.5
+     - 4.7 to 9.0
+     - 4.9 to 8.7
+   * - trim switched drains (4 fF)
+     - 63 in all, 13.4 on trim_d3
+     - 6.5 to 12.4
+     - 5.5 to 10.5
+     - 4.7 to 10.8
+     - 6.4 to 10.8
+
+Attempt 3, the resistor drawn lengthwise, took 6.6 um off the height and 0.4 fF off so and sob
+(40.8 and 41.2 fF). In the last layout so and sob differ by 0.25 fF and x and y by 3.1 fF; so
+couples 1.36 fF to x and 0.31 fF to y, sob 0.94 fF to x and 0.48 fF to y (1.52 against 0.19 fF
+from so and sob to x before). Most of the wiring of so and sob is now in the fingers themselves
+and their straps: the met3 trunk of each is about 31 um long, and the met1 straps of its more than
+30 device terminals and its met2 tracks in six channels carry the rest, a fifth of it to the
+n-wells of the PMOS rows (VDD). None of the targets is met at 12 um.
+
+- **Ground beside so and sob** (attempt 1, VSS trunk segments at both sides of each and between
+  them) added 6 fF to each against empty positions (attempt 2), so the positions beside so and
+  sob stay empty over the sense core instead. The 18 positions of the 12 um grid do not also
+  hold a ground trunk on each side of VBN (two nets left over in every search) or a second trim
+  row turned over so that both rows' drains meet in one channel (one net left over in every
+  search of 1,500 orders a seed).
+- **The trim kick on the drawn slice.** In the one-slice read fixture at tt, 1.8 V, 27 C (load
+  code 2, no mismatch, no cell current), the latch input at SAE at codes 0, 8 and 15 is -29.1,
+  0.0 and +25.4 mV on the schematic. Attempt 4 extracted gave -61.9, -27.2 and +60.0 mV, so a
+  read saw twice the trim step and 27 mV of offset at code 8. Every wiring capacitor taken out of
+  the extracted netlist gave -0.02 mV at code 8, and the couplings of the eight trim driver
+  lines (trim_n, trim_p) moved to ground gave -2.5 mV: when the hold ends, the lines that fall
+  couple into the trim drains and steering nodes of other bits (up to 1.77 fF, trim_p3 to
+  trim_d3, and trim_n0 to trim_d1), whose charge reaches so or sob through the switches left on.
+  Without the hold the same layout read -53.8, -5.1 and +33.0 mV, with a hold ended sooner
+  (0.5 um delay NMOS) -49.0, -12.6 and +45.2 mV, and with drivers three times as wide -60.5,
+  -27.3 and +52.7 mV. Attempt 5 keeps the trunks of the trim lines, trim_go and trim_wait off the
+  positions next to the trunks of the trim drains and steering nodes, and reads -31.6, -15.2 and
+  +31.1 mV: the step is back to 4.2 mV, and 15 mV of offset remains at code 8. Of these, CSA_EN
+  and csa_en_n give 9 mV (3.0 fF from CSA_EN to iob against 2.1 fF to io, 2.5 fF to sob against
+  1.7 fF to so, 5.1 and 5.9 fF from CSA_EN and csa_en_n to the two source drains) and the trim
+  lines the rest (trim_n0 carries 5.1 fF to io). Keeping CSA_EN, csa_en_n and the trim lines off
+  the positions next to io, iob, so, sob and the source drains as well left two to four nets
+  without a position in every search.
+
+The rows of the slice with the redrawn slice extracted in all four slices, from ``signoff sim`` of
+a copy of the macro's configuration that gives lean_column_slice its layout key (access at ss, 0
+and 85 C; offset with 20 samples at ss and sf and 4 at tt, ff and fs). The macro's own
+configuration still simulates the slice schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (limit)
+     - Schematic (CI)
+     - First drawn slice
+     - Attempt 4 extracted
+     - Attempt 5 extracted
+   * - access at ss, 0 / 85 C (8 ns, 7.5 ns asked here)
+     - 7.09 / 6.57 ns
+     - 8.89 / 8.05 ns
+     - 8.18 / 7.47 ns
+     - 8.21 / 7.52 ns
+   * - address to wordline, wordline to SAE, SAE to DONE, DONE to Q at ss, 0 C
+     - 2.33, 3.49, 0.99, 0.29 ns
+     - 2.35, 3.64, 2.43, (not kept)
+     - 2.33, 3.58, 1.80, 0.46 ns
+     - 2.34, 3.59, 1.79, 0.48 ns
+   * - latch input at SAE, ss, 0 / 85 C
+     - 25.6 mV
+     - 22.5 mV
+     - 1.8 / 0.01 mV
+     - 8.5 / 6.9 mV
+   * - current source at SAE after a write, 0 / 85 C (2 %)
+     - 0.82 / 0.78 %
+     - 2.45 / 6.04 %
+     - 6.36 / 9.50 %
+     - 11.2 / 13.0 %
+   * - current source at SAE after idle, 0 / 85 C (2 %)
+     - 0.37 / 1.01 %
+     -
+     - 5.56 / 8.63 %
+     - 8.62 / 10.4 %
+   * - trimmed offset, worst sample (6 mV)
+     - 3.91 mV
+     -
+     - 27.8 mV (ff, 4 samples)
+     - 9.49 mV (sf, sample 15)
+   * - offset runs that ended without a figure
+     - none of 100
+     -
+     - 16 of the 40 at ss and sf
+     - 10 of 52, all at ss
+
+- **Access** is 8.21 ns at ss, 0 C with the redrawn slice (8.89 ns on the first drawn slice),
+  against 8 ns and the 7.5 ns that the redrawn slice was to reach. SAE to DONE is 1.79 ns against
+  0.99 ns on the schematic and the 0.6 ns of the plan, and the latch input at SAE is 8.5 mV,
+  because the trim kick of the drawn trim network takes 15 mV at code 8 off the signal at the
+  production code, as in the fixture above. The resized latch and the 5 x 5 um replica capacitor
+  were not brought back for this layout: while the kick takes most of the signal at SAE, an
+  earlier SAE loses the read.
+- **Current source.** The CSA source carries 11 to 13 % more at SAE than settled, against under
+  1 % on the schematic. VBN couples 8.1 fF to csa_en_n, 2.4 fF to a trim driver line and 1.6 fF
+  to io, and carries no ground trunk beside it (no room on the 12 um grid, above). The cancelling
+  devices are the schematic's and were not sized again on this extraction.
+- **Offset.** At ss, 10 of the 20 samples stopped with the latch still undecided at zero
+  injection and one stride either side: the fixture reads the decision 2 ns after SAE, and the
+  drawn latch near balance at ss needs longer. Of the samples that finished, the trimmed offset
+  reaches 9.49 mV (sf, sample 15) with 9.12 mV untrimmed, and the CAL search keeps code 8 at
+  fs (sample 2) where the read sees 9.22 mV. The read step is 2.6 to 5.9 mV, against the 5 mV
+  at most that the plan allows a step.
+- **sae_skew** on the same copy keeps 91.9 % of the latch input through the split at ss, 0 C,
+  80.5 % at ss, 85 C and 76.9 % at sf (92.8, 90.4 and 95.0 % on the schematic, 90 % asked), with
+  all 18 reads right; the latch input at SAE in its fixture is 22.5 to 25.3 mV.
+- **trim_track** at sf gives a residual of 9.53 mV for the die forced to +20 mV, which code 15
+  over-corrects (2.48 mV on the schematic); at ss it stopped with the latch undecided at zero
+  injection, as the offset samples did.
+
+Where this leaves the slice: the compact floorplan cut so and sob from 71 to 41 fF and the
+decision nets from 11 to 14 fF to 5 to 9 fF, but at the 12 um pitch the trunk grid is full (the
+trim drivers, drains and steering nodes cross the unit rows on 18 positions), which is what
+leaves the trim lines, CSA_EN and csa_en_n next to the trim drains, io and iob, and keeps every
+wiring target out of reach. The layout key stays out of the macro's configuration. The next step
+is the plan's fallback: the bitline part (precharge, mux, write driver, CAL switches) as a column
+cell at 12 um, and the sense part as lean_column_slice at 24 um, stacked two high and fed by the
+IO lines, which doubles the trunk positions of the sense core. It is listed in signoff/pending
+(sense_core_floorplan) with the extracted rows above.
+
+The runs of this section took, on seven cores beside each other: access 15 to 17 minutes a
+temperature, the 52 offset samples 18 minutes, trim_track and sae_skew 6 minutes, the slice's
+configuration 4 minutes with two jobs; each check of a layout change (Magic, DRC, LVS, extraction
+and the wiring report) about 40 s, and the one-slice read fixture at three codes 15 s.

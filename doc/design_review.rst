@@ -235,32 +235,35 @@ covering run does not exist yet, and the item is listed in signoff/pending.
      - high
      - A compact sense core in consecutive rows next to the latch inputs, the long VBN devices on
        the IO side and cal_res beside its switches.
-     - Not yet run: the redrawn slice's extracted wiring and access with the slice extracted
-       (listed in signoff/pending).
+     - make wiring on the slice's extracted netlist, and signoff sim of access on a copy of the
+       macro's configuration with the slice's layout key (design notes, Sense core redrawn): so
+       and sob 41.6 and 41.4 fF, access 8.21 ns at ss, 0 C. Both missed and listed in
+       signoff/pending (sense_core_floorplan, slice_extracted).
    * - R24
      - Every gate of the latch logic was split into a PMOS row and an NMOS row, so the decision and
        DONE nets carried 11 to 14 fF, and SAE to DONE was 2.43 ns extracted against 0.98 ns.
      - high
      - Gates drawn as PMOS over NMOS with a shared poly gate next to the latch pair, or the kit's
        standard cells.
-     - Not yet run: SAE to DONE in the access bench with the slice extracted (listed in
-       signoff/pending).
+     - The same access run: SAE to DONE 1.79 ns extracted (2.43 ns before), decision and DONE
+       nets 4.9 to 8.7 fF. Missed against 0.6 ns and listed (latch_decision_time).
    * - R25
      - so and sob, and x and y, were not routed as mirrored pairs (so beside VDD, sob beside VDDG,
        so to x 1.52 fF against 0.19 fF from sob). Extracted, sae_skew kept 79 to 82 % and the slice
        favoured Q = 1 at code 8.
      - medium
      - so/sob, x/y and io/iob as mirrored pairs between ground shields.
-     - Not yet run: sae_skew and the offset rows on the extracted slice (listed in
-       signoff/pending).
+     - The offset run (20 samples at ss and sf, 4 at tt, ff and fs) and sae_skew on the same
+       copy (design notes, Sense core redrawn); so to x 1.36 fF against 0.94 fF from sob. Missed
+       and listed (sense_pairs_mirrored).
    * - R26
      - VBN ran between switching drains, and the cancelling devices were sized on the schematic.
        Extracted, the source current at SAE was 2.45 % off after a write at 0 C and 6.04 % at 85 C.
      - medium
      - VBN shielded by ground in every channel, decoupled locally, and the cancelling devices
        sized on the extracted netlist.
-     - Not yet run: access_source_after_write and access_source_after_idle with the slice
-       extracted (listed in signoff/pending).
+     - The same access run: 11.2 and 13.0 % after a write at 0 and 85 C. VBN shields and the
+       cancelling devices' new sizes are not done, and the row is listed (vbn_shielded).
    * - R27
      - The trim units filled four rows and each bit's switched drain ran through all of them (63 fF
        of drain wire). The code-dependent drain charge made the read see about twice the static
@@ -268,8 +271,10 @@ covering run does not exist yet, and the item is listed in signoff/pending.
      - high
      - The hold of both steering switches of every bit is back in the slice and its layout. The
        units go into at most two mirrored rows with each bit's drains strapped in a row.
-     - Hold: offset and trim_track benches on the schematic. Rows of units: not yet run, the
-       offset rows with the slice extracted (listed in signoff/pending).
+     - Hold: offset and trim_track benches on the schematic. Rows of units: the one-slice read
+       fixture at codes 0, 8 and 15 on the extracted slice and the offset run on the copy
+       (design notes, Sense core redrawn); the kick at the end of the hold remains, listed
+       (trim_unit_rows).
    * - R28
      - The last landing's CI took 5,992 s against 90 minutes, before the model, the logic flow and
        two more faults are added.

@@ -499,7 +499,10 @@ set risers {
 # channel high; the grid starts 0.4 um from the left edge and steps 0.64 um. Bitline trunks lie
 # under their own columns. so and sob, x and y, and io and iob sit at mirrored positions about the
 # middle of the row (7 and 10, 5 and 12, 2 and 15), and the positions between and beside so and
-# sob stay empty over the sense core, so both see the same neighbours at the same distance.
+# sob stay empty over the sense core, so both see the same neighbours at the same distance. No
+# trunk of a trim driver line, trim_go or trim_wait lies next to a trunk of a trim drain or
+# steering node over the channels they share: at the end of the hold the falling lines would
+# couple into the drains of other bits.
 set trunks {
     {trim_p0 0 metal4}
     {cal_io 0 metal4}

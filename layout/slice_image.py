@@ -13,7 +13,7 @@ import klayout.lay as lay
 
 SHOWN = {(64, 20), (65, 20), (66, 20), (67, 20), (68, 20), (69, 20), (70, 20), (71, 20)}
 TEXT = (255, 0)
-ROW = re.compile(r"^row +(\d+) (\w) y +([\d.]+) to +([\d.]+) +channel below +([\d.]+) with +\d+ tracks +(\S+)")
+ROW = re.compile(r"^row +(\d+) (\w+) y +([\d.]+) to +([\d.]+) +channel below +([\d.]+) with +\d+ tracks +(\S+)")
 
 
 def read_rows(log):

@@ -65,34 +65,42 @@ Rows of the project's own configuration, from the same run:
 | decoder_onehot | 0 lines | 0 | ss, ff | met |
 | decoder_powerdown_wordline | 50 mV or less | 0.02 mV | ff | met |
 
-The drawn slice, in its own configuration signoff/lean_column_slice.toml, with the trim units under
-their drain switches and the hold of their steering switches, from the same CI run:
+The drawn slice, in its own configuration signoff/lean_column_slice.toml, with the sense core
+redrawn in the floorplan's order and the latch logic drawn as PMOS over NMOS with shared gates:
 
 | Row or check | Limit | Figure | Source |
 |---|---|---|---|
 | DRC, KLayout deck and Magic full rules | 0 errors | 0 | layout |
-| LVS | match | 230 devices and 36 ports match | layout |
+| LVS | match | 232 devices and 36 ports match | layout |
 | rin_every_code | positive | 268 to 1399 ohm | extracted slice |
-| size | 4 columns of 3.0 um | 12.0 x 252.4 um | layout |
+| size | 4 columns of 3.0 um | 12.0 x 225.0 um (2700 um2) | layout |
+| wiring of so, sob | 30 fF or less, within 1 fF (plan) | 41.6, 41.4 fF | extracted slice (`make wiring`) |
+| wiring of x, y | 12 fF or less (plan) | 22.3, 19.2 fF | extracted slice |
+| decision and DONE nets | 6 fF or less (plan) | 4.9 to 8.7 fF | extracted slice |
+| trim switched drains | 4 fF or less (plan) | 6.4 to 10.8 fF | extracted slice |
 
-The macro with the drawn slice extracted in all four slices, from the access bench run on a copy
-of the macro's configuration with the slice's layout key:
+The macro with the redrawn slice extracted in all four slices, from `signoff sim` of a copy of the
+macro's configuration with the slice's layout key (outside CI):
 
 | Figure | Limit | Extracted | Schematic |
 |---|---|---|---|
-| access at ss, 0 C / 85 C | 8 ns or less | 8.89 / 8.05 ns | 7.10 / 6.58 ns |
-| SAE to DONE at ss, 0 C | | 2.43 ns | 0.98 ns |
-| latch input at SAE, ss, 0 C | | 22.5 mV | 25.7 mV |
-| current-source error at SAE after a write, ss, 0 / 85 C | 2 % or less | 2.45 / 6.04 % | 0.98 / 0.83 % |
+| access at ss, 0 C / 85 C | 8 ns or less | 8.21 / 7.52 ns | 7.09 / 6.57 ns |
+| SAE to DONE at ss, 0 C | | 1.79 ns | 0.99 ns |
+| latch input at SAE, ss, 0 C | | 8.5 mV | 25.6 mV |
+| current-source error at SAE after a write, ss, 0 / 85 C | 2 % or less | 11.2 / 13.0 % | 0.82 / 0.78 % |
+| trimmed offset, worst of 52 samples | 6 mV or less | 9.49 mV; 10 runs at ss ended undecided | 3.91 mV |
 
-These figures are from the slice as drawn before the trim units moved and before the hold. The
-design notes (Drawn slice in the macro) give the cause, the resized latch that met access
-extracted, and why it was taken out again. The sense core is to be redrawn compact before the
-drawn slice goes into the macro (signoff/pending).
+The first drawn slice gave 8.89 ns. The design notes (Sense core redrawn) give each attempt, the
+wiring against the floorplan's targets, and the trim kick that the drawn trim network still gives
+a read. None of the wiring targets is met at the 12 um pitch, and the plan's fallback, a 12 um
+column cell under the array with a 24 um sense cell stacked two high, is not drawn yet
+(signoff/pending).
 
 ![Drawn slice, from the GDS of layout/lean_column_slice.tcl](doc/slice_layout.png)
 
-The picture is made by layout/slice_image.py from the GDS that `make layout` writes.
+The picture is the drawn layout, made by `make layout-image` (layout/slice_image.py) from the GDS that
+`make layout` writes on this tree. The 12 x 225 um strip is cut between rows into four segments that
+stand side by side, read from the left starting at the array edge, with the floorplan's group names.
 
 Every row still open is listed with its reason in signoff/pending, which CI prints.
 
