@@ -1456,8 +1456,8 @@ floorplan's order, and stops with an error where a row belongs to no group.
   of the first: 3 2 3 1 3 2 3 0 H over D F 3 2 3 1 3 2 3, with H the CAL unit, D its dummy and F
   the fixed unit, so every bit shares one centroid. Each row's drains are strapped in the channel
   under it.
-- **Difference resistor.** The 12 um resistor of one 16 um tall row is now two halves of 5.5 um
-  in series (12.61 kohm at tt against 12.62 kohm, from two heads more), drawn lengthwise one over
+- **Difference resistor.** The 12 um resistor, drawn upright beside cal_res in a row 19 um tall,
+  is now two halves of 5.5 um in series (12.61 kohm at tt against 12.62 kohm, from two heads more), drawn lengthwise one over
   the other in a row 3.4 um tall; a met1 strap inside the row joins their inner heads, so the
   middle node needs no track.
 - **Latch logic.** The latch, the tail gate, the decision detect, the set, reset and DONE gates
@@ -1472,11 +1472,10 @@ floorplan's order, and stops with an error where a row belongs to no group.
   12, 2 and 15 on the 0.64 um grid).
 
 The slice is 12.0 x 225.0 um (2700 um2, against 252.4 um tall before) in 36 rows, and LVS
-matches 232 devices. DRC (KLayout deck and Magic), LVS and rin_every_code (268 to
-1399 ohm) pass in its own configuration, and the layout fault is still caught (LVS fails). The wiring below is from ``make wiring``
-(lean_column/wiring.py) on the netlist that signoff extracts from the slice, against the
-floorplan's targets:
-
+matches 232 devices. DRC (KLayout deck and Magic), LVS and rin_every_code (268 to 1399 ohm) pass
+in its own configuration, and the layout fault is still caught (LVS fails). The wiring below is
+from ``make wiring`` (lean_column/wiring.py) on the netlist that signoff extracts from the slice,
+against the floorplan's targets:
 
 .. list-table::
    :header-rows: 1
@@ -1596,9 +1595,9 @@ configuration still simulates the slice schematic.
 
 - **Access** is 8.21 ns at ss, 0 C with the redrawn slice (8.89 ns on the first drawn slice),
   against 8 ns and the 7.5 ns that the redrawn slice was to reach. SAE to DONE is 1.79 ns against
-  0.99 ns on the schematic and the 0.6 ns of the plan, and the latch input at SAE is 8.5 mV,
-  because the trim kick of the drawn trim network takes 15 mV at code 8 off the signal at the
-  production code, as in the fixture above. The resized latch and the 5 x 5 um replica capacitor
+  0.99 ns on the schematic and the 0.6 ns of the plan, and the latch input at SAE is 8.5 mV
+  against 25.6 mV: the 17 mV lost is close to the 15 mV that the drawn trim network gives a read
+  at code 8 in the fixture at tt above (the fixture was not run at ss). The resized latch and the 5 x 5 um replica capacitor
   were not brought back for this layout: while the kick takes most of the signal at SAE, an
   earlier SAE loses the read.
 - **Current source.** The CSA source carries 11 to 13 % more at SAE than settled, against under
@@ -1628,7 +1627,7 @@ cell at 12 um, and the sense part as lean_column_slice at 24 um, stacked two hig
 IO lines, which doubles the trunk positions of the sense core. It is listed in signoff/pending
 (sense_core_floorplan) with the extracted rows above.
 
-The runs of this section took, on seven cores beside each other: access 15 to 17 minutes a
+The runs of this section took, on seven cores beside each other: access 16 to 19 minutes a
 temperature, the 52 offset samples 18 minutes, trim_track and sae_skew 6 minutes, the slice's
 configuration 4 minutes with two jobs; each check of a layout change (Magic, DRC, LVS, extraction
 and the wiring report) about 40 s, and the one-slice read fixture at three codes 15 s.
