@@ -1631,3 +1631,16 @@ The runs of this section took, on seven cores beside each other: access 16 to 19
 temperature, the 52 offset samples 18 minutes, trim_track and sae_skew 6 minutes, the slice's
 configuration 4 minutes with two jobs; each check of a layout change (Magic, DRC, LVS, extraction
 and the wiring report) about 40 s, and the one-slice read fixture at three codes 15 s.
+
+The clean-clone CI of this tree (commit 3f169bf) passed in 4586 s for make test, with nothing
+else running: checkerboards 38.8 to 43.6 minutes a corner, energy 43.3, power-down 30.2, access
+13.7 to 15.9 a temperature, the 100 offset samples 0.8 to 1.5 minutes each (115.7 core-minutes),
+start-up 5.5 to 7.3 a corner, trim_track 4.3 to 4.5, backstop 4.6 to 4.7, cal_entry 4.2 to 4.8,
+overlap 3.2 to 3.7, decoder 2.2 to 2.9, sae_skew 0.7 to 1.0, and the slice's own configuration
+(DRC, LVS, extraction, rin at every corner and code, the layout fault) 8.4 minutes on its core.
+The difference resistor now has two halves in the schematic, so every mismatch sample draws
+differently: the offset rows give 3.12 mV trimmed (sf, sample 2), up to 19.3 mV untrimmed and a
+range of 5.0 mV or more beyond it (fs, sample 13), trim tracking 5.21 mV (ss) and 2.27 mV (sf),
+where the tree before gave 3.91, 17.9, 9.6, 5.03 and 2.48 mV. Access, energy, start-up and the
+other macro rows are the same to their printed digits, precharge_after_wordline at ff moved from
+10.6 to 9.6 mV and sae_skew at ss, 85 C from 90.4 to 90.3 %.

@@ -23,7 +23,7 @@ replica column, so the strobe follows the array over process, supply and tempera
 
 Figures on the schematic of every block, with junction areas, the estimated wire loads of
 spice/lean_column.sp and the production load code of each corner, from the clean-clone CI run of
-this tree. The macro's configuration simulates the slice schematic. The drawn slice passes DRC,
+commit 3f169bf (make test 4586 s). The macro's configuration simulates the slice schematic. The drawn slice passes DRC,
 LVS and its Rin row extracted in its own configuration (below). With the slice extracted in the
 macro, access is missed (last table), so it is not yet the slice that the macro benches use.
 
@@ -33,10 +33,10 @@ macro, access is missed (last table), so it is not yet the slice that the macro 
 | checkerboard | 256 bits | 256 at every corner | every corner | met |
 | access | 8 ns or less | 7.09 ns (6.57 ns at 85 C) | ss, 1.4 V, 0 C | met on the schematic |
 | access_stretch | 6 ns or less | 7.09 ns | ss, 1.4 V, 0 C | missed (stretch) |
-| offset_trimmed | 6 mV or less | 3.91 mV (ss, sample 15) | 20 samples a corner | met |
-| offset_trimmed_stretch | 3 mV or less | 3.91 mV | 20 samples a corner | missed (stretch) |
-| offset_untrimmed | printed | up to 17.9 mV | 20 samples a corner | printed |
-| offset_trim_range | 0 mV or more | 9.6 mV (fs, sample 8) | 20 samples a corner | met |
+| offset_trimmed | 6 mV or less | 3.12 mV (sf, sample 2) | 20 samples a corner | met |
+| offset_trimmed_stretch | 3 mV or less | 3.12 mV | 20 samples a corner | missed (stretch) |
+| offset_untrimmed | printed | up to 19.3 mV | 20 samples a corner | printed |
+| offset_trim_range | 0 mV or more | 5.0 mV (fs, sample 13) | 20 samples a corner | met |
 | rin_every_code | positive | 268 to 1382 ohm | every corner and load code | met |
 | rin_selected | 1 kohm or less | 0.556 to 0.578 kohm | every corner | met |
 | read_energy | 6 pJ or less | 11.32 pJ | tt, 1.8 V, 27 C | missed, open |
@@ -49,8 +49,8 @@ Rows of the project's own configuration, from the same run:
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
-| offset_trim_tracking | 6 mV or less | 5.03 mV (ss), 2.48 mV (sf) | ss, sf | met |
-| sae_skew_kept, sae_skew_kept_sf | 90 % or more | 92.8 % (ss, 0 C), 90.4 % (ss, 85 C), 95.0 % (sf) | ss, sf | met |
+| offset_trim_tracking | 6 mV or less | 5.21 mV (ss), 2.27 mV (sf) | ss, sf | met |
+| sae_skew_kept, sae_skew_kept_sf | 90 % or more | 92.8 % (ss, 0 C), 90.3 % (ss, 85 C), 95.0 % (sf) | ss, sf | met |
 | sae_skew_reads, sae_skew_reads_sf | 0 reads | 0 | ss, sf | met |
 | energy_bits | 256 bits | 256 | tt | met |
 | powerdown_wordline | 50 mV or less | 12.7 mV | ff | met |
@@ -60,13 +60,14 @@ Rows of the project's own configuration, from the same run:
 | access_source_after_idle | 2 % or less | 1.01 % | ss, 0 and 85 C | met |
 | backstop_wordline, backstop_csa | 50 mV or less | 9.09 mV, 1.32 mV | ss, ff | met |
 | backstop_bits | 16 bits | 16 | ss, ff | met |
-| precharge_after_wordline | 100 mV or less | 13.7 mV (fs), 10.6 mV (ff) | fs, ff | met |
+| precharge_after_wordline | 100 mV or less | 13.7 mV (fs), 9.6 mV (ff) | fs, ff | met |
 | cal_entry_reads | 12 bits | 12 | ss, sf | met |
 | decoder_onehot | 0 lines | 0 | ss, ff | met |
 | decoder_powerdown_wordline | 50 mV or less | 0.02 mV | ff | met |
 
 The drawn slice, in its own configuration signoff/lean_column_slice.toml, with the sense core
-redrawn in the floorplan's order and the latch logic drawn as PMOS over NMOS with shared gates:
+redrawn in the floorplan's order and the latch logic drawn as PMOS over NMOS with shared gates,
+from the same CI run (the wiring from `make wiring` on its extracted netlist):
 
 | Row or check | Limit | Figure | Source |
 |---|---|---|---|
