@@ -47,8 +47,10 @@ set ports [lrange $header 2 end]
 
 # DEVICE LIST HELPERS
 # A device is {name model w l d g s}: model n, nlvt or p, or r for a res_high_po (d at the bottom
-# head, g at the top). Rows of kind v hold NMOS drawn upright, rows of kind u the upright trim units
-# with their gates joined by poly. Rows are listed from the top of the slice down.
+# head, g at the top). Rows of kind p and n hold horizontal devices, r upright resistors, h the two
+# halves of the difference resistor drawn lengthwise, u the upright trim units with their gates
+# joined by poly, and cp over cn the complementary pairs of the latch logic. Rows are listed from
+# the top of the slice down.
 set rows {}
 proc row {kind devices {tap 1}} {
     global rows group
@@ -145,8 +147,7 @@ row p $devices
 
 # LONG VBN DEVICES
 # The CSA sources, their cancelling devices and the trim units carry VBN on the IO side, where the
-# wire of their switched drains costs little, away from so and sob. The hold delay shares the
-# cancellation row.
+# wire of their switched drains costs little, away from so and sob.
 proc centroid {a b count} {
     set out {}
     for {set i 0} {$i < $count} {incr i} {
@@ -254,7 +255,7 @@ set group up
 pair_row p $up_w $up_l [fingers up_so p $up_w $up_l so so VDDG $up_fingers] \
     [fingers up_sob p $up_w $up_l sob sob VDDG $up_fingers] $up_fingers
 
-# LATCH
+# LATCH INPUTS
 # The input units run ABBA over two rows, with a dummy at each end.
 set group inputs
 set inputs_x [fingers in_x p $input_w 0.15 x so tail $input_units]
@@ -264,6 +265,7 @@ pair_row p $input_w 0.15 [lrange $inputs_x 0 $half-1] [lrange $inputs_y 0 $half-
     [list [fet eq_so_p p $eq_so_w 0.15 so CSA_EN sob]]
 pair_row p $input_w 0.15 [lrange $inputs_y $half end] [lrange $inputs_x $half end] $half \
     [list [fet return_up p $return_up_w 0.15 csa_return CSA_EN VDDG]]
+
 # COMPLEMENTARY PAIRS
 # The latch's logic is drawn as PMOS over NMOS with one gate: each column holds a PMOS that carries
 # the gate contact and an NMOS under it, and a poly strap crosses the channel between the two rows
@@ -445,17 +447,6 @@ foreach spec $rows {
             set top [expr {max($top, $l + 4360)}]
             lappend devs [list $name $model $w $l $x]
             incr x 3000
-            continue
-        }
-        if {$kind eq "v"} {
-            # drawn upright: d at the bottom end, s at the top end, gate contact on the right
-            if {$x + $w + 590 > $width - 100} { error "row of $name is wider than the slice" }
-            lappend sd_pins [list $d [expr {$x + 130 + $w / 2}] 150]
-            lappend gate_pins [list $s [expr {$x + 130 + $w / 2}] [expr {$l + 400}]] \
-                [list $g [expr {$x + $w + 405}] [expr {max(400, $l)}]]
-            set top [expr {max($top, $l + 705)}]
-            lappend devs [list $name $model $w $l $x]
-            incr x [expr {$w + 900}]
             continue
         }
         if {$kind in {cp cn}} { set x [lindex $device 7] }
@@ -711,8 +702,7 @@ foreach net [array names net_channels] {
     if {[llength $net_channels($net)] < 2 || $net in $risers} continue
     if {![info exists segments($net)]} { error "$net joins channels $net_channels($net) but has no trunk" }
     # every channel on a segment, and the segments joined through shared channels
-    set reached [lindex $segments($net) 0]
-    set joined [list [lindex $reached 4]]
+    set joined [list [lindex $segments($net) 0 4]]
     set grew 1
     while {$grew} {
         set grew 0
@@ -823,8 +813,8 @@ for {set r 0} {$r < $row_count} {incr r} {
         } elseif {$model eq "r"} {
             box [um $x] [um $yd] [um $x] [um $yd]
             magic::gencell sky130::sky130_fd_pr__$cell $name l [expr {$l / 1000.0}] guard 0
-        } elseif {$kind in {v u}} {
-            set contact [expr {$kind eq "v" || [lindex $dev 5]}]
+        } elseif {$kind eq "u"} {
+            set contact [lindex $dev 5]
             box [um $x] [um $yd] [um $x] [um $yd]
             magic::gencell sky130::sky130_fd_pr__$cell $name w [expr {$w / 1000.0}] l [expr {$l / 1000.0}] nf 1 guard 0 topc $contact botc 0
             select cell $name

@@ -67,11 +67,12 @@ def render(gds, log, png, segments=4, pixels_per_um=10.0):
     # The array edge is at the top of the slice: the first segment is the top one.
     spans = list(reversed(list(zip(heights[:-1], heights[1:]))))
     top_of_image = max(high - low for low, high in spans)
+    named = groups(rows)
     for index, (low, high) in enumerate(spans):
         clip = layout.clip(slice_cell.cell_index(), db.DBox(box.left, low, box.right, high).to_itype(layout.dbu))
         shift = db.DTrans(index * pitch - box.left, top_of_image - high)
         image.insert(db.DCellInstArray(clip, shift))
-        for name, bottom, top in groups(rows):
+        for name, bottom, top in named:
             if top <= low or bottom >= high:
                 continue
             middle = (max(bottom, low) + min(top, high)) / 2
