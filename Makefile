@@ -60,30 +60,36 @@ clean:
 	rm -rf build
 
 # LAYOUT
-# The drawn slice: Magic writes build/layout/lean_column_slice.gds from the layout script.
+# The drawn slice: Magic writes the column cell and the sense cell into build/layout/ from the
+# layout script, one run a cell.
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_CELLS := lean_column_col lean_column_slice
+LVS_NETLISTS := $(LAYOUT_CELLS:%=layout/%_lvs.sp)
 
-layout: layout/lean_column_slice_lvs.sp
+layout: $(LVS_NETLISTS)
 	rm -rf build/layout
 	mkdir -p build/layout
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGIC_RC) ../../layout/lean_column_slice.tcl </dev/null >magic.log 2>&1 || { tail -5 magic.log; exit 1; }
-	@grep -a "^lean_column_slice:" build/layout/magic.log
-	@test -s build/layout/lean_column_slice.gds
+	@for cell in $(LAYOUT_CELLS); do \
+	  (cd build/layout && LAYOUT_CELL=$$cell magic -dnull -noconsole -rcfile $(MAGIC_RC) ../../layout/lean_column_slice.tcl </dev/null >$$cell.log 2>&1) || { tail -5 build/layout/$$cell.log; exit 1; }; \
+	  grep -a "^$$cell:" build/layout/$$cell.log; \
+	  test -s build/layout/$$cell.gds || exit 1; \
+	done
 
-# LVS compares the layout with the slice netlist less its wire-load capacitors
-layout/lean_column_slice_lvs.sp: spice/lean_column_slice.sp layout/lvs_netlist.py
-	$(PYTHON) layout/lvs_netlist.py spice/lean_column_slice.sp $@
+# LVS compares the layout with the cell's netlist less its wire-load capacitors
+layout/%_lvs.sp: spice/%.sp layout/lvs_netlist.py
+	$(PYTHON) layout/lvs_netlist.py $< $@
 
 check-layout-netlist:
 	mkdir -p build
-	$(PYTHON) layout/lvs_netlist.py spice/lean_column_slice.sp build/lean_column_slice_lvs.sp
-	diff layout/lean_column_slice_lvs.sp build/lean_column_slice_lvs.sp
+	@for cell in $(LAYOUT_CELLS); do \
+	  $(PYTHON) layout/lvs_netlist.py spice/$$cell.sp build/$${cell}_lvs.sp && diff layout/$${cell}_lvs.sp build/$${cell}_lvs.sp || exit 1; \
+	done
 
 # the picture in doc/, from the GDS; KLayout's Python module is needed
 layout-image: layout
-	$(PYTHON_EXE) layout/slice_image.py build/layout/lean_column_slice.gds build/layout/magic.log doc/slice_layout.png
+	$(PYTHON_EXE) layout/slice_image.py build/layout/lean_column_slice.gds build/layout/lean_column_slice.log doc/slice_layout.png
 
-# the extracted slice's wiring against the floorplan's targets, after its sign-off has run
+# the extracted sense cell's wiring against the floorplan's targets, after its sign-off has run
 wiring:
 	$(PYTHON) -m lean_column.wiring build/signoff/lean_column_slice/netlists/lean_column_slice.spice
 

@@ -5,7 +5,15 @@
 # diffusion space of 0.27 um at each edge: 2.92 um, rounded up to 3.0 um for the four met2
 # tracks (BL, BLB, VDD, VSS) of the column. The slice spans four columns.
 set column_pitch 3.0
-set slice_width [expr {4 * $column_pitch}]
+
+# CELL
+# The slice is drawn as two cells: the column cell at the pitch of its four columns under the array,
+# and the sense cell at twice that width, two of them side by side under the four column cells and
+# two such tiers. LAYOUT_CELL names the cell to draw.
+set layout_cell $::env(LAYOUT_CELL)
+set cell_columns [dict create lean_column_col 4 lean_column_slice 8]
+if {![dict exists $cell_columns $layout_cell]} { error "this script draws no cell $layout_cell" }
+set slice_width [expr {[dict get $cell_columns $layout_cell] * $column_pitch}]
 
 # CSA SIZES
 set cross_w 4.0;        set cross_l 0.25;   set cross_fingers 4    ;# a side
@@ -34,12 +42,12 @@ set reset_w 0.42
 set sae_p_w 2.0;        set sae_n_w 2.0
 
 # PORTS
-# Names and order come from the subcircuit line of the slice netlist.
-set netlist [open [file join [file dirname [info script]] .. spice lean_column_slice.sp]]
+# Names and order come from the subcircuit line of the cell's netlist.
+set netlist [open [file join [file dirname [info script]] .. spice $layout_cell.sp]]
 set header ""
 set reading 0
 while {[gets $netlist line] >= 0} {
-    if {[string match ".subckt lean_column_slice *" $line]} { set reading 1 } elseif {$reading && ![string match "+*" $line]} break
+    if {[string match ".subckt $layout_cell *" $line]} { set reading 1 } elseif {$reading && ![string match "+*" $line]} break
     if {$reading} { append header " " [string trimleft $line "+"] }
 }
 close $netlist
@@ -103,47 +111,48 @@ for {set k 0} {$k < 4} {incr k} {
 }
 row n $devices
 
-# WRITE DRIVER, CAL SWITCH AND ENABLES
-# cal_res sits in the row under the load-code gates, one row from its CAL switches.
+# WRITE DRIVER AND CAL SWITCH
+# cal_res sits in the row under its CAL switches.
 set group write
 row n [concat \
     [list [fet write_io_en n 2.0 0.15 io WR_EN write_io] [fet write_io_data n 2.0 0.15 write_io di_n VSS] \
         [fet write_iob_data n 2.0 0.15 write_iob DI VSS] [fet write_iob_en n 2.0 0.15 iob WR_EN write_iob] \
         [fet data_inv_n n 0.42 0.15 di_n DI VSS] [fet cal_inv_n n 0.42 0.15 cal_n CAL VSS] \
-        [fet cal_n_io n 0.42 0.15 io CAL cal_io] [fet cal_n_iob n 0.42 0.15 iob CAL cal_iob] \
-        [fet csa_inv_n n 0.42 0.15 csa_en_n CSA_EN VSS]]]
-set devices [list [fet data_inv_p p 0.84 0.15 di_n DI VDDG] [fet cal_inv_p p 0.84 0.15 cal_n CAL VDDG] \
-    [fet cal_p_io p 2.0 0.15 io cal_n cal_io] [fet cal_p_iob p 2.0 0.15 iob cal_n cal_iob] \
-    [fet csa_inv_p p 0.84 0.15 csa_en_n CSA_EN VDDG]]
+        [fet cal_n_io n 0.42 0.15 io CAL cal_io] [fet cal_n_iob n 0.42 0.15 iob CAL cal_iob]]]
+row p [list [fet data_inv_p p 0.84 0.15 di_n DI VDDG] [fet cal_inv_p p 0.84 0.15 cal_n CAL VDDG] \
+    [fet cal_p_io p 2.0 0.15 io cal_n cal_io] [fet cal_p_iob p 2.0 0.15 iob cal_n cal_iob]]
+set group cal_res
+row r [list [fet cal_res r 0.35 $cal_res_l cal_io cal_iob VSS]]
+
+# CSA ENABLE AND LOAD CODE
+set group gates
+set devices [list [fet csa_inv_p p 0.84 0.15 csa_en_n CSA_EN VDDG]]
 for {set b 0} {$b < 3} {incr b} {
     lappend devices [fet load_gate${b}_p_a p 0.84 0.15 load_n$b CSA_EN VDDG] \
         [fet load_gate${b}_p_b p 0.84 0.15 load_n$b LOAD_TRIM$b VDDG]
 }
 row p $devices
-set devices {}
+set devices [list [fet csa_inv_n n 0.42 0.15 csa_en_n CSA_EN VSS]]
 for {set b 0} {$b < 3} {incr b} {
     lappend devices [fet load_gate${b}_n_a n 0.84 0.15 load_n$b CSA_EN load_gate${b}_s1] \
         [fet load_gate${b}_n_b n 0.84 0.15 load_gate${b}_s1 LOAD_TRIM$b VSS]
 }
 row n $devices
-set group cal_res
-row r [list [fet cal_res r 0.35 $cal_res_l cal_io cal_iob VSS]]
 
 # CSA LOADS
-# Each code finger of io sits beside its iob twin.
+# Each code finger of io sits beside its iob twin. The row runs from the widest bit, so only its
+# gates lie under the load-code gates.
 set group loads
 set devices [list [fet load_io p $base_load_w 0.15 io csa_en_n VDDG] [fet load_iob p $base_load_w 0.15 iob csa_en_n VDDG]]
 foreach {b i} {0 0 1 0 1 1} {
     lappend devices [fet load_io_${b}_$i p $load_unit_w 0.15 io load_n$b VDDG] \
         [fet load_iob_${b}_$i p $load_unit_w 0.15 iob load_n$b VDDG]
 }
-row p $devices
-set devices {}
 for {set i 0} {$i < 4} {incr i} {
     lappend devices [fet load_io_2_$i p $load_unit_w 0.15 io load_n2 VDDG] \
         [fet load_iob_2_$i p $load_unit_w 0.15 iob load_n2 VDDG]
 }
-row p $devices
+row p [lreverse $devices]
 
 # LONG VBN DEVICES
 # The CSA sources, their cancelling devices and the trim units carry VBN on the IO side, where the
@@ -155,16 +164,15 @@ proc centroid {a b count} {
     }
     return $out
 }
-proc pair_row {kind w l a b count {extra {}}} {
-    row $kind [concat [list [dummy [lindex $a 0 0]_dummy_left $kind $w $l]] \
-        [centroid $a $b $count] [list [dummy [lindex $a 0 0]_dummy_right $kind $w $l]] $extra]
+proc pair_devices {model w l a b count} {
+    return [concat [list [dummy [lindex $a 0 0]_dummy_left $model $w $l]] [centroid $a $b $count] \
+        [list [dummy [lindex $a 0 0]_dummy_right $model $w $l]]]
 }
-set group cancel
-row n [concat [centroid [fingers cancel_so n $cancel_w $cancel_l csa_en_n VBN csa_en_n $cancel_fingers] \
-    [fingers cancel_sob n $cancel_w $cancel_l csa_en_n VBN csa_en_n $cancel_fingers] $cancel_fingers]]
 set group sources
-pair_row n $source_w $source_l [fingers source_so n $source_w $source_l src_d_so VBN VSS $source_fingers] \
-    [fingers source_sob n $source_w $source_l src_d_sob VBN VSS $source_fingers] $source_fingers
+row n [concat [centroid [fingers cancel_so n $cancel_w $cancel_l csa_en_n VBN csa_en_n $cancel_fingers] \
+    [fingers cancel_sob n $cancel_w $cancel_l csa_en_n VBN csa_en_n $cancel_fingers] $cancel_fingers] \
+    [pair_devices n $source_w $source_l [fingers source_so n $source_w $source_l src_d_so VBN VSS $source_fingers] \
+    [fingers source_sob n $source_w $source_l src_d_sob VBN VSS $source_fingers] $source_fingers]]
 
 # OFFSET TRIM DRIVERS
 # The drivers sit on the IO side of the units: their outputs move when the hold ends during a read,
@@ -180,18 +188,16 @@ for {set b 0} {$b < $trim_bits} {incr b} {
 }
 lappend upper [fet trim_wait_p p 0.42 0.15 trim_wait CSA_EN VDDG]
 lappend lower [fet trim_go_p p 0.84 0.15 trim_go trim_wait VDDG]
-row p $upper
-row p $lower
-row n $ndevices
-row n [list [fet trim_wait_n n 0.42 1.5 trim_wait CSA_EN VSS] [fet trim_go_n n 0.42 0.15 trim_go trim_wait VSS]]
+row p [concat $upper $lower]
+row n [concat $ndevices [list [fet trim_wait_n n 0.42 1.5 trim_wait CSA_EN VSS] [fet trim_go_n n 0.42 0.15 trim_go trim_wait VSS]]]
 
 # OFFSET TRIM UNITS
-# Two rows of nine biased units, drawn upright with their gates joined by poly between them, so the
-# pitch is a diffusion space. The last unit of each row carries the gate contact, and a dummy off to
-# ground ends each row. The second row is the point mirror of the first (ruler order 3 2 3 1 3 2 3
-# 0, then the CAL unit opposite its dummy and bit 0 opposite the fixed unit), so every bit shares
-# one centroid. Each row's drains are strapped in the channel under it, and the drain switches
-# follow in the next row.
+# One row of eighteen biased units, drawn upright with their gates joined by poly between them, so
+# the pitch is a diffusion space. The last unit carries the gate contact, and a dummy off to ground
+# ends the row at each side. The second half mirrors the first (ruler order 3 2 3 1 3 2 3 0, then
+# the CAL unit opposite its dummy and bit 0 opposite the fixed unit), so every bit shares one
+# centroid. The drains are strapped in the channel under the row, and the drain switches follow in
+# the next row.
 proc trim_unit {name drain gate} {
     global trim_unit_w trim_unit_l
     return [fet $name nlvt $trim_unit_w $trim_unit_l $drain $gate VSS]
@@ -213,13 +219,9 @@ set first {3 2 3 1 3 2 3 0 H}
 set second {}
 foreach key [lreverse $first] { lappend second [dict get {H D 0 F 3 3 2 2 1 1} $key] }
 set units {}
-foreach key $first { lappend units [unit_of $key] }
-row u [concat [list [dummy trim_row0_left n $trim_unit_w $trim_unit_l]] $units \
+foreach key [concat $first $second] { lappend units [unit_of $key] }
+row u [concat [list [dummy trim_row_left n $trim_unit_w $trim_unit_l]] $units \
     [list [trim_unit trim_fixed_dummy trim_dfd VSS]]]
-set units {}
-foreach key $second { lappend units [unit_of $key] }
-row u [concat [list [dummy trim_row1_left n $trim_unit_w $trim_unit_l]] $units \
-    [list [dummy trim_row1_right n $trim_unit_w $trim_unit_l]]]
 set group enables
 set devices {}
 for {set b 0} {$b < $trim_bits} {incr b} {
@@ -229,10 +231,10 @@ lappend devices [fet trim_en_half n $trim_switch_w 0.15 trim_eh CSA_EN trim_dh] 
 row n $devices
 
 # SENSE CORE
-# Every device on so and sob sits in the next seven rows, down to the latch inputs, each so device
-# beside its sob twin: the steering switches, the source switches and NMOS diodes with the fixed
-# unit's switch, the difference resistor folded in two, the cross pair, the PMOS loads and the
-# latch input units.
+# Every device on so and sob sits in the next four rows, down to the latch inputs, each so device
+# beside its sob twin: the steering switches between the source switches and NMOS diodes with the
+# fixed unit's switch, the difference resistor folded in two, the cross pair beside the PMOS loads,
+# and the latch input units.
 set group steering
 set devices {}
 for {set b 0} {$b < $trim_bits} {incr b} {
@@ -240,31 +242,25 @@ for {set b 0} {$b < $trim_bits} {incr b} {
         [fet trim_sw_so$b n $trim_switch_w 0.15 so trim_n$b trim_e$b]
 }
 lappend devices [fet trim_sw_half n $trim_switch_w 0.15 so CAL trim_eh] [fet trim_sw_half_dummy n $trim_switch_w 0.15 sob VSS trim_ehd]
-row n $devices 0
-set group diodes
-row n [list [fet diode_so n $diode_w $diode_l so so csa_return] [fet source_sw_so n $source_switch_w 0.15 so CSA_EN src_d_so] \
-    [fet trim_en_fixed n $trim_switch_w 0.15 so CSA_EN trim_df] [fet eq_so_n n $eq_so_w 0.15 so csa_en_n sob] \
-    [fet csa_return n $return_w 0.15 csa_return CSA_EN VSS] [fet trim_en_fixed_dummy n $trim_switch_w 0.15 sob VSS trim_dfd] \
-    [fet source_sw_sob n $source_switch_w 0.15 sob CSA_EN src_d_sob] [fet diode_sob n $diode_w $diode_l sob sob csa_return]]
+row n [concat [list [fet diode_so n $diode_w $diode_l so so csa_return] [fet source_sw_so n $source_switch_w 0.15 so CSA_EN src_d_so] \
+    [fet trim_en_fixed n $trim_switch_w 0.15 so CSA_EN trim_df]] $devices \
+    [list [fet eq_so_n n $eq_so_w 0.15 so csa_en_n sob] [fet csa_return n $return_w 0.15 csa_return CSA_EN VSS] \
+    [fet trim_en_fixed_dummy n $trim_switch_w 0.15 sob VSS trim_dfd] [fet source_sw_sob n $source_switch_w 0.15 sob CSA_EN src_d_sob] \
+    [fet diode_sob n $diode_w $diode_l sob sob csa_return]]]
 set group diff_res
 row h [list [fet diff_res_so r 0.35 $diff_res_l so diff_mid VSS] [fet diff_res_sob r 0.35 $diff_res_l sob diff_mid VSS]]
-set group cross
-pair_row p $cross_w $cross_l [fingers cross_so p $cross_w $cross_l so sob io $cross_fingers] \
-    [fingers cross_sob p $cross_w $cross_l sob so iob $cross_fingers] $cross_fingers
-set group up
-pair_row p $up_w $up_l [fingers up_so p $up_w $up_l so so VDDG $up_fingers] \
-    [fingers up_sob p $up_w $up_l sob sob VDDG $up_fingers] $up_fingers
+set group pairs
+row p [concat [pair_devices p $cross_w $cross_l [fingers cross_so p $cross_w $cross_l so sob io $cross_fingers] \
+    [fingers cross_sob p $cross_w $cross_l sob so iob $cross_fingers] $cross_fingers] \
+    [pair_devices p $up_w $up_l [fingers up_so p $up_w $up_l so so VDDG $up_fingers] \
+    [fingers up_sob p $up_w $up_l sob sob VDDG $up_fingers] $up_fingers]]
 
 # LATCH INPUTS
-# The input units run ABBA over two rows, with a dummy at each end.
+# The input units alternate in pairs (ABBA), with a dummy at each end.
 set group inputs
-set inputs_x [fingers in_x p $input_w 0.15 x so tail $input_units]
-set inputs_y [fingers in_y p $input_w 0.15 y sob tail $input_units]
-set half [expr {$input_units / 2}]
-pair_row p $input_w 0.15 [lrange $inputs_x 0 $half-1] [lrange $inputs_y 0 $half-1] $half \
-    [list [fet eq_so_p p $eq_so_w 0.15 so CSA_EN sob]]
-pair_row p $input_w 0.15 [lrange $inputs_y $half end] [lrange $inputs_x $half end] $half \
-    [list [fet return_up p $return_up_w 0.15 csa_return CSA_EN VDDG]]
+row p [concat [pair_devices p $input_w 0.15 [fingers in_x p $input_w 0.15 x so tail $input_units] \
+    [fingers in_y p $input_w 0.15 y sob tail $input_units] $input_units] \
+    [list [fet eq_so_p p $eq_so_w 0.15 so CSA_EN sob] [fet return_up p $return_up_w 0.15 csa_return CSA_EN VDDG]]]
 
 # COMPLEMENTARY PAIRS
 # The latch's logic is drawn as PMOS over NMOS with one gate: each column holds a PMOS that carries
@@ -306,27 +302,22 @@ foreach device [fingers tail p $tail_w 0.15 tail tail_n VDDG $tail_fingers] { la
 lappend columns [pair [fet sae_p p $sae_p_w 0.15 sae_n SAE VDDG] [fet sae_n n $sae_n_w 0.15 sae_n SAE VSS]] \
     [pair [fet latch_px p $latch_p_w 0.15 x y tail_l] [fet latch_nx n $latch_n_w 0.15 x y VSS]] \
     [pair [fet latch_py p $latch_p_w 0.15 y x tail_l] [fet latch_ny n $latch_n_w 0.15 y x VSS]] \
-    [pair {} [fet reset_x n $reset_w 0.15 x sae_n VSS]] [pair {} [fet reset_y n $reset_w 0.15 y sae_n VSS]]
-pair_rows $columns
-set group gate
-pair_rows [list [pair [fet tail_gate_pa p $tail_gate_p_w 0.15 tail_n SAE VDDG] [fet tail_gate_a n $tail_gate_n_w 0.15 tail_n SAE tail_s]] \
+    [pair {} [fet reset_x n $reset_w 0.15 x sae_n VSS]] [pair {} [fet reset_y n $reset_w 0.15 y sae_n VSS]] \
+    [pair [fet tail_gate_pa p $tail_gate_p_w 0.15 tail_n SAE VDDG] [fet tail_gate_a n $tail_gate_n_w 0.15 tail_n SAE tail_s]] \
     [pair [fet tail_gate_pb p $tail_gate_p_w 0.15 tail_n done_n VDDG] [fet tail_gate_b n $tail_gate_n_w 0.15 tail_s done_n VSS]] \
     [pair $done_inv_p $done_inv_n] \
-    [pair [fet tail_latch p $tail_latch_w 0.15 tail_k sae_n VDDG] {}] [pair [fet tail_keep p $tail_latch_w 0.15 tail_l done_n tail_k] {}]]
+    [pair [fet tail_latch p $tail_latch_w 0.15 tail_k sae_n VDDG] {}] [pair [fet tail_keep p $tail_latch_w 0.15 tail_l done_n tail_k] {}]
+pair_rows $columns
 
-# DECISION DETECT
-set group detect
+# DECISION DETECT, OUTPUT HOLD LATCH AND DONE
+set group logic
 set columns {}
 foreach side {x y} {
     lassign [inverter high_inv_$side high_n_$side high_$side VDDG] p n
     lappend columns [pair [fet high_p_$side p 1.0 0.15 high_n_$side $side VDDG] [fet high_n_$side n 1.0 0.15 high_n_$side $side VSS]] \
         [pair [fet low_p_$side p 0.42 0.15 low_$side $side VDDG] [fet low_n_$side n 1.0 0.15 low_$side $side VSS]] [pair $p $n]
 }
-pair_rows $columns
-
-# OUTPUT HOLD LATCH AND DONE
-set group done
-pair_rows [list [pair [fet pdi_p p 0.42 0.22 pdi_n PDI VDD] [fet pdi_n n 0.42 0.15 pdi_n PDI VSS]] \
+lappend columns [pair [fet pdi_p p 0.42 0.22 pdi_n PDI VDD] [fet pdi_n n 0.42 0.15 pdi_n PDI VSS]] \
     [pair [fet set_p_high_y p 0.42 0.15 set_n high_y VDD] [fet set_n_high_y n 1.26 0.15 set_n high_y set_s1]] \
     [pair [fet set_p_low_x p 0.42 0.15 set_n low_x VDD] [fet set_n_low_x n 1.26 0.15 set_s1 low_x set_s2]] \
     [pair [fet set_p_pdi_n p 0.42 0.15 set_n pdi_n VDD] [fet set_n_pdi n 1.26 0.15 set_s2 pdi_n VSS]] \
@@ -334,23 +325,25 @@ pair_rows [list [pair [fet pdi_p p 0.42 0.22 pdi_n PDI VDD] [fet pdi_n n 0.42 0.
     [pair [fet reset_p_low_y p 0.42 0.15 reset_n low_y VDD] [fet reset_n_low_y n 1.26 0.15 reset_s1 low_y reset_s2]] \
     [pair [fet reset_p_pdi_n p 0.42 0.15 reset_n pdi_n VDD] [fet reset_n_pdi n 1.26 0.15 reset_s2 pdi_n VSS]] \
     [pair [fet done_p_a p 0.84 0.15 DONE set_n VDDG] [fet done_n_a n 0.84 0.15 DONE set_n done_s1]] \
-    [pair [fet done_p_b p 0.84 0.15 DONE reset_n VDDG] [fet done_n_b n 0.84 0.15 done_s1 reset_n VSS]]]
-set group hold
-pair_rows [list [pair [fet hold_p_set p 1.26 0.22 hold set_n VDD] [fet hold_n_set n 1.26 0.15 hold set_n hold_s]] \
+    [pair [fet done_p_b p 0.84 0.15 DONE reset_n VDDG] [fet done_n_b n 0.84 0.15 done_s1 reset_n VSS]] \
+    [pair [fet hold_p_set p 1.26 0.22 hold set_n VDD] [fet hold_n_set n 1.26 0.15 hold set_n hold_s]] \
     [pair [fet hold_p_fb p 0.42 0.22 hold hold_n VDD] [fet hold_n_fb n 1.26 0.15 hold_s hold_n VSS]] \
     [pair [fet hold_p_reset p 1.26 0.22 hold_n reset_n VDD] [fet hold_n_reset n 1.26 0.15 hold_n reset_n hold_ns]] \
     [pair [fet hold_p_fbn p 0.42 0.22 hold_n hold VDD] [fet hold_n_fbn n 1.26 0.15 hold_ns hold VSS]] \
-    [pair [fet q_p p 2.0 0.22 Q hold_n VDD] [fet q_n n 1.0 0.15 Q hold_n VSS]]]
+    [pair [fet q_p p 2.0 0.22 Q hold_n VDD] [fet q_n n 1.0 0.15 Q hold_n VSS]]
+pair_rows $columns
 
 # FLOORPLAN
-# The groups from the array down, as the architecture's Slice floorplan orders them.
-set floorplan {precharge mux write cal_res loads cancel sources drivers units enables steering diodes diff_res
-    cross up inputs latch gate detect done hold}
+# The groups of each cell from the array down, as the architecture's Slice floorplan orders them.
+set floorplans [dict create lean_column_col {precharge mux write cal_res} \
+    lean_column_slice {gates loads sources drivers units enables steering diff_res pairs inputs latch logic}]
+foreach spec $rows {
+    if {[lindex $spec 3] ni [concat {*}[dict values $floorplans]]} { error "row of [lindex $spec 2 0 0] belongs to no cell" }
+}
 set ordered {}
-foreach name $floorplan {
+foreach name [dict get $floorplans $layout_cell] {
     foreach spec $rows { if {[lindex $spec 3] eq $name} { lappend ordered $spec } }
 }
-if {[llength $ordered] != [llength $rows]} { error "a row belongs to no group of the floorplan" }
 set rows $ordered
 
 # GEOMETRY
@@ -370,6 +363,10 @@ set trunk_pitch 640
 set trunk_first 400
 set trunk_count [expr {($width - 2 * $trunk_first) / $trunk_pitch + 1}]
 
+# A tap reaches 15 um of diffusion, so the rows of the wider cell end in a second tap.
+set end_tap [expr {$width > 15000}]
+set row_end [expr {$width - ($end_tap ? 820 : 0)}]
+
 # ROW PLACEMENT
 # Pins are {net x y} with y from the bottom of the row's diffusion: sources and drains give the
 # top of their down-strap, gates the bottom of their up-strap.
@@ -385,18 +382,21 @@ foreach spec $rows {
     set devs {}
     set paints {}
     if {$tap} {
-        set rail [list [expr {$kind in {p cp} ? "VDD" : "VSS"}] 410 150]
-        if {$kind eq "cn"} { lappend gate_pins $rail } else { lappend sd_pins $rail }
+        foreach rail_x [expr {$end_tap ? [list 410 [expr {$width - 410}]] : 410}] {
+            set rail [list [expr {$kind in {p cp} ? "VDD" : "VSS"}] $rail_x 150]
+            if {$kind eq "cn"} { lappend gate_pins $rail } else { lappend sd_pins $rail }
+        }
     }
     if {$kind eq "h"} {
         # Two resistors drawn lengthwise, one over the other: the upper one's outer head (so) straps
         # down past the lower one, which sits 0.6 um to the right, and a met1 strap joins the two
         # inner heads (diff_mid) inside the row.
         lassign $devices upper lower
+        # In the wider cell the heads sit at the middle, under the so and sob trunks.
         set l [nm [lindex $upper 3]]
-        if {$l + 5160 > $width - 1000} { error "resistor [lindex $upper 0] is longer than the slice" }
-        set xa 200
-        set xb 800
+        set xa [expr {$end_tap ? $width / 2 - 880 : 200}]
+        set xb [expr {$xa + 600}]
+        if {$xb + $l + 4360 > $row_end} { error "resistor [lindex $upper 0] is longer than the slice" }
         lappend devs [list [lindex $lower 0] r 350 $l $xb 460] [list [lindex $upper 0] r 350 $l $xa 2630]
         lappend sd_pins [list [lindex $upper 4] [expr {$xa + 160}] 2930] [list [lindex $lower 4] [expr {$xb + 160}] 760]
         lappend paints [list metal1 [expr {$xb + $l + 2025}] 510 [expr {$xb + $l + 2285}] 2930]
@@ -430,7 +430,7 @@ foreach spec $rows {
             if {$i == [lindex $biased 0]} { set group_left $x }
             if {$i == $last} { set group_right $x }
         }
-        if {$x + 1010 > $width - 100} { error "row of [lindex $devices 0 0] is wider than the slice" }
+        if {$x + 1010 > $row_end - 100} { error "row of [lindex $devices 0 0] is wider than the slice" }
         lappend paints [list nsdm [expr {$group_left + 5}] -125 [expr {$group_right + 675}] [expr {$l + 705}]] \
             [list lvtn [expr {$group_left - 50}] 110 [expr {$group_right + 730}] [expr {$l + 470}]]
         set x [expr {$x + 1320}]
@@ -450,7 +450,7 @@ foreach spec $rows {
             continue
         }
         if {$kind in {cp cn}} { set x [lindex $device 7] }
-        if {$x + $l + 580 > $width - 180} { error "row of $name is wider than the slice" }
+        if {$x + $l + 580 > $row_end - 180} { error "row of $name is wider than the slice" }
         set pins [list [list $d [expr {$x + 145}] 150] [list $s [expr {$x + $l + 435}] 150]]
         set contact top
         if {$kind eq "cn"} {
@@ -480,85 +480,12 @@ set row_count [llength $placed]
 # assignment with doglegs, run once outside this project on this placement; it is not part of
 # the project. Nets that join only neighbouring channels climb on met1 past the right end of the
 # rows between them, in this order from the left, so the trunks are left to the long nets.
-set risers {
-    DI PRE_N done_n high_n_x high_n_y high_x high_y hold hold_n low_x low_y pdi_n sae_n trim_dhd
-    trim_e0 trim_e1 trim_e2 trim_e3
-}
 
 # TRUNKS
 # {net position layer}, or {net position layer low high} for a segment from channel low to
 # channel high; the grid starts 0.4 um from the left edge and steps 0.64 um. Bitline trunks lie
 # under their own columns. so and sob, x and y, and io and iob sit at mirrored positions about the
-# middle of the row (7 and 10, 5 and 12, 2 and 15), and the positions between and beside so and
-# sob stay empty over the sense core, so both see the same neighbours at the same distance. No
-# trunk of a trim driver line, trim_go or trim_wait lies next to a trunk of a trim drain or
-# steering node over the channels they share: at the end of the hold the falling lines would
-# couple into the drains of other bits.
-set trunks {
-    {trim_p0 0 metal4}
-    {cal_io 0 metal4}
-    {trim_n1 1 metal3 17 21}
-    {VDDG 1 metal4}
-    {tail 2 metal3}
-    {trim_p1 2 metal3}
-    {io 2 metal4}
-    {LOAD_TRIM0 3 metal3}
-    {tail_n 3 metal4}
-    {CSA_EN 3 metal4 11 16}
-    {trim_n0 3 metal4}
-    {VSS 4 metal4}
-    {set_n 5 metal3}
-    {x 5 metal3}
-    {trim_d3 5 metal3}
-    {trim_n1 5 metal3 21 23}
-    {cal_n 5 metal3}
-    {src_d_so 5 metal4}
-    {SAE 6 metal3}
-    {trim_d0 6 metal3}
-    {OFFSET_TRIM0 6 metal3}
-    {csa_en_n 6 metal4}
-    {so 7 metal3}
-    {trim_d2 7 metal3}
-    {load_n0 7 metal3}
-    {di_n 7 metal3 31 32}
-    {trim_wait 7 metal4}
-    {CSA_EN 8 metal3 21 24}
-    {load_n2 8 metal3}
-    {CAL 8 metal4 17 31}
-    {reset_n 9 metal3}
-    {load_n1 9 metal3}
-    {CAL 9 metal3 31 32}
-    {trim_n2 9 metal4}
-    {tail_l 10 metal3}
-    {sob 10 metal3}
-    {LOAD_TRIM1 10 metal3}
-    {trim_p2 10 metal4}
-    {DONE 11 metal4}
-    {trim_p3 11 metal4}
-    {CSA_EN 11 metal4 24 32}
-    {y 12 metal3}
-    {trim_n3 12 metal3}
-    {cal_iob 12 metal3}
-    {src_d_sob 12 metal4}
-    {OFFSET_TRIM3 13 metal3}
-    {LOAD_TRIM2 13 metal3}
-    {csa_return 13 metal4}
-    {CSA_EN 13 metal4 16 21}
-    {trim_ehd 14 metal3}
-    {OFFSET_TRIM1 14 metal3}
-    {di_n 14 metal3 30 31}
-    {trim_df 14 metal4}
-    {VBN 14 metal4}
-    {trim_eh 15 metal3}
-    {trim_d1 15 metal3 18 19}
-    {OFFSET_TRIM2 15 metal3}
-    {iob 15 metal4}
-    {trim_dh 16 metal3}
-    {VDD 16 metal4}
-    {trim_d1 17 metal3 17 18}
-    {trim_dfd 17 metal4}
-    {trim_go 17 metal4}
-}
+# middle of the cell.
 
 # TRACKS
 # Met2 tracks of each channel from the bottom up. Channel c lies under row c, counted from the
@@ -566,45 +493,128 @@ set trunks {
 # A strap from below that lies within 0.4 um of a strap from above must end on a lower track.
 # Where that order would loop, a net is split: net/below takes the gates of the row under the
 # channel, net/above the sources and drains of the row over it, and its trunk joins the two.
-set tracks {
-    0  {}
-    1  {VSS {hold_s hold_ns Q} VDD hold hold_n}
-    2  {{set_n hold} hold_n reset_n}
-    3  {VSS pdi_n {set_s1 reset_s1 done_s1} VDDG {set_s2 reset_s2} VDD {set_n reset_n} DONE}
-    4  {{PDI set_n} pdi_n high_y low_x high_x reset_n low_y}
-    5  {VSS VDD VDDG low_x high_x high_n_x low_y high_y high_n_y}
-    6  {{x y} high_n_x high_n_y}
-    7  {{VSS tail_k} VDD {tail_s done_n} VDDG {tail_n tail_l}}
-    8  {SAE done_n DONE sae_n}
-    9  {VSS VDD {VDDG y} {tail sae_n} x tail_l}
-    10 {VDDG {tail_n csa_return} VDD SAE y x tail}
-    11 {VDD CSA_EN sob x so tail y}
-    12 {so CSA_EN VDD sob VDDG}
-    13 {VDD so io sob iob}
-    14 {so VDD sob}
-    15 {{VSS trim_dfd} {so src_d_sob} csa_return {src_d_so trim_df} sob}
-    16 {CSA_EN sob trim_e1 {VSS trim_eh} {csa_en_n trim_e3} {so trim_ehd} trim_e0 trim_e2}
-    17 {{trim_p0 trim_n0 trim_e2} VSS {trim_n1 trim_p2 trim_n3} trim_e0 {trim_d0 trim_eh} {trim_p1 trim_d2 CAL} trim_e1 trim_d1 {trim_d3 trim_n2} trim_e3 trim_dh trim_ehd trim_p3 trim_dhd}
-    18 {CSA_EN VSS trim_dhd trim_df trim_d3 trim_d2 trim_d1}
-    19 {VSS {trim_d3 trim_dh} {trim_d2 VBN} {trim_d0 trim_dfd} trim_d1}
-    20 {VSS {trim_wait VBN} trim_go}
-    21 {{trim_p0 trim_n2 trim_p2 trim_n3} {VSS trim_wait trim_p3} trim_n1 trim_foot trim_p1 CSA_EN trim_n0}
-    22 {VDD {OFFSET_TRIM0 trim_n2 trim_n3} trim_go {trim_p0 trim_n1 OFFSET_TRIM2} {trim_n0 OFFSET_TRIM1} {trim_p1 trim_p2 OFFSET_TRIM3} VDDG trim_p3}
-    23 {VDD trim_go {trim_n0 trim_n1 trim_wait} {trim_n2 trim_n3} VDDG}
-    24 {{OFFSET_TRIM0 OFFSET_TRIM2} trim_go VSS OFFSET_TRIM1 src_d_so src_d_sob CSA_EN OFFSET_TRIM3}
-    25 {VSS csa_en_n VBN}
-    26 {VDD VBN VDDG io iob}
-    27 {VDD load_n2 VDDG io iob}
-    28 {{cal_io load_n0} {csa_en_n load_n1}}
-    29 {VSS cal_iob {load_n0 load_gate2_s1} {load_gate0_s1 load_n1} {load_gate1_s1 load_n2}}
-    30 {VDD CSA_EN {cal_io csa_en_n load_n1} di_n {io LOAD_TRIM1} {LOAD_TRIM0 iob} {cal_n cal_iob} load_n2 LOAD_TRIM2 VDDG load_n0}
-    31 {{CAL LOAD_TRIM1} {LOAD_TRIM0 LOAD_TRIM2} cal_io csa_en_n CSA_EN DI {io cal_iob} {write_io cal_n} VSS write_iob iob di_n}
-    32 {{VSS CAL} {WR_EN BLB2} {BL0 di_n BL3} {BLB0 DI} io iob {BL1 BL2 CSA_EN} {BLB1 BLB3}}
-    33 {VDD {SEL0 SEL1 SEL2 SEL3} {BL0 BLB0 BL1 BL2 BLB3} io iob {BLB1 BL3} BLB2}
-    34 {VDD {SEL_N0 SEL_N1 SEL_N2 SEL_N3} {BL0 io} VDDG {BLB0 BL2} {BL1 BLB3} {BLB1 iob} BLB2 BL3}
-    35 {VDD PRE_N {BL0 BLB0 BL1 BL2 BLB3} VDDG {BLB1 BL3} BLB2}
-    36 {PRE_N}
+
+# TABLES OF THE COLUMN CELL
+set table(lean_column_col,risers) {
+    CAL DI PRE_N VSS cal_iob cal_n
 }
+set table(lean_column_col,trunks) {
+    {VDD 1 metal4}
+    {io 2 metal4}
+    {di_n 4 metal3}
+    {cal_io 6 metal3}
+    {VDDG 7 metal4}
+    {iob 15 metal4}
+}
+set table(lean_column_col,tracks) {
+    0  {cal_io}
+    1  {{VDD io iob} cal_iob di_n VDDG cal_n cal_io}
+    2  {DI io CAL {write_io cal_n} VSS write_iob iob cal_io cal_iob di_n}
+    3  {VSS {WR_EN CAL} {BL0 di_n BLB1 BL3} {BLB0 DI} io iob {BL1 BL2 BLB3} BLB2}
+    4  {{VDD SEL1 SEL2 SEL3} {SEL0 BL1 BL2 BLB3} {BL0 BLB0 BLB1 BL3} io iob BLB2}
+    5  {{VDD SEL_N1 SEL_N2 SEL_N3} {SEL_N0 BL2} {BL0 io} {BLB0 BLB2} {BL1 BLB3} {BLB1 iob} BL3 VDDG}
+    6  {{VDD BLB3} PRE_N {BL0 BLB0 BL1 BL2} VDDG {BLB1 BL3} BLB2}
+    7  {PRE_N}
+}
+
+# TABLES OF THE SENSE CELL
+set table(lean_column_slice,risers) {
+
+}
+set table(lean_column_slice,trunks) {
+    {trim_p0 0 metal3}
+    {trim_df 1 metal3}
+    {VSS 1 metal3 10 12}
+    {high_n_x 2 metal3}
+    {trim_d1 2 metal3}
+    {VBN 2 metal3}
+    {trim_d2 3 metal3}
+    {VSS 3 metal3 10 12}
+    {trim_d0 4 metal3}
+    {OFFSET_TRIM0 4 metal3}
+    {LOAD_TRIM0 4 metal3}
+    {sae_n 5 metal3}
+    {trim_n0 5 metal4}
+    {low_x 6 metal3}
+    {trim_e0 6 metal3}
+    {OFFSET_TRIM1 6 metal3}
+    {LOAD_TRIM1 6 metal3}
+    {high_n_y 7 metal3}
+    {csa_en_n 7 metal4}
+    {high_x 8 metal3}
+    {trim_dh 8 metal3}
+    {OFFSET_TRIM2 8 metal3}
+    {load_n2 8 metal3}
+    {high_y 9 metal3}
+    {tail_n 9 metal3}
+    {CSA_EN 9 metal4}
+    {trim_e2 10 metal3}
+    {VDDG 10 metal4}
+    {LOAD_TRIM2 11 metal3}
+    {VSS 11 metal4}
+    {low_y 12 metal3}
+    {tail 12 metal3}
+    {load_n1 12 metal3}
+    {VSS 12 metal4 7 12}
+    {pdi_n 13 metal3}
+    {trim_dhd 13 metal3}
+    {OFFSET_TRIM3 13 metal3}
+    {load_n0 13 metal3}
+    {io 13 metal4}
+    {trim_p1 14 metal3}
+    {x 15 metal3}
+    {trim_p2 15 metal3}
+    {src_d_so 15 metal4}
+    {VSS 16 metal3 1 8}
+    {trim_go 16 metal3}
+    {set_n 17 metal3}
+    {so 17 metal3}
+    {VSS 18 metal3 1 8}
+    {reset_n 19 metal3}
+    {sob 19 metal3}
+    {trim_wait 19 metal3}
+    {VSS 20 metal3 1 8}
+    {y 21 metal3}
+    {trim_p3 21 metal3}
+    {src_d_sob 21 metal4}
+    {trim_n2 22 metal4}
+    {DONE 23 metal3}
+    {trim_eh 23 metal3}
+    {iob 23 metal4}
+    {done_n 24 metal3}
+    {VSS 24 metal4 7 12}
+    {trim_dfd 25 metal3}
+    {VDD 25 metal4}
+    {hold 26 metal3}
+    {csa_return 26 metal3}
+    {trim_n3 26 metal4}
+    {trim_e3 27 metal3}
+    {trim_ehd 28 metal3}
+    {hold_n 29 metal3}
+    {trim_e1 29 metal3}
+    {trim_d3 30 metal3}
+    {trim_n1 31 metal4}
+}
+set table(lean_column_slice,tracks) {
+    0  {}
+    1  {VSS {high_n_x high_x pdi_n set_s2 reset_s1 done_s1 hold_s hold_ns Q} {VDDG hold_n} {low_x low_y reset_s2 DONE hold} {high_n_y high_y set_s1 reset_n} VDD set_n}
+    2  {{x set_n hold} {high_n_x low_x reset_n} {y hold_n} {high_n_y PDI low_y} high_x high_y pdi_n sae_n}
+    3  {VSS VDD {tail tail_s done_n} VDDG {sae_n x tail_k} tail_n tail_l y}
+    4  {{tail_n VDDG} VDD {sae_n csa_return} {SAE done_n} so sob DONE x y tail}
+    5  {VDD/below so/below sob VDD/above so/above io iob CSA_EN VDDG}
+    6  {VDD sob so}
+    7  {VSS {trim_df trim_e2 trim_e3} {so trim_dfd} csa_return {src_d_so trim_eh} {trim_e0 trim_e1} sob src_d_sob trim_ehd}
+    8  {{trim_p0 trim_p1 trim_n2} VSS {trim_e0 csa_en_n} {trim_d1 CSA_EN} {so trim_n3} {trim_d0 trim_n0 trim_n1} trim_e1 {trim_d2 trim_d3} {trim_e2 trim_p2 trim_p3} trim_e3 trim_eh {trim_dh trim_dhd sob} trim_ehd CAL}
+    9  {{trim_df trim_dfd} {CSA_EN trim_dhd} VSS trim_d1 trim_d2 trim_d3 trim_d0 trim_dh}
+    10 {VSS {trim_p0 trim_n1} {trim_foot trim_wait} VBN {trim_n0 trim_p1 trim_go} trim_n2 trim_p2 trim_n3 trim_p3}
+    11 {VDD trim_go {OFFSET_TRIM0 OFFSET_TRIM1 OFFSET_TRIM2 OFFSET_TRIM3 trim_p1 trim_p3} {trim_n0 CSA_EN} trim_p0 trim_n1 trim_n2 trim_n3 trim_wait VDDG trim_p2}
+    12 {{OFFSET_TRIM0 trim_n0 trim_n1} trim_go VSS {OFFSET_TRIM1 OFFSET_TRIM2 CSA_EN src_d_so} {csa_en_n trim_wait} {OFFSET_TRIM3 trim_n2 trim_n3} src_d_sob}
+    13 {VDD VBN io VSS iob VDDG}
+    14 {load_n2 VSS csa_en_n load_n0 {load_gate0_s1 load_n1} {load_gate1_s1 load_gate2_s1}}
+    15 {VDD {CSA_EN LOAD_TRIM2} {csa_en_n load_n2} {LOAD_TRIM0 LOAD_TRIM1} VDDG load_n0 load_n1}
+    16 {{CSA_EN LOAD_TRIM2} {LOAD_TRIM0 LOAD_TRIM1}}
+}
+lassign [list $table($layout_cell,risers) $table($layout_cell,trunks) $table($layout_cell,tracks)] risers trunks tracks
 
 # RISER PINS
 # A riser crosses each row between its lowest and highest channel at the free right end.
@@ -623,7 +633,7 @@ foreach net $risers {
     set high [tcl::mathfunc::max {*}[dict get $channels $net]]
     for {set r $low} {$r < $high} {incr r} {
         set x [lindex $placed $r 7]
-        if {$x + 130 > $width - 150} { error "no room for riser $net in row $r" }
+        if {$x + 130 > $row_end - 150} { error "no room for riser $net in row $r" }
         lset placed $r 3 [concat [lindex $placed $r 3] [list [list $net $x 200]]]
         lset placed $r 4 [concat [lindex $placed $r 4] [list [list $net $x 200]]]
         lset placed $r 7 [expr {$x + 400}]
@@ -650,7 +660,7 @@ for {set c 0} {$c <= $row_count} {incr c} {
 # A trunk entry is {net position layer} for a trunk over all the net's channels, or {net position
 # layer low high} for a segment between two of its channels; segments of one net meet on its met2
 # track in a shared channel.
-for {set k 0} {$k < 4} {incr k} {
+for {set k 0} {$k < 4 && [info exists net_channels(BL0)]} {incr k} {
     foreach {net offset} [list BL$k 0.6 BLB$k 2.4] {
         set position [expr {int(round(([nm [expr {$k * $column_pitch + $offset}]] - $trunk_first) / double($trunk_pitch)))}]
         lappend trunks [list $net [expr {min($position, $trunk_count - 1)}] metal3]
@@ -794,7 +804,7 @@ proc track_y {c t} {
 
 # DRAWING
 drc off
-load lean_column_slice -silent
+load $layout_cell -silent
 box 0 0 0 0
 
 # devices and taps
@@ -840,11 +850,13 @@ for {set r 0} {$r < $row_count} {incr r} {
     if {$tap} {
         set tap_layer [expr {$kind in {p cp} ? "nsd" : "psd"}]
         set contact_layer [expr {$kind in {p cp} ? "nsc" : "psc"}]
-        rect $tap_layer 200 $yd 620 [expr {$yd + 420}]
-        rect $contact_layer 325 [expr {$yd + 125}] 495 [expr {$yd + 295}]
-        rect locali 285 [expr {$yd + 45}] 535 [expr {$yd + 375}]
-        rect mcon 325 [expr {$yd + 125}] 495 [expr {$yd + 295}]
-        rect metal1 265 [expr {$yd + 60}] 555 [expr {$yd + 360}]
+        foreach x0 [expr {$end_tap ? [list 0 [expr {$width - 820}]] : 0}] {
+            rect $tap_layer [expr {$x0 + 200}] $yd [expr {$x0 + 620}] [expr {$yd + 420}]
+            rect $contact_layer [expr {$x0 + 325}] [expr {$yd + 125}] [expr {$x0 + 495}] [expr {$yd + 295}]
+            rect locali [expr {$x0 + 285}] [expr {$yd + 45}] [expr {$x0 + 535}] [expr {$yd + 375}]
+            rect mcon [expr {$x0 + 325}] [expr {$yd + 125}] [expr {$x0 + 495}] [expr {$yd + 295}]
+            rect metal1 [expr {$x0 + 265}] [expr {$yd + 60}] [expr {$x0 + 555}] [expr {$yd + 360}]
+        }
     }
     if {$kind in {p cp}} {
         set well_top [expr {$yd + [lindex $placed $r 6]}]
@@ -942,8 +954,8 @@ foreach net $ports {
 
 # OUTPUT
 box 0 0 [um $width] [um $height]
-puts "lean_column_slice: [expr {$width / 1000.0}] x [expr {$height / 1000.0}] um, $row_count rows"
-save lean_column_slice
+puts "$layout_cell: [expr {$width / 1000.0}] x [expr {$height / 1000.0}] um, $row_count rows"
+save $layout_cell
 writeall force
-gds write lean_column_slice.gds
+gds write $layout_cell.gds
 quit -noprompt
