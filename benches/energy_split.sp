@@ -22,10 +22,11 @@ save v(vdd) v(q0) v(q1) v(q2) v(q3) i(vdd) xmac.sae
 * BLOCK METERS AND SLICE 0 SUPPLY DEVICES
 save i(v.xmac.vmeter_vdd_xarray) i(v.xmac.vmeter_vdd_xrowdec) i(v.xmac.vmeter_vddg_xrowdec) i(v.xmac.vmeter_vdd_xctrl)
 foreach k 0 1 2 3
+  save i(v.xmac.vmeter_vdd_xcol{$k}) i(v.xmac.vmeter_vddg_xcol{$k})
   save i(v.xmac.vmeter_vdd_xslice{$k}) i(v.xmac.vmeter_vddg_xslice{$k})
 end
 foreach d pre_bl0 pre_bl1 pre_bl2 pre_bl3 pre_blb0 pre_blb1 pre_blb2 pre_blb3 pre_io pre_iob
-  save @m.xmac.xslice0.x{$d}.msky130_fd_pr__pfet_01v8[id]
+  save @m.xmac.xcol0.x{$d}.msky130_fd_pr__pfet_01v8[id]
 end
 foreach d load_io load_io_0_0 load_io_1_0 load_io_1_1 load_io_2_0 load_io_2_1 load_io_2_2 load_io_2_3 load_iob load_iob_0_0 load_iob_1_0 load_iob_1_1 load_iob_2_0 load_iob_2_1 load_iob_2_2 load_iob_2_3 up_so up_sob return_up
   save @m.xmac.xslice0.x{$d}.msky130_fd_pr__pfet_01v8[id]
@@ -59,18 +60,19 @@ wrdata read.txt v(vdd) v(q0) v(q1) v(q2) v(q3) i(vdd) sae
 
 * SUPPLY SPLIT
 * Currents into each block from VDD and VDDG, and the drain currents of slice 0's precharge, CSA
-* and latch PMOS, which ngspice gives positive from source to drain.
+* and latch PMOS, which ngspice gives positive from source to drain. A slice is its column cell
+* and its sense cell.
 let array = i(v.xmac.vmeter_vdd_xarray)
 let rowdec = i(v.xmac.vmeter_vdd_xrowdec) + i(v.xmac.vmeter_vddg_xrowdec)
 let ctrl = i(v.xmac.vmeter_vdd_xctrl) - i(v.xmac.vmeter_vddg_xrowdec)
 let slices = 0 * array
 foreach k 0 1 2 3
-  let slice{$k} = i(v.xmac.vmeter_vdd_xslice{$k}) + i(v.xmac.vmeter_vddg_xslice{$k})
-  let ctrl = ctrl - i(v.xmac.vmeter_vddg_xslice{$k})
+  let slice{$k} = i(v.xmac.vmeter_vdd_xcol{$k}) + i(v.xmac.vmeter_vddg_xcol{$k}) + i(v.xmac.vmeter_vdd_xslice{$k}) + i(v.xmac.vmeter_vddg_xslice{$k})
+  let ctrl = ctrl - i(v.xmac.vmeter_vddg_xcol{$k}) - i(v.xmac.vmeter_vddg_xslice{$k})
 end
 let precharge = 0 * array
 foreach d pre_bl0 pre_bl1 pre_bl2 pre_bl3 pre_blb0 pre_blb1 pre_blb2 pre_blb3 pre_io pre_iob
-  let precharge = precharge + @m.xmac.xslice0.x{$d}.msky130_fd_pr__pfet_01v8[id]
+  let precharge = precharge + @m.xmac.xcol0.x{$d}.msky130_fd_pr__pfet_01v8[id]
 end
 let csa = 0 * array
 foreach d load_io load_io_0_0 load_io_1_0 load_io_1_1 load_io_2_0 load_io_2_1 load_io_2_2 load_io_2_3 load_iob load_iob_0_0 load_iob_1_0 load_iob_1_1 load_iob_2_0 load_iob_2_1 load_iob_2_2 load_iob_2_3 up_so up_sob return_up

@@ -67,9 +67,17 @@ Rot1 lowsrc OFFSET_TRIM1 50
 Rot2 lowsrc OFFSET_TRIM2 50
 Rot3 highsrc OFFSET_TRIM3 50
 
-* SLICE
-Xslice BL0 BL1 BL2 BL3 BLB0 BLB1 BLB2 BLB3 SEL0 SEL1 SEL2 SEL3 SEL_N0 SEL_N1 SEL_N2 SEL_N3
-+ PRE_N CSA_EN SAE WR_EN DI CAL VBN LOAD_TRIM0 LOAD_TRIM1 LOAD_TRIM2
+* COLUMN CELL, IO WIRE AND SENSE CELL
+* The column cell is not drawn in this configuration, so its schematic is included, and only the
+* sense cell is the extracted one.
+.include $ROOT/spice/lean_column_col.sp
+* The IO wire is the far tier's. At 10 MHz 28 fF moves the real part of Rin by under 0.01 %, so
+* neither tier is the worse one for Rin, and the far tier is the one that the read fixture uses.
+Xcol BL0 BL1 BL2 BL3 BLB0 BLB1 BLB2 BLB3 SEL0 SEL1 SEL2 SEL3 SEL_N0 SEL_N1 SEL_N2 SEL_N3
++ PRE_N WR_EN DI CAL io iob VDDG VDD 0 lean_column_col
+Cio io 0 28f
+Ciob iob 0 28f
+Xslice io iob CSA_EN SAE CAL VBN LOAD_TRIM0 LOAD_TRIM1 LOAD_TRIM2
 + OFFSET_TRIM0 OFFSET_TRIM1 OFFSET_TRIM2 OFFSET_TRIM3 PDI Q DONE VDDG VDD 0 lean_column_slice
 Cq Q 0 20f $ next stage
 
@@ -83,12 +91,12 @@ Iinb BLB0 0 dc 0 ac 0.5
 * the resistance.
 .control
 op
-let io_v = v(xslice.io)
+let io_v = v(io)
 let so_v = v(xslice.so)
 let vbn_v = v(vbn)
 print io_v so_v vbn_v
 ac lin 1 10meg 10meg
-let rin_ohm = real(v(xslice.io) - v(xslice.iob))
+let rin_ohm = real(v(io) - v(iob))
 print rin_ohm
 .endc
 .end

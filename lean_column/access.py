@@ -23,7 +23,7 @@ SETTLED_BEFORE_FALL_NS = 0.5
 # BENCH DECK
 DECK = Path("benches/access.sp")
 TOP = Path("spice/lean_column.sp")
-OTHER_CELLS = ("lean_column_array", "lean_column_rowdec", "lean_column_ctrl", "lean_column_slice")
+OTHER_CELLS = ("lean_column_array", "lean_column_rowdec", "lean_column_ctrl", "lean_column_col", "lean_column_slice")
 SLICE = "xmac.xslice0"
 SCHEMATIC_PROBE = f"@m.{SLICE}.xsource_so.m{netlist.SOURCE_MODEL}[id]"
 # signoff's own start-up lines for a deck run, which a command run does not get

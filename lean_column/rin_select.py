@@ -37,13 +37,13 @@ def table_from_sweep(sweep, limit=LIMIT_OHM):
 
 def rin_deck(supply, load_code):
     state = sb.State(supply, mode="read", load_code=load_code)
-    lines = [TITLE, ngspice.includes(["lean_column_ctrl"])] + sb.fixture(state, settled=True)
+    lines = [TITLE, ngspice.includes([sb.COLUMN_CELL, "lean_column_ctrl"])] + sb.fixture(state, settled=True)
     lines += [
         ".control",
         "op",
         "print v(vbn) v(vddg)",
         "ac lin 1 10meg 10meg",
-        "let rin_ohm = real(v(xslice.io) - v(xslice.iob))",
+        "let rin_ohm = real(v(io) - v(iob))",
         "print rin_ohm",
         ".endc",
         ".end",

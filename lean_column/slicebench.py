@@ -1,8 +1,10 @@
-"""Read and CAL fixture around one lean_column_slice, shared by the command benches.
+"""Read and CAL fixture around one slice, shared by the command benches.
 
-Every logic input comes through 50 ohm with 200 ps edges. The bias and the gated supply come from
-the reference and the header of lean_column_ctrl, with PD low. The bitline ports carry a lumped equivalent of the 16 access
-drains and the wire of one array column.
+The slice is a lean_column_col and its lean_column_slice, joined by the IO lines of the far tier
+with their wire. Every logic input comes through 50 ohm with 200 ps edges. The bias and the gated
+supply come from the reference and the header of lean_column_ctrl, with PD low. The bitline ports
+of the column cell carry a lumped equivalent of the 16 access drains and the wire of one array
+column.
 
 In a read, the strobe raises WL_EN, one wordline rises through a predecoder and a row of
 lean_column_rowdec, and SAE comes from the replica path of lean_column_ctrl copied into the
@@ -29,7 +31,9 @@ Q_SETTLE = 1.0e-9             # DONE is read this long before the end, Q at the 
 TSTEP = "50p"
 Q_LOAD = "20f"                # next stage of Q
 PRODUCTION = (1.8, 27.0)      # supply and temperature of the trim search
-FIXTURE_CELLS = ["lean_column_ctrl", "lean_column_rowdec", "lean_column_array"]   # bias, row and replica
+IO_WIRE = "28f"               # far tier, past the near tier's sense cells
+COLUMN_CELL = "lean_column_col"
+FIXTURE_CELLS = [COLUMN_CELL, "lean_column_ctrl", "lean_column_rowdec", "lean_column_array"]   # bitline part, bias, row and replica
 
 
 @dataclass(frozen=True)
@@ -169,8 +173,8 @@ def replica_lines():
         "xsa3 sae_rd_n SAE_CAL_N sae_x VDDG VDD 0 lean_column_ctrl_nand2",
         "xsa4 sae_x sae_b VDDG VDD 0 lean_column_ctrl_inv wn=0.84 wp=1.68",
         "xsa5 sae_b SAE VDDG VDD 0 lean_column_ctrl_inv wn=1.68 wp=3.36",
-        "* the other three slices and the SAE wire of spice/lean_column.sp",
-        "csae_load SAE 0 22f",
+        "* the other three sense cells and the SAE wire of spice/lean_column.sp",
+        "csae_load SAE 0 44f",
     ]
 
 
@@ -196,9 +200,12 @@ def fixture(state, settled=False):
         lines.append("* CELL-LIKE CURRENT AT THE SELECTED COLUMN, one side, following the wordline")
         lines.append(f"ginject BL0 0 WL 0 {gain_bl:.6g}")
         lines.append(f"ginject_b BLB0 0 WL 0 {gain_blb:.6g}")
-    lines.append("* SLICE")
-    lines.append("xslice BL0 BL1 BL2 BL3 BLB0 BLB1 BLB2 BLB3 SEL0 SEL1 SEL2 SEL3 SEL_N0 SEL_N1 SEL_N2 SEL_N3")
-    lines.append("+ PRE_N CSA_EN SAE WR_EN DI CAL VBN LOAD_TRIM0 LOAD_TRIM1 LOAD_TRIM2")
+    lines.append("* COLUMN CELL, IO WIRE AND SENSE CELL")
+    lines.append("xcol BL0 BL1 BL2 BL3 BLB0 BLB1 BLB2 BLB3 SEL0 SEL1 SEL2 SEL3 SEL_N0 SEL_N1 SEL_N2 SEL_N3")
+    lines.append(f"+ PRE_N WR_EN DI CAL io iob VDDG VDD 0 {COLUMN_CELL}")
+    lines.append(f"cio io 0 {IO_WIRE}")
+    lines.append(f"ciob iob 0 {IO_WIRE}")
+    lines.append("xslice io iob CSA_EN SAE CAL VBN LOAD_TRIM0 LOAD_TRIM1 LOAD_TRIM2")
     lines.append("+ OFFSET_TRIM0 OFFSET_TRIM1 OFFSET_TRIM2 OFFSET_TRIM3 PDI Q DONE VDDG VDD 0 lean_column_slice")
     lines.append(f"cq Q 0 {Q_LOAD}")
     return lines

@@ -290,7 +290,8 @@ def trims(table=LOAD_CODES):
 
 TOP_LEVEL = Path(__file__).resolve().parent.parent / "spice" / "lean_column.sp"
 METERED = {"lean_column_array": ("VDD",), "lean_column_rowdec": ("VDD", "VDDG"),
-           "lean_column_ctrl": ("VDD",), "lean_column_slice": ("VDD", "VDDG")}
+           "lean_column_ctrl": ("VDD",), "lean_column_col": ("VDD", "VDDG"),
+           "lean_column_slice": ("VDD", "VDDG")}
 
 
 def metered_top(text=None):

@@ -5,7 +5,10 @@ from lean_column import netlist
 SCHEMATIC = """.subckt lean_column_slice_inv A Y VDDG VDD VSS
 Xn Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 .ends
-.subckt lean_column_slice BL0
+.subckt lean_column_col BL0 SEL0 io VDD VSS
+Xmux_n_bl0 BL0 SEL0 io VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+.ends
+.subckt lean_column_slice io iob
 + VBN VDD VSS
 Xsource_so src_d_so VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32
 + pd=16.58 ps=16.58 $ CSA current source
@@ -15,7 +18,7 @@ Xtrim trim_d0 VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8
 """
 
 EXTRACTED = """* extracted
-.subckt lean_column_slice BL0 VBN VDD VSS
+.subckt lean_column_slice io iob VBN VDD VSS
 X12 VSS VBN src_d_so VSS sky130_fd_pr__nfet_01v8 w=4 l=1
 X2 trim_d3 VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8
 X30 src_d_so VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1
@@ -45,9 +48,14 @@ def test_continuation_lines_are_joined():
     assert len(devices) == 3
 
 
+def test_devices_of_the_column_cell_stay_apart():
+    assert [words[0] for words in netlist.cell_devices(SCHEMATIC, "lean_column_col")] == ["Xmux_n_bl0"]
+    assert "Xmux_n_bl0" not in [words[0] for words in netlist.cell_devices(SCHEMATIC)]
+
+
 def test_missing_cell_or_source_fails():
     with pytest.raises(netlist.NetlistError):
-        netlist.source_fingers(SCHEMATIC.replace("lean_column_slice BL0", "other BL0"))
+        netlist.source_fingers(SCHEMATIC.replace("lean_column_slice io", "other io"))
     with pytest.raises(netlist.NetlistError):
         netlist.source_fingers(EXTRACTED.replace("src_d_so VBN VSS", "src_d_x VBN VSS").replace("VSS VBN src_d_so", "VSS VBN src_d_x"))
     with pytest.raises(netlist.NetlistError):

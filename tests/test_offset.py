@@ -317,6 +317,32 @@ def test_decision_from_q_once_done():
         sb.decision({"done_end": 1.79, "q_end": 0.9}, 1.8)
 
 
+# FIXTURE
+
+def ports(cell):
+    text = (ROOT / "spice" / f"{cell}.sp").read_text().replace("\n+", " ")
+    return re.search(rf"^\.subckt {cell} (.*)$", text, re.M)[1].split()
+
+
+def instance(lines, name):
+    found = [line.split() for line in "\n".join(lines).replace("\n+", " ").splitlines() if line.split()[:1] == [name]]
+    assert len(found) == 1, name
+    return found[0]
+
+
+def test_fixture_joins_the_column_and_sense_cells_by_the_io_lines():
+    lines = sb.fixture(sb.State(1.4))
+    column, sense = instance(lines, "xcol"), instance(lines, "xslice")
+    assert column[-1] == "lean_column_col" and sense[-1] == "lean_column_slice"
+    column_nodes = dict(zip(ports("lean_column_col"), column[1:-1], strict=True))
+    sense_nodes = dict(zip(ports("lean_column_slice"), sense[1:-1], strict=True))
+    for side in ("io", "iob"):
+        assert column_nodes[side] == sense_nodes[side] == side
+        assert f"c{side} {side} 0 28f" in lines
+    assert column_nodes["BL0"] == "BL0" and column_nodes["CAL"] == sense_nodes["CAL"] == "CAL"
+    assert "lean_column_col" in sb.FIXTURE_CELLS
+
+
 def test_offset_needs_the_corner(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_VDD", raising=False)
     assert ofs.main() == 1

@@ -6,6 +6,7 @@ import pytest
 from lean_column import rin_select
 
 CASES = Path(__file__).parent / "cases"
+ROOT = Path(__file__).parent.parent
 
 
 def read_sweep(path):
@@ -71,6 +72,22 @@ def test_deck_sets_the_load_code(monkeypatch, tmp_path):
     assert "vcsa_en csa_en_drive 0 dc 1.4" in deck
     assert "vpre_n pre_n_drive 0 dc 1.4" in deck
     assert "ac lin 1 10meg 10meg" in deck
+    assert "let rin_ohm = real(v(io) - v(iob))" in deck
+
+
+def test_deck_adds_the_column_cell_the_netlist_lacks(monkeypatch, tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt lean_column_slice A\n.ends\n.subckt lean_column_ctrl A\n.ends\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.chdir(ROOT)
+    deck = rin_select.rin_deck(1.8, 2)
+    includes = [line for line in deck.splitlines() if line.startswith(".include")]
+    assert len(includes) == 3 and includes[-1].endswith("spice/lean_column_col.sp")
+    netlist.write_text(netlist.read_text() + ".subckt lean_column_col A\n.ends\n")
+    assert rin_select.rin_deck(1.8, 2).count(".include") == 2
 
 
 def test_missing_corner_fails(monkeypatch, capsys):

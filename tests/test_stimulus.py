@@ -140,11 +140,12 @@ def test_trim_pins_follow_the_code_bits():
 def test_every_block_supply_gets_a_meter():
     lines = st.metered_top()
     meters = [line.split() for line in lines if line.startswith("vmeter_")]
-    assert len(meters) == 1 + 2 + 1 + 4 * 2
+    assert len(meters) == 1 + 2 + 1 + 4 * 2 + 4 * 2
     assert all(words[3] == "0" for words in meters)
     instances = {line.split()[0]: line.split() for line in lines if line.startswith("x")}
     assert "VDD_xarray" in instances["xarray"] and "VDD" not in instances["xarray"]
     assert "VDDG_xslice2" in instances["xslice2"] and "VDD_xslice2" in instances["xslice2"]
+    assert "VDDG_xcol3" in instances["xcol3"] and "VDD_xcol3" in instances["xcol3"]
     # the control block makes VDDG, so its VDDG pin stays on the net
     assert "VDDG" in instances["xctrl"] and "VDD_xctrl" in instances["xctrl"]
     assert lines.index("* supply meters") < lines.index(".ends lean_column")
@@ -169,6 +170,41 @@ def test_supply_pin_twice_fails():
     text = TOP.read_text().replace("RBL VDD VSS lean_column_array", "VDD VDD VSS lean_column_array")
     with pytest.raises(ValueError):
         st.metered_top(text)
+
+
+# TOP LEVEL
+
+def subckt_ports(cell):
+    text = (TOP.parent / f"{cell}.sp").read_text().replace("\n+", " ")
+    return re.search(rf"^\.subckt {cell} (.*)$", text, re.M)[1].split()
+
+
+def top_instances():
+    lines = TOP.read_text().replace("\n+", " ").splitlines()
+    return {line.split()[0]: line.split() for line in lines if line.startswith("x")}
+
+
+@pytest.mark.parametrize("slice_index", range(4))
+def test_each_column_cell_feeds_its_own_sense_cell(slice_index):
+    instances = top_instances()
+    column, sense = instances[f"xcol{slice_index}"], instances[f"xslice{slice_index}"]
+    column_nodes = dict(zip(subckt_ports(column[-1]), column[1:-1], strict=True))
+    sense_nodes = dict(zip(subckt_ports(sense[-1]), sense[1:-1], strict=True))
+    for side in ("io", "iob"):
+        assert column_nodes[side] == sense_nodes[side] == f"{side}{slice_index}"
+    assert [column_nodes[f"BL{c}"] for c in range(4)] == [f"BL{4 * slice_index + c}" for c in range(4)]
+    assert column_nodes["DI"] == f"DI{slice_index}" and column_nodes["CAL"] == sense_nodes["CAL"] == "CALS"
+    assert sense_nodes["Q"] == f"Q{slice_index}" and sense_nodes["OFFSET_TRIM3"] == f"OFFSET_TRIM{slice_index}_3"
+
+
+def test_io_wire_of_each_tier():
+    loads = {}
+    for line in TOP.read_text().splitlines():
+        words = line.split()
+        if len(words) == 4 and words[0].startswith("cw") and words[2] == "VSS":
+            loads[words[1]] = words[3]
+    for index, wire in ((0, "5f"), (1, "5f"), (2, "28f"), (3, "28f")):
+        assert loads[f"io{index}"] == loads[f"iob{index}"] == wire
 
 
 # START-UP CLOCK
