@@ -87,7 +87,8 @@ check-layout-netlist:
 
 # the picture in doc/, from the GDS; KLayout's Python module is needed
 layout-image: layout
-	$(PYTHON_EXE) layout/slice_image.py build/layout/lean_column_slice.gds build/layout/lean_column_slice.log doc/slice_layout.png
+	$(PYTHON_EXE) layout/slice_image.py build/layout/lean_column_slice.gds build/layout/lean_column_slice.log doc/slice_layout.png 2
+	$(PYTHON_EXE) layout/slice_image.py build/layout/lean_column_col.gds build/layout/lean_column_col.log doc/column_layout.png 1
 
 # the extracted sense cell's wiring against the floorplan's targets, after its sign-off has run
 wiring:

@@ -522,36 +522,36 @@ set table(lean_column_slice,risers) {
 
 }
 set table(lean_column_slice,trunks) {
-    {trim_p0 0 metal3}
-    {trim_df 1 metal3}
+    {trim_df 0 metal3}
+    {OFFSET_TRIM1 0 metal3}
+    {trim_d0 1 metal3}
     {VSS 1 metal3 10 12}
     {high_n_x 2 metal3}
-    {trim_d1 2 metal3}
+    {trim_e0 2 metal3}
     {VBN 2 metal3}
-    {trim_d2 3 metal3}
+    {trim_e2 3 metal3}
     {VSS 3 metal3 10 12}
-    {trim_d0 4 metal3}
+    {trim_dh 4 metal3}
     {OFFSET_TRIM0 4 metal3}
     {LOAD_TRIM0 4 metal3}
-    {sae_n 5 metal3}
-    {trim_n0 5 metal4}
-    {low_x 6 metal3}
-    {trim_e0 6 metal3}
-    {OFFSET_TRIM1 6 metal3}
-    {LOAD_TRIM1 6 metal3}
+    {low_x 5 metal3}
+    {OFFSET_TRIM2 5 metal3}
+    {LOAD_TRIM1 5 metal3}
+    {high_x 6 metal3}
+    {load_n2 6 metal3}
+    {trim_n0 6 metal4}
     {high_n_y 7 metal3}
-    {csa_en_n 7 metal4}
-    {high_x 8 metal3}
-    {trim_dh 8 metal3}
-    {OFFSET_TRIM2 8 metal3}
-    {load_n2 8 metal3}
+    {CSA_EN 7 metal4}
+    {sae_n 8 metal3}
+    {csa_en_n 8 metal4}
     {high_y 9 metal3}
     {tail_n 9 metal3}
-    {CSA_EN 9 metal4}
-    {trim_e2 10 metal3}
-    {VDDG 10 metal4}
-    {LOAD_TRIM2 11 metal3}
-    {VSS 11 metal4}
+    {trim_p0 9 metal3}
+    {load_n0 9 metal3}
+    {LOAD_TRIM2 10 metal3}
+    {VSS 10 metal4}
+    {trim_e1 11 metal3}
+    {VDDG 11 metal4}
     {low_y 12 metal3}
     {tail 12 metal3}
     {load_n1 12 metal3}
@@ -559,25 +559,24 @@ set table(lean_column_slice,trunks) {
     {pdi_n 13 metal3}
     {trim_dhd 13 metal3}
     {OFFSET_TRIM3 13 metal3}
-    {load_n0 13 metal3}
     {io 13 metal4}
-    {trim_p1 14 metal3}
+    {trim_e3 14 metal3}
     {x 15 metal3}
-    {trim_p2 15 metal3}
+    {trim_d3 15 metal3}
     {src_d_so 15 metal4}
     {VSS 16 metal3 1 8}
-    {trim_go 16 metal3}
     {set_n 17 metal3}
     {so 17 metal3}
+    {trim_go 17 metal3}
     {VSS 18 metal3 1 8}
     {reset_n 19 metal3}
     {sob 19 metal3}
     {trim_wait 19 metal3}
     {VSS 20 metal3 1 8}
     {y 21 metal3}
-    {trim_p3 21 metal3}
-    {src_d_sob 21 metal4}
-    {trim_n2 22 metal4}
+    {trim_ehd 21 metal3}
+    {trim_d1 22 metal3}
+    {src_d_sob 22 metal4}
     {DONE 23 metal3}
     {trim_eh 23 metal3}
     {iob 23 metal4}
@@ -587,32 +586,33 @@ set table(lean_column_slice,trunks) {
     {VDD 25 metal4}
     {hold 26 metal3}
     {csa_return 26 metal3}
-    {trim_n3 26 metal4}
-    {trim_e3 27 metal3}
-    {trim_ehd 28 metal3}
+    {trim_n3 27 metal4}
+    {trim_p1 28 metal3}
     {hold_n 29 metal3}
-    {trim_e1 29 metal3}
-    {trim_d3 30 metal3}
-    {trim_n1 31 metal4}
+    {trim_p2 29 metal3}
+    {trim_n2 30 metal4}
+    {trim_d2 32 metal3}
+    {trim_n1 34 metal4}
+    {trim_p3 35 metal3}
 }
 set table(lean_column_slice,tracks) {
     0  {}
-    1  {VSS {high_n_x high_x pdi_n set_s2 reset_s1 done_s1 hold_s hold_ns Q} {VDDG hold_n} {low_x low_y reset_s2 DONE hold} {high_n_y high_y set_s1 reset_n} VDD set_n}
-    2  {{x set_n hold} {high_n_x low_x reset_n} {y hold_n} {high_n_y PDI low_y} high_x high_y pdi_n sae_n}
+    1  {VSS {high_n_x high_x low_y set_s2 reset_s1 done_s1 hold_s hold_ns Q} {VDDG hold_n} {low_x high_y pdi_n reset_s2 DONE hold} {high_n_y set_s1 reset_n} VDD set_n}
+    2  {{x set_n hold} {high_n_x high_x reset_n} {low_x hold_n} y {high_n_y PDI low_y} high_y pdi_n sae_n}
     3  {VSS VDD {tail tail_s done_n} VDDG {sae_n x tail_k} tail_n tail_l y}
     4  {{tail_n VDDG} VDD {sae_n csa_return} {SAE done_n} so sob DONE x y tail}
     5  {VDD/below so/below sob VDD/above so/above io iob CSA_EN VDDG}
     6  {VDD sob so}
-    7  {VSS {trim_df trim_e2 trim_e3} {so trim_dfd} csa_return {src_d_so trim_eh} {trim_e0 trim_e1} sob src_d_sob trim_ehd}
-    8  {{trim_p0 trim_p1 trim_n2} VSS {trim_e0 csa_en_n} {trim_d1 CSA_EN} {so trim_n3} {trim_d0 trim_n0 trim_n1} trim_e1 {trim_d2 trim_d3} {trim_e2 trim_p2 trim_p3} trim_e3 trim_eh {trim_dh trim_dhd sob} trim_ehd CAL}
-    9  {{trim_df trim_dfd} {CSA_EN trim_dhd} VSS trim_d1 trim_d2 trim_d3 trim_d0 trim_dh}
-    10 {VSS {trim_p0 trim_n1} {trim_foot trim_wait} VBN {trim_n0 trim_p1 trim_go} trim_n2 trim_p2 trim_n3 trim_p3}
-    11 {VDD trim_go {OFFSET_TRIM0 OFFSET_TRIM1 OFFSET_TRIM2 OFFSET_TRIM3 trim_p1 trim_p3} {trim_n0 CSA_EN} trim_p0 trim_n1 trim_n2 trim_n3 trim_wait VDDG trim_p2}
-    12 {{OFFSET_TRIM0 trim_n0 trim_n1} trim_go VSS {OFFSET_TRIM1 OFFSET_TRIM2 CSA_EN src_d_so} {csa_en_n trim_wait} {OFFSET_TRIM3 trim_n2 trim_n3} src_d_sob}
+    7  {{trim_df trim_e1 trim_e3 trim_eh trim_dfd} VSS so {trim_e0 trim_ehd} {trim_e2 src_d_sob} csa_return src_d_so sob}
+    8  {VSS {trim_e0 trim_d1} {so trim_n3} {trim_d0 CSA_EN} {trim_e1 trim_n1} {trim_e2 trim_e3 trim_n2} trim_d2 {trim_n0 trim_p1} {trim_d3 trim_p3} {trim_p0 trim_p2} {trim_dh trim_dhd sob} trim_eh csa_en_n trim_ehd CAL}
+    9  {{trim_df trim_dfd} {trim_d0 trim_dhd} CSA_EN VSS trim_d3 trim_dh trim_d2 trim_d1}
+    10 {VSS {trim_foot trim_wait} VBN {trim_n0 trim_p1} {trim_p0 trim_p2} trim_n1 trim_n2 trim_n3 trim_p3 trim_go}
+    11 {{OFFSET_TRIM1 CSA_EN trim_p1} VDD trim_go {OFFSET_TRIM0 OFFSET_TRIM2 OFFSET_TRIM3 trim_p2} {trim_n0 trim_p0 trim_p3} trim_n1 trim_n2 trim_n3 trim_wait VDDG}
+    12 {{OFFSET_TRIM1 trim_n0 trim_n1} {OFFSET_TRIM0 OFFSET_TRIM2 OFFSET_TRIM3 src_d_so} trim_go VSS {csa_en_n trim_wait} {CSA_EN trim_n2} {src_d_sob trim_n3}}
     13 {VDD VBN io VSS iob VDDG}
     14 {load_n2 VSS csa_en_n load_n0 {load_gate0_s1 load_n1} {load_gate1_s1 load_gate2_s1}}
-    15 {VDD {CSA_EN LOAD_TRIM2} {csa_en_n load_n2} {LOAD_TRIM0 LOAD_TRIM1} VDDG load_n0 load_n1}
-    16 {{CSA_EN LOAD_TRIM2} {LOAD_TRIM0 LOAD_TRIM1}}
+    15 {VDD CSA_EN {csa_en_n LOAD_TRIM2} {LOAD_TRIM0 load_n2} load_n0 LOAD_TRIM1 VDDG load_n1}
+    16 {CSA_EN {LOAD_TRIM0 LOAD_TRIM2} LOAD_TRIM1}
 }
 lassign [list $table($layout_cell,risers) $table($layout_cell,trunks) $table($layout_cell,tracks)] risers trunks tracks
 

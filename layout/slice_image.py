@@ -1,8 +1,8 @@
-"""Render the drawn sense slice from its GDS to a PNG, with the kit's layer colours.
+"""Render a drawn cell of the slice from its GDS to a PNG, with the kit's layer colours.
 
-The slice is a tall strip, so it is cut between rows into segments that stand side by side, read
-from left to right starting at the array edge, and each group of rows carries the name that the
-floorplan of layout/lean_column_slice.tcl gives it, as the build log of the layout lists them.
+A tall cell is cut between rows into segments that stand side by side, read from left to right
+starting at the array edge, and each group of rows carries the name that the floorplan of
+layout/lean_column_slice.tcl gives it, as the cell's build log lists them.
 """
 import os
 import re
@@ -102,8 +102,10 @@ def render(gds, log, png, segments=4, pixels_per_um=10.0):
     pixels_x = int(extent.width() * pixels_per_um)
     pixels_y = int(extent.height() * pixels_per_um)
     view.save_image(png, pixels_x, pixels_y)
-    print(f"wrote {png}: {pixels_x} x {pixels_y} px, {len(spans)} segments of a {width:.2f} x {height:.2f} um slice")
+    print(f"wrote {png}: {pixels_x} x {pixels_y} px, {len(spans)} segments of a {width:.2f} x {height:.2f} um cell")
 
 
 if __name__ == "__main__":
-    render(*sys.argv[1:4])
+    if len(sys.argv) not in (4, 5):
+        raise SystemExit("usage: slice_image.py GDS LOG PNG [SEGMENTS]")
+    render(*sys.argv[1:4], *(int(count) for count in sys.argv[4:5]))
