@@ -296,7 +296,8 @@ proc pair {p n} { return [list $p $n] }
 
 # LATCH
 set group latch
-lassign [inverter done_inv DONE done_n VDDG] done_inv_p done_inv_n
+set done_inv_p [fet done_inv_p p 1.68 0.15 done_n DONE VDDG]
+set done_inv_n [fet done_inv_n n 0.84 0.15 done_n DONE VSS]
 set columns {}
 foreach device [fingers tail p $tail_w 0.15 tail tail_n VDDG $tail_fingers] { lappend columns [pair $device {}] }
 lappend columns [pair [fet sae_p p $sae_p_w 0.15 sae_n SAE VDDG] [fet sae_n n $sae_n_w 0.15 sae_n SAE VSS]] \
@@ -313,19 +314,19 @@ pair_rows $columns
 set group logic
 set columns {}
 foreach side {x y} {
-    lassign [inverter high_inv_$side high_n_$side high_$side VDDG] p n
-    lappend columns [pair [fet high_p_$side p 1.0 0.15 high_n_$side $side VDDG] [fet high_n_$side n 1.0 0.15 high_n_$side $side VSS]] \
-        [pair [fet low_p_$side p 0.42 0.15 low_$side $side VDDG] [fet low_n_$side n 1.0 0.15 low_$side $side VSS]] [pair $p $n]
+    lappend columns [pair [fet high_p_$side p 2.0 0.15 high_n_$side $side VDDG] [fet high_n_$side n 2.0 0.15 high_n_$side $side VSS]] \
+        [pair [fet low_p_$side p 0.84 0.15 low_$side $side VDDG] [fet low_n_$side n 2.0 0.15 low_$side $side VSS]] \
+        [pair [fet high_inv_p_$side p 1.68 0.15 high_$side high_n_$side VDDG] [fet high_inv_n_$side n 0.84 0.15 high_$side high_n_$side VSS]]
 }
 lappend columns [pair [fet pdi_p p 0.42 0.22 pdi_n PDI VDD] [fet pdi_n n 0.42 0.15 pdi_n PDI VSS]] \
-    [pair [fet set_p_high_y p 0.42 0.15 set_n high_y VDD] [fet set_n_high_y n 1.26 0.15 set_n high_y set_s1]] \
-    [pair [fet set_p_low_x p 0.42 0.15 set_n low_x VDD] [fet set_n_low_x n 1.26 0.15 set_s1 low_x set_s2]] \
-    [pair [fet set_p_pdi_n p 0.42 0.15 set_n pdi_n VDD] [fet set_n_pdi n 1.26 0.15 set_s2 pdi_n VSS]] \
-    [pair [fet reset_p_high_x p 0.42 0.15 reset_n high_x VDD] [fet reset_n_high_x n 1.26 0.15 reset_n high_x reset_s1]] \
-    [pair [fet reset_p_low_y p 0.42 0.15 reset_n low_y VDD] [fet reset_n_low_y n 1.26 0.15 reset_s1 low_y reset_s2]] \
-    [pair [fet reset_p_pdi_n p 0.42 0.15 reset_n pdi_n VDD] [fet reset_n_pdi n 1.26 0.15 reset_s2 pdi_n VSS]] \
-    [pair [fet done_p_a p 0.84 0.15 DONE set_n VDDG] [fet done_n_a n 0.84 0.15 DONE set_n done_s1]] \
-    [pair [fet done_p_b p 0.84 0.15 DONE reset_n VDDG] [fet done_n_b n 0.84 0.15 done_s1 reset_n VSS]] \
+    [pair [fet set_p_high_y p 0.42 0.15 set_n high_y VDD] [fet set_n_high_y n 2.52 0.15 set_n high_y set_s1]] \
+    [pair [fet set_p_low_x p 0.42 0.15 set_n low_x VDD] [fet set_n_low_x n 2.52 0.15 set_s1 low_x set_s2]] \
+    [pair [fet set_p_pdi_n p 0.42 0.15 set_n pdi_n VDD] [fet set_n_pdi n 2.52 0.15 set_s2 pdi_n VSS]] \
+    [pair [fet reset_p_high_x p 0.42 0.15 reset_n high_x VDD] [fet reset_n_high_x n 2.52 0.15 reset_n high_x reset_s1]] \
+    [pair [fet reset_p_low_y p 0.42 0.15 reset_n low_y VDD] [fet reset_n_low_y n 2.52 0.15 reset_s1 low_y reset_s2]] \
+    [pair [fet reset_p_pdi_n p 0.42 0.15 reset_n pdi_n VDD] [fet reset_n_pdi n 2.52 0.15 reset_s2 pdi_n VSS]] \
+    [pair [fet done_p_a p 2.0 0.15 DONE set_n VDDG] [fet done_n_a n 2.0 0.15 DONE set_n done_s1]] \
+    [pair [fet done_p_b p 2.0 0.15 DONE reset_n VDDG] [fet done_n_b n 2.0 0.15 done_s1 reset_n VSS]] \
     [pair [fet hold_p_set p 1.26 0.22 hold set_n VDD] [fet hold_n_set n 1.26 0.15 hold set_n hold_s]] \
     [pair [fet hold_p_fb p 0.42 0.22 hold hold_n VDD] [fet hold_n_fb n 1.26 0.15 hold_s hold_n VSS]] \
     [pair [fet hold_p_reset p 1.26 0.22 hold_n reset_n VDD] [fet hold_n_reset n 1.26 0.15 hold_n reset_n hold_ns]] \

@@ -96,7 +96,8 @@ Xtail_gate_a tail_n SAE tail_s VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as
 Xtail_gate_b tail_s done_n VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ second of the two in series
 Xtail_gate_pa tail_n SAE VDDG VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ restores the tail gate
 Xtail_gate_pb tail_n done_n VDDG VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ turns the tail off at DONE
-Xdone_inv DONE done_n VDDG VDD VSS lean_column_slice_inv
+Xdone_inv_p done_n DONE VDDG VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ twice the library inverter, for the drawn wiring of done_n
+Xdone_inv_n done_n DONE VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ half the PMOS
 Xtail_latch tail_k sae_n VDDG VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ supply of the keeper pair, on while SAE is high
 Xtail_keep tail_l done_n tail_k VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ keeper supply waits for DONE, so the keeper takes no part in the decision
 Xlatch_px x y tail_l VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small keeper, holds the result once the input tail is off
@@ -200,16 +201,18 @@ Xtrim_sw_half_dummy sob VSS trim_ehd VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 a
 * DECISION DETECT
 * The outputs of the PMOS-input latch rise together before they split, so each one is read by a
 * high-threshold and a low-threshold inverter, and a decision needs one high and the other low.
-Xhigh_p_x high_n_x x VDDG VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pull-up, switch point about half the supply
-Xhigh_n_x high_n_x x VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls down as the output passes about half the supply
-Xlow_p_x low_x x VDDG VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, pulls up once the output is clearly low
-Xlow_n_x low_x x VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ strong pull-down, switch point 0.41 to 0.46 of the supply
-Xhigh_inv_x high_n_x high_x VDDG VDD VSS lean_column_slice_inv
-Xhigh_p_y high_n_y y VDDG VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pull-up, switch point about half the supply
-Xhigh_n_y high_n_y y VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls down as the output passes about half the supply
-Xlow_p_y low_y y VDDG VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, pulls up once the output is clearly low
-Xlow_n_y low_y y VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ strong pull-down, switch point 0.41 to 0.46 of the supply
-Xhigh_inv_y high_n_y high_y VDDG VDD VSS lean_column_slice_inv
+Xhigh_p_x high_n_x x VDDG VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pull-up, switch point about half the supply, wide for the drawn wiring
+Xhigh_n_x high_n_x x VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pulls down as the output passes about half the supply
+Xlow_p_x low_x x VDDG VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ pulls up once the output is clearly low, wide for the drawn wiring
+Xlow_n_x low_x x VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ strong pull-down, switch point 0.41 to 0.46 of the supply
+Xhigh_inv_p_x high_x high_n_x VDDG VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ twice the library inverter, for the wire to the set stacks
+Xhigh_inv_n_x high_x high_n_x VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ half the PMOS
+Xhigh_p_y high_n_y y VDDG VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pull-up, switch point about half the supply, wide for the drawn wiring
+Xhigh_n_y high_n_y y VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pulls down as the output passes about half the supply
+Xlow_p_y low_y y VDDG VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ pulls up once the output is clearly low, wide for the drawn wiring
+Xlow_n_y low_y y VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ strong pull-down, switch point 0.41 to 0.46 of the supply
+Xhigh_inv_p_y high_y high_n_y VDDG VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ twice the library inverter, for the wire to the set stacks
+Xhigh_inv_n_y high_y high_n_y VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ half the PMOS
 
 * OUTPUT HOLD LATCH
 * On the ungated supply. PDI opens both set stacks, so a collapsing VDDG neither sets nor resets Q.
@@ -218,15 +221,15 @@ Xpdi_n pdi_n PDI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 Xset_p_high_y set_n high_y VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ restores the set line, on in power-down
 Xset_p_low_x set_n low_x VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ restores the set line, on in power-down
 Xset_p_pdi_n set_n pdi_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ restores the set line, on in power-down
-Xset_n_high_y set_n high_y set_s1 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ three in series, about one inverter
-Xset_n_low_x set_s1 low_x set_s2 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ three in series, about one inverter
-Xset_n_pdi set_s2 pdi_n VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ three in series, about one inverter
+Xset_n_high_y set_n high_y set_s1 VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ three in series, wide for the drawn wiring of set_n and reset_n
+Xset_n_low_x set_s1 low_x set_s2 VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ three in series, wide for the drawn wiring of set_n and reset_n
+Xset_n_pdi set_s2 pdi_n VSS VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ three in series, wide for the drawn wiring of set_n and reset_n
 Xreset_p_high_x reset_n high_x VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ restores the set line, on in power-down
 Xreset_p_low_y reset_n low_y VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ restores the set line, on in power-down
 Xreset_p_pdi_n reset_n pdi_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ restores the set line, on in power-down
-Xreset_n_high_x reset_n high_x reset_s1 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ three in series, about one inverter
-Xreset_n_low_y reset_s1 low_y reset_s2 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ three in series, about one inverter
-Xreset_n_pdi reset_s2 pdi_n VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ three in series, about one inverter
+Xreset_n_high_x reset_n high_x reset_s1 VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ three in series, wide for the drawn wiring of set_n and reset_n
+Xreset_n_low_y reset_s1 low_y reset_s2 VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ three in series, wide for the drawn wiring of set_n and reset_n
+Xreset_n_pdi reset_s2 pdi_n VSS VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ three in series, wide for the drawn wiring of set_n and reset_n
 Xhold_p_set hold set_n VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.22 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ sets Q within 0.2 ns at ss, long for leakage
 Xhold_p_fb hold hold_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.22 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper, long for leakage
 Xhold_n_set hold set_n hold_s VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ two in series, clears hold on a reset
@@ -239,5 +242,8 @@ Xq_p Q hold_n VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.22 ad=0.58 as=0.58 pd=4.58
 Xq_n Q hold_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the PMOS
 
 * DONE
-Xdone set_n reset_n DONE VDDG VDD VSS lean_column_slice_nand2
+Xdone_p_a DONE set_n VDDG VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ DONE drives the slice wire and the control block
+Xdone_p_b DONE reset_n VDDG VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as done_p_a
+Xdone_n_a DONE set_n done_s1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two in series, as the PMOS
+Xdone_n_b done_s1 reset_n VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as done_n_a
 .ends
