@@ -327,11 +327,11 @@ lappend columns [pair [fet pdi_p p 0.42 0.22 pdi_n PDI VDD] [fet pdi_n n 0.42 0.
     [pair [fet reset_p_pdi_n p 0.42 0.15 reset_n pdi_n VDD] [fet reset_n_pdi n 2.52 0.15 reset_s2 pdi_n VSS]] \
     [pair [fet done_p_a p 2.0 0.15 DONE set_n VDDG] [fet done_n_a n 2.0 0.15 DONE set_n done_s1]] \
     [pair [fet done_p_b p 2.0 0.15 DONE reset_n VDDG] [fet done_n_b n 2.0 0.15 done_s1 reset_n VSS]] \
-    [pair [fet hold_p_set p 1.26 0.22 hold set_n VDD] [fet hold_n_set n 1.26 0.15 hold set_n hold_s]] \
-    [pair [fet hold_p_fb p 0.42 0.22 hold hold_n VDD] [fet hold_n_fb n 1.26 0.15 hold_s hold_n VSS]] \
-    [pair [fet hold_p_reset p 1.26 0.22 hold_n reset_n VDD] [fet hold_n_reset n 1.26 0.15 hold_n reset_n hold_ns]] \
-    [pair [fet hold_p_fbn p 0.42 0.22 hold_n hold VDD] [fet hold_n_fbn n 1.26 0.15 hold_ns hold VSS]] \
-    [pair [fet q_p p 2.0 0.22 Q hold_n VDD] [fet q_n n 1.0 0.15 Q hold_n VSS]]
+    [pair [fet hold_p_set p 3.0 0.22 hold set_n VDD] [fet hold_n_set n 2.52 0.15 hold set_n hold_s]] \
+    [pair [fet hold_p_fb p 0.42 0.22 hold hold_n VDD] [fet hold_n_fb n 2.52 0.15 hold_s hold_n VSS]] \
+    [pair [fet hold_p_reset p 3.0 0.22 hold_n reset_n VDD] [fet hold_n_reset n 2.52 0.15 hold_n reset_n hold_ns]] \
+    [pair [fet hold_p_fbn p 0.42 0.22 hold_n hold VDD] [fet hold_n_fbn n 2.52 0.15 hold_ns hold VSS]] \
+    [pair [fet q_p p 4.0 0.22 Q hold_n VDD] [fet q_n n 2.0 0.15 Q hold_n VSS]]
 pair_rows $columns
 
 # FLOORPLAN

@@ -230,16 +230,16 @@ Xreset_p_pdi_n reset_n pdi_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.
 Xreset_n_high_x reset_n high_x reset_s1 VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ three in series, wide for the drawn wiring of set_n and reset_n
 Xreset_n_low_y reset_s1 low_y reset_s2 VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ three in series, wide for the drawn wiring of set_n and reset_n
 Xreset_n_pdi reset_s2 pdi_n VSS VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ three in series, wide for the drawn wiring of set_n and reset_n
-Xhold_p_set hold set_n VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.22 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ sets Q within 0.2 ns at ss, long for leakage
+Xhold_p_set hold set_n VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.22 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ sets Q within 0.2 ns at ss against the drawn wiring of hold, long for leakage
 Xhold_p_fb hold hold_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.22 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper, long for leakage
-Xhold_n_set hold set_n hold_s VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ two in series, clears hold on a reset
-Xhold_n_fb hold_s hold_n VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ two in series, clears hold on a reset
-Xhold_p_reset hold_n reset_n VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.22 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ resets Q within 0.2 ns at ss, long for leakage
+Xhold_n_set hold set_n hold_s VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ two in series, clears hold on a reset
+Xhold_n_fb hold_s hold_n VSS VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ two in series, clears hold on a reset
+Xhold_p_reset hold_n reset_n VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.22 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ resets Q within 0.2 ns at ss against the drawn wiring of hold_n, long for leakage
 Xhold_p_fbn hold_n hold VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.22 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper, long for leakage
-Xhold_n_reset hold_n reset_n hold_ns VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ two in series, clears hold_n on a set
-Xhold_n_fbn hold_ns hold VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ two in series, clears hold_n on a set
-Xq_p Q hold_n VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.22 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 20 fF next stage in about 0.2 ns at ss, long for leakage
-Xq_n Q hold_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the PMOS
+Xhold_n_reset hold_n reset_n hold_ns VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ two in series, clears hold_n on a set
+Xhold_n_fbn hold_ns hold VSS VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ two in series, clears hold_n on a set
+Xq_p Q hold_n VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.22 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 fF next stage and the drawn Q wire in about 0.2 ns at ss, long for leakage
+Xq_n Q hold_n VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half the PMOS
 
 * DONE
 Xdone_p_a DONE set_n VDDG VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ DONE drives the slice wire and the control block
