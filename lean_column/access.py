@@ -193,7 +193,8 @@ def simulate():
     path = folder / "access.sp"
     path.write_text(deck)
     (folder / ".spiceinit").write_text(SPICEINIT)
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
+                            env=ngspice.ENVIRONMENT)
     text = result.stdout + result.stderr
     path.with_suffix(".log").write_text(text)
     if result.returncode != 0:

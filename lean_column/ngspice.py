@@ -14,6 +14,8 @@ import sys
 import time
 from pathlib import Path
 
+# One thread a run: signoff's start-up file sets it in its run folders, and the tests have none.
+ENVIRONMENT = {**os.environ, "OMP_NUM_THREADS": "1"}
 VALUE = re.compile(r"^\s*([A-Za-z_][\w.\[\]@()#:,-]*)\s*=\s*(\S+)", re.M)
 ERRORS = re.compile(
     r"^\s*error\b|\berror:|fatal|failed!|cannot compute|no such vector|is not available|"
@@ -100,7 +102,8 @@ def run_batch(deck, path, names):
     """Write the deck, run `ngspice -b` once, and return the named values."""
     path = Path(path)
     path.write_text(deck)
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, capture_output=True, text=True)
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, capture_output=True, text=True,
+                            env=ENVIRONMENT)
     text = result.stdout + result.stderr
     path.with_suffix(".log").write_text(text)
     if result.returncode != 0:
@@ -122,7 +125,7 @@ class Session:
         master, slave = pty.openpty()
         self.master = master
         self.process = subprocess.Popen(
-            ["ngspice", "-p", self.path.name], cwd=self.path.parent,
+            ["ngspice", "-p", self.path.name], cwd=self.path.parent, env=ENVIRONMENT,
             stdin=subprocess.PIPE, stdout=slave, stderr=slave, text=True)
         os.close(slave)
         self.buffer = b""
