@@ -1644,3 +1644,207 @@ range of 5.0 mV or more beyond it (fs, sample 13), trim tracking 5.21 mV (ss) an
 where the tree before gave 3.91, 17.9, 9.6, 5.03 and 2.48 mV. Access, energy, start-up and the
 other macro rows are the same to their printed digits, precharge_after_wordline at ff moved from
 10.6 to 9.6 mV and sae_skew at ss, 85 C from 90.4 to 90.3 %.
+
+Column cell and sense cell
+--------------------------
+
+At 12 um the trunk grid of the sense core was full, so we took the fallback of the
+architecture's Slice floorplan. The bitline part of the slice (bitline precharge and equalize,
+IO precharge and equalize, the column mux, the write driver, the CAL switches and cal_res) is now
+the column cell lean_column_col, drawn at 12 um under the array. The sense part keeps the name
+lean_column_slice, so the locked row stands, and is drawn at 24 um: two sense cells sit side by
+side under the four column cells, in two tiers, each fed by its column cell's io and iob. No
+device changed in the split. The macro netlist puts 5 fF on each IO line of the near tier
+(slices 0 and 1) and 28 fF on the far tier's, about 32 fF on the nets that reach all four sense
+cells, and 29 fF on DONE of the far tier. On the schematic this moved access at ss from 7.09 to
+7.23 ns at 0 C and from 6.57 to 6.67 ns at 85 C (SAE to DONE 1.01 against 0.99 ns, the latch
+input at SAE 25.5 against 25.6 mV), and the checkerboard at fs still reads 256 bits.
+
+One script, layout/lean_column_slice.tcl, draws both cells; LAYOUT_CELL names the cell, and each
+cell has its own floorplan and wiring tables. The column cell keeps the rows of the 12 um slice
+from the precharge to cal_res (12.0 x 54.9 um, 44 devices). The sense cell uses the double width
+to halve the rows of the sense core:
+
+- The CSA loads in one row, the cancelling devices beside the sources, the trim drivers in two
+  rows and the 18 trim units in one row (the two point-mirrored halves side by side, so each bit
+  keeps one centroid).
+- The steering switches between the source switches and NMOS diodes in one row, the resistor
+  with its heads at the middle of the cell under the so and sob trunks, the cross pair beside
+  the PMOS loads in one row, and the 16 latch input units in one ABBA row: every device on so
+  and sob is in four rows.
+- The latch with its tail gate, and the decision detect with the set, reset, DONE and hold
+  gates, each as one pair of PMOS-over-NMOS rows.
+- so and sob on trunks 17 and 19 with ground trunks at 16, 18 and 20 from the latch to the
+  steering row, x and y on 15 and 21 with 14 and 22 kept free over the latch, io and iob on
+  metal4 at 13 and 23 between ground trunks over the VBN rows, and VBN between two ground trunks.
+- A second tap at the right end of every row, because a tap reaches 15 um of diffusion.
+- No risers: a net that joins two neighbouring channels gets a trunk near its pins, since a riser
+  at the end of a 24 um row put up to 15 fF on a decision net.
+
+The sense cell passes DRC (KLayout deck and Magic), LVS and rin_every_code (268 to 1399 ohm) in
+its own configuration, and the layout fault is still caught. The column cell has its own
+configuration, signoff/lean_column_col.toml, with DRC, LVS and the row col_write: a 1 written
+through the extracted column cell into a cell of column 0 that holds 0, at fs, with the wordline
+from the row decoder's output stage and io and iob loaded with the far tier's wire and the sense
+cell's input. The cell flips 0.237 ns after the wordline's 50 % (0.172 ns on the schematic),
+against 5.0 ns, half of the 10.2 ns for which the control block holds the wordline of a write at
+fs.
+
+The wiring of the sense cell, from ``make wiring`` on the netlist that signoff extracts, in the
+attempts at 24 um (a to c change only the layout, f also widens the latch's logic and the hold
+latch in the schematic and the layout):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net (target)
+     - 12 um, attempt 5
+     - a: first 24 um
+     - b: no risers
+     - c: trim lines apart
+     - f: logic and hold widened
+   * - so, sob (30 fF, within 1 fF)
+     - 41.6, 41.4
+     - 58.9, 53.3
+     - 57.9, 52.3
+     - 56.8, 49.7
+     - 56.8, 49.7
+   * - x, y (12 fF)
+     - 22.3, 19.2
+     - 22.5, 24.9
+     - 21.1, 23.3
+     - 21.2, 23.2
+     - 21.6, 23.7
+   * - decision and DONE nets, tail_n (6 fF)
+     - 4.9 to 8.7
+     - 6.9 to 15.0
+     - 4.2 to 9.0
+     - 4.3 to 9.0
+     - 5.4 to 10.2
+   * - trim switched drains (4 fF)
+     - 6.4 to 10.8
+     - 3.8 to 10.4
+     - 2.7 to 12.0
+     - 2.9 to 11.5
+     - 4.2 to 11.5
+
+The double width did not shorten so and sob. Each of them joins more than 30 device terminals,
+and the rows that hold them are now 20 to 23 um long, so their met2 tracks are as long as the
+trunk that the 12 um slice needed; a fifth of their wiring is to the n-wells under the PMOS rows
+(VDD), and 8.7 fF is between so and sob. The decision nets gained from the risers' removal, and
+x and y stay near 21 to 23 fF, of which 4 to 6 fF is to the tail.
+
+- **Trim kick.** In the one-slice read fixture at tt, 1.8 V, 27 C (no mismatch, load code 5,
+  the latch input at SAE), codes 0, 8 and 15 read -45.0, -13.4 and +59.7 mV on attempt b, against
+  -34.3, +0.1 and +29.8 mV on the schematic. Grounding the extracted couplings of one group of
+  nets at a time at code 8 moved the -13.4 mV to +2.5 mV for the trim driver lines, -3.6 mV for
+  the CSA source drains and -10.1 mV for the trim drains: trim_n2 ran beside src_d_sob (4.1 fF)
+  and iob (4.0 fF), and the falling trim_p lines beside the fixed unit's drain and src_d_so.
+  Attempt c keeps the trunks of the trim driver lines, trim_go, trim_wait, CSA_EN and csa_en_n
+  off the positions beside the trim drains, steering nodes, source drains, io, iob, so, sob and
+  VBN (the 12 um grid had no room for that): -40.9, -3.3 and +38.6 mV, a step 1.24 times the
+  schematic's. What remains at code 8 comes from the trim drains and the trim lines' met2 tracks
+  (+4.7 and +4.9 mV when grounded), against +3.4 mV the other way from so and sob's own
+  couplings.
+- **Latch decision.** In the same fixture at ss, 1.4 V, 0 C with a cell current of 20 uA either
+  way at code 8 (about 14 mV at SAE), SAE to DONE took 1.72 to 1.75 ns extracted (attempt c)
+  against 0.89 to 0.91 ns on the schematic. Along the chain, the rising output reached 0.7 V
+  0.69 ns after SAE (0.48 ns), high_n fell at 1.00 ns (0.61), high at 1.25 ns (0.69), the losing
+  output fell below 0.2 V at 1.34 ns (0.80), set_n at 1.43 ns (0.78) and DONE at 1.72 ns (0.89):
+  every stage is 1.5 to 2.6 times slower on its drawn wiring.
+- **Latch attempts.** (d1) The NMOS pair at 3 um in place of 1.5 um: 1.80 to 1.84 ns, slower,
+  and not kept. (d2) The resized and neutralised latch (2 um input units, 28 um tail, three
+  neutralisers a side in a row of their own, 3 um NMOS pair, wider logic and hold latch),
+  drawn: at tt, 1.8 V the fixture read -29.2, -6.8 and +21.0 mV at codes 0, 8 and 15 with the
+  neutraliser row centred (+11.8 mV at code 8 with it at the left end), SAE to DONE 0.92 ns at
+  code 8 against 0.89 ns for attempt c, and x and y at 31.3 and 32.1 fF; not kept. (e) Only the
+  decision detect and its inverters, the set and reset stacks, the DONE gate and its inverter
+  widened as in the resized latch (2 um detectors, 2.52 um stacks, 2 um DONE gate): 1.50 to 1.59
+  ns extracted, 0.93 to 0.94 ns on the schematic. Kept. In the macro, DONE to Q then grew from
+  0.06 to 0.44 ns, because the hold latch still had its stage-2 sizes. (f) The hold latch and the
+  Q driver widened as well (3 um hold PMOS, 2.52 um stacks, 4 um Q PMOS): 1.55 to 1.64 ns in the
+  fixture, since the hold latch loads set_n and reset_n, and DONE to Q 0.18 ns in the macro.
+  Kept.
+
+The macro with the sense cell extracted in all four slices, from ``signoff sim`` of a copy of the
+macro's configuration with the sense cell's layout key (access at ss, 0 and 85 C; offset with 20
+samples at ss and sf; trim_track and sae_skew at their corners). The column cells stay schematic
+in the macro here.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (limit)
+     - Schematic
+     - 12 um slice
+     - 24 um, c
+     - 24 um, e
+     - 24 um, f
+   * - access at ss, 0 C / 85 C (8 ns; 7.5 ns asked of the drawn slice)
+     - 7.23 / 6.67 ns
+     - 8.21 / 7.52 ns
+     - 8.24 / 7.55 ns
+     - 8.12 / 7.43 ns
+     - 7.92 / 7.27 ns
+   * - SAE to DONE, 0 C / 85 C
+     - 1.01 / 0.91 ns
+     - 1.79 ns at 0 C
+     - 2.21 / 1.90 ns
+     - 1.71 / 1.50 ns
+     - 1.76 / 1.55 ns
+   * - DONE to Q, 0 C
+     - 0.31 ns
+     -
+     - 0.06 ns
+     - 0.44 ns
+     - 0.18 ns
+   * - latch input at SAE, 0 C / 85 C
+     - 25.5 / 26.5 mV
+     - 8.5 mV at 0 C
+     - 9.5 / 13.6 mV
+     - 9.5 / 13.6 mV
+     - 9.5 / 13.6 mV
+   * - current source after a write, 0 C / 85 C (2 %)
+     - 0.82 / 0.86 %
+     - 11.2 / 13.0 %
+     - 4.8 / 8.2 %
+     - 4.8 / 8.2 %
+     - 4.9 / 8.2 %
+
+The first 24 um layout (attempt a, before the trim lines were kept apart) gave 8.26 and 7.57 ns
+with 5.0 and 8.4 mV at SAE: the kick of the trim lines took the signal of one polarity, which is
+the figure printed. The schematic column is the split slice before the logic was widened.
+
+Offset and the rows of the one-slice fixture on the sense cell of attempt e (the hold latch does
+not take part in them):
+
+- **Offset at sf** (20 samples): untrimmed 1.2 to 23.2 mV, trimmed 0 to 7.21 mV, against 6 mV,
+  with a step of 3.98 to 4.66 mV and a headroom of 9.4 mV or more. On attempt c it was 0 to
+  11.7 mV trimmed.
+- **Offset at ss** (20 samples): 15 of the 20 runs stopped with the latch still undecided 2 ns
+  after SAE at zero injection (19 of 20 on attempt a, 17 on c). The fixture reads DONE 2 ns after
+  SAE, and the drawn latch takes about 1.6 ns to decide from 14 mV at ss, longer near balance.
+- **Offset at tt, ff and fs** (4 samples each): trimmed up to 11.5, 12.5 and 13.7 mV (untrimmed
+  up to 19.1, 28.6 and 21.5 mV), with steps of 4.8 to 5.1, 5.3 to 5.9 and 5.1 to 5.6 mV. The
+  codes that the CAL search finds at these corners leave several steps of residual in the read,
+  so the read and CAL still see different trim networks on the drawn cell.
+- **trim_track**: at sf the die forced to +20 mV keeps 6.59 mV after the code found at 1.8 V,
+  27 C, against 6 mV; at ss the run stopped undecided at zero injection.
+- **sae_skew**: 92.0 % kept at ss, 0 C, 91.3 % at ss, 85 C and 87.3 % at sf, against 90 %; every
+  read right.
+
+Where this leaves the sense cell: with the fallback drawn, access at ss is 7.92 ns extracted,
+inside the 8 ns row but not the 7.5 ns that leaves the extraction allowance, and the offset is
+missed wherever it was measured (7.21 mV at sf, up to 13.7 mV at fs) and unmeasured at ss, where
+the latch decides too slowly near balance on its drawn wiring. None of the wiring targets is met: so and sob join more than 30 device
+terminals each, which the double width spreads over rows twice as long. The sense cell's layout
+key stays out of the macro's configuration, and the rows are listed in signoff/pending with
+these figures. Every attempt is recorded above: five at 12 um, and a to f at 24 um.
+
+The runs of this section took, on up to eight cores beside each other: access 17 to 19 minutes
+a run of both temperatures with two jobs, the 40 offset samples at ss and sf 13 to 16 minutes with
+three or four jobs, trim_track and sae_skew 5 minutes with two, the sense cell's configuration 4
+minutes with two jobs, the column cell's 30 s; each check of a layout change (Magic for both
+cells, DRC, LVS, extraction and the wiring report) about 20 s, and the fixture at three codes or
+three currents 11 s.
+

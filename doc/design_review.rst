@@ -235,9 +235,11 @@ covering run does not exist yet, and the item is listed in signoff/pending.
      - high
      - A compact sense core in consecutive rows next to the latch inputs, the long VBN devices on
        the IO side and cal_res beside its switches.
-     - make wiring on the slice's extracted netlist, and signoff sim of access on a copy of the
-       macro's configuration with the slice's layout key (design notes, Sense core redrawn): so
-       and sob 41.6 and 41.4 fF, access 8.21 ns at ss, 0 C. Both missed and listed in
+     - make wiring on the sense cell's extracted netlist, and signoff sim of access on a copy of
+       the macro's configuration with the sense cell's layout key (design notes, Sense core
+       redrawn, and Column cell and sense cell): at 12 um so and sob 41.6 and 41.4 fF and access
+       8.21 ns at ss, 0 C; with the fallback (12 um column cell, 24 um sense cell) so and sob 56.8
+       and 49.7 fF and access 7.92 ns. Wiring and the 7.5 ns are missed and listed in
        signoff/pending (sense_core_floorplan, slice_extracted).
    * - R24
      - Every gate of the latch logic was split into a PMOS row and an NMOS row, so the decision and
@@ -245,8 +247,9 @@ covering run does not exist yet, and the item is listed in signoff/pending.
      - high
      - Gates drawn as PMOS over NMOS with a shared poly gate next to the latch pair, or the kit's
        standard cells.
-     - The same access run: SAE to DONE 1.79 ns extracted (2.43 ns before), decision and DONE
-       nets 4.9 to 8.7 fF. Missed against 0.6 ns and listed (latch_decision_time).
+     - The same access runs: SAE to DONE 1.79 ns extracted at 12 um (2.43 ns before), 1.76 ns in
+       the sense cell with the logic widened for its wiring, decision and DONE nets 5.4 to
+       10.2 fF. Missed against 0.6 ns and listed (latch_decision_time).
    * - R25
      - so and sob, and x and y, were not routed as mirrored pairs (so beside VDD, sob beside VDDG,
        so to x 1.52 fF against 0.19 fF from sob). Extracted, sae_skew kept 79 to 82 % and the slice
@@ -254,16 +257,20 @@ covering run does not exist yet, and the item is listed in signoff/pending.
      - medium
      - so/sob, x/y and io/iob as mirrored pairs between ground shields.
      - The offset run (20 samples at ss and sf, 4 at tt, ff and fs) and sae_skew on the same
-       copy (design notes, Sense core redrawn); so to x 1.36 fF against 0.94 fF from sob. Missed
-       and listed (sense_pairs_mirrored).
+       copy (design notes, Column cell and sense cell): in the sense cell so and sob sit between
+       ground trunks, sae_skew keeps 92.0 and 91.3 % at ss and 87.3 % at sf, the trimmed offset
+       reaches 7.21 mV at sf and 13.7 mV at fs and stays undecided at ss. Missed and listed
+       (sense_pairs_mirrored).
    * - R26
      - VBN ran between switching drains, and the cancelling devices were sized on the schematic.
        Extracted, the source current at SAE was 2.45 % off after a write at 0 C and 6.04 % at 85 C.
      - medium
      - VBN shielded by ground in every channel, decoupled locally, and the cancelling devices
        sized on the extracted netlist.
-     - The same access run: 11.2 and 13.0 % after a write at 0 and 85 C. VBN shields and the
-       cancelling devices' new sizes are not done, and the row is listed (vbn_shielded).
+     - The same access runs: 11.2 and 13.0 % after a write at 0 and 85 C at 12 um, 4.9 and
+       8.2 % in the sense cell, where VBN's trunk lies between ground trunks. Its met2 tracks
+       are not shielded, no local decoupling device is drawn and the cancelling devices keep
+       their schematic sizes; listed (vbn_shielded).
    * - R27
      - The trim units filled four rows and each bit's switched drain ran through all of them (63 fF
        of drain wire). The code-dependent drain charge made the read see about twice the static
@@ -272,9 +279,10 @@ covering run does not exist yet, and the item is listed in signoff/pending.
      - The hold of both steering switches of every bit is back in the slice and its layout. The
        units go into at most two mirrored rows with each bit's drains strapped in a row.
      - Hold: offset and trim_track benches on the schematic. Rows of units: the one-slice read
-       fixture at codes 0, 8 and 15 on the extracted slice and the offset run on the copy
-       (design notes, Sense core redrawn); the kick at the end of the hold remains, listed
-       (trim_unit_rows).
+       fixture at codes 0, 8 and 15 on the extracted sense cell (one row of 18 units, -40.9,
+       -3.3 and +38.6 mV against -34.3, +0.1 and +29.8 mV on the schematic) and the offset run
+       on the copy (design notes, Column cell and sense cell); the step is 1.24 times the
+       schematic's and the drains carry 4.2 to 11.5 fF, listed (trim_unit_rows).
    * - R28
      - The last landing's CI took 5,992 s against 90 minutes, before the model, the logic flow and
        two more faults are added.

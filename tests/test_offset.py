@@ -436,12 +436,7 @@ def trim_residual(tmp_path, shift_mv, name):
     return code, trimmed.mv, abs(near.mv - trimmed.mv)
 
 
-KNOWN_MISS = pytest.mark.xfail(strict=False, reason=(
-    "listed miss: with the trim in the CSA the step is about 3.9 mV at 1.8 V, so 2.2 mV lies 0.25 mV "
-    "beyond half a step and the search keeps code 8"))
-
-
-@pytest.mark.parametrize("shift_mv", [-4.6, pytest.param(2.2, marks=KNOWN_MISS)])
+@pytest.mark.parametrize("shift_mv", [-4.6, 2.2])
 def test_search_trims_a_known_offset(tmp_path, stand_in_bias, shift_mv):
     code, residual, step = trim_residual(tmp_path, shift_mv, "short")
     assert code != 8

@@ -58,13 +58,19 @@ def test_select_unknown_class_raises():
         rin_select.select("nokit")
 
 
-def test_deck_sets_the_load_code(monkeypatch, tmp_path):
+@pytest.fixture
+def signoff_netlist(monkeypatch, tmp_path):
+    """The header and netlist that signoff names, with the sense cell and the control block."""
     header = tmp_path / "header.spice"
     header.write_text("* header\n")
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt lean_column_slice A\n.ends\n.subckt lean_column_ctrl A\n.ends\n")
     monkeypatch.setenv("SIGNOFF_HEADER", str(header))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    return netlist
+
+
+def test_deck_sets_the_load_code(signoff_netlist):
     deck = rin_select.rin_deck(1.4, 5)
     assert "vload_trim0 load_trim0_drive 0 dc 1.4" in deck
     assert "vload_trim1 load_trim1_drive 0 dc 0" in deck
@@ -75,13 +81,8 @@ def test_deck_sets_the_load_code(monkeypatch, tmp_path):
     assert "let rin_ohm = real(v(io) - v(iob))" in deck
 
 
-def test_deck_adds_the_column_cell_the_netlist_lacks(monkeypatch, tmp_path):
-    header = tmp_path / "header.spice"
-    header.write_text("* header\n")
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(".subckt lean_column_slice A\n.ends\n.subckt lean_column_ctrl A\n.ends\n")
-    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+def test_deck_adds_the_column_cell_the_netlist_lacks(monkeypatch, signoff_netlist):
+    netlist = signoff_netlist
     monkeypatch.chdir(ROOT)
     deck = rin_select.rin_deck(1.8, 2)
     includes = [line for line in deck.splitlines() if line.startswith(".include")]

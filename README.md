@@ -14,9 +14,12 @@ replica column, so the strobe follows the array over process, supply and tempera
    | column select, RBL detector,   <---------------------------- RBL ---- + replica column
    | constant-gm reference (VBN),                                           | BL/BLB[15:0]
    | PD header and drivers                                                  |
-   +--PRE_N SEL SEL_N CSA_EN SAE WR_EN CALS DI[3:0] VBN PDI VDDG--> 4 x lean_column_slice
-                                      <-- DONE[3:0] --             precharge, 4:1 mux, write driver,
-                                                                   CSA, latch, output hold --> Q[3:0]
+   +--PRE_N SEL SEL_N WR_EN CALS DI[3:0] VDDG------------------> 4 x lean_column_col
+   |                                                     precharge, 4:1 mux, write driver, CAL switches
+   |                                                                        | io, iob
+   +--CSA_EN SAE CALS VBN PDI VDDG----------------------------> 4 x lean_column_slice
+                                      <-- DONE[3:0] --             CSA, offset trim, latch,
+                                                                   output hold --> Q[3:0]
 ```
 
 ## Results
@@ -65,43 +68,52 @@ Rows of the project's own configuration, from the same run:
 | decoder_onehot | 0 lines | 0 | ss, ff | met |
 | decoder_powerdown_wordline | 50 mV or less | 0.02 mV | ff | met |
 
-The drawn slice, in its own configuration signoff/lean_column_slice.toml, with the sense core
-redrawn in the floorplan's order and the latch logic drawn as PMOS over NMOS with shared gates,
-from the same CI run (the wiring from `make wiring` on its extracted netlist):
+The slice is drawn as two cells by layout/lean_column_slice.tcl: the column cell at the 12 um
+pitch of its four columns under the array, and the sense cell at 24 um, two side by side under the
+four column cells in two tiers. Each has its own configuration (signoff/lean_column_col.toml and
+signoff/lean_column_slice.toml), from the runs of this tree (the wiring from `make wiring` on the sense
+cell's extracted netlist):
 
 | Row or check | Limit | Figure | Source |
 |---|---|---|---|
-| DRC, KLayout deck and Magic full rules | 0 errors | 0 | layout |
-| LVS | match | 232 devices and 36 ports match | layout |
-| rin_every_code | positive | 268 to 1399 ohm | extracted slice |
-| size | 4 columns of 3.0 um | 12.0 x 225.0 um (2700 um2) | layout |
-| wiring of so, sob | 30 fF or less, within 1 fF (plan) | 41.6, 41.4 fF | extracted slice (`make wiring`) |
-| wiring of x, y | 12 fF or less (plan) | 22.3, 19.2 fF | extracted slice |
-| decision and DONE nets | 6 fF or less (plan) | 4.9 to 8.7 fF | extracted slice |
-| trim switched drains | 4 fF or less (plan) | 6.4 to 10.8 fF | extracted slice |
+| DRC, KLayout deck and Magic full rules, both cells | 0 errors | 0 | layout |
+| LVS, sense cell | match | 187 devices and 19 ports match | layout |
+| LVS, column cell | match | 44 devices and 25 ports match | layout |
+| rin_every_code (sense cell) | positive | 268 to 1399 ohm | extracted sense cell |
+| col_write (column cell), fs | 5.0 ns or less | 0.237 ns | extracted column cell |
+| size, column cell | 4 columns of 3.0 um | 12.0 x 54.9 um | layout |
+| size, sense cell | 8 columns of 3.0 um | 24.0 x 112.6 um | layout |
+| wiring of so, sob | 30 fF or less, within 1 fF (plan) | 56.8, 49.7 fF | extracted sense cell (`make wiring`) |
+| wiring of x, y | 12 fF or less (plan) | 21.6, 23.7 fF | extracted sense cell |
+| decision and DONE nets | 6 fF or less (plan) | 5.4 to 10.2 fF | extracted sense cell |
+| trim switched drains | 4 fF or less (plan) | 4.2 to 11.5 fF | extracted sense cell |
 
-The macro with the redrawn slice extracted in all four slices, from `signoff sim` of a copy of the
-macro's configuration with the slice's layout key (outside CI):
+The macro with the sense cell extracted in all four slices, from `signoff sim` of a copy of the
+macro's configuration with the sense cell's layout key (outside CI):
 
 | Figure | Limit | Extracted | Schematic |
 |---|---|---|---|
-| access at ss, 0 C / 85 C | 8 ns or less | 8.21 / 7.52 ns | 7.09 / 6.57 ns |
-| SAE to DONE at ss, 0 C | | 1.79 ns | 0.99 ns |
-| latch input at SAE, ss, 0 C | | 8.5 mV | 25.6 mV |
-| current-source error at SAE after a write, ss, 0 / 85 C | 2 % or less | 11.2 / 13.0 % | 0.82 / 0.78 % |
-| trimmed offset, worst of 52 samples | 6 mV or less | 9.49 mV; 10 runs at ss ended undecided | 3.91 mV |
+| access at ss, 0 C / 85 C | 8 ns or less | 7.92 / 7.27 ns | 7.23 / 6.67 ns |
+| SAE to DONE at ss, 0 C | | 1.76 ns | 1.01 ns |
+| latch input at SAE, ss, 0 C | | 9.5 mV | 25.5 mV |
+| current-source error at SAE after a write, ss, 0 / 85 C | 2 % or less | 4.9 / 8.2 % | 0.82 / 0.86 % |
+| trimmed offset, worst of 32 decided samples (20 at sf, 4 at tt, ff and fs) | 6 mV or less | 13.7 mV (fs); 15 of 20 runs at ss ended undecided | 3.12 mV |
+| trim tracking, sf | 6 mV or less | 6.59 mV; ss ended undecided | 2.27 mV |
+| sae_skew kept, ss 0 C / ss 85 C / sf | 90 % or more | 92.0 / 91.3 / 87.3 % | 92.8 / 90.3 / 95.0 % |
 
-The first drawn slice gave 8.89 ns. The design notes (Sense core redrawn) give each attempt, the
-wiring against the floorplan's targets, and the trim kick that the drawn trim network still gives
-a read. None of the wiring targets is met at the 12 um pitch, and the plan's fallback, a 12 um
-column cell under the array with a 24 um sense cell stacked two high, is not drawn yet
-(signoff/pending).
+The design notes (Column cell and sense cell) give each attempt, the wiring against the
+floorplan's targets, the trim kick that the drawn trim network gives a read and the latch's
+decision on its drawn wiring. The extracted sense cell misses access, the offset and the wiring
+targets, so the macro's configuration still simulates the slice schematic (signoff/pending).
 
-![Drawn slice, from the GDS of layout/lean_column_slice.tcl](doc/slice_layout.png)
+![Drawn sense cell, from the GDS of layout/lean_column_slice.tcl](doc/slice_layout.png)
 
-The picture is the drawn layout, made by `make layout-image` (layout/slice_image.py) from the GDS that
-`make layout` writes on this tree. The 12 x 225 um strip is cut between rows into four segments that
-stand side by side, read from the left starting at the array edge, with the floorplan's group names.
+![Drawn column cell, from the GDS of layout/lean_column_slice.tcl](doc/column_layout.png)
+
+The pictures are the drawn layout, made by `make layout-image` (layout/slice_image.py) from the GDS
+that `make layout` writes on this tree. The 24 um sense cell is cut between rows into two segments
+that stand side by side, read from the left starting at the column cell's edge, with the
+floorplan's group names.
 
 Every row still open is listed with its reason in signoff/pending, which CI prints.
 
@@ -157,6 +169,6 @@ prints at the end of every run.
 | benches/ | ngspice testbenches; benches/stimulus/ is generated by `python3 -m lean_column.stimulus` |
 | lean_column/ | measurement code in Python (read-back, access, offset search, settling) |
 | tests/ | pytest tests of the measurement code; tests/cases/ holds inputs the project wrote |
-| layout/ | the Magic Tcl script of the drawn slice, its LVS netlist and generator, the slice's own Rin deck, the layout fault |
-| signoff/ | the sign-off configurations of the macro and of the drawn slice, the locked limits they include, and the open items |
+| layout/ | the Magic Tcl script that draws the column cell and the sense cell, their LVS netlists and generator, the sense cell's Rin deck, the column cell's write deck, the layout fault |
+| signoff/ | the sign-off configurations of the macro, the sense cell and the column cell, the locked limits they include, and the open items |
 | doc/ | design review, design notes and the datasheet |
