@@ -1848,3 +1848,19 @@ minutes with two jobs, the column cell's 30 s; each check of a layout change (Ma
 cells, DRC, LVS, extraction and the wiring report) about 20 s, and the fixture at three codes or
 three currents 11 s.
 
+The clean-clone CI of commit fe20787 passed (exit 0) in 6012 s for make test, against 4586 s
+for commit 3f169bf and the 80 minutes asked: checkerboards 46.8 to 53.0 minutes a corner (38.8 to
+43.6 before), energy 52.1 (43.3), power-down 37.2 (30.2), access 17.2 to 18.1 a temperature
+(13.7 to 15.9), the 100 offset samples 1.1 to 2.4 minutes each (157.9 core-minutes against
+115.7), start-up 10.9 to 14.4 a corner (5.5 to 7.3), trim_track 8.3 to 8.5 (4.3 to 4.5),
+backstop 6.2 to 6.8, cal_entry 6.3 to 6.9, overlap 4.9 to 5.3, decoder 3.0 to 3.7, sae_skew 1.2
+to 1.8, rin 40 runs of 0.2 to 0.3, the macro's fault 172 s, the sense cell's configuration 8.3
+minutes and the column cell's 1 minute on their cores. Every macro run and every fixture run
+took 20 to 100 % longer than in that run. The design change does not account for it: the
+start-up bench at tt, run side by side on the tree before the split (3ea4bc7), on the split tree
+(487509a) and on this tree, took 471, 477 and 472 s with the same figure (30.3 ns), so the same
+runs are slower on this machine now than in the earlier CI. On the
+schematic with the widened logic, access at ss is 7.13 ns at 0 C and 6.58 ns at 85 C (SAE to DONE
+0.97 ns, the latch input at SAE 25.5 mV), read energy 12.16 pJ (11.32 before the split), the
+trimmed offset 3.31 mV (sf, sample 2), trim tracking 5.02 mV (ss), sae_skew 90.9 % (ss, 85 C),
+and the other rows are met as the README lists them.
