@@ -78,9 +78,6 @@ proc dummy {name model w l} {
     set rail [expr {$model eq "p" ? "VDD" : "VSS"}]
     return [fet $name $model $w $l $rail $rail $rail]
 }
-proc inverter {name a y supply} {
-    return [list [fet ${name}_p p 0.84 0.15 $y $a $supply] [fet ${name}_n n 0.42 0.15 $y $a VSS]]
-}
 
 # BITLINE PRECHARGE AND EQUALIZE
 set group precharge
@@ -318,14 +315,15 @@ foreach side {x y} {
         [pair [fet low_p_$side p 0.84 0.15 low_$side $side VDDG] [fet low_n_$side n 2.0 0.15 low_$side $side VSS]] \
         [pair [fet high_inv_p_$side p 1.68 0.15 high_$side high_n_$side VDDG] [fet high_inv_n_$side n 0.84 0.15 high_$side high_n_$side VSS]]
 }
-lappend columns [pair [fet pdi_p p 0.42 0.22 pdi_n PDI VDD] [fet pdi_n n 0.42 0.15 pdi_n PDI VSS]] \
-    [pair [fet set_p_high_y p 0.42 0.15 set_n high_y VDD] [fet set_n_high_y n 2.52 0.15 set_n high_y set_s1]] \
-    [pair [fet set_p_low_x p 0.42 0.15 set_n low_x VDD] [fet set_n_low_x n 2.52 0.15 set_s1 low_x set_s2]] \
-    [pair [fet set_p_pdi_n p 0.42 0.15 set_n pdi_n VDD] [fet set_n_pdi n 2.52 0.15 set_s2 pdi_n VSS]] \
-    [pair [fet reset_p_high_x p 0.42 0.15 reset_n high_x VDD] [fet reset_n_high_x n 2.52 0.15 reset_n high_x reset_s1]] \
-    [pair [fet reset_p_low_y p 0.42 0.15 reset_n low_y VDD] [fet reset_n_low_y n 2.52 0.15 reset_s1 low_y reset_s2]] \
-    [pair [fet reset_p_pdi_n p 0.42 0.15 reset_n pdi_n VDD] [fet reset_n_pdi n 2.52 0.15 reset_s2 pdi_n VSS]] \
-    [pair [fet done_p_a p 2.0 0.15 DONE set_n VDDG] [fet done_n_a n 2.0 0.15 DONE set_n done_s1]] \
+lappend columns [pair [fet pdi_p p 0.42 0.22 pdi_n PDI VDD] [fet pdi_n n 0.42 0.15 pdi_n PDI VSS]]
+foreach {stack high low} {set y x reset x y} {
+    lappend columns [pair [fet ${stack}_p_high_$high p 0.42 0.15 ${stack}_n high_$high VDD] \
+            [fet ${stack}_n_high_$high n 2.52 0.15 ${stack}_n high_$high ${stack}_s1]] \
+        [pair [fet ${stack}_p_low_$low p 0.42 0.15 ${stack}_n low_$low VDD] \
+            [fet ${stack}_n_low_$low n 2.52 0.15 ${stack}_s1 low_$low ${stack}_s2]] \
+        [pair [fet ${stack}_p_pdi_n p 0.42 0.15 ${stack}_n pdi_n VDD] [fet ${stack}_n_pdi n 2.52 0.15 ${stack}_s2 pdi_n VSS]]
+}
+lappend columns [pair [fet done_p_a p 2.0 0.15 DONE set_n VDDG] [fet done_n_a n 2.0 0.15 DONE set_n done_s1]] \
     [pair [fet done_p_b p 2.0 0.15 DONE reset_n VDDG] [fet done_n_b n 2.0 0.15 done_s1 reset_n VSS]] \
     [pair [fet hold_p_set p 3.0 0.22 hold set_n VDD] [fet hold_n_set n 2.52 0.15 hold set_n hold_s]] \
     [pair [fet hold_p_fb p 0.42 0.22 hold hold_n VDD] [fet hold_n_fb n 2.52 0.15 hold_s hold_n VSS]] \
@@ -366,6 +364,7 @@ set trunk_count [expr {($width - 2 * $trunk_first) / $trunk_pitch + 1}]
 
 # A tap reaches 15 um of diffusion, so the rows of the wider cell end in a second tap.
 set end_tap [expr {$width > 15000}]
+set tap_edges [expr {$end_tap ? [list 0 [expr {$width - 820}]] : 0}]
 set row_end [expr {$width - ($end_tap ? 820 : 0)}]
 
 # ROW PLACEMENT
@@ -383,8 +382,8 @@ foreach spec $rows {
     set devs {}
     set paints {}
     if {$tap} {
-        foreach rail_x [expr {$end_tap ? [list 410 [expr {$width - 410}]] : 410}] {
-            set rail [list [expr {$kind in {p cp} ? "VDD" : "VSS"}] $rail_x 150]
+        foreach x0 $tap_edges {
+            set rail [list [expr {$kind in {p cp} ? "VDD" : "VSS"}] [expr {$x0 + 410}] 150]
             if {$kind eq "cn"} { lappend gate_pins $rail } else { lappend sd_pins $rail }
         }
     }
@@ -393,9 +392,9 @@ foreach spec $rows {
         # down past the lower one, which sits 0.6 um to the right, and a met1 strap joins the two
         # inner heads (diff_mid) inside the row.
         lassign $devices upper lower
-        # In the wider cell the heads sit at the middle, under the so and sob trunks.
+        # The heads sit at the middle of the cell, under the so and sob trunks.
         set l [nm [lindex $upper 3]]
-        set xa [expr {$end_tap ? $width / 2 - 880 : 200}]
+        set xa [expr {$width / 2 - 880}]
         set xb [expr {$xa + 600}]
         if {$xb + $l + 4360 > $row_end} { error "resistor [lindex $upper 0] is longer than the slice" }
         lappend devs [list [lindex $lower 0] r 350 $l $xb 460] [list [lindex $upper 0] r 350 $l $xa 2630]
@@ -851,7 +850,7 @@ for {set r 0} {$r < $row_count} {incr r} {
     if {$tap} {
         set tap_layer [expr {$kind in {p cp} ? "nsd" : "psd"}]
         set contact_layer [expr {$kind in {p cp} ? "nsc" : "psc"}]
-        foreach x0 [expr {$end_tap ? [list 0 [expr {$width - 820}]] : 0}] {
+        foreach x0 $tap_edges {
             rect $tap_layer [expr {$x0 + 200}] $yd [expr {$x0 + 620}] [expr {$yd + 420}]
             rect $contact_layer [expr {$x0 + 325}] [expr {$yd + 125}] [expr {$x0 + 495}] [expr {$yd + 295}]
             rect locali [expr {$x0 + 285}] [expr {$yd + 45}] [expr {$x0 + 535}] [expr {$yd + 375}]
