@@ -49,6 +49,10 @@ table), so it is not yet the slice that the macro benches use.
 | bias_startup | 100 ns or less | 78.3 ns (17.9 to 78.3 ns) | ss, worst of every corner | met |
 | model_access, trim_bench, trim_reset, trim_route, trim_slack_slow, trim_slack_fast | | not built yet | | open |
 
+The access figure runs from the address at its setup time, 0.5 ns before the rising CLK, to Q at
+half the supply, with about 20 fF on each Q (a minimum inverter behind 75 um of wire); an address
+presented earlier adds its lead, and a heavier load on Q adds delay.
+
 Rows of the project's own configuration, from the same run:
 
 | Row | Limit | Figure | Where | Status |
@@ -101,6 +105,7 @@ macro's configuration with the sense cell's layout key (outside CI):
 | trimmed offset, worst of 32 decided samples (20 at sf, 4 at tt, ff and fs) | 6 mV or less | 13.7 mV (fs); 15 of 20 runs at ss ended undecided | 3.31 mV |
 | trim tracking, sf | 6 mV or less | 6.59 mV; ss ended undecided | 2.28 mV |
 | sae_skew kept, ss 0 C / ss 85 C / sf | 90 % or more | 92.0 / 91.3 / 87.3 % | 93.3 / 90.9 / 95.5 % |
+| trim range covers the untrimmed spread | 0 mV or more | missed: with mismatch on the whole macro a slice's offset can lie beyond code 15, and that slice then misreads | 5.0 mV |
 
 The design notes (Column cell and sense cell) give each attempt, the wiring against the
 floorplan's targets, the trim kick that the drawn trim network gives a read and the latch's
@@ -142,7 +147,7 @@ One bench at one corner while designing: `make sim BENCH=access CORNER=ss`.
 | WE | input | 1 writes D, 0 reads into Q |
 | A[5:0] | input | A[5:2] row, A[1:0] column; bit b of a word sits in physical column 4b + A[1:0] |
 | D[3:0] | input | write data |
-| Q[3:0] | output | read data, held until the next read or CAL decision, through power-down too |
+| Q[3:0] | output | read data, held until the next read or CAL decision, through power-down too; rated for about 20 fF (a minimum inverter behind 75 um of wire) |
 | PD | input | power-down: the array and Q hold their data, CLK is ignored; the first edge may come 100 ns after PD falls |
 | CAL | input | calibration, sampled with A, WE, D and CE: wordlines off, IO lines joined through about 20 kohm, one latch decision per cycle at the falling CLK |
 | LOAD_TRIM[2:0] | input | CSA load code, shared by the four slices, static |
