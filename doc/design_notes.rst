@@ -464,64 +464,107 @@ Crossed corners
 The locked corners pair slow transistors with the low supply and fast ones with the high supply.
 Each block's shortest bench was also run once, outside CI, at the crossings that the supply and
 temperature ranges allow, and with the resistors and capacitors against the transistors. The runs
-used throwaway configurations with these corners and the project's own benches, through
-``signoff sim``. The decoder bench carries the row decoder and the array, the startup bench the
-reference of the control block, and rin, rin_select and offset (3 samples) the slice. The decoder
-and startup runs used the control block and decoder of stage 1, whose reference, start-up circuit
-and decoder are unchanged in stage 2. The slice runs used the slice of the stage 2 first cut.
+used the project's benches through ``signoff sim``, one bench at one crossing a run, with
+throwaway configurations that include the three committed ones and add these corners (not
+committed). The tree was that of commit 660a40d, whose blocks are the ones in CI now. The decoder
+bench carries the row decoder and the array, the startup bench the reference of the control
+block, col_write the extracted column cell, rin the extracted sense cell and the slice schematic,
+and rin_select, offset (3 samples) and sae_skew the slice schematic.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Decoder
+     - Decoder (wrong lines, wordline rise)
      - Startup
-     - Rin, codes 0 to 7
+     - col_write
+     - Rin, codes 0 to 7 (extracted)
      - rin_select
      - Trimmed offset, trim step
+     - sae_skew kept (0 C, 85 C), wrong reads
    * - ss, 1.95 V, 0 C, res and cap high
-     - 0 wrong lines, wordline rise 0.31 ns
-     - 33.5 ns
-     - 848 to 325 ohm
+     - 0, 0.31 ns
+     - 33.3 ns
+     - 0.241 ns
+     - 858 to 330 ohm
      - 0.354 kohm
-     - 1.77 mV, 4.00 to 4.27 mV
+     - 1.39 mV, 3.75 to 3.95 mV
+     - 93.6 %, 93.8 %, 0
    * - ss, 1.4 V, 0 C, res and cap low
-     - 0 wrong lines, wordline rise 0.65 ns
-     - 71.4 ns
-     - 1262 to 472 ohm
+     - 0, 0.65 ns
+     - 71.8 ns
+     - 0.477 ns
+     - 1273 to 480 ohm
      - 0.513 kohm
-     - 1.13 mV, 2.96 to 3.11 mV
+     - 2.22 mV, 2.95 to 3.06 mV
+     - 93.2 %, **88.2 %**, 0
    * - ff, 1.4 V, 85 C, res and cap low
-     - 0 wrong lines, power-down wordline 0.03 mV
-     - 50.4 ns
-     - 1070 to 384 ohm
-     - 0.825 kohm
-     - 2.33 mV, 3.99 to 4.18 mV
+     - 0, 0.43 ns
+     - 50.6 ns
+     - 0.345 ns
+     - 1071 to 386 ohm
+     - 0.826 kohm
+     - 2.99 mV, 3.94 to 4.08 mV
+     - 95.8 %, 94.0 %, 0
    * - ff, 1.95 V, 85 C, res and cap high
-     - 0 wrong lines, power-down wordline 0.02 mV
-     - 41.5 ns
-     - 810 to 288 ohm
+     - 0, 0.26 ns
+     - 40.3 ns
+     - 0.195 ns
+     - 807 to 288 ohm
      - 0.628 kohm
-     - 2.33 mV, 4.23 to 4.49 mV
+     - 1.05 mV, 3.74 to 3.94 mV
+     - 95.7 %, 96.1 %, 0
    * - fs, 1.4 V, 85 C
-     - not run
-     - not run
-     - 1091 to 397 ohm
-     - 0.845 kohm
-     - 1.58 mV, 3.38 to 3.71 mV
+     - 0, 0.50 ns
+     - 57.7 ns
+     - 0.583 ns
+     - 1108 to 403 ohm
+     - 0.846 kohm
+     - 3.53 mV, 3.48 to 3.74 mV
+     - **89.3 %**, **85.7 %**, 0
    * - sf, 1.95 V, 0 C
-     - not run
-     - not run
-     - 858 to 327 ohm
-     - 0.356 kohm
-     - 4.57 mV, 4.85 to 5.37 mV
+     - 0, 0.28 ns
+     - 33.6 ns
+     - 0.170 ns
+     - 858 to 328 ohm
+     - 0.390 kohm
+     - 1.26 mV, 4.08 to 4.27 mV
+     - 95.1 %, 95.5 %, 0
 
-No block stopped working and no row of the specification was missed at a crossing. The one figure
-outside the plan is the trim step at sf, 1.95 V, 0 C, which reaches 5.37 mV against the 5 mV that
-the plan allows a step. There the trimmed offset of the three samples was 4.57 mV, under the 6 mV
-row. The crossing is not a row yet and stays open in signoff/pending, because the step of the
-trim units follows the low-threshold devices' overdrive at the fast-NMOS, cold, high-supply
-condition.
+Every block worked at every crossing, and every row of the specification that these benches
+carry was met there: no wrong wordline, start-up within 100 ns, Rin positive at every code and
+under 1 kohm at the selected one, the trimmed offset under 6 mV with the trim range left beyond
+each untrimmed offset (13.7 mV or more). The decoder also kept every wordline under 0.03 mV in
+power-down. Each bench took 12 s (col_write) to 139 s (startup) on one core, and sae_skew up to
+85 s.
+
+- **Latch input kept at the low supply.** The latch keeps less than the 90 % of its input that
+  the sae_skew rows ask at ss and sf, at two crossings: 85.7 % at fs, 1.4 V, 85 C (89.3 % at
+  0 C) and 88.2 % at ss, 1.4 V, 85 C with low resistors and capacitors. Every read still decides
+  right. At fs, 1.4 V, 85 C the split takes 600 ps after SAE, and in the Q = 1 read the
+  differential falls from 31.8 mV at SAE to 26.6 mV. The losses are the ones found for the
+  resized latch (Resized and neutralised latch): the input units' gate charge as the tail fires
+  and their gate-drain kick as x and y split. The weak NMOS pair of fs regenerates slowly and
+  gives the kick longer. At ss the low resistors cut the signal while the kick stays: 23.4 mV
+  at SAE and 88.2 % kept, against 27.2 mV and 90.9 % at the locked ss corner at 85 C with high
+  resistors and capacitors (rerun on this tree, the same figures as in CI). The neutralisers
+  of that section return the loss, but they are in neither the slice schematic nor the drawn
+  sense cell, whose latch rows and wiring would change with them. The two crossings are
+  therefore listed in signoff/pending (sae_skew_crossed) and are not rows.
+- **sae_skew could not move SAE early enough at the high supply.** At ff, 1.95 V, 85 C and sf,
+  1.95 V, 0 C the early element reached only 60 to 80 ps at its largest w/l of 2.8 (0.42 um at
+  the minimum length), and the bench stopped, because the replica bitline falls fastest there.
+  The element now widens beyond w/l = 2.8 at the minimum length, up to w/l = 8. It reached 91
+  to 106 ps at both crossings with w/l of 3.7 to 4.4. The ss and sf corners of CI stay below
+  w/l = 2.8, where the element is the same as before (rerun on this tree: w/l 1.69 to 1.79 at
+  ss and 2.05 to 2.13 at sf, with the kept figures of CI).
+- The first run of these crossings, on the first cut of the sense path, found a trim step of
+  4.85 to 5.37 mV at sf, 1.95 V, 0 C, against the 5 mV that the plan allows a step. With the
+  difference resistor and the trim units of this tree it is 4.08 to 4.27 mV, and the largest
+  step at any crossing is 4.27 mV.
+- Not run at the crossings: the whole-macro benches (checkerboard, access, energy, power-down,
+  backstop, overlap, CAL entry), trim_track, the mismatch run beyond 3 samples, and the slice
+  with the sense cell extracted in the macro.
 
 Drawn slice
 -----------

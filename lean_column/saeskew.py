@@ -35,10 +35,13 @@ class SkewError(RuntimeError):
 def early_lines(ratio):
     """A PMOS beside the detector's own raises its switch point, so it trips earlier on the falling RBL.
     The skew follows w/l almost linearly, so the search runs on that ratio."""
-    width = 0.42
+    # 0.42 um wide down to the minimum length, wider beyond it: the RBL falls fastest at the high
+    # supply, where w/l = 2.8 gave only 60 to 80 ps.
+    length = max(0.42 / ratio, 0.15)
+    width = ratio * length
     return [
         "* SAE EARLY",
-        f"xskew_early rbld RBL VDDG VDD sky130_fd_pr__pfet_01v8 w={width} l={width / ratio:.4g} "
+        f"xskew_early rbld RBL VDDG VDD sky130_fd_pr__pfet_01v8 w={width:.4g} l={length:.4g} "
         f"ad={0.29 * width:.4g} as={0.29 * width:.4g} pd={2 * (width + 0.29):.4g} ps={2 * (width + 0.29):.4g}",
     ]
 
@@ -61,7 +64,7 @@ class Element:
     high: float
 
 
-EARLY = Element("early", "w_over_l", early_lines, first=1.6, second=2.4, low=1.0, high=2.8)   # l from 0.42 to 0.15 um
+EARLY = Element("early", "w_over_l", early_lines, first=1.6, second=2.4, low=1.0, high=8.0)
 LATE = Element("late", "w_um", late_lines, first=1.2, second=2.2, low=1.0, high=8.0)
 
 

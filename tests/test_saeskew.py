@@ -199,6 +199,8 @@ def test_skew_elements_are_kit_devices_in_the_sae_driver():
     assert early[:5] == ["xskew_early", "rbld", "RBL", "VDDG", "VDD"]
     assert early[5] == "sky130_fd_pr__pfet_01v8"
     assert "l=0.2" in early and all(f"{key}=" in " ".join(early) for key in ("ad", "as", "pd", "ps"))
+    wide = sk.EARLY.lines(6.0)[-1].split()
+    assert "w=0.9" in wide and "l=0.15" in wide
     late = sk.LATE.lines(1.5)[-1].split()
     assert late == ["xskew_late", "sae_x", "0", "sky130_fd_pr__cap_mim_m3_1", "w=1.5", "l=1"]
     fixture = "\n".join(sb.replica_lines())

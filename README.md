@@ -73,6 +73,14 @@ Rows of the project's own configuration, from the same run:
 | decoder_onehot | 0 lines | 0 | ss, ff | met |
 | decoder_powerdown_wordline | 50 mV or less | 0.02 mV | ff | met |
 
+Outside CI, each block's shortest bench was run once at six crossed corners (slow at 1.95 V and
+cold, fast at 1.4 V and hot, fs at 1.4 V and hot, sf at 1.95 V and cold, and ss and ff with the
+resistors and capacitors of the other extreme). Every block worked and every row of the
+specification that those benches carry was met. The latch kept 85.7 % of its input at fs, 1.4 V,
+85 C and 88.2 % at ss, 1.4 V, 85 C with low resistors and capacitors, against the 90 % of the
+sae_skew rows, with every read right; this is listed in signoff/pending. The design notes (Crossed
+corners) give every figure.
+
 The slice is drawn as two cells by layout/lean_column_slice.tcl: the column cell at the 12 um
 pitch of its four columns under the array, and the sense cell at 24 um, two side by side under the
 four column cells in two tiers. Each has its own configuration (signoff/lean_column_col.toml and
