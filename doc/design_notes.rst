@@ -1907,3 +1907,15 @@ schematic with the widened logic, access at ss is 7.13 ns at 0 C and 6.58 ns at 
 0.97 ns, the latch input at SAE 25.5 mV), read energy 12.16 pJ (11.32 before the split), the
 trimmed offset 3.31 mV (sf, sample 2), trim tracking 5.02 mV (ss), sae_skew 90.9 % (ss, 85 C),
 and the other rows are met as the README lists them.
+
+The clean-clone CI of commit 59cdc01 (the crossed corners, with the sae_skew bench's wider early
+element) passed (exit 0) in 1961 s for make test, and that of commit 660a40d, whose blocks are
+the same, in 2106 s. In the first of these the checkerboards took 17.8 to 20.0 minutes a corner,
+energy 19.6, power-down 14.2, access 7.0 to 7.2 a temperature, the 100 offset samples 0.3 to 0.5
+minutes each (40.0 core-minutes), start-up 2.0 to 2.4 a corner, trim_track 1.6, backstop 2.4,
+cal_entry 2.6 to 2.7, overlap 2.0, decoder 0.9 to 1.2, sae_skew 0.4, the 40 rin runs about 0.1
+each, the macro's fault 63 s, and the spec rows of the sense cell's and the column cell's
+configurations 189 s and 22 s on their cores (file times of the run folders, and ngspice's
+elapsed time for the macro runs). Every figure is the one of the 6012 s run, so the runs are about
+2.5 times faster on this machine than on the one of that run. The sign-off keeps the 80 minutes
+here with room, and would take about 100 minutes again on a machine as slow as that one.

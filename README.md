@@ -26,7 +26,7 @@ replica column, so the strobe follows the array over process, supply and tempera
 
 Figures on the schematic of every block, with junction areas, the estimated wire loads of
 spice/lean_column.sp and the production load code of each corner, from the clean-clone CI run of
-commit fe20787 (make test 6012 s). The macro's configuration simulates the slice schematic. The
+commit 59cdc01 (make test 1961 s). The macro's configuration simulates the slice schematic. The
 drawn column cell and sense cell pass DRC, LVS and their rows extracted in their own
 configurations (below). With the sense cell extracted in the macro, the offset is missed (last
 table), so it is not yet the slice that the macro benches use.
@@ -84,7 +84,7 @@ corners) give every figure.
 The slice is drawn as two cells by layout/lean_column_slice.tcl: the column cell at the 12 um
 pitch of its four columns under the array, and the sense cell at 24 um, two side by side under the
 four column cells in two tiers. Each has its own configuration (signoff/lean_column_col.toml and
-signoff/lean_column_slice.toml), from the clean-clone CI of commit fe20787 (the wiring from `make wiring` on the sense
+signoff/lean_column_slice.toml), from the clean-clone CI of commit 59cdc01 (the wiring from `make wiring` on the sense
 cell's extracted netlist):
 
 | Row or check | Limit | Figure | Source |
