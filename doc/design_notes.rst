@@ -534,7 +534,7 @@ and rin_select, offset (3 samples) and sae_skew the slice schematic.
 Every block worked at every crossing, and every row of the specification that these benches
 carry was met there: no wrong wordline, start-up within 100 ns, Rin positive at every code and
 under 1 kohm at the selected one, the trimmed offset under 6 mV with the trim range left beyond
-each untrimmed offset (13.7 mV or more). The decoder also kept every wordline under 0.03 mV in
+each untrimmed offset (13.7 mV or more). The decoder also kept every wordline at 0.03 mV or less in
 power-down. Each bench took 12 s (col_write) to 139 s (startup) on one core, and sae_skew up to
 85 s.
 
