@@ -547,10 +547,10 @@ power-down. Each bench took 12 s (col_write) to 139 s (startup) on one core, and
   and their gate-drain kick as x and y split. The weak NMOS pair of fs regenerates slowly and
   gives the kick longer. At ss the low resistors cut the signal while the kick stays: 23.4 mV
   at SAE and 88.2 % kept, against 27.2 mV and 90.9 % at the locked ss corner at 85 C with high
-  resistors and capacitors (rerun on this tree, the same figures as in CI). The neutralisers
-  of that section return the loss, but they are in neither the slice schematic nor the drawn
-  sense cell, whose latch rows and wiring would change with them. The two crossings are
-  therefore listed in signoff/pending (sae_skew_crossed) and are not rows.
+  resistors and capacitors (rerun on this tree, the same figures as in CI). The two crossings
+  were first listed in signoff/pending, since the neutralisers of that section were in neither
+  the slice schematic nor the drawn sense cell. Fixed afterwards with one neutraliser a side and
+  an 18 um tail, in the schematic and the drawn cell (Neutralisers for the crossings, below).
 - **sae_skew could not move SAE early enough at the high supply.** At ff, 1.95 V, 85 C and sf,
   1.95 V, 0 C the early element reached only 60 to 80 ps at its largest w/l of 2.8 (0.42 um at
   the minimum length), and the bench stopped, because the replica bitline falls fastest there.
@@ -565,6 +565,141 @@ power-down. Each bench took 12 s (col_write) to 139 s (startup) on one core, and
 - Not run at the crossings: the whole-macro benches (checkerboard, access, energy, power-down,
   backstop, overlap, CAL entry), trim_track, the mismatch run beyond 3 samples, and the slice
   with the sense cell extracted in the macro.
+
+Neutralisers for the crossings
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The latch now carries one neutraliser a side (spice/lean_column_slice.sp): a PMOS capacitor the
+size of one input unit (1 x 0.15 um), with its gate on so or sob and its source and drain on the
+opposite output. Its channel forms once that output is a threshold above the input, about when the
+output's input units leave saturation, so as the outputs split the loser's fall returns the charge
+that the winner's units kick onto their own gate. The size of one unit keeps its gate-drain charge in
+step with theirs at every corner. In the drawn sense cell both sit side by side at the middle of
+the input row, between the two halves of the ABBA units, so their pins fall inside the spans of the
+so, sob, x and y tracks; the right half of the units, the right dummy, eq_so_p and return_up moved
+2 um to the right, and the CSA_EN track of the channel over the row went below the VDD track from
+above, beside which the moved CSA_EN gate strap now lies. The input tail is 18 um (five 3.6 um
+fingers, the latch row 1.6 um taller) in place of 10 um, which wins back on the drawn wiring the
+decision time that the neutralisers take. The other latch devices are unchanged; the resized
+latch of the earlier section (2 um units, 28 um tail, wider tail gate) was not brought back.
+
+Latch input kept (sae_skew, worst of Q = 0 and 1 and of SAE on time, early and late), from
+``signoff sim`` of the sae_skew bench; the locked corners and fs at 1.4 V on the macro's
+configuration, ss at 85 C with low resistors and capacitors on the throwaway configuration of the
+crossings:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Before (CI of 59cdc01)
+     - Neutralisers, 10 um tail
+     - Neutralisers, 18 um tail (this tree)
+   * - ss, 1.4 V, 0 C / 85 C
+     - 93.3 / 90.9 %
+     - 98.1 / 96.8 %
+     - 97.8 / 96.6 %
+   * - sf, 1.4 V, 85 C
+     - 95.5 %
+     - 98.9 %
+     - 98.6 %
+   * - fs, 1.4 V, 0 C / 85 C (crossed)
+     - 89.3 / **85.7 %**
+     - 96.4 / 93.4 %
+     - 94.9 / 92.1 %
+   * - ss, 1.4 V, 85 C, res and cap low (crossed)
+     - **88.2 %**
+     - 95.5 %
+     - 94.5 %
+
+Every read decided right. With the 10 um tail, neutralisers 1.5 um wide kept 96.3 % at fs, 1.4 V,
+85 C and 98.4 % at ss with low resistors and capacitors, and 2 um ones 99.2 % and 101.2 %; one unit's
+size was kept, since it leaves the drawn row at the units' height and meets both crossings with
+2 points or more.
+
+Figures that the change moves on the schematic, each from one ``signoff sim`` run at the corner:
+access at ss, 1.4 V 7.125 ns at 0 C and 6.597 ns at 85 C (7.13 and 6.58 ns before; 7.143 ns with the
+10 um tail), SAE to DONE 0.960 ns at 0 C (0.97); read energy at tt from the clean-clone CI (below); the trimmed offset at ss,
+20 samples, 3.57 mV worst (sample 8) (2.64 mV on the tree before, 3.57 mV with the 10 um tail). The two
+devices are inserted among the others, so every mismatch sample after them draws differently, and
+the offsets of the samples can't be compared one by one.
+
+The fs crossing is now a pair of rows of the project (sae_skew_kept_fs_low and
+sae_skew_reads_fs_low: the fs corner at 1.4 V, 0 and 85 C), which CI runs. The ss crossing with low
+resistors and capacitors is not a row: it needs a corner of its own, and every row that holds at
+all corners, the checkerboard among them, would then run there too. It was run outside CI, as above.
+
+**Drawn sense cell.** With the sense cell extracted in all four slices (``signoff sim`` of a copy
+of the macro's configuration with the sense cell's layout key, outside CI):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - Neutralisers at the row end
+     - At the middle
+     - At the middle, 18 um tail (this tree)
+   * - sae_skew, ss 0 C / 85 C
+     - 92.0 / 91.3 %
+     - 95.5 / 97.5 %
+     -
+     - 95.2 / 97.0 %
+   * - sae_skew, sf
+     - 87.4 %
+     - 92.0 %
+     - 91.7 %
+     - 91.1 %
+   * - sae_skew, fs, 1.4 V, 0 C / 85 C
+     - 88.1 / 80.3 %
+     - 93.9 / 86.2 %
+     - 93.9 / 86.1 %
+     - 93.3 / 85.5 %
+   * - sae_skew, ss, 1.4 V, 85 C, res and cap low
+     - 75.8 %
+     - 81.3 %
+     -
+     - 80.9 %
+   * - access at ss, 0 C / 85 C
+     - 7.924 / 7.269 ns
+     - 8.039 / 7.395 ns
+     - 8.042 / 7.386 ns
+     - 7.956 / 7.380 ns
+   * - SAE to DONE at ss, 0 C
+     - 1.764 ns
+     - 1.880 ns
+     - 1.873 ns
+     - 1.802 ns
+   * - x and y wiring (``make wiring``)
+     - 21.6 / 23.7 fF
+     - 23.4 / 25.5 fF
+     - 22.8 / 25.0 fF
+     - 23.3 / 25.5 fF
+
+- **The neutralisers slowed the drawn decision.** On the schematic they cost 0.013 ns of access at
+  ss, 0 C; on the drawn wiring 0.12 ns, which took the extracted access past the 8 ns row (8.04
+  ns). Moving them from the end of the row to its middle took 0.6 fF off x and y but no time. In
+  copies of the extracted netlist run with the access bench at ss, 0 C, deleting the two devices
+  gave 7.941 ns, so the devices take the time and not their wiring; two or four more 2 um tail
+  fingers in parallel gave 7.974 and 7.945 ns. Fixed: the drawn tail is five 3.6 um fingers
+  (18 um), 7.956 ns extracted, 0.03 ns over the cell without neutralisers, and 7.125 ns on the
+  schematic.
+- **Kept on the drawn cell at the crossings.** The extracted cell gains 4 to 6 points at every
+  corner run and meets the locked rows at ss and sf (87.4 % at sf before), but keeps 85.5 % at fs,
+  1.4 V, 85 C and 80.9 % at ss with low resistors and capacitors, after three widths (1, 1.5 and
+  2 um at the row end: 86.2, 87.9 and 89.5 % at fs, 1.4 V, 85 C) and two placements. The loss is
+  in the Q = 0 reads only; Q = 1 keeps 104 to 126 %. At code 8 the extracted cell carries an
+  offset that still moves through the decision: the Q = 0 signal at fs, 1.4 V, 85 C is 33.2, 32.1
+  and 31.1 mV with SAE early, on time and late, the Q = 1 signal 29.2, 30.2 and 31.0 mV, and the
+  split level is the same for each data whatever the SAE time. The so/sob capacitance difference is
+  not the cause: 7 fF added on sob in a copy of the extracted netlist at ss with low resistors and
+  capacitors gave 81.1 % against 81.1 % without. The bench does not trim, and this is the drawn trim
+  network's offset at code 8 (Offset trim on the drawn slice). Listed in signoff/pending with the
+  drawn cell's other misses (sense_pairs_mirrored).
+
+The sae_skew runs took 2 to 4 minutes each on one core (two temperatures), the access runs 20 to
+25 minutes with two jobs, the offset run at ss 8 to 10 minutes with four. An energy run at tt was
+started and stopped after 22 minutes, unfinished, to leave the cores to the clean-clone CI.
 
 Drawn slice
 -----------

@@ -61,7 +61,8 @@ covering run does not exist yet, and the item is listed in signoff/pending.
      - SAE first. WL_EN, CSA_EN and SAE fall and precharge returns only when all four slices report
        DONE.
      - checkerboard at every corner (end of cycle on DONE); sae_skew bench at ss (0 and 85 C) and
-       sf (rows sae_skew_kept, sae_skew_reads and their sf rows), with SAE on time and moved about
+       sf (rows sae_skew_kept, sae_skew_reads and their sf rows), and at fs and 1.4 V, 0 and 85 C
+       (rows sae_skew_kept_fs_low and sae_skew_reads_fs_low), with SAE on time and moved about
        100 ps each way.
    * - R6
      - A row NAND followed by two inverters gives fifteen wordlines high, and in PD the second
@@ -259,7 +260,9 @@ covering run does not exist yet, and the item is listed in signoff/pending.
      - The offset run (20 samples at ss and sf, 4 at tt, ff and fs) and sae_skew on the same
        copy (design notes, Column cell and sense cell): in the sense cell so and sob sit between
        ground trunks, sae_skew keeps 92.0 and 91.3 % at ss and 87.3 % at sf, the trimmed offset
-       reaches 7.21 mV at sf and 13.7 mV at fs and stays undecided at ss. Missed and listed
+       reaches 7.21 mV at sf and 13.7 mV at fs and stays undecided at ss. With the latch's
+       neutralisers sae_skew keeps 95.2 and 97.0 % at ss and 91.1 % at sf, but 85.5 % at fs,
+       1.4 V, 85 C (design notes, Neutralisers for the crossings). Missed and listed
        (sense_pairs_mirrored).
    * - R26
      - VBN ran between switching drains, and the cancelling devices were sized on the schematic.

@@ -34,7 +34,7 @@ set trim_switch_w 0.42
 
 # LATCH SIZES
 set input_w 1.0;        set input_units 8   ;# a side
-set tail_w 2.0;         set tail_fingers 5
+set tail_w 3.6;         set tail_fingers 5
 set tail_gate_n_w 2.0;  set tail_gate_p_w 1.0
 set tail_latch_w 2.0
 set latch_p_w 0.42;     set latch_n_w 1.5
@@ -253,10 +253,15 @@ row p [concat [pair_devices p $cross_w $cross_l [fingers cross_so p $cross_w $cr
     [fingers up_sob p $up_w $up_l sob sob VDDG $up_fingers] $up_fingers]]
 
 # LATCH INPUTS
-# The input units alternate in pairs (ABBA), with a dummy at each end.
+# The input units alternate in pairs (ABBA), with a dummy at each end. The two neutralisers, each
+# the size of an input unit, sit side by side at the middle of the units, so they share the
+# units' centroid and their pins fall inside the spans of the so, sob, x and y tracks.
 set group inputs
-row p [concat [pair_devices p $input_w 0.15 [fingers in_x p $input_w 0.15 x so tail $input_units] \
-    [fingers in_y p $input_w 0.15 y sob tail $input_units] $input_units] \
+set units [pair_devices p $input_w 0.15 [fingers in_x p $input_w 0.15 x so tail $input_units] \
+    [fingers in_y p $input_w 0.15 y sob tail $input_units] $input_units]
+set middle [expr {[llength $units] / 2}]
+row p [concat [lrange $units 0 [expr {$middle - 1}]] \
+    [list [fet neut_sob p $input_w 0.15 x sob x] [fet neut_so p $input_w 0.15 y so y]] [lrange $units $middle end] \
     [list [fet eq_so_p p $eq_so_w 0.15 so CSA_EN sob] [fet return_up p $return_up_w 0.15 csa_return CSA_EN VDDG]]]
 
 # COMPLEMENTARY PAIRS
@@ -601,7 +606,7 @@ set table(lean_column_slice,tracks) {
     2  {{x set_n hold} {high_n_x high_x reset_n} {low_x hold_n} y {high_n_y PDI low_y} high_y pdi_n sae_n}
     3  {VSS VDD {tail tail_s done_n} VDDG {sae_n x tail_k} tail_n tail_l y}
     4  {{tail_n VDDG} VDD {sae_n csa_return} {SAE done_n} so sob DONE x y tail}
-    5  {VDD/below so/below sob VDD/above so/above io iob CSA_EN VDDG}
+    5  {VDD/below so/below sob CSA_EN VDD/above so/above io iob VDDG}
     6  {VDD sob so}
     7  {{trim_df trim_e1 trim_e3 trim_eh trim_dfd} VSS so {trim_e0 trim_ehd} {trim_e2 src_d_sob} csa_return src_d_so sob}
     8  {VSS {trim_e0 trim_d1} {so trim_n3} {trim_d0 CSA_EN} {trim_e1 trim_n1} {trim_e2 trim_e3 trim_n2} trim_d2 {trim_n0 trim_p1} {trim_d3 trim_p3} {trim_p0 trim_p2} {trim_dh trim_dhd sob} trim_eh csa_en_n trim_ehd CAL}

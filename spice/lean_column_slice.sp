@@ -70,7 +70,7 @@ Xeq_so_p so CSA_EN sob VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 * SENSE LATCH
 Xsae_p sae_n SAE VDDG VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the tail and reset gates
 Xsae_n sae_n SAE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fires the latch, fast fall of sae_n
-Xtail tail tail_n VDDG VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ input tail, about 0.1 V drop at ss, off again once DONE rises
+Xtail tail tail_n VDDG VDD sky130_fd_pr__pfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ input tail, off again once DONE rises; 18 um (10 before) wins back the 0.1 ns of the neutralisers on the drawn wiring
 * 8 input units a side, separate instances for matching and a common-centroid layout.
 Xin_x0 x so tail VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ input unit
 Xin_x1 x so tail VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ input unit
@@ -88,6 +88,13 @@ Xin_y4 y sob tail VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 Xin_y5 y sob tail VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ input unit
 Xin_y6 y sob tail VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ input unit
 Xin_y7 y sob tail VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ input unit
+* Neutralisers: a MOS capacitor of one input unit's size a side, gate on so or sob and source
+* and drain on the opposite output. As the outputs split, the winner's input units kick their own
+* gate up through the gate-drain capacitance and take part of the input; the capacitor's channel
+* forms once the opposite output rises a threshold above the input, and the loser's fall returns
+* that charge. Without them the latch kept 85.7 % of its input at fs, 1.4 V, 85 C.
+Xneut_so y so y VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one input unit's size, so its kick tracks theirs at every corner: 93 % kept at fs, 1.4 V, 85 C, and the drawn row keeps its height
+Xneut_sob x sob x VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as one input unit, the mirror of neut_so
 * The input tail turns off once DONE rises, so the losing side draws no current through its input
 * units while SAE stays high. The keeper pair is powered only from DONE on and holds the result. Its
 * small devices match worst in the latch, and while it shared the decision with the input tail its

@@ -76,10 +76,12 @@ Rows of the project's own configuration, from the same run:
 Outside CI, each block's shortest bench was run once at six crossed corners (slow at 1.95 V and
 cold, fast at 1.4 V and hot, fs at 1.4 V and hot, sf at 1.95 V and cold, and ss and ff with the
 resistors and capacitors of the other extreme). Every block worked and every row of the
-specification that those benches carry was met. The latch kept 85.7 % of its input at fs, 1.4 V,
-85 C and 88.2 % at ss, 1.4 V, 85 C with low resistors and capacitors, against the 90 % of the
-sae_skew rows, with every read right; this is listed in signoff/pending. The design notes (Crossed
-corners) give every figure.
+specification that those benches carry was met, except that the latch kept only 85.7 % of its
+input at fs, 1.4 V, 85 C and 88.2 % at ss, 1.4 V, 85 C with low resistors and capacitors, against
+the 90 % of the sae_skew rows (every read right). One neutraliser a side and an 18 um input tail,
+in the schematic and the drawn sense cell, mend it: 92.1 % and 94.5 % on the schematic, and the fs
+crossing is now a pair of rows (sae_skew_kept_fs_low, sae_skew_reads_fs_low). The design notes
+(Crossed corners, Neutralisers for the crossings) give every figure.
 
 The slice is drawn as two cells by layout/lean_column_slice.tcl: the column cell at the 12 um
 pitch of its four columns under the array, and the sense cell at 24 um, two side by side under the
@@ -90,29 +92,32 @@ cell's extracted netlist):
 | Row or check | Limit | Figure | Source |
 |---|---|---|---|
 | DRC, KLayout deck and Magic full rules, both cells | 0 errors | 0 | layout |
-| LVS, sense cell | match | 187 devices and 19 ports match | layout |
+| LVS, sense cell | match | 189 devices and 19 ports match | layout |
 | LVS, column cell | match | 44 devices and 25 ports match | layout |
 | rin_every_code (sense cell) | positive | 268 to 1399 ohm | extracted sense cell |
 | col_write (column cell), fs | 5.0 ns or less | 0.237 ns | extracted column cell |
 | size, column cell | 4 columns of 3.0 um | 12.0 x 54.9 um | layout |
-| size, sense cell | 8 columns of 3.0 um | 24.0 x 112.6 um | layout |
-| wiring of so, sob | 30 fF or less, within 1 fF (plan) | 56.8, 49.7 fF | extracted sense cell (`make wiring`) |
-| wiring of x, y | 12 fF or less (plan) | 21.6, 23.7 fF | extracted sense cell |
-| decision and DONE nets | 6 fF or less (plan) | 5.4 to 10.2 fF | extracted sense cell |
+| size, sense cell | 8 columns of 3.0 um | 24.0 x 114.2 um | layout |
+| wiring of so, sob | 30 fF or less, within 1 fF (plan) | 57.2, 49.9 fF | extracted sense cell (`make wiring`) |
+| wiring of x, y | 12 fF or less (plan) | 23.3, 25.5 fF | extracted sense cell |
+| decision and DONE nets | 6 fF or less (plan) | 5.4 to 10.7 fF | extracted sense cell |
 | trim switched drains | 4 fF or less (plan) | 4.2 to 11.5 fF | extracted sense cell |
 
 The macro with the sense cell extracted in all four slices, from `signoff sim` of a copy of the
-macro's configuration with the sense cell's layout key (outside CI):
+macro's configuration with the sense cell's layout key (outside CI). Access, SAE to DONE and
+sae_skew were run on this tree; the other extracted figures are of the cell before the latch's
+neutralisers and 18 um tail, and were not rerun:
 
 | Figure | Limit | Extracted | Schematic |
 |---|---|---|---|
-| access at ss, 0 C / 85 C | 8 ns or less | 7.92 / 7.27 ns | 7.13 / 6.58 ns |
-| SAE to DONE at ss, 0 C | | 1.76 ns | 0.97 ns |
+| access at ss, 0 C / 85 C | 8 ns or less | 7.96 / 7.38 ns | 7.13 / 6.60 ns |
+| SAE to DONE at ss, 0 C | | 1.80 ns | 0.96 ns |
 | latch input at SAE, ss, 0 C | | 9.5 mV | 25.5 mV |
 | current-source error at SAE after a write, ss, 0 / 85 C | 2 % or less | 4.9 / 8.2 % | 0.83 / 0.85 % |
 | trimmed offset, worst of 32 decided samples (20 at sf, 4 at tt, ff and fs) | 6 mV or less | 13.7 mV (fs); 15 of 20 runs at ss ended undecided | 3.31 mV |
 | trim tracking, sf | 6 mV or less | 6.59 mV; ss ended undecided | 2.28 mV |
-| sae_skew kept, ss 0 C / ss 85 C / sf | 90 % or more | 92.0 / 91.3 / 87.3 % | 93.3 / 90.9 / 95.5 % |
+| sae_skew kept, ss 0 C / ss 85 C / sf | 90 % or more | 95.2 / 97.0 / 91.1 % | 97.8 / 96.6 / 98.6 % |
+| sae_skew kept, fs 1.4 V 85 C (crossed) | 90 % or more | 85.5 % | 92.1 % |
 | trim range covers the untrimmed spread | 0 mV or more | missed: with mismatch on the whole macro a slice's offset can lie beyond code 15, and that slice then misreads | 5.0 mV |
 
 The design notes (Column cell and sense cell) give each attempt, the wiring against the
