@@ -619,7 +619,8 @@ size was kept, since it leaves the drawn row at the units' height and meets both
 
 Figures that the change moves on the schematic, each from one ``signoff sim`` run at the corner:
 access at ss, 1.4 V 7.125 ns at 0 C and 6.597 ns at 85 C (7.13 and 6.58 ns before; 7.143 ns with the
-10 um tail), SAE to DONE 0.960 ns at 0 C (0.97); read energy at tt from the clean-clone CI (below); the trimmed offset at ss,
+10 um tail), SAE to DONE 0.960 ns at 0 C (0.97); read energy at tt 12.46 pJ in the clean-clone CI of commit bc75118
+(12.16 pJ before); the trimmed offset at ss,
 20 samples, 3.57 mV worst (sample 8) (2.64 mV on the tree before, 3.57 mV with the 10 um tail). The two
 devices are inserted among the others, so every mismatch sample after them draws differently, and
 the offsets of the samples can't be compared one by one.
@@ -683,7 +684,11 @@ of the macro's configuration with the sense cell's layout key, outside CI):
   gave 7.941 ns, so the devices take the time and not their wiring; two or four more 2 um tail
   fingers in parallel gave 7.974 and 7.945 ns. Fixed: the drawn tail is five 3.6 um fingers
   (18 um), 7.956 ns extracted, 0.03 ns over the cell without neutralisers, and 7.125 ns on the
-  schematic.
+  schematic. The latch change costs read energy: 12.46 pJ at tt in CI against 12.16 pJ, on a row
+  already missed by twice its limit; how the 0.30 pJ splits between the tail and the neutralisers
+  was not measured. A 14 um tail (7.974 ns in the netlist copy) is the next trade to try between
+  the two; it was not run on the schematic. The power-down current at ff, 1.95 V, 85 C also rose, from 0.062 to 0.110 uA
+  against 5 uA; its share by device was not measured.
 - **Kept on the drawn cell at the crossings.** The extracted cell gains 4 to 6 points at every
   corner run and meets the locked rows at ss and sf (87.4 % at sf before), but keeps 85.5 % at fs,
   1.4 V, 85 C and 80.9 % at ss with low resistors and capacitors, after three widths (1, 1.5 and
@@ -2054,3 +2059,15 @@ configurations 189 s and 22 s on their cores (file times of the run folders, and
 elapsed time for the macro runs). Every figure is the one of the 6012 s run, so the runs are about
 2.5 times faster on this machine than on the one of that run. The sign-off keeps the 80 minutes
 here with room, and would take about 100 minutes again on a machine as slow as that one.
+
+The clean-clone CI of commit bc75118 (the latch's neutralisers and 18 um tail, the fs rows at
+1.4 V) passed (exit 0) in 4374 s for make test: the macro's spec rows 4238 s and its fault 122 s,
+the sense cell's configuration 520 s and the column cell's 56 s of spec rows on their cores, and
+pytest 295 s beside them. Checkerboards 38.2 to 43.3 minutes a corner, energy 42.7, power-down
+29.4, access 12.9 to 15.8 a temperature, the 100 offset samples 0.7 to 1.3 minutes each (98
+core-minutes), start-up 6.0 to 7.3 a corner, trim_track 4.6 to 5.0, cal_entry 4.8, backstop 4.5 to
+4.6, overlap 3.5 to 3.7, decoder 2.1 to 2.6, sae_skew 0.7 to 1.2 a run (five runs with the two fs
+rows at 1.4 V), the 40 rin runs 0.1 to 0.2 each (file times of the run folders). The runs took
+about twice as long as in the 1961 s run of commit 59cdc01 (checkerboards 17.8 to 20.0 minutes
+there); the two added sae_skew runs take about 2 core-minutes of it, so the machine was slower on
+this day, as in the 6012 s run. The sign-off stayed within the 80 minutes.

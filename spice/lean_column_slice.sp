@@ -93,7 +93,7 @@ Xin_y7 y sob tail VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 * gate up through the gate-drain capacitance and take part of the input; the capacitor's channel
 * forms once the opposite output rises a threshold above the input, and the loser's fall returns
 * that charge. Without them the latch kept 85.7 % of its input at fs, 1.4 V, 85 C.
-Xneut_so y so y VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one input unit's size, so its kick tracks theirs at every corner: 93 % kept at fs, 1.4 V, 85 C, and the drawn row keeps its height
+Xneut_so y so y VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one input unit's size, so its kick tracks theirs at every corner: 92 % kept at fs, 1.4 V, 85 C, and the drawn row keeps its height
 Xneut_sob x sob x VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as one input unit, the mirror of neut_so
 * The input tail turns off once DONE rises, so the losing side draws no current through its input
 * units while SAE stays high. The keeper pair is powered only from DONE on and holds the result. Its

@@ -26,7 +26,7 @@ replica column, so the strobe follows the array over process, supply and tempera
 
 Figures on the schematic of every block, with junction areas, the estimated wire loads of
 spice/lean_column.sp and the production load code of each corner, from the clean-clone CI run of
-commit 59cdc01 (make test 1961 s). The macro's configuration simulates the slice schematic. The
+commit bc75118 (make test 4374 s). The macro's configuration simulates the slice schematic. The
 drawn column cell and sense cell pass DRC, LVS and their rows extracted in their own
 configurations (below). With the sense cell extracted in the macro, the offset is missed (last
 table), so it is not yet the slice that the macro benches use.
@@ -35,16 +35,16 @@ table), so it is not yet the slice that the macro benches use.
 |---|---|---|---|---|
 | checkerboard_typical | 256 bits | 256 | tt, 1.8 V, 27 C | met |
 | checkerboard | 256 bits | 256 at every corner | every corner | met |
-| access | 8 ns or less | 7.13 ns (6.58 ns at 85 C) | ss, 1.4 V, 0 C | met on the schematic |
-| access_stretch | 6 ns or less | 7.13 ns | ss, 1.4 V, 0 C | missed (stretch) |
-| offset_trimmed | 6 mV or less | 3.31 mV (sf, sample 2) | 20 samples a corner | met |
-| offset_trimmed_stretch | 3 mV or less | 3.31 mV | 20 samples a corner | missed (stretch) |
-| offset_untrimmed | printed | up to 19.5 mV | 20 samples a corner | printed |
-| offset_trim_range | 0 mV or more | 5.0 mV (fs, sample 13) | 20 samples a corner | met |
+| access | 8 ns or less | 7.12 ns (6.60 ns at 85 C) | ss, 1.4 V, 0 C | met on the schematic |
+| access_stretch | 6 ns or less | 7.12 ns | ss, 1.4 V, 0 C | missed (stretch) |
+| offset_trimmed | 6 mV or less | 3.57 mV (ss, sample 8) | 20 samples a corner | met |
+| offset_trimmed_stretch | 3 mV or less | 3.57 mV | 20 samples a corner | missed (stretch) |
+| offset_untrimmed | printed | up to 17.8 mV | 20 samples a corner | printed |
+| offset_trim_range | 0 mV or more | 7.3 mV (fs, sample 13) | 20 samples a corner | met |
 | rin_every_code | positive | 268 to 1382 ohm | every corner and load code | met |
 | rin_selected | 1 kohm or less | 0.556 to 0.578 kohm | every corner | met |
-| read_energy | 6 pJ or less | 12.16 pJ | tt, 1.8 V, 27 C | missed, open |
-| powerdown_current | 5 uA or less | 0.062 uA | ff, 1.95 V, 85 C | met |
+| read_energy | 6 pJ or less | 12.46 pJ | tt, 1.8 V, 27 C | missed, open |
+| powerdown_current | 5 uA or less | 0.110 uA | ff, 1.95 V, 85 C | met |
 | powerdown_retention | 256 bits | 256 | ff, 1.95 V, 85 C | met |
 | bias_startup | 100 ns or less | 78.3 ns (17.9 to 78.3 ns) | ss, worst of every corner | met |
 | model_access, trim_bench, trim_reset, trim_route, trim_slack_slow, trim_slack_fast | | not built yet | | open |
@@ -57,18 +57,20 @@ Rows of the project's own configuration, from the same run:
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
-| offset_trim_tracking | 6 mV or less | 5.02 mV (ss), 2.28 mV (sf) | ss, sf | met |
-| sae_skew_kept, sae_skew_kept_sf | 90 % or more | 93.3 % (ss, 0 C), 90.9 % (ss, 85 C), 95.5 % (sf) | ss, sf | met |
+| offset_trim_tracking | 6 mV or less | 5.22 mV (ss), 2.27 mV (sf) | ss, sf | met |
+| sae_skew_kept, sae_skew_kept_sf | 90 % or more | 97.8 % (ss, 0 C), 96.6 % (ss, 85 C), 98.6 % (sf) | ss, sf | met |
 | sae_skew_reads, sae_skew_reads_sf | 0 reads | 0 | ss, sf | met |
+| sae_skew_kept_fs_low | 90 % or more | 94.9 % (0 C), 92.1 % (85 C) | fs at 1.4 V, 0 and 85 C | met |
+| sae_skew_reads_fs_low | 0 reads | 0 | fs at 1.4 V, 0 and 85 C | met |
 | energy_bits | 256 bits | 256 | tt | met |
 | powerdown_wordline | 50 mV or less | 13.1 mV | ff | met |
 | powerdown_q_held | 4 bits | 4 | ff | met |
 | access_stale_write | 100 mV or less | 4.73 mV | ss, 0 and 85 C | met |
 | access_source_after_write | 2 % or less | 0.85 % | ss, 0 and 85 C | met |
 | access_source_after_idle | 2 % or less | 1.10 % | ss, 0 and 85 C | met |
-| backstop_wordline, backstop_csa | 50 mV or less | 9.09 mV, 1.15 mV | ss, ff | met |
+| backstop_wordline, backstop_csa | 50 mV or less | 9.10 mV, 1.16 mV | ss, ff | met |
 | backstop_bits | 16 bits | 16 | ss, ff | met |
-| precharge_after_wordline | 100 mV or less | 13.9 mV (fs), 9.5 mV (ff) | fs, ff | met |
+| precharge_after_wordline | 100 mV or less | 14.0 mV (fs), 9.3 mV (ff) | fs, ff | met |
 | cal_entry_reads | 12 bits | 12 | ss, sf | met |
 | decoder_onehot | 0 lines | 0 | ss, ff | met |
 | decoder_powerdown_wordline | 50 mV or less | 0.02 mV | ff | met |
@@ -86,7 +88,7 @@ crossing is now a pair of rows (sae_skew_kept_fs_low, sae_skew_reads_fs_low). Th
 The slice is drawn as two cells by layout/lean_column_slice.tcl: the column cell at the 12 um
 pitch of its four columns under the array, and the sense cell at 24 um, two side by side under the
 four column cells in two tiers. Each has its own configuration (signoff/lean_column_col.toml and
-signoff/lean_column_slice.toml), from the clean-clone CI of commit 59cdc01 (the wiring from `make wiring` on the sense
+signoff/lean_column_slice.toml), from the clean-clone CI of commit bc75118 (the wiring from `make wiring` on the sense
 cell's extracted netlist):
 
 | Row or check | Limit | Figure | Source |
@@ -110,15 +112,15 @@ neutralisers and 18 um tail, and were not rerun:
 
 | Figure | Limit | Extracted | Schematic |
 |---|---|---|---|
-| access at ss, 0 C / 85 C | 8 ns or less | 7.96 / 7.38 ns | 7.13 / 6.60 ns |
+| access at ss, 0 C / 85 C | 8 ns or less | 7.96 / 7.38 ns | 7.12 / 6.60 ns |
 | SAE to DONE at ss, 0 C | | 1.80 ns | 0.96 ns |
 | latch input at SAE, ss, 0 C | | 9.5 mV | 25.5 mV |
 | current-source error at SAE after a write, ss, 0 / 85 C | 2 % or less | 4.9 / 8.2 % | 0.83 / 0.85 % |
-| trimmed offset, worst of 32 decided samples (20 at sf, 4 at tt, ff and fs) | 6 mV or less | 13.7 mV (fs); 15 of 20 runs at ss ended undecided | 3.31 mV |
-| trim tracking, sf | 6 mV or less | 6.59 mV; ss ended undecided | 2.28 mV |
+| trimmed offset, worst of 32 decided samples (20 at sf, 4 at tt, ff and fs) | 6 mV or less | 13.7 mV (fs); 15 of 20 runs at ss ended undecided | 3.57 mV |
+| trim tracking, sf | 6 mV or less | 6.59 mV; ss ended undecided | 2.27 mV |
 | sae_skew kept, ss 0 C / ss 85 C / sf | 90 % or more | 95.2 / 97.0 / 91.1 % | 97.8 / 96.6 / 98.6 % |
 | sae_skew kept, fs 1.4 V 85 C (crossed) | 90 % or more | 85.5 % | 92.1 % |
-| trim range covers the untrimmed spread | 0 mV or more | missed: with mismatch on the whole macro a slice's offset can lie beyond code 15, and that slice then misreads | 5.0 mV |
+| trim range covers the untrimmed spread | 0 mV or more | missed: with mismatch on the whole macro a slice's offset can lie beyond code 15, and that slice then misreads | 7.3 mV |
 
 The design notes (Column cell and sense cell) give each attempt, the wiring against the
 floorplan's targets, the trim kick that the drawn trim network gives a read and the latch's
